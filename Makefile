@@ -1,0 +1,74 @@
+#------------------------------------------------------------------------------
+# Makefile  build, simulation and checks of the Logram macro
+#------------------------------------------------------------------------------
+
+PDK_ROOT        ?= /opt/pdk
+STDCELL         := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+PYTHON          ?= python3
+CONFIG          := signoff/logram.toml
+SEQUENCER_DIR   := build/sequencer
+SEQUENCER_PORTS := clk rst_n mode op1 op0 pre_n sa_pre_n wl_en rwl_en we cmp ld_cmp ld_rd ready
+BENCH           ?= macro
+CORNER          ?= typ
+
+.PHONY: all build sequencer netlists benches sizing test sim check clean
+
+all: build
+
+build: sequencer netlists benches
+
+#------------------------------------------------------------------------------
+# Sequencer
+#------------------------------------------------------------------------------
+
+sequencer: $(SEQUENCER_DIR)/sequencer.sp
+
+$(SEQUENCER_DIR)/sequencer.v: rtl/sequencer.sv scripts/synth_sequencer.ys
+	mkdir -p $(SEQUENCER_DIR)
+	TMPDIR=/tmp yosys -q -l $(SEQUENCER_DIR)/synth.log scripts/synth_sequencer.ys
+
+$(SEQUENCER_DIR)/sequencer.sp: $(SEQUENCER_DIR)/sequencer.v scripts/verilog_to_spice.py
+	$(PYTHON) scripts/verilog_to_spice.py $< --top sequencer \
+	  --library $(STDCELL)/spice/sg13g2_stdcell.spice \
+	  --ports $(SEQUENCER_PORTS) -o $@
+
+#------------------------------------------------------------------------------
+# Generated netlists and benches (committed; rebuilt here to catch drift)
+#------------------------------------------------------------------------------
+
+netlists:
+	$(PYTHON) scripts/gen_netlists.py
+	git diff --exit-code -- circuits/row_decoder.sp circuits/logram.sp
+
+benches:
+	$(PYTHON) scripts/gen_benches.py
+	$(PYTHON) scripts/gen_decoder_bench.py
+	git diff --exit-code -- benches/macro.sp benches/lp_current.sp benches/standby.sp benches/decoder.sp
+
+sizing:
+	$(PYTHON) sizing/tables.py
+	$(PYTHON) sizing/choose.py
+
+#------------------------------------------------------------------------------
+# Tests, one bench, and the whole sign-off
+#------------------------------------------------------------------------------
+
+test: sequencer
+	$(PYTHON) -m pytest -q tests
+	bash tests/sequencer_reset.sh | tee build/reset_rtl.txt
+	bash tests/sequencer_reset.sh $(SEQUENCER_DIR)/sequencer.v | tee build/reset_gates.txt
+	grep -q '^unknown_outputs = 0$$' build/reset_rtl.txt
+	grep -q '^edge_failures = 0$$' build/reset_rtl.txt
+	grep -q '^unknown_outputs = 0$$' build/reset_gates.txt
+	grep -q '^edge_failures = 0$$' build/reset_gates.txt
+
+sim: build
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+check: build test
+	signoff run $(CONFIG)
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

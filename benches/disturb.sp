@@ -1,0 +1,134 @@
+logram disturb bench: far cell pair under dual-row activation, both orders, both modes
+
+* blocks above the leaf cells
+.include $ROOT/circuits/column.sp
+.include $ROOT/circuits/timing.sp
+.include $ROOT/circuits/wires.sp
+
+* supplies
+VDD   vdd   0  {vdd}
+VDDB  vddb  0  {vdd}
+
+* control inputs through kit buffers, sequencer timing
+* fast compute: precharge 0-5 ns, wordlines from 5 ns, enables off at 10 ns
+* low-power compute: precharge 15-20 ns, enables held 30 ns. The sequencer
+* holds them 125 ns; once STOP has fired nothing moves, so the rest is left out.
+VS_pre   s_pre   0  pwl(0 0 5n 0 5.05n {vdd} 15n {vdd} 15.05n 0 20n 0 20.05n {vdd})
+VS_wl    s_wl    0  pwl(0 0 5n 0 5.05n {vdd} 10n {vdd} 10.05n 0 20n 0 20.05n {vdd} 50n {vdd} 50.05n 0)
+VS_ld    s_ld    0  pwl(0 0 5n 0 5.05n {vdd} 10n {vdd} 10.05n 0 20n 0 20.05n {vdd} 50n {vdd} 50.05n 0)
+RS_pre   s_pre   g_pre   100
+RS_wl    s_wl    g_wl    100
+RS_ld    s_ld    g_ld    100
+XB_pre   q_pre   g_pre   vddb  0  sg13g2_buf_1
+XB_wl    q_wl    g_wl    vddb  0  sg13g2_buf_1
+XB_rwl   q_rwl   g_wl    vddb  0  sg13g2_buf_1
+XB_ld    q_ld    g_ld    vddb  0  sg13g2_buf_1
+
+* macro control drivers
+XDPRE  pre_n     q_pre   vdd  0  sg13g2_buf_8
+XDLC   ld_cmp    q_ld    vdd  0  sg13g2_buf_4
+XDSTB  stop_b    stop_n  vdd  0  sg13g2_inv_2
+XDSET  set       stop_b  vdd  0  sg13g2_buf_8
+
+* wordline drivers of rows 14 and 15 and of the replica, as in the decoder
+XST3   stop3   stop_n  vdd  0  sg13g2_inv_4
+XSTR   stop_r  stop_n  vdd  0  sg13g2_inv_2
+XWG    wlg     q_wl    vdd  0  sg13g2_buf_4
+XRG    rwlg    q_rwl   vdd  0  sg13g2_buf_4
+XHI    hi      vdd     0       sg13g2_tiehi
+XWN14  wl14_n  wlg     hi   vdd  0  sg13g2_nand2_1
+XWN15  wl15_n  wlg     hi   vdd  0  sg13g2_nand2_1
+XRN    rwl_n   rwlg    hi   vdd  0  sg13g2_nand2_1
+XWD14  wl14_n  stop3   wl14  vdd  0  wl_driver
+XWD15  wl15_n  stop3   wl15  vdd  0  wl_driver
+XRD    rwl_n   stop_r  rwl   vdd  0  wl_driver
+
+* timing column
+XTIM   rwl  q_rwl  pre_n  tbl  stop  stop_n  vdd  0  timing
+
+* two far columns: A holds (0, 1) in rows 14 and 15, B holds (1, 0)
+XCA  0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl14 wl15 rwl bla blba raa rna pre_n pre_n set
++ 0 vdd 0 ld_cmp 0 anda nora rda vdd 0 column
+XCB  0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl14 wl15 rwl blb blbb rab rnb pre_n pre_n set
++ 0 vdd 0 ld_cmp 0 andb norb rdb vdd 0 column
+XWA  bla blba raa rna 0 column_wires
+XWB  blb blbb rab rnb 0 column_wires
+
+* loads of the fourteen columns left out, and wire
+XL14   wl14  0  row_load
+XL15   wl15  0  row_load
+XLR    rwl   0  rwl_load
+CW14   wl14  0  10f
+CW15   wl15  0  10f
+CWR    rwl   0  10f
+CTBL   tbl   0  9f
+CSET   set   0  10f
+CPRE   pre_n 0  10f
+
+* preload: the pair, the other rows, lines, latches and STOP
+.ic v(xca.xc14.q)=0 v(xca.xc14.qb)={vdd} v(xca.xc15.q)={vdd} v(xca.xc15.qb)=0
+.ic v(xcb.xc14.q)={vdd} v(xcb.xc14.qb)=0 v(xcb.xc15.q)=0 v(xcb.xc15.qb)={vdd}
+.ic v(xca.xc0.q)=0 v(xca.xc1.q)=0 v(xca.xc2.q)=0 v(xca.xc3.q)=0 v(xca.xc4.q)=0 v(xca.xc5.q)=0 v(xca.xc6.q)=0
+.ic v(xca.xc7.q)=0 v(xca.xc8.q)=0 v(xca.xc9.q)=0 v(xca.xc10.q)=0 v(xca.xc11.q)=0 v(xca.xc12.q)=0 v(xca.xc13.q)=0
+.ic v(xcb.xc0.q)=0 v(xcb.xc1.q)=0 v(xcb.xc2.q)=0 v(xcb.xc3.q)=0 v(xcb.xc4.q)=0 v(xcb.xc5.q)=0 v(xcb.xc6.q)=0
+.ic v(xcb.xc7.q)=0 v(xcb.xc8.q)=0 v(xcb.xc9.q)=0 v(xcb.xc10.q)=0 v(xcb.xc11.q)=0 v(xcb.xc12.q)=0 v(xcb.xc13.q)=0
+.ic v(bla)={vdd} v(blba)={vdd} v(raa)={vdd} v(rna)={vdd} v(blb)={vdd} v(blbb)={vdd} v(rab)={vdd} v(rnb)={vdd}
+.ic v(tbl)={vdd} v(stop)=0 v(stop_n)={vdd} v(anda)=0 v(nora)=0 v(andb)=0 v(norb)=0
+
+* analysis and figures
+.control
+save v(vdd) v(xca.xc14.q) v(xca.xc14.qb) v(xca.xc15.q) v(xca.xc15.qb) v(xcb.xc14.q) v(xcb.xc14.qb)
++ v(xcb.xc15.q) v(xcb.xc15.qb) v(set) v(bla) v(blba) v(raa) v(rna) v(blb) v(blbb) v(rab) v(rnb)
++ v(xtim.bk) v(xtim.xrc.det) v(anda) v(nora) v(andb) v(norb)
+tran 200p 52n
+meas tran vsup find v(vdd) at=1n
+
+* stored bits after both operations
+meas tran qa14 find v(xca.xc14.q) at=51n
+meas tran qa15 find v(xca.xc15.q) at=51n
+meas tran qb14 find v(xcb.xc14.q) at=51n
+meas tran qb15 find v(xcb.xc15.q) at=51n
+let flips = (qa14 gt vsup/2) + (qa15 lt vsup/2) + (qb14 lt vsup/2) + (qb15 gt vsup/2)
+echo "flips = $&flips"
+
+* lowest high node of the four victims
+meas tran va15 min v(xca.xc15.q) from=5n to=51n
+meas tran va14 min v(xca.xc14.qb) from=5n to=51n
+meas tran vb14 min v(xcb.xc14.q) from=5n to=51n
+meas tran vb15 min v(xcb.xc15.qb) from=5n to=51n
+let victim_min_mv = 1000*min(min(va15, va14), min(vb14, vb15))
+echo "victim_min_mv = $&victim_min_mv"
+
+* one-cell drop and least separation at SET, fast compute
+meas tran t_set when v(set)=vsup/2 rise=1
+meas tran l1 find v(bla) at=t_set
+meas tran r1 find v(raa) at=t_set
+meas tran l2 find v(blba) at=t_set
+meas tran r2 find v(rna) at=t_set
+meas tran l3 find v(blb) at=t_set
+meas tran r3 find v(rab) at=t_set
+meas tran l4 find v(blbb) at=t_set
+meas tran r4 find v(rnb) at=t_set
+let drop_mv = 1000*(vsup - l1)
+let separation_mv = 1000*min(min(r1 - l1, r2 - l2), min(r3 - l3, r4 - l4))
+echo "drop_mv = $&drop_mv"
+echo "separation_mv = $&separation_mv"
+
+* lowest line, and the backstop's lead over the replica, low-power compute
+meas tran bl_min min v(bla) from=5n to=14n
+let bl_min_mv = 1000*bl_min
+echo "bl_min_mv = $&bl_min_mv"
+meas tran t_det when v(xtim.xrc.det)=vsup/2 rise=1 from=20n
+meas tran t_bk when v(xtim.bk)=vsup/2 rise=1 from=20n
+let backstop_margin_ps = 1e12*(t_bk - t_det)
+echo "backstop_margin_ps = $&backstop_margin_ps"
+
+* results latched by the fast compute
+meas tran a_and find v(anda) at=14n
+meas tran a_nor find v(nora) at=14n
+meas tran b_and find v(andb) at=14n
+meas tran b_nor find v(norb) at=14n
+let result_errors = (a_and gt vsup/2) + (a_nor gt vsup/2) + (b_and gt vsup/2) + (b_nor gt vsup/2)
+echo "result_errors = $&result_errors"
+.endc
+.end

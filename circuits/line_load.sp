@@ -1,0 +1,31 @@
+*------------------------------------------------------------------------------
+* line_load.sp  bitline-equivalent dummy load for reference lines
+*------------------------------------------------------------------------------
+* A reference or timing line carries the same junctions as a bitline, so that
+* it discharges through its own path at the rate the bitline would.
+
+.subckt line_load line vdd vss
+
+* access junctions of 16 cells, gates off
+XA0   line  vss  vss  vss  sg13_lv_nmos  w=0.30u  l=1.20u  as=0.102p  ad=0.102p  ps=1.28u  pd=1.28u
+XA1   line  vss  vss  vss  sg13_lv_nmos  w=0.30u  l=1.20u  as=0.102p  ad=0.102p  ps=1.28u  pd=1.28u
+XA2   line  vss  vss  vss  sg13_lv_nmos  w=0.30u  l=1.20u  as=0.102p  ad=0.102p  ps=1.28u  pd=1.28u
+XA3   line  vss  vss  vss  sg13_lv_nmos  w=0.30u  l=1.20u  as=0.102p  ad=0.102p  ps=1.28u  pd=1.28u
+XA4   line  vss  vss  vss  sg13_lv_nmos  w=0.30u  l=1.20u  as=0.102p  ad=0.102p  ps=1.28u  pd=1.28u
+XA5   line  vss  vss  vss  sg13_lv_nmos  w=0.30u  l=1.20u  as=0.102p  ad=0.102p  ps=1.28u  pd=1.28u
+XA6   line  vss  vss  vss  sg13_lv_nmos  w=0.30u  l=1.20u  as=0.102p  ad=0.102p  ps=1.28u  pd=1.28u
+XA7   line  vss  vss  vss  sg13_lv_nmos  w=0.30u  l=1.20u  as=0.102p  ad=0.102p  ps=1.28u  pd=1.28u
+XA8   line  vss  vss  vss  sg13_lv_nmos  w=0.30u  l=1.20u  as=0.102p  ad=0.102p  ps=1.28u  pd=1.28u
+XA9   line  vss  vss  vss  sg13_lv_nmos  w=0.30u  l=1.20u  as=0.102p  ad=0.102p  ps=1.28u  pd=1.28u
+XA10  line  vss  vss  vss  sg13_lv_nmos  w=0.30u  l=1.20u  as=0.102p  ad=0.102p  ps=1.28u  pd=1.28u
+XA11  line  vss  vss  vss  sg13_lv_nmos  w=0.30u  l=1.20u  as=0.102p  ad=0.102p  ps=1.28u  pd=1.28u
+XA12  line  vss  vss  vss  sg13_lv_nmos  w=0.30u  l=1.20u  as=0.102p  ad=0.102p  ps=1.28u  pd=1.28u
+XA13  line  vss  vss  vss  sg13_lv_nmos  w=0.30u  l=1.20u  as=0.102p  ad=0.102p  ps=1.28u  pd=1.28u
+XA14  line  vss  vss  vss  sg13_lv_nmos  w=0.30u  l=1.20u  as=0.102p  ad=0.102p  ps=1.28u  pd=1.28u
+XA15  line  vss  vss  vss  sg13_lv_nmos  w=0.30u  l=1.20u  as=0.102p  ad=0.102p  ps=1.28u  pd=1.28u
+
+* write-driver output junctions, gates off
+XWN   line  vss  vss  vss  sg13_lv_nmos  w=1.00u  l=0.13u  as=0.34p   ad=0.34p   ps=2.68u  pd=2.68u
+XWP   line  vdd  vdd  vdd  sg13_lv_pmos  w=2.00u  l=0.13u  as=0.68p   ad=0.68p   ps=4.68u  pd=4.68u
+
+.ends line_load

@@ -1,0 +1,107 @@
+#------------------------------------------------------------------------------
+# test_verilog_to_spice.py  tests of the netlist converter
+#------------------------------------------------------------------------------
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+SCRIPT = ROOT / "scripts" / "verilog_to_spice.py"
+LIBRARY = (Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+           / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+SMALL_PORTS = ["clk", "rst_n", "in1", "in0", "out", "out_n"]
+
+sys.path.insert(0, str(ROOT / "scripts"))
+import verilog_to_spice as converter  # noqa: E402
+
+
+def run(case, ports, tmp_path):
+    output = tmp_path / "out.sp"
+    result = subprocess.run(
+        [sys.executable, str(SCRIPT), str(CASES / case), "--library", str(LIBRARY),
+         "--ports", *ports, "-o", str(output)],
+        capture_output=True, text=True)
+    return result, output
+
+
+#------------------------------------------------------------------------------
+# Kit library
+#------------------------------------------------------------------------------
+
+def test_kit_pin_order():
+    # Read off the kit's .subckt lines
+    cells = converter.read_library(LIBRARY)
+    assert cells["sg13g2_dfrbp_1"]["pins"] == ["Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS"]
+    assert cells["sg13g2_nand2b_1"]["pins"] == ["Y", "A_N", "B", "VDD", "VSS"]
+    assert cells["sg13g2_inv_1"]["transistors"] == 2
+
+
+#------------------------------------------------------------------------------
+# Known netlist
+#------------------------------------------------------------------------------
+
+def test_small_netlist(tmp_path):
+    result, output = run("netlist_small.v", SMALL_PORTS, tmp_path)
+    assert result.returncode == 0, result.stderr
+    lines = output.read_text().splitlines()
+
+    assert ".subckt small clk rst_n in1 in0 out out_n vdd vss" in lines
+    assert "X_1_ _0_ in1 in0 vdd vss sg13g2_nand2b_1" in lines
+    assert "Xstage_one held _0_ vdd in0 vdd vss sg13g2_a21oi_1" in lines
+    assert "Xflop out flop_q_n_open clk held rst_n vdd vss sg13g2_dfrbp_1" in lines
+    assert "X_2_ out_n held vdd vss sg13g2_inv_1" in lines
+    assert lines[-1] == ".ends small"
+    assert sum(line.startswith("X") for line in lines) == 4
+
+    assert "cells = 4" in result.stdout.splitlines()
+    assert "flops = 1" in result.stdout.splitlines()
+
+
+def test_port_order_follows_command_line(tmp_path):
+    ports = list(reversed(SMALL_PORTS))
+    result, output = run("netlist_small.v", ports, tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert ".subckt small out_n out in0 in1 rst_n clk vdd vss" in output.read_text()
+
+
+#------------------------------------------------------------------------------
+# Faulty input
+#------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("case, message", [
+    ("netlist_garbled.v", "line 8: expected ','"),
+    ("netlist_unknown_cell.v", "unknown cell sg13g2_nand9_1"),
+    ("netlist_open_input.v", "input B of _0_"),
+    ("netlist_unknown_pin.v", "has no pin Z"),
+    ("netlist_shorted_ports.v", "shorted"),
+])
+def test_bad_netlist_fails(case, message, tmp_path):
+    ports = {"netlist_unknown_cell.v": ["a", "b", "y"],
+             "netlist_shorted_ports.v": ["a", "y", "y_copy"]}.get(case, ["a", "y"])
+    result, output = run(case, ports, tmp_path)
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert not output.exists()
+
+
+def test_missing_port_fails(tmp_path):
+    result, output = run("netlist_small.v", SMALL_PORTS + ["enable"], tmp_path)
+    assert result.returncode != 0
+    assert "ports not in the netlist: enable" in result.stderr
+    assert not output.exists()
+
+
+def test_unlisted_port_fails(tmp_path):
+    result, _ = run("netlist_small.v", SMALL_PORTS[:-1], tmp_path)
+    assert result.returncode != 0
+    assert "out_n" in result.stderr
+
+
+def test_missing_netlist_fails(tmp_path):
+    result, _ = run("netlist_absent.v", SMALL_PORTS, tmp_path)
+    assert result.returncode != 0
