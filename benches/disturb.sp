@@ -27,8 +27,8 @@ XB_ld    q_ld    g_ld    vddb  0  sg13g2_buf_1
 * macro control drivers
 XDPRE  pre_n     q_pre   vdd  0  sg13g2_buf_8
 XDLC   ld_cmp    q_ld    vdd  0  sg13g2_buf_4
-XDSTB  stop_b    stop_n  vdd  0  sg13g2_inv_2
-XDSET  set       stop_b  vdd  0  sg13g2_buf_8
+XDSTB  set_g     stop_n  q_rwl  vdd  0  sg13g2_nor2b_2
+XDSET  set       set_g   vdd  0  sg13g2_buf_8
 
 * wordline drivers of rows 14 and 15 and of the replica, as in the decoder
 XST3   stop3   stop_n  vdd  0  sg13g2_inv_4

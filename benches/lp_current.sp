@@ -645,7 +645,7 @@ VS_wd0  s_wd0  0  pwl(0 0 1n 0)
 * average supply current over two operations, after two to settle
 .control
 save i(vdd) v(p_and0) v(p_nor1)
-tran 1n 3751.0n
+tran 1n 3751.0n 0 5n
 meas tran charge integ i(vdd) from=1750.000n to=3750.000n
 let idd_ua = -1e6*charge/2.000000e-06
 echo "idd_ua = $&idd_ua"

@@ -645,7 +645,7 @@ VS_wd0  s_wd0  0  pwl(0 0 1n 0)
 * average supply current over the last 10 us of 50 us
 .control
 save i(vdd) v(xmac.bl0) v(xmac.tbl) v(xmac.xcol15.xc15.q)
-tran 10n 50u
+tran 100n 50u 0 500n
 meas tran charge integ i(vdd) from=40u to=50u
 meas tran q_end find v(xmac.xcol15.xc15.q) at=50u
 let idd_ua = -1e6*charge/10e-6

@@ -24,8 +24,8 @@ XDEC  a3 a2 a1 a0 b3 b2 b1 b0 cmp wl_en rwl_en stop_n
 
 * timing column and STOP drivers
 XTIM  rwl rwl_en pre_n tbl stop stop_n vdd vss timing
-XDSTB  stop_b  stop_n  vdd  vss  sg13g2_inv_2
-XDSET  set     stop_b  vdd  vss  sg13g2_buf_8
+XDSTB  set_g   stop_n  rwl_en  vdd  vss  sg13g2_nor2b_2
+XDSET  set     set_g   vdd  vss  sg13g2_buf_8
 
 * far column and its wires
 XCOL  wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
@@ -223,6 +223,10 @@ let delay_ns = (t_cell - t_wl) * 1e9
 echo "delay_ns = $&delay_ns"
 echo "stop_max_v = $&stop_max"
 echo "qb_final_v = $&qb_final"
+
+* STOP must stay clear through a write
+let stop_sets = stop_max gt vhalf
+echo "stop_sets = $&stop_sets"
 .endc
 
 .end

@@ -26,6 +26,7 @@ XA15  line  vss  vss  vss  sg13_lv_nmos  w=0.30u  l=1.20u  as=0.102p  ad=0.102p 
 
 * write-driver output junctions, gates off
 XWN   line  vss  vss  vss  sg13_lv_nmos  w=1.00u  l=0.13u  as=0.34p   ad=0.34p   ps=2.68u  pd=2.68u
-XWP   line  vdd  vdd  vdd  sg13_lv_pmos  w=2.00u  l=0.13u  as=0.68p   ad=0.68p   ps=4.68u  pd=4.68u
+XWP   line  vdd  vdd   vdd  sg13_lv_pmos  w=0.60u  l=0.13u  as=0.204p  ad=0.204p  ps=1.88u  pd=1.88u  $ leaks as the driver's one off PMOS
+XWJ   line  vdd  line  vdd  sg13_lv_pmos  w=1.40u  l=0.13u  as=0.476p  ad=0.476p  ps=3.48u  pd=3.48u  $ rest of the junction, no channel path
 
 .ends line_load

@@ -25,10 +25,10 @@ XRPB   reset_n  load     vdd      vdd   sg13_lv_pmos  w=0.30u  l=0.13u  as=0.102
 XQNA   q        set_n    q_m      vss   sg13_lv_nmos  w=0.60u  l=0.13u  as=0.204p  ad=0.204p  ps=1.88u  pd=1.88u
 XQNB   q_m      qb       vss      vss   sg13_lv_nmos  w=0.60u  l=0.13u  as=0.204p  ad=0.204p  ps=1.88u  pd=1.88u
 XQPA   q        set_n    vdd      vdd   sg13_lv_pmos  w=0.80u  l=0.13u  as=0.272p  ad=0.272p  ps=2.28u  pd=2.28u
-XQPB   q        qb       vdd      vdd   sg13_lv_pmos  w=0.80u  l=0.13u  as=0.272p  ad=0.272p  ps=2.28u  pd=2.28u
+XQPB   q        qb       vdd      vdd   sg13_lv_pmos  w=0.30u  l=0.20u  as=0.102p  ad=0.102p  ps=1.28u  pd=1.28u  $ holding only; long to cut leakage
 XBNA   qb       reset_n  qb_m     vss   sg13_lv_nmos  w=0.60u  l=0.13u  as=0.204p  ad=0.204p  ps=1.88u  pd=1.88u
 XBNB   qb_m     q        vss      vss   sg13_lv_nmos  w=0.60u  l=0.13u  as=0.204p  ad=0.204p  ps=1.88u  pd=1.88u
 XBPA   qb       reset_n  vdd      vdd   sg13_lv_pmos  w=0.80u  l=0.13u  as=0.272p  ad=0.272p  ps=2.28u  pd=2.28u
-XBPB   qb       q        vdd      vdd   sg13_lv_pmos  w=0.80u  l=0.13u  as=0.272p  ad=0.272p  ps=2.28u  pd=2.28u
+XBPB   qb       q        vdd      vdd   sg13_lv_pmos  w=0.30u  l=0.20u  as=0.102p  ad=0.102p  ps=1.28u  pd=1.28u
 
 .ends out_latch

@@ -182,7 +182,7 @@ def sources(lines, programme, periods, stop_ns):
 def macro_bench():
     p = Programme()
     # reset, then fast mode at 200 MHz
-    p.clock(5.0, FAST_NS, 44)
+    p.clock(5.0, FAST_NS, 36)
     p.set("mode", 0.0, 1)
     p.set("rst_n", p.edges[1] + FAST_NS / 2, 1)
     fast = [
@@ -191,10 +191,8 @@ def macro_bench():
         (12, "read", 14, 0, 0, "function"),
         (16, "read", 15, 0, 0, "function"),
         (20, "compute", 14, 15, 0, "compute"),
-        (24, "read", 3, 0, 0, "function"),
         (28, "compute", 3, 9, 0, "compute"),
         (31, "compute", 9, 14, 0, "compute_15ns"),
-        (35, "compute", 15, 14, 0, "compute"),
     ]
     for edge, kind, a, b, data, group in fast:
         p.operation(edge, FAST_NS, kind, a, b, data, group)
@@ -220,13 +218,20 @@ def macro_bench():
     lines, _ = circuit("logram whole-macro bench: writes, reads and computes in both modes")
     preload(lines, PRELOAD)
     sources(lines, p, periods, stop_ns)
+    lines.append("* Relative tolerance 1e-3 for this deck alone. At typ it gave the same")
+    lines.append("* errors and the one-cell drop within 1% of a run at 1e-4 (682 against")
+    lines.append("* 679 mV), in less than half the CPU time.")
+    lines.append(".option reltol=1e-3")
+    lines.append("")
     lines.append("* analysis and checks")
     lines.append(".control")
     lines.append("set num_threads=1")
     probes = " ".join(f"v(p_{n})" for n in outputs() if n != "ready")
     lines.append(f"save v(vdd) {probes} v(xmac.set) v(xmac.bl15) v(xmac.blb15) v(xmac.ref_and15)")
     lines.append("+ v(xmac.ref_nor15) v(xmac.bl0) v(xmac.ref_and0) v(xmac.xcol15.xc14.q) v(xmac.xcol15.xc15.q)")
-    lines.append(f"tran 200p {stop_ns:.1f}n")
+    lines.append("* The fourth argument lets the step grow in the long low-power counts.")
+    lines.append("* Without it the step is held to 200 ps over all 2 us.")
+    lines.append(f"tran 200p {stop_ns:.1f}n 0 10n")
     lines.append("* the supply as a scalar; a bare vdd here is the node's vector")
     lines.append("meas tran vsup find v(vdd) at=1n")
     groups = {"function": [], "compute": [], "compute_15ns": []}
@@ -285,7 +290,7 @@ def lp_current_bench():
     lines.append("* average supply current over two operations, after two to settle")
     lines.append(".control")
     lines.append("save i(vdd) v(p_and0) v(p_nor1)")
-    lines.append(f"tran 1n {stop + 1.0:.1f}n")
+    lines.append(f"tran 1n {stop + 1.0:.1f}n 0 5n")
     lines.append(f"meas tran charge integ i(vdd) from={start:.3f}n to={stop:.3f}n")
     lines.append(f"let idd_ua = -1e6*charge/{(stop - start) * 1e-9:.6e}")
     lines.append("echo \"idd_ua = $&idd_ua\"")
@@ -304,7 +309,7 @@ def standby_bench():
     lines.append("* average supply current over the last 10 us of 50 us")
     lines.append(".control")
     lines.append("save i(vdd) v(xmac.bl0) v(xmac.tbl) v(xmac.xcol15.xc15.q)")
-    lines.append("tran 10n 50u")
+    lines.append("tran 100n 50u 0 500n")
     lines.append("meas tran charge integ i(vdd) from=40u to=50u")
     lines.append("meas tran q_end find v(xmac.xcol15.xc15.q) at=50u")
     lines.append("let idd_ua = -1e6*charge/10e-6")

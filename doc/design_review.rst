@@ -1,0 +1,167 @@
+..
+   design_review.rst  findings of the plan's review and their cover
+
+Design review
+=============
+
+1 Findings of the first review
+------------------------------
+
+The plan was reviewed before any design work by reading and arithmetic. The table below keeps each finding with its failing case, its severity, the fix, the test or run that covers it, and its result in the typical-corner runs made for the first whole macro (``signoff sim`` on one bench at a time). Figures marked nominal come from runs without mismatch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 17 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+     - Result now
+   * - R1
+     - The timing bitline is lighter than a bitline, so the one-cell drop at STOP is 60 to 110 mV and the separation at SET falls below 90 mV at slow.
+     - serious
+     - The timing bitline carries a bitline's junctions (one line_load and one precharge device). The planned extra load (1.6 C_BL) was left out, because the delay from the detector to SET already adds more than the planned drop.
+     - macro bench (``drop_mv``, ``sep_low_mv``, ``sep_high_mv``), disturb bench (``drop_mv``, ``separation_mv``) at every corner
+     - Drop 679 mV at typ in the macro bench and 433 to 510 mV over the five corners in the disturb bench, above the 450 mV budget; separation at least 212 mV. Listed as open.
+   * - R2
+     - A reference path of twice the access length carries 0.55 to 0.72 of a cell's current.
+     - serious
+     - The reference path is the cell's read path at half width and the same lengths. The access is 0.30/1.20 um, because the half path at minimum length read 0.64 to 0.68.
+     - ratio bench, row ``reference_ratio`` (0.45 to 0.55) at five corners
+     - 0.478 to 0.522, met.
+   * - R3
+     - Cell and reference mismatch are missing from the separation budget, so 90 mV is only 4.4 sigma.
+     - serious
+     - Separation of at least 6 combined sigma (about 120 mV); one-cell drop 240 to 450 mV.
+     - disturb bench, 30 samples at four corners, prints ``separation_mv``
+     - Nominal 212 to 284 mV over the corners; the mismatch run is part of CI.
+   * - R4
+     - A shared reference takes two SET kicks and both AND and NOR can read 1 on a mixed pair.
+     - serious
+     - Two reference lines per column (REF_AND, REF_NOR), each with one half path and one amplifier gate.
+     - macro bench, row ``compute_20ns`` at five corners, mixed pairs in every group of four columns
+     - 0 wrong bits at typ.
+   * - R5
+     - Coupling between neighbouring lines takes up to 63 mV of separation.
+     - serious
+     - VSS shields between adjacent lines in the drawn column.
+     - extracted column in the macro bench
+     - Not built yet; listed.
+   * - R6
+     - Input registers and flop leakage put the sequencer over its power and standby budgets.
+     - serious
+     - Addresses and write data are held by the host and not registered; 8 flops and one clock gate.
+     - lp_current and standby benches on the synthesised sequencer
+     - Missed: see section 3.
+   * - R7
+     - A read after a compute overwrites NOR, and a compute overwrites RDATA.
+     - serious
+     - Three latches per column: AND and NOR loaded on computes, RDATA on reads.
+     - macro bench checks every held output after each operation
+     - 0 wrong bits at typ.
+   * - R8
+     - A floating timing bitline into a static gate draws 10 to 20 uA in standby.
+     - serious
+     - The STOP detector is a clocked inverter gated by RWL_EN.
+     - standby bench, floating lines started at mid-rail, 50 us
+     - The detector draws no static current; the standby total is missed for other reasons (section 3).
+   * - R9
+     - With an open replica path the wordlines stay up for a count and SET never fires.
+     - serious
+     - Backstop delay chain of four delay cells from RWL_EN; replica paths are stacks with tied gates.
+     - disturb bench prints ``backstop_margin_ps`` at every corner and sample
+     - Nominal 710 to 960 ps behind the detector over the five corners.
+   * - R10
+     - Without KLU the benches take about 106 minutes of CI.
+     - serious
+     - KLU, preloaded cells and latches, a maximum step given to every long transient.
+     - CI wall time and the CPU time of each bench
+     - See the project's closing figures in the README.
+   * - R11
+     - The stretch computes counted in the function figure would let a stretch row fail binding rows.
+     - serious
+     - Counted apart as ``compute_15ns_errors``.
+     - macro bench
+     - Met.
+   * - R12
+     - A drawn column needs a locked limits file of its own name.
+     - serious
+     - Locked with the layout.
+     - lock check of every run
+     - Not built yet; listed.
+   * - L1
+     - The floor on the lowest bitline belongs to the victim of a mixed pair.
+     - lesser
+     - The disturb bench prints the victim's lowest high node.
+     - disturb bench ``victim_min_mv``
+     - Nominal 1059 mV or more over the five corners.
+   * - L2
+     - The write budget equalled the specification's limit.
+     - lesser
+     - 1.5 ns at slow and sf on the schematic; WE rises only after PRE_N.
+     - write bench, row ``write_far``
+     - 0.33 ns at typ.
+   * - L3
+     - The precharge must restore 1.32 V at fast.
+     - lesser
+     - Precharge sized for a full swing in half a fast count.
+     - macro bench at fast
+     - Runs in CI.
+
+2 Cases of the second review
+----------------------------
+
+The second review worked four cases through the plan. Each is listed with what was run and its state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Cover and result
+   * - 1
+     - The backstop, started by WL_EN, ends a write wordline after about 0.7 ns, before the far cell is written.
+     - The backstop starts from RWL_EN, which stays low in writes, so STOP can't be set during a write. The write bench contains the timing column and its STOP.
+     - write bench prints ``stop_sets`` (row ``write_stop_clear``) and ``delay_ns``: 0 and 0.33 ns at typ.
+   * - 2
+     - A decoder fault such as swapped B address bits passes every bench that addresses rows 14 and 15 only.
+     - A transistor bench of the row decoder alone steps all 16 addresses on each port with CMP low and high and compares all 16 wordlines and RWL.
+     - decoder bench, row ``decoder_map`` at typ, slow and fast: 0 wrong lines at typ over 34 steps. The macro bench also computes on rows 3 and 9.
+   * - 3
+     - No bench writes in low-power mode.
+     - After the mode change the macro bench writes the complement of row 14 in low-power mode, reads it back and computes with it, and counts its bits in ``errors``.
+     - macro bench, rows ``function_typ`` and ``function``: 0 wrong bits at typ.
+   * - 4
+     - A host may change the address on the CLK edge that raises READY while the write wordline is still falling.
+     - ADDR_A, ADDR_B and WDATA must be held until the first rising CLK edge after READY rises (README, section 2). The next operation's wordline starts a count after that edge.
+     - The macro bench changes addresses and data 1 ns after the operation's first edge, inside the contract.
+
+3 Budgets found wrong
+---------------------
+
+The following budgets of the plan were missed in the first whole-macro runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 30
+
+   * - Quantity
+     - Budget
+     - Measured
+     - Cause
+   * - one-cell drop at SET
+     - 240 to 450 mV
+     - 679 mV, macro at typ
+     - STOP reaches SET through the latch, an inverter and a buffer across 32 amplifier tails; the replica's own drop is small.
+   * - low-power current at 1e6 operations/s
+     - 2.8 uA
+     - 11.8 uA at typ
+     - under analysis, see doc/notes
+   * - standby at fast
+     - 1.1 uA
+     - 2.0 uA
+     - long-channel NMOS leak more than short ones in this kit (0.3/1.2 um access about 2 nA at fast), and the output latches and wordline drivers use minimum-length PMOS.

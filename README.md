@@ -1,0 +1,117 @@
+# Logram
+
+Logram is a 16-word by 16-bit SRAM macro for IHP SG13G2 that computes the bitwise AND and NOR of two stored words in one access. It serves as the address correlator of a sensor-node wake-up radio, where its figure of merit is the supply current in low-power mode at one million operations per second. Two rows are activated together on the same bitline pair: the true bitline stays high only where both cells hold 1 (AND), and the complement bitline stays high only where both hold 0 (NOR). Each line is compared with a reference line that a half-strength copy of the cell's read path discharges, so a line pulled by no cell reads high and a line pulled by one or two cells reads low. A plain read is the same access with one row.
+
+Every block uses sg13_lv devices on one supply of 1.08 to 1.32 V, from 0 to 70 C. The circuits are hand-written SPICE. The only logic is the sequencer, written in SystemVerilog, synthesised to sg13g2 standard cells and simulated as transistors with the rest of the macro.
+
+## 1 Design
+
+The block diagram below shows the macro. A timing bitline with four replica read paths stands in for the array: when it crosses its detector's threshold, the STOP latch ends the wordlines and fires SET in the 32 sense amplifiers. A delay chain started by RWL_EN sets STOP if the replica does not.
+
+```
+            ADDR_A ADDR_B WDATA       OP MODE RST_N CLK
+                 |     |    |           |   |    |    |
+                 |     |    |     +-----v---v----v----v-------------------+
+                 |     |    |     | sequencer: OP and MODE capture,       |
+                 |     |    |     | Johnson count, PRE_N SA_PRE_N WL_EN   |
+                 |     |    |     | RWL_EN WE CMP, clock gated when idle  |
+                 |     |    |     +--+--------------+--------------+------+
+   +-------------v-----v-+  |        |              |              |
+   | row decoders A, B,  |  +--------|--------------v---+     +----v-------+
+   | dual-row enable,    | WL[15:0]  | column 0 ... 15  |     | timing     |
+   | WL drivers, RWL     |=========> | BL BLB REF_AND   |     | column:    |
+   | driver loaded like  | RWL       | REF_NOR, cells,  |     | TBL with 4 |
+   | a row               |=========> | half paths, pre- |     | paths,     |
+   +---------^-----------+           | charge, write    |     | gated STOP |
+             |                       | driver, 2 sense  |     | detector,  |
+             |  STOP (ends WL, RWL)  | amps, 3 latches  |     | backstop   |
+             +-----------------------+------+-----------+     +----+-------+
+                                     SET    |                      |
+                                     <------+----------------------+
+                                 AND[15:0] NOR[15:0] RDATA[15:0]
+```
+
+The blocks are listed below, one subcircuit to a file under circuits/.
+
+| Block | File | Contents |
+|---|---|---|
+| bitcell | bitcell.sp | 6T cell, access 0.30/1.20 um, pull-down 0.90/0.13 um, pull-up 0.15/0.50 um |
+| ref_path | ref_path.sp | the cell's read path at half width, gate on RWL |
+| line_load | line_load.sp | a bitline's access and write-driver junctions, for the reference and timing lines |
+| precharge | precharge.sp | PMOS precharge of BL, BLB, REF_AND, REF_NOR and a BL-BLB equaliser |
+| write_driver | write_driver.sp | two tri-state inverters enabled by stacked WE and WE_N devices |
+| sense_amp | sense_amp.sp | input-decoupled latch amplifier: lines on the gates of a 4.0/0.35 um pair, narrow SET tail, outputs precharged to VDD |
+| out_latch | out_latch.sp | result latch: low-threshold detectors and a NAND SR latch, loaded by LD_CMP or LD_RD |
+| column | column.sp | 16 cells, two reference lines, precharge, write driver, SA_AND, SA_NOR and latches for AND, NOR and RDATA |
+| replica_path, replica_control, timing | replica_path.sp, replica_control.sp, timing.sp | timing bitline, four replica paths, gated detector, STOP latch, backstop of four delay cells |
+| wl_driver, row_decoder | wl_driver.sp, row_decoder.sp | NAND predecode and decode for ports A and B, dual-row enable by CMP, NOR wordline drivers gated by STOP |
+| logram | logram.sp | the macro: sequencer, control drivers, decoder, timing column, 16 columns and estimated wires |
+| sequencer | rtl/sequencer.sv | OP and MODE capture, count, outputs, clock gate |
+
+Wire loads that are not drawn yet are estimated in circuits/wires.sp, beside the blocks they load. The row decoder and the top level are regular, so scripts/gen_netlists.py types them out; the other subcircuits are hand-written.
+
+## 2 Ports
+
+The macro's ports are listed below. OP and MODE are captured on the rising CLK edge that starts an operation. ADDR_A, ADDR_B and WDATA are not registered: the host must hold them from that edge until the first rising CLK edge after READY has risen. The edge that raises READY also ends the write wordline, and the wordline falls only after the decoder and driver delays, so an address changed on that edge could pulse a second row while the write drivers are on.
+
+| Port | Direction | Function |
+|---|---|---|
+| CLK | input | 200 MHz in fast mode, 4 MHz in low-power mode |
+| MODE | input | 1 selects fast mode, 0 low-power mode |
+| RST_N | input | active-low asynchronous reset; release it while OP is 00 |
+| OP[1:0] | input | 00 idle, 01 read, 10 write, 11 compute; taken only while READY is high |
+| ADDR_A[3:0], ADDR_B[3:0] | input | row addresses; read and write use ADDR_A |
+| WDATA[15:0] | input | write data |
+| AND[15:0], NOR[15:0] | output | results of the last compute, held through reads and writes |
+| RDATA[15:0] | output | data of the last read, held through computes and writes |
+| READY | output | high while a new operation can be taken |
+| VDD, VSS | supply | 1.08 to 1.32 V |
+
+## 3 Operation
+
+The sequencer steps a three-bit Johnson count, so each phase is the exclusive OR of two neighbouring bits and no decode can glitch. The bitlines, reference lines and timing bitline are precharged and equalised only at the start of an operation and float afterwards and between operations. WE rises only after PRE_N has risen. SET is STOP gated by RWL_EN, so it never fires in a write and always falls before the next precharge. The phases of one operation are given below.
+
+| Step | Fast mode (5 ns count) | Low-power mode (250 ns count) |
+|---|---|---|
+| precharge (PRE_N, SA_PRE_N low) | count 0 | first half of count 0 |
+| wordlines (WL_EN, RWL_EN for reads and computes) | count 1, ended early by STOP | second half of count 0, ended early by STOP |
+| write wordline length | 1 count | half a count |
+| READY high, results held | from count 2 | from count 1 |
+| operations as tested | every 4 counts (20 ns), and two computes 3 counts apart (15 ns) | every 4 counts (1 MHz) |
+
+## 4 Results
+
+RESULTS_TABLE
+
+## 5 Use
+
+The macro bench at the typical corner (writes, reads and computes in both modes, about 15 minutes on one core):
+
+```
+make sim BENCH=macro CORNER=typ
+```
+
+The whole check that CI runs (build, tests, `signoff run signoff/logram.toml`, open items):
+
+```
+bash .ci/run
+```
+
+`.ci/run` installs the Python packages the tests use and calls `make check`, which is the project's test command. Other benches run the same way as the macro bench (BENCH is one of macro, write, offset, disturb, lp_current, standby, ratio, decoder, sequencer).
+
+## 6 Tools
+
+The project needs the tools below, all on PATH, and the IHP SG13G2 kit under $PDK_ROOT (default /opt/pdk).
+
+| Tool | Use |
+|---|---|
+| signoff | the project's sign-off: runs every bench at its corners and holds each figure to its limit; only a last line of SIGNOFF PASS is signed off |
+| ngspice 45 with the kit's OSDI models | all transistor benches, with KLU |
+| Yosys with read_slang | synthesis of the sequencer to sg13g2 cells |
+| Icarus Verilog | the sequencer's reset test, on the RTL and on the gate netlist |
+| Python 3 with pytest and NumPy | netlist and bench generators, sizing tables, tests |
+| GNU Make, Git | build and drift checks of the generated netlists |
+
+## 7 Open items
+
+Every limit not yet met and every part not yet built is listed, with its reason and best figure, in signoff/pending, which CI prints after the sign-off. Design failures met so far, with their causes and fixes, are kept in doc/notes/, and the review of the plan in doc/design_review.rst.
