@@ -7,7 +7,7 @@ STDCELL         := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 PYTHON          ?= python3
 CONFIG          := signoff/logram.toml
 SEQUENCER_DIR   := build/sequencer
-SEQUENCER_PORTS := clk rst_n mode op1 op0 pre_n sa_pre_n wl_en rwl_en we cmp ld_cmp ld_rd ready
+SEQUENCER_PORTS := clk rst_n mode op1 op0 pre_n sa_pre_n wl_en rwl_en we cmp sense ld_cmp ld_rd ready
 BENCH           ?= macro
 CORNER          ?= typ
 

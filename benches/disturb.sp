@@ -27,8 +27,7 @@ XB_ld    q_ld    g_ld    vddb  0  sg13g2_buf_1
 * macro control drivers
 XDPRE  pre_n     q_pre   vdd  0  sg13g2_buf_8
 XDLC   ld_cmp    q_ld    vdd  0  sg13g2_buf_4
-XDSTB  set_g     stop_n  q_rwl  vdd  0  sg13g2_nor2b_2
-XDSET  set       set_g   vdd  0  sg13g2_buf_8
+XDSET  set       set_n   vdd  0  sg13g2_inv_8
 
 * wordline drivers of rows 14 and 15 and of the replica, as in the decoder
 XST3   stop3   stop_n  vdd  0  sg13g2_inv_4
@@ -44,7 +43,7 @@ XWD15  wl15_n  stop3   wl15  vdd  0  wl_driver
 XRD    rwl_n   stop_r  rwl   vdd  0  wl_driver
 
 * timing column
-XTIM   rwl  q_rwl  pre_n  tbl  stop  stop_n  vdd  0  timing
+XTIM   rwl  q_rwl  pre_n  tbl  stop  stop_n  set_n  vdd  0  timing
 
 * two far columns: A holds (0, 1) in rows 14 and 15, B holds (1, 0)
 XCA  0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl14 wl15 rwl bla blba raa rna pre_n pre_n set

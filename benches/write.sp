@@ -19,13 +19,12 @@ VSS   vss   0  0
 *------------------------------------------------------------------------------
 
 * row decoder, all 16 rows
-XDEC  a3 a2 a1 a0 b3 b2 b1 b0 cmp wl_en rwl_en stop_n
+XDEC  a3 a2 a1 a0 b3 b2 b1 b0 cmp wl_en sense stop_n
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl vdd vss row_decoder
 
 * timing column and STOP drivers
-XTIM  rwl rwl_en pre_n tbl stop stop_n vdd vss timing
-XDSTB  set_g   stop_n  rwl_en  vdd  vss  sg13g2_nor2b_2
-XDSET  set     set_g   vdd  vss  sg13g2_buf_8
+XTIM  rwl rwl_en pre_n tbl stop stop_n set_n vdd vss timing
+XDSET  set     set_n   vdd  vss  sg13g2_inv_8
 
 * far column and its wires
 XCOL  wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
@@ -128,6 +127,8 @@ RS_rwl_en    s_rwl_en    g_rwl_en    100
 XB_rwl_en    rwl_en        g_rwl_en    vddb  vss  sg13g2_buf_1
 RS_we        s_we        g_we        100
 XB_we        seq_we        g_we        vddb  vss  sg13g2_buf_1
+RS_sense     s_sense     g_sense     100
+XB_sense     sense         g_sense     vddb  vss  sg13g2_buf_1
 RS_cmp       s_cmp       g_cmp       100
 XB_cmp       cmp           g_cmp       vddb  vss  sg13g2_buf_1
 RS_ld_cmp    s_ld_cmp    g_ld_cmp    100
@@ -160,6 +161,7 @@ VS_sa_pre_n  s_sa_pre_n  0  pwl(0 {vdd} 1.00n {vdd} 1.05n 0 6.00n 0 6.05n {vdd})
 VS_wl_en     s_wl_en     0  pwl(0 0 6.00n 0 6.05n {vdd} 11.00n {vdd} 11.05n 0)
 VS_we        s_we        0  pwl(0 0 6.09n 0 6.14n {vdd} 11.00n {vdd} 11.05n 0)
 VS_rwl_en    s_rwl_en    0  0
+VS_sense     s_sense     0  0
 VS_cmp       s_cmp       0  0
 VS_ld_cmp    s_ld_cmp    0  0
 VS_ld_rd     s_ld_rd     0  0

@@ -2,7 +2,7 @@
 * timing.sp  timing bitline, replica paths and STOP generation
 *------------------------------------------------------------------------------
 
-.subckt timing rwl rwl_en pre_n tbl stop stop_n vdd vss
+.subckt timing rwl rwl_en pre_n tbl stop stop_n set_n vdd vss
 
 * a bitline's loads
 XLD0  tbl  vdd  vss  line_load
@@ -17,7 +17,7 @@ XRP2  tbl  rwl  vdd  vss  replica_path
 XRP3  tbl  rwl  vdd  vss  replica_path
 
 * detector and STOP latch
-XRC   tbl  rwl_en  pre_n  bk  stop  stop_n  vdd  vss  replica_control
+XRC   tbl  rwl_en  pre_n  bk  stop  stop_n  set_n  vdd  vss  replica_control
 
 * backstop, started by RWL_EN so a write can never set STOP
 * Four delay cells put it near twice the replica's own delay. With two it

@@ -13,6 +13,7 @@ module sequencer (
   output logic       rwl_en,
   output logic       we,
   output logic       cmp,
+  output logic       sense,
   output logic       ld_cmp,
   output logic       ld_rd,
   output logic       ready
@@ -129,6 +130,7 @@ module sequencer (
   assign ld_cmp   = wl_en & compute_op;
   assign ld_rd    = wl_en & read_op;
   assign cmp      = compute_op;
+  assign sense    = read_op | compute_op;
   assign ready    = ready_phase;
 
 endmodule

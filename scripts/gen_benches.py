@@ -42,6 +42,7 @@ class Programme:
         self.memory = dict(PRELOAD)
         self.held = {"and": 0, "nor": 0, "rd": 0}
         self.mode = 1
+        self.issued = []         # (edge, kind, a, b, data, mode)
 
     def clock(self, start, period, count):
         self.edges += [start + k * period for k in range(count)]
@@ -57,6 +58,7 @@ class Programme:
         """Issue one operation at rising edge number `edge`."""
         start = self.edges[edge]
         code = {"read": 1, "write": 2, "compute": 3}[kind]
+        self.issued.append((edge, kind, a, b, data, self.mode))
         self.bus("op", 2, start - period / 2, code)
         self.bus("op", 2, start + period / 2, 0)
         self.bus("a", 4, start + 1.0, a)
@@ -179,7 +181,7 @@ def sources(lines, programme, periods, stop_ns):
     lines.append("")
 
 
-def macro_bench():
+def macro_programme():
     p = Programme()
     # reset, then fast mode at 200 MHz
     p.clock(5.0, FAST_NS, 36)
@@ -214,7 +216,11 @@ def macro_bench():
     for edge, kind, a, b, data in slow:
         last = p.operation(edge, SLOW_NS, kind, a, b, data, "function")
     stop_ns = last + 1.0
+    return p, periods, stop_ns
 
+
+def macro_bench():
+    p, periods, stop_ns = macro_programme()
     lines, _ = circuit("logram whole-macro bench: writes, reads and computes in both modes")
     preload(lines, PRELOAD)
     sources(lines, p, periods, stop_ns)

@@ -4,8 +4,8 @@
 #------------------------------------------------------------------------------
 """Writes benches/decoder.sp, a transistor bench of the row decoder alone.
 
-Every step sets the two addresses and CMP, pulses WL_EN and samples all
-wordlines and RWL in the middle of the pulse. The deck counts each line that
+Every step sets the two addresses, CMP and SENSE, pulses WL_EN and samples
+all wordlines and RWL in the middle of the pulse. The deck counts each line that
 is on the wrong side of VDD/2 and prints the total as errors.
 """
 import argparse
@@ -54,10 +54,11 @@ def decoder_ports(netlist):
 
 
 def steps(same):
-    """(a, b, cmp) for every step: A alone, then A and B, then A equal to B."""
-    cases = [(a, (a + OFFSET_SINGLE) % ROWS, 0) for a in range(ROWS)]
-    cases += [(a, (a + OFFSET_DUAL) % ROWS, 1) for a in range(ROWS)]
-    cases += [(a, a, 1) for a in SAME_ORDER[:same]]
+    """(a, b, cmp, sense) for every step: A alone (reads and writes), then A
+    and B, then A equal to B."""
+    cases = [(a, (a + OFFSET_SINGLE) % ROWS, 0, a % 2) for a in range(ROWS)]
+    cases += [(a, (a + OFFSET_DUAL) % ROWS, 1, 1) for a in range(ROWS)]
+    cases += [(a, a, 1, 1) for a in SAME_ORDER[:same]]
     return cases
 
 
@@ -92,7 +93,7 @@ def deck(cases):
 
     wordlines = " ".join(f"wl{r}" for r in range(ROWS))
     lines += ["* decoder",
-              "XDEC  a3 a2 a1 a0 b3 b2 b1 b0 cmp wl_en rwl_en stop_n",
+              "XDEC  a3 a2 a1 a0 b3 b2 b1 b0 cmp wl_en sense stop_n",
               f"+ {wordlines} rwl vdd vss row_decoder", ""]
 
     width = ACCESS_W_UM * ACCESS_GATES
@@ -104,29 +105,29 @@ def deck(cases):
               "+ rwl vss vss vss vss vss vss vss vss vss array_wires", ""]
 
     names = [f"a{bit}" for bit in reversed(range(WIDTH))] + [f"b{bit}" for bit in reversed(range(WIDTH))]
-    names += ["cmp", "wl_en", "rwl_en", "stop_n"]
+    names += ["cmp", "sense", "wl_en", "stop_n"]
     lines.append("* bench sources through 100 ohm into kit buffers on the bench supply")
     for name in names:
         lines.append(f"RS_{name:<7} s_{name:<7} g_{name:<7} 100")
         lines.append(f"XB_{name:<7} {name:<9} g_{name:<7} vddb  vss  sg13g2_buf_1")
     lines.append("")
 
-    lines.append("* addresses and CMP, one level per step")
+    lines.append("* addresses, CMP and SENSE, one level per step")
     for bit in reversed(range(WIDTH)):
-        lines.append(f"VS_a{bit}  s_a{bit}  0  " + pwl([level(a >> bit & 1) for a, _, _ in cases]))
+        lines.append(f"VS_a{bit}  s_a{bit}  0  " + pwl([level(a >> bit & 1) for a, _, _, _ in cases]))
     for bit in reversed(range(WIDTH)):
-        lines.append(f"VS_b{bit}  s_b{bit}  0  " + pwl([level(b >> bit & 1) for _, b, _ in cases]))
-    lines.append("VS_cmp  s_cmp  0  " + pwl([level(c) for _, _, c in cases]))
+        lines.append(f"VS_b{bit}  s_b{bit}  0  " + pwl([level(b >> bit & 1) for _, b, _, _ in cases]))
+    lines.append("VS_cmp  s_cmp  0  " + pwl([level(c) for _, _, c, _ in cases]))
+    lines.append("VS_sense  s_sense  0  " + pwl([level(r) for _, _, _, r in cases]))
     lines.append("")
 
-    lines.append("* WL_EN pulse inside every step; RWL_EN and STOP held off")
+    lines.append("* WL_EN pulse inside every step; STOP held off")
     points = ["0 0"]
     for k in range(len(cases)):
         rise = START_NS + k * STEP_NS + ENABLE_NS
         fall = rise + PULSE_NS
         points.append(f"{rise:.2f}n 0 {rise + EDGE_NS:.2f}n {{vdd}} {fall:.2f}n {{vdd}} {fall + EDGE_NS:.2f}n 0")
     lines.append("VS_wl_en    s_wl_en    0  pwl(" + " ".join(points) + ")")
-    lines.append("VS_rwl_en   s_rwl_en   0  0")
     lines.append("VS_stop_n   s_stop_n   0  {vdd}")
     lines.append("")
 
@@ -138,20 +139,20 @@ def deck(cases):
               f"tran 100p {stop_ns:.1f}n", ""]
 
     lines.append("* one sample of every line in the middle of each pulse")
-    for k, (a, b, cmp) in enumerate(cases):
+    for k, (a, b, cmp, sense) in enumerate(cases):
         at = START_NS + k * STEP_NS + ENABLE_NS + PULSE_NS / 2
-        lines.append(f"* step {k}: a={a} b={b} cmp={cmp}")
+        lines.append(f"* step {k}: a={a} b={b} cmp={cmp} sense={sense}")
         for r in range(ROWS):
             lines.append(f"meas tran s{k}_wl{r} find v(wl{r}) at={at:.2f}n")
         lines.append(f"meas tran s{k}_rwl find v(rwl) at={at:.2f}n")
     lines.append("")
 
-    lines.append("* a selected row below VDD/2, or any other line above it, is an error")
+    lines.append("* a selected line below VDD/2, or any other line above it, is an error")
     lines.append("let errors = 0")
-    for k, (a, b, cmp) in enumerate(cases):
+    for k, (a, b, cmp, sense) in enumerate(cases):
         rows = expected(a, b, cmp)
         terms = [f"(s{k}_wl{r} {'lt' if r in rows else 'gt'} vhalf)" for r in range(ROWS)]
-        terms.append(f"(s{k}_rwl gt vhalf)")
+        terms.append(f"(s{k}_rwl {'lt' if sense else 'gt'} vhalf)")
         lines.append("let errors = errors + " + " + ".join(terms))
     lines += ["",
               'echo "errors = $&errors"',

@@ -23,7 +23,7 @@ def banner(name, text):
 def decoder():
     rows = " ".join(f"wl{r}" for r in range(ROWS))
     lines = banner("row_decoder.sp", "dual-row NAND decoder and wordline drivers")
-    lines += [f".subckt row_decoder a3 a2 a1 a0 b3 b2 b1 b0 cmp wl_en rwl_en stop_n",
+    lines += [f".subckt row_decoder a3 a2 a1 a0 b3 b2 b1 b0 cmp wl_en sense stop_n",
               f"+ {rows} rwl vdd vss", ""]
 
     lines.append("* address complements")
@@ -65,10 +65,10 @@ def decoder():
         lines.append(f"XWD{r}  wl{r}_n  stop{r // 4}  wl{r}  vdd  vss  wl_driver")
     lines.append("")
 
-    lines.append("* replica wordline, the same gate depth as a row")
-    lines.append("XRG    rwlg    rwl_en  vdd     vss  sg13g2_buf_4")
-    lines.append("XRHI   rwl_hi  vdd     vss     sg13g2_tiehi")
-    lines.append("XRN    rwl_n   rwlg    rwl_hi  vdd  vss  sg13g2_nand2_1")
+    lines.append("* replica wordline, gated by the same WLG edge as every row")
+    lines.append("* RWL is selected by SENSE, a level that is set before WL_EN rises, so it")
+    lines.append("* rises with the data wordlines. Taken from RWL_EN it lagged them by 120 ps.")
+    lines.append("XRN    rwl_n   sense   wlg     vdd  vss  sg13g2_nand2_1")
     lines.append("XRD    rwl_n   stop_r  rwl     vdd  vss  wl_driver")
     lines += ["", ".ends row_decoder", ""]
     return lines
@@ -86,7 +86,7 @@ def macro():
               f"+ {data}", f"+ {ands}", f"+ {nors}", f"+ {reads}", "+ ready vdd vss", ""]
 
     lines.append("* sequencer")
-    lines.append("XSEQ  clk rst_n mode op1 op0 seq_pre_n seq_sa_pre_n wl_en rwl_en seq_we cmp")
+    lines.append("XSEQ  clk rst_n mode op1 op0 seq_pre_n seq_sa_pre_n wl_en rwl_en seq_we cmp sense")
     lines.append("+ seq_ld_cmp seq_ld_rd ready vdd vss sequencer")
     lines.append("")
 
@@ -97,18 +97,13 @@ def macro():
     lines.append("XDWEN  we_n      we            vdd  vss  sg13g2_inv_4")
     lines.append("XDLC   ld_cmp    seq_ld_cmp    vdd  vss  sg13g2_buf_4")
     lines.append("XDLR   ld_rd     seq_ld_rd     vdd  vss  sg13g2_buf_4")
-    lines.append("* SET is STOP gated by RWL_EN, so it falls with the wordline count and")
-    lines.append("* is low before the amplifiers are precharged. Taken from STOP alone it")
-    lines.append("* stayed high until the STOP latch cleared, and the amplifier precharge")
-    lines.append("* fought 32 tails for about 2 ns at the start of every operation.")
-    lines.append("XDSTB  set_g     stop_n  rwl_en  vdd  vss  sg13g2_nor2b_2")
-    lines.append("XDSET  set       set_g         vdd  vss  sg13g2_buf_8")
+    lines.append("XDSET  set       set_n         vdd  vss  sg13g2_inv_8  $ set_n comes from the detector, gated by RWL_EN")
     lines.append("")
 
     lines.append("* row decoder and timing column")
-    lines.append("XDEC  a3 a2 a1 a0 b3 b2 b1 b0 cmp wl_en rwl_en stop_n")
+    lines.append("XDEC  a3 a2 a1 a0 b3 b2 b1 b0 cmp wl_en sense stop_n")
     lines.append(f"+ {rows} rwl vdd vss row_decoder")
-    lines.append("XTIM  rwl rwl_en pre_n tbl stop stop_n vdd vss timing")
+    lines.append("XTIM  rwl rwl_en pre_n tbl stop stop_n set_n vdd vss timing")
     lines.append("")
 
     lines.append("* columns, column 15 farthest from the decoder")

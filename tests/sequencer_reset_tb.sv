@@ -18,7 +18,7 @@ module sequencer_reset_tb;
   logic       rst_n = 1'b0;
   logic       mode = 1'b1;
   logic [1:0] op = IDLE;
-  logic       pre_n, sa_pre_n, wl_en, rwl_en, we, cmp, ld_cmp, ld_rd, ready;
+  logic       pre_n, sa_pre_n, wl_en, rwl_en, we, cmp, sense, ld_cmp, ld_rd, ready;
 
   real    period = FAST_PERIOD;
   integer unknown_outputs = 0;
@@ -29,7 +29,7 @@ module sequencer_reset_tb;
   sequencer dut (
     .clk(clk), .rst_n(rst_n), .mode(mode), .op(op),
     .pre_n(pre_n), .sa_pre_n(sa_pre_n), .wl_en(wl_en), .rwl_en(rwl_en),
-    .we(we), .cmp(cmp), .ld_cmp(ld_cmp), .ld_rd(ld_rd), .ready(ready)
+    .we(we), .cmp(cmp), .sense(sense), .ld_cmp(ld_cmp), .ld_rd(ld_rd), .ready(ready)
   );
 
   //----------------------------------------------------------------------------
@@ -42,27 +42,27 @@ module sequencer_reset_tb;
   // Checks
   //----------------------------------------------------------------------------
 
-  // Expected order: pre_n sa_pre_n wl_en rwl_en we cmp ld_cmp ld_rd ready
-  function automatic logic [8:0] expected(input logic [1:0] kind, input logic active,
+  // Expected order: pre_n sa_pre_n wl_en rwl_en we cmp sense ld_cmp ld_rd ready
+  function automatic logic [9:0] expected(input logic [1:0] kind, input logic active,
                                           input logic wordline, input logic done);
     logic is_read, is_write, is_compute;
     is_read    = (kind == READ);
     is_write   = (kind == WRITE);
     is_compute = (kind == COMPUTE);
     if (done || !active)
-      return 9'b1_1_0_0_0_0_0_0_1;
+      return 10'b1_1_0_0_0_0_0_0_0_1;
     if (!wordline)
-      return {2'b00, 1'b0, 1'b0, 1'b0, is_compute, 1'b0, 1'b0, 1'b0};
-    return {2'b11, 1'b1, is_read | is_compute, is_write, is_compute,
+      return {2'b00, 1'b0, 1'b0, 1'b0, is_compute, is_read | is_compute, 1'b0, 1'b0, 1'b0};
+    return {2'b11, 1'b1, is_read | is_compute, is_write, is_compute, is_read | is_compute,
             is_compute, is_read, 1'b0};
   endfunction
 
-  task automatic check(input logic [8:0] want, input string label);
-    logic [8:0] got;
-    got = {pre_n, sa_pre_n, wl_en, rwl_en, we, cmp, ld_cmp, ld_rd, ready};
+  task automatic check(input logic [9:0] want, input string label);
+    logic [9:0] got;
+    got = {pre_n, sa_pre_n, wl_en, rwl_en, we, cmp, sense, ld_cmp, ld_rd, ready};
     checks = checks + 1;
     if (out_of_reset)
-      for (int i = 0; i < 9; i++)
+      for (int i = 0; i < 10; i++)
         if (got[i] === 1'bx || got[i] === 1'bz)
           unknown_outputs = unknown_outputs + 1;
     if (got !== want) begin

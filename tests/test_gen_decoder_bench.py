@@ -33,7 +33,7 @@ def deck(tmp_path_factory):
 
 
 def step_header(deck, step):
-    found = re.search(rf"^\* step {step}: a=(\d+) b=(\d+) cmp=(\d)$", deck, re.M)
+    found = re.search(rf"^\* step {step}: a=(\d+) b=(\d+) cmp=(\d) sense=(\d)$", deck, re.M)
     assert found, f"step {step} missing"
     return tuple(int(x) for x in found.groups())
 
@@ -63,23 +63,25 @@ def test_samples_in_middle_of_pulse(deck):
 
 # expected rows
 def test_cmp_low_selects_port_a_alone(deck):
-    assert step_header(deck, 5) == (5, 8, 0)
-    assert rows_required_high(deck, 5) == {"wl5"}
+    assert step_header(deck, 5) == (5, 8, 0, 1)
+    assert rows_required_high(deck, 5) == {"wl5", "rwl"}
 
 
 def test_cmp_high_selects_both_ports(deck):
-    assert step_header(deck, 19) == (3, 10, 1)
-    assert rows_required_high(deck, 19) == {"wl3", "wl10"}
+    assert step_header(deck, 19) == (3, 10, 1, 1)
+    assert rows_required_high(deck, 19) == {"wl3", "wl10", "rwl"}
 
 
 def test_equal_addresses_select_one_row(deck):
-    assert step_header(deck, 32) == (5, 5, 1)
-    assert rows_required_high(deck, 32) == {"wl5"}
+    assert step_header(deck, 32) == (5, 5, 1, 1)
+    assert rows_required_high(deck, 32) == {"wl5", "rwl"}
 
 
-def test_rwl_never_required_high(deck):
-    assert "(s19_rwl gt vhalf)" in deck
-    assert "(s19_rwl lt vhalf)" not in deck
+def test_rwl_follows_sense(deck):
+    assert step_header(deck, 4) == (4, 7, 0, 0)
+    assert rows_required_high(deck, 4) == {"wl4"}
+    assert "(s4_rwl gt vhalf)" in deck
+    assert "(s19_rwl lt vhalf)" in deck
 
 
 # bad requests
@@ -102,7 +104,7 @@ def test_netlist_without_decoder_fails(tmp_path):
 
 def test_narrow_netlist_fails(tmp_path):
     netlist = tmp_path / "narrow.sp"
-    netlist.write_text(".subckt row_decoder a2 a1 a0 b2 b1 b0 cmp wl_en rwl_en stop_n\n"
+    netlist.write_text(".subckt row_decoder a2 a1 a0 b2 b1 b0 cmp wl_en sense stop_n\n"
                        "+ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 rwl vdd vss\n.ends\n")
     result, _ = generate(tmp_path, "--netlist", str(netlist))
     assert result.returncode != 0

@@ -10,4 +10,4 @@ SET was taken from the STOP latch alone, and the latch is cleared by PRE_N. When
 
 ## Fix
 
-SET is now STOP gated by RWL_EN (sg13g2_nor2b_2 from stop_n and RWL_EN, then the sg13g2_buf_8 driver), so it falls with the wordline count, before the amplifiers are precharged. SET also can no longer rise in a write. The write and disturb benches use the same gate. The gate is slower than the inverter it replaced, which adds about 60 mV to the one-cell drop at SET in the disturb bench at typ (474 to 540 mV).
+SET now ends with the wordline count. The timing column makes set_n = nor(det, bk), and a sg13g2_inv_8 drives SET from it. The detector and the backstop are both gated by RWL_EN, so SET falls when RWL_EN falls, before the amplifiers are precharged, and it can't rise in a write. A first version gated the latch's stop_n with RWL_EN in a sg13g2_nor2b_2; it removed the burst (5.08 uA in the same bench) but added about 60 mV to the one-cell drop at SET. Taking SET from the detector beside the latch removed two gate delays as well, and the drop in the disturb bench at typ fell from 474 mV to 436 mV. The write and disturb benches drive SET the same way.
