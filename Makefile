@@ -15,7 +15,7 @@ CORNER          ?= typ
 
 all: build
 
-build: sequencer netlists benches
+build: sequencer netlists benches sizing
 
 #------------------------------------------------------------------------------
 # Sequencer

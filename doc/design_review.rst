@@ -24,7 +24,7 @@ The plan was reviewed before any design work by reading and arithmetic. The tabl
      - serious
      - The timing bitline carries a bitline's junctions (one line_load and one precharge device). The planned extra load (1.6 C_BL) was left out, because the delay from the detector to SET already adds more than the planned drop.
      - macro bench (``drop_mv``, ``sep_low_mv``, ``sep_high_mv``), disturb bench (``drop_mv``, ``separation_mv``) at every corner
-     - Drop 679 mV at typ in the macro bench and 433 to 510 mV over the five corners in the disturb bench, above the 450 mV budget; separation at least 212 mV. Listed as open.
+     - Drop 548 mV at typ in the macro bench, above the 450 mV budget, and 397 to 470 mV over the five corners in the disturb bench; separation at least 202 mV. Listed as open.
    * - R2
      - A reference path of twice the access length carries 0.55 to 0.72 of a cell's current.
      - serious
@@ -36,7 +36,7 @@ The plan was reviewed before any design work by reading and arithmetic. The tabl
      - serious
      - Separation of at least 6 combined sigma (about 120 mV); one-cell drop 240 to 450 mV.
      - disturb bench, 30 samples at four corners, prints ``separation_mv``
-     - Nominal 212 to 284 mV over the corners; the mismatch run is part of CI.
+     - Nominal 202 to 272 mV over the corners; the mismatch run is part of CI.
    * - R4
      - A shared reference takes two SET kicks and both AND and NOR can read 1 on a mixed pair.
      - serious
@@ -66,13 +66,13 @@ The plan was reviewed before any design work by reading and arithmetic. The tabl
      - serious
      - The STOP detector is a clocked inverter gated by RWL_EN.
      - standby bench, floating lines started at mid-rail, 50 us
-     - The detector draws no static current; the standby total is missed for other reasons (section 3).
+     - The detector draws no static current; the standby total, 1.80 uA at fast, is missed for other reasons (section 3).
    * - R9
      - With an open replica path the wordlines stay up for a count and SET never fires.
      - serious
      - Backstop delay chain of four delay cells from RWL_EN; replica paths are stacks with tied gates.
      - disturb bench prints ``backstop_margin_ps`` at every corner and sample
-     - Nominal 710 to 960 ps behind the detector over the five corners.
+     - Nominal 690 to 929 ps behind the detector over the five corners.
    * - R10
      - Without KLU the benches take about 106 minutes of CI.
      - serious
@@ -96,7 +96,7 @@ The plan was reviewed before any design work by reading and arithmetic. The tabl
      - lesser
      - The disturb bench prints the victim's lowest high node.
      - disturb bench ``victim_min_mv``
-     - Nominal 1059 mV or more over the five corners.
+     - Nominal 1052 mV or more over the five corners.
    * - L2
      - The write budget equalled the specification's limit.
      - lesser
@@ -137,7 +137,7 @@ The second review worked four cases through the plan. Each is listed with what w
      - macro bench, rows ``function_typ`` and ``function``: 0 wrong bits at typ.
    * - 4
      - A host may change the address on the CLK edge that raises READY while the write wordline is still falling.
-     - ADDR_A, ADDR_B and WDATA must be held until the first rising CLK edge after READY rises (README, section 2). The next operation's wordline starts a count after that edge.
+     - ADDR_A, ADDR_B and WDATA must be held until the first rising CLK edge after READY rises (README, section 5). The next operation's wordline starts a count after that edge.
      - The macro bench changes addresses and data 1 ns after the operation's first edge, inside the contract.
 
 3 Budgets found wrong
@@ -155,13 +155,13 @@ The following budgets of the plan were missed in the first whole-macro runs.
      - Cause
    * - one-cell drop at SET
      - 240 to 450 mV
-     - 679 mV, macro at typ
-     - STOP reaches SET through the latch, an inverter and a buffer across 32 amplifier tails; the replica's own drop is small.
+     - 548 mV, macro at typ
+     - Most of the drop builds up between the timing bitline's crossing and SET; SET is now taken from the detector and RWL rises with the data wordlines, which brought it down from 679 mV.
    * - low-power current at 1e6 operations/s
      - 2.8 uA
-     - 11.8 uA at typ
-     - under analysis, see doc/notes
+     - 5.0 uA at typ
+     - SET overlapped the amplifier precharge (11.8 uA before the fix); the amplifiers' internal nodes, the latches and the control lines take more than the plan allowed.
    * - standby at fast
      - 1.1 uA
-     - 2.0 uA
+     - 1.80 uA
      - long-channel NMOS leak more than short ones in this kit (0.3/1.2 um access about 2 nA at fast), and the output latches and wordline drivers use minimum-length PMOS.

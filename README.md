@@ -50,7 +50,40 @@ The blocks are listed below, one subcircuit to a file under circuits/.
 
 Wire loads that are not drawn yet are estimated in circuits/wires.sp, beside the blocks they load. The row decoder and the top level are regular, so scripts/gen_netlists.py types them out; the other subcircuits are hand-written.
 
-## 2 Ports
+## 2 Results
+
+RESULTS_TABLE
+
+## 3 Use
+
+The macro bench at the typical corner (writes, reads and computes in both modes, about 11 minutes on one core):
+
+```
+make sim BENCH=macro CORNER=typ
+```
+
+The whole check that CI runs (build, tests, `signoff run signoff/logram.toml`, open items):
+
+```
+bash .ci/run
+```
+
+`.ci/run` installs the Python packages the tests use and calls `make check`, which is the project's test command. Other benches run the same way as the macro bench (BENCH is one of macro, write, offset, disturb, lp_current, standby, ratio, decoder, sequencer).
+
+## 4 Tools
+
+The project needs the tools below, all on PATH, and the IHP SG13G2 kit under $PDK_ROOT (default /opt/pdk).
+
+| Tool | Use |
+|---|---|
+| signoff | the project's sign-off: runs every bench at its corners and holds each figure to its limit; only a last line of SIGNOFF PASS is signed off |
+| ngspice 45 with the kit's OSDI models | all transistor benches, with KLU |
+| Yosys with read_slang | synthesis of the sequencer to sg13g2 cells |
+| Icarus Verilog | the sequencer's reset test, on the RTL and on the gate netlist |
+| Python 3 with pytest and NumPy | netlist and bench generators, sizing tables, tests |
+| GNU Make, Git | build and drift checks of the generated netlists |
+
+## 5 Ports
 
 The macro's ports are listed below. OP and MODE are captured on the rising CLK edge that starts an operation. ADDR_A, ADDR_B and WDATA are not registered: the host must hold them from that edge until the first rising CLK edge after READY has risen. The edge that raises READY also ends the write wordline, and the wordline falls only after the decoder and driver delays, so an address changed on that edge could pulse a second row while the write drivers are on.
 
@@ -67,7 +100,7 @@ The macro's ports are listed below. OP and MODE are captured on the rising CLK e
 | READY | output | high while a new operation can be taken |
 | VDD, VSS | supply | 1.08 to 1.32 V |
 
-## 3 Operation
+## 6 Operation
 
 The sequencer steps a three-bit Johnson count, so each phase is the exclusive OR of two neighbouring bits and no decode can glitch. The bitlines, reference lines and timing bitline are precharged and equalised only at the start of an operation and float afterwards and between operations. WE rises only after PRE_N has risen. SET is STOP gated by RWL_EN, so it never fires in a write and always falls before the next precharge. The phases of one operation are given below.
 
@@ -78,39 +111,6 @@ The sequencer steps a three-bit Johnson count, so each phase is the exclusive OR
 | write wordline length | 1 count | half a count |
 | READY high, results held | from count 2 | from count 1 |
 | operations as tested | every 4 counts (20 ns), and two computes 3 counts apart (15 ns) | every 4 counts (1 MHz) |
-
-## 4 Results
-
-RESULTS_TABLE
-
-## 5 Use
-
-The macro bench at the typical corner (writes, reads and computes in both modes, about 15 minutes on one core):
-
-```
-make sim BENCH=macro CORNER=typ
-```
-
-The whole check that CI runs (build, tests, `signoff run signoff/logram.toml`, open items):
-
-```
-bash .ci/run
-```
-
-`.ci/run` installs the Python packages the tests use and calls `make check`, which is the project's test command. Other benches run the same way as the macro bench (BENCH is one of macro, write, offset, disturb, lp_current, standby, ratio, decoder, sequencer).
-
-## 6 Tools
-
-The project needs the tools below, all on PATH, and the IHP SG13G2 kit under $PDK_ROOT (default /opt/pdk).
-
-| Tool | Use |
-|---|---|
-| signoff | the project's sign-off: runs every bench at its corners and holds each figure to its limit; only a last line of SIGNOFF PASS is signed off |
-| ngspice 45 with the kit's OSDI models | all transistor benches, with KLU |
-| Yosys with read_slang | synthesis of the sequencer to sg13g2 cells |
-| Icarus Verilog | the sequencer's reset test, on the RTL and on the gate netlist |
-| Python 3 with pytest and NumPy | netlist and bench generators, sizing tables, tests |
-| GNU Make, Git | build and drift checks of the generated netlists |
 
 ## 7 Open items
 

@@ -6,8 +6,8 @@ The plan budgets the drop of a bitline pulled by one cell at 240 to 450 mV when 
 
 ## Cause
 
-A cell moves its bitline by about 1 mV/ps, and most of the drop builds up after the timing bitline has crossed the detector's threshold. In a short 16-column run at typ the detector switched 80 ps after the crossing, stop_n fell 80 ps later, and SET then passes a gate and the sg13g2_buf_8 driver into 32 amplifier tails and 10 fF of wire. RWL also rises about 85 ps after the data wordlines, because the sequencer makes RWL_EN from WL_EN with one more gate. The timing bitline carries one bitline's junctions (one line_load and one precharge device) rather than the planned 1.6 times a bitline's load, because added load there would only delay the crossing and add to the drop.
+A cell moves its bitline by about 1 mV/ps, and most of the drop builds up after the timing bitline has crossed the detector's threshold. In a short 16-column run at typ the detector switched 80 ps after the crossing, stop_n fell 80 ps later, and SET then passes a gate and the sg13g2_buf_8 driver into 32 amplifier tails and 10 fF of wire. In the low-power bench RWL rose 120 ps after the data wordlines, because the sequencer's RWL_EN comes out of a sg13g2_a21oi_1, whose rising edge is slower than that of the inverter that drives WL_EN. The timing bitline carries one bitline's junctions (one line_load and one precharge device) rather than the planned 1.6 times a bitline's load, because added load there would only delay the crossing and add to the drop.
 
 ## Fix
 
-Not fixed yet. The separation from the reference at SET is at least 212 mV at every corner, so reads and computes are correct, and the disturb bench shows the victim's high node at 1.06 V or more. The extra swing costs precharge energy in every operation and narrows the disturb margin. The candidates are a SET driver fed from the detector rather than through the latch, RWL_EN raised with WL_EN, and a higher detector threshold.
+Two changes were made. SET is taken from the detector through one NOR gate and a sg13g2_inv_8, beside the STOP latch rather than behind it, and RWL is gated by the same WLG edge as the data wordlines, selected by a SENSE level that the sequencer sets before WL_EN rises. The drop in the macro bench at typ fell from 679 mV to 595 mV and then to 548 mV, and the disturb bench reads 397 to 470 mV over the five corners. The separation from the reference at SET is at least 202 mV at every corner, so reads and computes are correct, and the victim's high node stays at 1.05 V or more. The macro-level drop is still above the budget and stays listed. The remaining candidates are a higher detector threshold and a lighter STOP load on the detector.

@@ -22,4 +22,4 @@ Long NMOS devices leak more than short ones in this kit: at the fast corner an o
 
 ## Fix
 
-The line load now leaks through a 0.6 um PMOS, with the rest of its junction on a device whose source is the line, and the output latches' feedback PMOS devices are 0.30/0.20 um. Together these take about 0.18 uA off a column-level estimate of the macro. The remaining excess needs the wordline drivers' and precharge devices' pull-ups at a longer length and a review of the sequencer's cells, which belong with the corner work. Until then the standby row stays on the pending list with its measured figure.
+The line load now leaks through a 0.6 um PMOS, with the rest of its junction on a device whose source is the line, and the output latches' feedback PMOS devices are 0.30/0.20 um. Together they took about 0.18 uA off a column-level estimate, and the standby bench now reads 1.80 uA at the fast corner. The remaining excess needs the wordline drivers' and precharge devices' pull-ups at a longer length and a review of the sequencer's cells, which belong with the corner work. Until then the standby row stays on the pending list with its measured figure.
