@@ -11,7 +11,7 @@ SEQUENCER_PORTS := clk rst_n mode op1 op0 pre_n sa_pre_n wl_en rwl_en we cmp sen
 BENCH           ?= macro
 CORNER          ?= typ
 
-.PHONY: all build sequencer netlists benches sizing test sim check clean
+.PHONY: all build sequencer netlists benches sizing test sim check results clean
 
 all: build
 
@@ -65,10 +65,14 @@ test: sequencer
 sim: build
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+# The open items are printed whatever the verdict, and the verdict's exit
+# status is kept.
 check: build test
-	signoff run $(CONFIG)
-	@echo "Open items (signoff/pending):"
-	@cat signoff/pending
+	@signoff run $(CONFIG); status=$$?; \
+	  echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+results:
+	$(PYTHON) scripts/results_table.py
 
 clean:
 	rm -rf build

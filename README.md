@@ -52,7 +52,40 @@ Wire loads that are not drawn yet are estimated in circuits/wires.sp, beside the
 
 ## 2 Results
 
-RESULTS_TABLE
+The table below holds every row of the sign-off configuration as the CI run of 2026-12-24 (`bash .ci/run` on a clean clone, `signoff run signoff/logram.toml`, verdict SIGNOFF OPEN) measured it. Least, typical and greatest are taken over the row's corners, and over its 30 fixed-seed samples at each corner for the mismatch rows (sense_offset gives the sigma at each corner). Every figure comes from the schematic with estimated wire loads, since no block is drawn yet. The table is printed by scripts/results_table.py from that run's spec/values.csv (`make results`).
+
+| Row | Limit | Least | Typical | Greatest | Unit | Netlist | State |
+|---|---|---|---|---|---|---|---|
+| function_typ | at most 0 | 0 | 0 | 0 | bits | schematic | met |
+| function | at most 0 | 0 | 0 | 0 | bits | schematic | met |
+| compute_20ns | at most 0 | 0 | 0 | 0 | bits | schematic | met |
+| write_far | at most 2 | 0.2813 | 0.3262 | 0.4522 | ns | schematic | met |
+| sense_offset | at most 15 | 5.596 | 6.867 | 8.428 | mV | schematic | met |
+| no_flip | at most 0 | 0 |  | 0 | cells | schematic | met |
+| lp_current | at most 4 | 5.008 | 5.008 | 5.008 | uA | schematic | missed |
+| standby | at most 1.5 | 1.802 |  | 1.802 | uA | schematic | missed |
+| model_agreement | at most 15 | | | | % | | not measured |
+| compute_15ns | at most 0 | 0 | 0 | 0 | bits | schematic | met (stretch) |
+| lp_current_2ua | at most 2 | 5.008 | 5.008 | 5.008 | uA | schematic | missed (stretch) |
+| sequencer_bench | at most 0 | | | | checks | | not measured |
+| sequencer_reset | at most 0 | 0 | 0 | 0 | outputs | configured | met |
+| flow_routed | at most 0 | | | | markers | | not measured |
+| flow_setup | at least 0 | | | | ns | | not measured |
+| flow_hold | at least 0 | | | | ns | | not measured |
+| decoder_map | at most 0 | 0 | 0 | 0 | lines | schematic | met |
+| write_stop_clear | at most 0 | 0 | 0 | 0 | events | schematic | met |
+| reference_ratio | at least 0.45, at most 0.55 | 0.4778 | 0.5019 | 0.5218 |  | schematic | met |
+
+The last three rows are the project's own: the decoder map, STOP staying clear in a write, and the reference ratio. The unmet and unmeasured rows are on the pending list (section 7). Other figures of the same run are given below: the macro bench's at its five corners without mismatch, and the disturb bench's worst sample at each of its four corners, as a range over those corners.
+
+| Figure | Least | Typical | Greatest | Unit | Bench |
+|---|---|---|---|---|---|
+| one-cell drop at SET | 501 | 548 | 578 | mV | macro |
+| separation of a line pulled by one cell from its reference at SET | 302 | 340 | 362 | mV | macro |
+| separation of an unpulled line from its reference at SET | 211 | 231 | 244 | mV | macro |
+| separation at SET, worst of 30 samples | 169 | | 220 | mV | disturb |
+| victim cell's high node, worst of 30 samples | 1033 | | 1269 | mV | disturb |
+| backstop behind the detector, worst of 30 samples | 680 | | 903 | ps | disturb |
 
 ## 3 Use
 
