@@ -7,7 +7,7 @@ Design review
 1 Findings of the first review
 ------------------------------
 
-The plan was reviewed before any design work by reading and arithmetic. The table below keeps each finding with its failing case, its severity, the fix, the test or run that covers it, and its result in the typical-corner runs made for the first whole macro (``signoff sim`` on one bench at a time). Figures marked nominal come from runs without mismatch.
+The plan was reviewed before any design work by reading and arithmetic. The table below keeps each finding with its failing case, its severity, the fix, the test or run that covers it, and its result in the first whole-macro runs (``signoff sim`` on one bench at a time, and the CI run named in the README). Figures marked nominal come from runs without mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -36,13 +36,13 @@ The plan was reviewed before any design work by reading and arithmetic. The tabl
      - serious
      - Separation of at least 6 combined sigma (about 120 mV); one-cell drop 240 to 450 mV.
      - disturb bench, 30 samples at four corners, prints ``separation_mv``
-     - Nominal 202 to 272 mV over the corners; the mismatch run is part of CI.
+     - At least 169 mV over 30 samples at each of slow, fast, sf and fs (fast is the least); nominal 202 to 272 mV.
    * - R4
      - A shared reference takes two SET kicks and both AND and NOR can read 1 on a mixed pair.
      - serious
      - Two reference lines per column (REF_AND, REF_NOR), each with one half path and one amplifier gate.
      - macro bench, row ``compute_20ns`` at five corners, mixed pairs in every group of four columns
-     - 0 wrong bits at typ.
+     - 0 wrong bits at all five corners.
    * - R5
      - Coupling between neighbouring lines takes up to 63 mV of separation.
      - serious
@@ -60,7 +60,7 @@ The plan was reviewed before any design work by reading and arithmetic. The tabl
      - serious
      - Three latches per column: AND and NOR loaded on computes, RDATA on reads.
      - macro bench checks every held output after each operation
-     - 0 wrong bits at typ.
+     - 0 wrong bits at all five corners.
    * - R8
      - A floating timing bitline into a static gate draws 10 to 20 uA in standby.
      - serious
@@ -72,13 +72,13 @@ The plan was reviewed before any design work by reading and arithmetic. The tabl
      - serious
      - Backstop delay chain of four delay cells from RWL_EN; replica paths are stacks with tied gates.
      - disturb bench prints ``backstop_margin_ps`` at every corner and sample
-     - Nominal 690 to 929 ps behind the detector over the five corners.
+     - At least 680 ps behind the detector over 30 samples at each of four corners; nominal 690 to 929 ps.
    * - R10
      - Without KLU the benches take about 106 minutes of CI.
      - serious
      - KLU, preloaded cells and latches, a maximum step given to every long transient.
      - CI wall time and the CPU time of each bench
-     - See the project's closing figures in the README.
+     - The clean-clone CI run named in the README took 18.6 minutes on 8 cores and 95 CPU minutes: macro 46 (five corners), disturb 28 (120 samples), offset 8.5 (90 samples), low-power current 8.1, decoder 2.8, standby 1.6, write 0.9.
    * - R11
      - The stretch computes counted in the function figure would let a stretch row fail binding rows.
      - serious
@@ -96,19 +96,19 @@ The plan was reviewed before any design work by reading and arithmetic. The tabl
      - lesser
      - The disturb bench prints the victim's lowest high node.
      - disturb bench ``victim_min_mv``
-     - Nominal 1052 mV or more over the five corners.
+     - At least 1033 mV over 30 samples at each of four corners; no cell flipped.
    * - L2
      - The write budget equalled the specification's limit.
      - lesser
      - 1.5 ns at slow and sf on the schematic; WE rises only after PRE_N.
      - write bench, row ``write_far``
-     - 0.33 ns at typ.
+     - 0.28 to 0.45 ns over the five corners.
    * - L3
      - The precharge must restore 1.32 V at fast.
      - lesser
      - Precharge sized for a full swing in half a fast count.
      - macro bench at fast
-     - Runs in CI.
+     - 0 wrong bits at fast.
 
 2 Cases of the second review
 ----------------------------
