@@ -33,11 +33,10 @@ XDSET  set       set_n   vdd  0  sg13g2_inv_8
 XST3   stop3   stop_n  vdd  0  sg13g2_inv_4
 XSTR   stop_r  stop_n  vdd  0  sg13g2_inv_2
 XWG    wlg     q_wl    vdd  0  sg13g2_buf_4
-XRG    rwlg    q_rwl   vdd  0  sg13g2_buf_4
 XHI    hi      vdd     0       sg13g2_tiehi
 XWN14  wl14_n  wlg     hi   vdd  0  sg13g2_nand2_1
 XWN15  wl15_n  wlg     hi   vdd  0  sg13g2_nand2_1
-XRN    rwl_n   rwlg    hi   vdd  0  sg13g2_nand2_1
+XRN    rwl_n   hi      wlg  vdd  0  sg13g2_nand2_1
 XWD14  wl14_n  stop3   wl14  vdd  0  wl_driver
 XWD15  wl15_n  stop3   wl15  vdd  0  wl_driver
 XRD    rwl_n   stop_r  rwl   vdd  0  wl_driver

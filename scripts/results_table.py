@@ -55,11 +55,7 @@ def table(spec_rows, values):
             continue
         numbers = [v for _, v, _ in got]
         typical = [v for where, v, _ in got if where.split(",")[0].split(" ")[0] == "typ"]
-        if row.get("statistic"):
-            worst = max(numbers) if "max" in row else min(numbers)
-            state = "met" if met(row, worst) else "missed"
-        else:
-            state = "met" if all(met(row, v) for v in numbers) else "missed"
+        state = "met" if all(met(row, v) for v in numbers) else "missed"
         if row.get("stretch"):
             state += " (stretch)"
         netlist = sorted({n for _, _, n in got})

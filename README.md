@@ -89,7 +89,7 @@ The last three rows are the project's own: the decoder map, STOP staying clear i
 
 ## 3 Use
 
-The macro bench at the typical corner (writes, reads and computes in both modes, about 11 minutes on one core):
+The macro bench at the typical corner (writes, reads and computes in both modes; about 10 minutes of one core at each corner in the CI run of section 2):
 
 ```
 make sim BENCH=macro CORNER=typ
