@@ -78,7 +78,9 @@ CPRE   pre_n 0  10f
 save v(vdd) v(xca.xc14.q) v(xca.xc14.qb) v(xca.xc15.q) v(xca.xc15.qb) v(xcb.xc14.q) v(xcb.xc14.qb)
 + v(xcb.xc15.q) v(xcb.xc15.qb) v(set) v(bla) v(blba) v(raa) v(rna) v(blb) v(blbb) v(rab) v(rnb)
 + v(xtim.bk) v(xtim.xrc.det) v(anda) v(nora) v(andb) v(norb)
-tran 200p 52n
+* Step held to 100 ps. At 200 ps one slow-corner sample stopped with
+* 'timestep too small' at 2.3 ns, in a stretch where no node moves.
+tran 100p 52n
 meas tran vsup find v(vdd) at=1n
 
 * stored bits after both operations

@@ -6,7 +6,7 @@ Every block uses sg13_lv devices on one supply of 1.08 to 1.32 V, from 0 to 70 C
 
 ## 1 Design
 
-The block diagram below shows the macro. A timing bitline with four replica read paths stands in for the array: when it crosses its detector's threshold, the STOP latch ends the wordlines and fires SET in the 32 sense amplifiers. A delay chain started by RWL_EN sets STOP if the replica does not.
+The block diagram below shows the macro. A timing bitline with four replica read paths stands in for the array: when it crosses its detector's threshold, the detector fires SET in the 32 sense amplifiers and sets the STOP latch, which ends the wordlines. A delay chain started by RWL_EN does both if the replica does not.
 
 ```
             ADDR_A ADDR_B WDATA       OP MODE RST_N CLK
@@ -135,7 +135,7 @@ The macro's ports are listed below. OP and MODE are captured on the rising CLK e
 
 ## 6 Operation
 
-The sequencer steps a three-bit Johnson count, so each phase is the exclusive OR of two neighbouring bits and no decode can glitch. The bitlines, reference lines and timing bitline are precharged and equalised only at the start of an operation and float afterwards and between operations. WE rises only after PRE_N has risen. SET is STOP gated by RWL_EN, so it never fires in a write and always falls before the next precharge. The phases of one operation are given below.
+The sequencer steps a three-bit Johnson count, so each phase is the exclusive OR of two neighbouring bits and no decode can glitch. The bitlines, reference lines and timing bitline are precharged and equalised only at the start of an operation and float afterwards and between operations. WE rises only after PRE_N has risen. SET is taken from the detector and the backstop, both gated by RWL_EN, so it never fires in a write and always falls before the next precharge. The phases of one operation are given below.
 
 | Step | Fast mode (5 ns count) | Low-power mode (250 ns count) |
 |---|---|---|
