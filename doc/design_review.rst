@@ -36,7 +36,7 @@ The plan was reviewed before any design work by reading and arithmetic. The tabl
      - serious
      - Separation of at least 6 combined sigma (about 120 mV); one-cell drop 240 to 450 mV.
      - disturb bench, 30 samples at four corners, prints ``separation_mv``
-     - At least 169 mV over 30 samples at each of slow, fast, sf and fs (fast is the least); nominal 202 to 272 mV.
+     - At least 161 mV over 30 samples at each of slow, fast, sf and fs (fast is the least); nominal 202 to 272 mV.
    * - R4
      - A shared reference takes two SET kicks and both AND and NOR can read 1 on a mixed pair.
      - serious
@@ -72,13 +72,13 @@ The plan was reviewed before any design work by reading and arithmetic. The tabl
      - serious
      - Backstop delay chain of four delay cells from RWL_EN; replica paths are stacks with tied gates.
      - disturb bench prints ``backstop_margin_ps`` at every corner and sample
-     - At least 680 ps behind the detector over 30 samples at each of four corners; nominal 690 to 929 ps.
+     - At least 666 ps behind the detector over 30 samples at each of four corners; nominal 690 to 929 ps.
    * - R10
      - Without KLU the benches take about 106 minutes of CI.
      - serious
      - KLU, preloaded cells and latches, a maximum step given to every long transient.
      - CI wall time and the CPU time of each bench
-     - The clean-clone CI run named in the README took 18.6 minutes on 8 cores and 95 CPU minutes: macro 46 (five corners), disturb 28 (120 samples), offset 8.5 (90 samples), low-power current 8.1, decoder 2.8, standby 1.6, write 0.9.
+     - The clean-clone CI run named in the README took 19.3 minutes on 8 cores and 99 CPU minutes: macro 47 (five corners), disturb 31 (120 samples), offset 7.8 (90 samples), low-power current 8.3, decoder 2.8, standby 1.6, write 0.8.
    * - R11
      - The stretch computes counted in the function figure would let a stretch row fail binding rows.
      - serious
@@ -96,7 +96,7 @@ The plan was reviewed before any design work by reading and arithmetic. The tabl
      - lesser
      - The disturb bench prints the victim's lowest high node.
      - disturb bench ``victim_min_mv``
-     - At least 1033 mV over 30 samples at each of four corners; no cell flipped.
+     - At least 1041 mV over 30 samples at each of four corners; no cell flipped.
    * - L2
      - The write budget equalled the specification's limit.
      - lesser

@@ -83,9 +83,9 @@ The last three rows are the project's own: the decoder map, STOP staying clear i
 | one-cell drop at SET | 501 | 548 | 578 | mV | macro |
 | separation of a line pulled by one cell from its reference at SET | 302 | 340 | 362 | mV | macro |
 | separation of an unpulled line from its reference at SET | 211 | 231 | 244 | mV | macro |
-| separation at SET, worst of 30 samples | 169 | | 220 | mV | disturb |
-| victim cell's high node, worst of 30 samples | 1033 | | 1269 | mV | disturb |
-| backstop behind the detector, worst of 30 samples | 680 | | 903 | ps | disturb |
+| separation at SET, worst of 30 samples | 161 | | 210 | mV | disturb |
+| victim cell's high node, worst of 30 samples | 1041 | | 1275 | mV | disturb |
+| backstop behind the detector, worst of 30 samples | 666 | | 873 | ps | disturb |
 
 ## 3 Use
 
