@@ -24,7 +24,7 @@ The plan was reviewed before any design work by reading and arithmetic. The tabl
      - serious
      - The timing bitline carries a bitline's junctions (one line_load and one precharge device). The planned extra load (1.6 C_BL) was left out, because the delay from the detector to SET already adds more than the planned drop.
      - macro bench (``drop_mv``, ``sep_low_mv``, ``sep_high_mv``), disturb bench (``drop_mv``, ``separation_mv``) at every corner
-     - Drop 548 mV at typ in the macro bench, above the 450 mV budget, and 397 to 470 mV over the five corners in the disturb bench; separation at least 202 mV. Listed as open.
+     - Drop 548 mV at typ in the macro bench, above the 450 mV budget, and 386 to 456 mV over the five corners in the disturb bench; separation at least 191 mV. Listed as open.
    * - R2
      - A reference path of twice the access length carries 0.55 to 0.72 of a cell's current.
      - serious
@@ -36,7 +36,7 @@ The plan was reviewed before any design work by reading and arithmetic. The tabl
      - serious
      - Separation of at least 6 combined sigma (about 120 mV); one-cell drop 240 to 450 mV.
      - disturb bench, 30 samples at four corners, prints ``separation_mv``
-     - At least 161 mV over 30 samples at each of slow, fast, sf and fs (fast is the least); nominal 202 to 272 mV.
+     - At least 161 mV over 30 samples at each of slow, fast, sf and fs (fast is the least); nominal 191 to 259 mV.
    * - R4
      - A shared reference takes two SET kicks and both AND and NOR can read 1 on a mixed pair.
      - serious
@@ -72,7 +72,7 @@ The plan was reviewed before any design work by reading and arithmetic. The tabl
      - serious
      - Backstop delay chain of four delay cells from RWL_EN; replica paths are stacks with tied gates.
      - disturb bench prints ``backstop_margin_ps`` at every corner and sample
-     - At least 666 ps behind the detector over 30 samples at each of four corners; nominal 690 to 929 ps.
+     - At least 666 ps behind the detector over 30 samples at each of four corners; nominal 678 to 904 ps.
    * - R10
      - Without KLU the benches take about 106 minutes of CI.
      - serious

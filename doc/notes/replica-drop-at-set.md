@@ -10,4 +10,4 @@ A cell moves its bitline by about 1 mV/ps, and most of the drop builds up after 
 
 ## Fix
 
-Two changes were made. SET is taken from the detector through one NOR gate and a sg13g2_inv_8, beside the STOP latch rather than behind it, and RWL is gated by the same WLG edge as the data wordlines, selected by a SENSE level that the sequencer sets before WL_EN rises. The drop in the macro bench at typ fell from 679 mV to 595 mV and then to 548 mV, and the disturb bench reads 397 to 470 mV over the five corners. The separation from the reference at SET is at least 202 mV at every corner, so reads and computes are correct, and the victim's high node stays at 1.05 V or more. The macro-level drop is still above the budget and stays listed. The remaining candidates are a higher detector threshold and a lighter STOP load on the detector.
+Two changes were made. SET is taken from the detector through one NOR gate and a sg13g2_inv_8, beside the STOP latch rather than behind it, and RWL is gated by the same WLG edge as the data wordlines, selected by a SENSE level that the sequencer sets before WL_EN rises. The drop in the macro bench at typ fell from 679 mV to 595 mV and then to 548 mV, and the disturb bench reads 386 to 456 mV over the five corners. The separation from the reference at SET is at least 191 mV at every corner without mismatch, so reads and computes are correct, and the victim's high node stays at 1.05 V or more. The macro-level drop is still above the budget and stays listed. The remaining candidates are a higher detector threshold and a lighter STOP load on the detector.
