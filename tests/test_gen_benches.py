@@ -85,6 +85,14 @@ def test_pwl_of_no_change_is_a_flat_low_level():
     assert generator.pwl([]) == "0 0 1n 0"
 
 
+def test_pwl_change_at_zero_sets_the_start_level_once():
+    text = generator.pwl([(0.0, 1), (560.0, 0)])
+    assert text.startswith("0 {1*vdd} 560.000n")
+    times = [0.0] + [float(x[:-1]) for x in re.findall(r"(\d+\.\d+n)", text)]
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    assert generator.pwl([(0.0, 1)]) == "0 {1*vdd} 1n {vdd}"
+
+
 def test_clock_has_a_rise_and_a_fall_per_edge():
     text = generator.clock_pwl([5.0, 10.0], [5.0, 5.0])
     assert text.count("{vdd}") == 4
