@@ -11,7 +11,7 @@ SEQUENCER_PORTS := clk rst_n mode op1 op0 pre_n sa_pre_n wl_en rwl_en we cmp sen
 BENCH           ?= macro
 CORNER          ?= typ
 
-.PHONY: all build sequencer netlists benches sizing test sim check results clean
+.PHONY: all build sequencer netlists benches sizing test sim check results crossings clean
 
 all: build
 
@@ -73,6 +73,10 @@ check: build test
 
 results:
 	$(PYTHON) scripts/results_table.py
+
+# Block benches at the range's crossings, outside CI; writes doc/crossings.rst
+crossings: build
+	$(PYTHON) scripts/crossings.py
 
 clean:
 	rm -rf build

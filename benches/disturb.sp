@@ -53,8 +53,8 @@ XWA  bla blba raa rna 0 column_wires
 XWB  blb blbb rab rnb 0 column_wires
 
 * loads of the fourteen columns left out, and wire
-XL14   wl14  0  row_load
-XL15   wl15  0  row_load
+XL14   wl14  vdd  0  row_load
+XL15   wl15  vdd  0  row_load
 XLR    rwl   0  rwl_load
 CW14   wl14  0  10f
 CW15   wl15  0  10f
