@@ -118,7 +118,7 @@ The project needs the tools below, all on PATH, and the IHP SG13G2 kit under $PD
 
 ## 5 Ports
 
-The macro's ports are listed below. OP and MODE are captured on the rising CLK edge that starts an operation. ADDR_A, ADDR_B and WDATA are not registered: the host must hold them from that edge until the first rising CLK edge after READY has risen. The edge that raises READY also ends the write wordline, and the wordline falls only after the decoder and driver delays, so an address changed on that edge could pulse a second row while the write drivers are on.
+The macro's ports are listed below. OP and MODE are captured on the rising CLK edge that starts an operation. An OP held at a non-zero code starts the same operation again at every edge on which READY is high, so a compute held over eight fast counts runs three computes 15 ns apart. ADDR_A, ADDR_B and WDATA are not registered: the host must hold them from that edge until the first rising CLK edge after READY has risen. The edge that raises READY also ends the write wordline, and the wordline falls only after the decoder and driver delays, so an address changed on that edge could pulse a second row while the write drivers are on.
 
 | Port | Direction | Function |
 |---|---|---|
