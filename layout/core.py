@@ -1,0 +1,427 @@
+#!/usr/bin/env python3
+#------------------------------------------------------------------------------
+# core.py  draws the bit column and the timing column
+#------------------------------------------------------------------------------
+import argparse
+import pathlib
+import re
+import sys
+
+import gdstk
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CIRCUITS = ROOT / "circuits"
+
+#------------------------------------------------------------------------------
+# Kit layers (sg13g2.map), lengths in nm
+#------------------------------------------------------------------------------
+
+ACTIV   = (1, 0)
+GATPOLY = (5, 0)
+CONT    = (6, 0)
+METAL1  = (8, 0)
+PSD     = (14, 0)
+VIA1    = (19, 0)
+METAL2  = (10, 0)
+VIA2    = (29, 0)
+METAL3  = (30, 0)
+NWELL   = (31, 0)
+PIN     = 2
+TEXT    = 25
+
+CUT         = 160   # contact side
+VIA         = 190   # Via1 and Via2 side
+CUT_GATE    = 150   # contact to gate edge, above Cnt.f so the dogbone clears Gat.d
+ACTIV_CUT   = 70    # Activ around a contact
+ENDCAP      = 50    # metal beyond a cut
+POLY_CAP    = 180   # gate end cap
+STUB        = 200   # Metal2 riser width
+STUB_GAP    = 410   # riser centre to riser centre within a device
+DEVICE_GAP  = 500   # riser centre to riser centre between devices
+TRACK       = 200   # Metal3 track width
+TRACK_PITCH = 440
+TRACK_GAP   = 520   # riser to riser across a break in a track row
+BUS         = 280   # Metal2 column line width
+BUS_PITCH   = 560
+STRIPE_GAP  = 700
+TAP         = 360   # tap Activ side
+TAP_EVERY   = 12000 # substrate tie spacing, below LU.b's 20 um
+WELL_MARGIN = 400   # NWell around P+ Activ and the N+ tie
+PSD_MARGIN  = 300   # pSD around a PMOS gate, pSD.i
+
+MODELS = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
+
+#------------------------------------------------------------------------------
+# Netlist reading
+#------------------------------------------------------------------------------
+
+
+def si(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    match = re.fullmatch(r"([-+.\deE]+)([fpnum]?)", text.lower())
+    return float(match.group(1)) * scale.get(match.group(2), 1.0)
+
+
+def read_subckts(paths):
+    subckts = {}
+    for path in paths:
+        lines = []
+        for raw in pathlib.Path(path).read_text().splitlines():
+            line = raw.split("$")[0].rstrip()
+            if not line.strip() or line.lstrip().startswith("*"):
+                continue
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            else:
+                lines.append(line)
+        current = None
+        for line in lines:
+            words = line.split()
+            head = words[0].lower()
+            if head == ".subckt":
+                current = subckts[words[1]] = {"ports": words[2:], "parts": []}
+            elif head == ".ends":
+                current = None
+            elif current is not None and head.startswith("x"):
+                nodes = [word for word in words[1:] if "=" not in word]
+                params = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+                current["parts"].append({"name": words[0], "model": nodes[-1], "nodes": nodes[:-1], "params": params})
+    return subckts
+
+
+def flatten(subckts, name, nets, prefix=""):
+    """Devices and kit cells of one subcircuit, with nets named from the level above."""
+    body = subckts[name]
+    local = dict(zip(body["ports"], nets))
+    found = []
+    for part in body["parts"]:
+        mapped = [local.get(node, f"{prefix}{node}") for node in part["nodes"]]
+        path = f"{prefix}{part['name'].lower()}"
+        if part["model"] in MODELS:
+            drain, gate, source, bulk = mapped
+            found.append({"name": path, "kind": MODELS[part["model"]], "d": drain, "g": gate, "s": source, "b": bulk,
+                          "w": round(si(part["params"]["w"]) * 1e9), "l": round(si(part["params"]["l"]) * 1e9)})
+        elif part["model"] in subckts:
+            found += flatten(subckts, part["model"], mapped, path + "_")
+        else:
+            found.append({"name": path, "kind": "cell", "model": part["model"], "nets": mapped})
+    return found
+
+
+def pick(devices, *names):
+    """Devices whose path starts with one of the instance names."""
+    wanted = [name.lower() for name in names]
+    return [device for device in devices if any(device["name"] == w or device["name"].startswith(w + "_") for w in wanted)]
+
+
+def split(device, fingers):
+    width = device["w"] // fingers // 10 * 10
+    return [dict(device, name=f"{device['name']}_f{k}", w=width) for k in range(fingers)]
+
+
+def dummy(device):
+    rail = "vss" if device["kind"] == "n" else "vdd"
+    return dict(device, name=device["name"] + "_dummy", d=rail, g=rail, s=rail)
+
+
+#------------------------------------------------------------------------------
+# Drawing primitives
+#------------------------------------------------------------------------------
+
+
+class Canvas:
+    def __init__(self, name):
+        self.cell = gdstk.Cell(name)
+
+    def box(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((x0, x1))
+        y0, y1 = sorted((y0, y1))
+        self.cell.add(gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000), layer=layer[0], datatype=layer[1]))
+
+    def square(self, layer, x, y, side):
+        self.box(layer, x - side // 2, y - side // 2, x + side - side // 2, y + side - side // 2)
+
+    def label(self, layer, text, x, y):
+        self.cell.add(gdstk.Label(text, (x / 1000, y / 1000), layer=layer[0], texttype=TEXT))
+        self.box((layer[0], PIN), x - 90, y - 90, x + 90, y + 90)
+
+
+#------------------------------------------------------------------------------
+# One transistor: gate along y, source left, drain right, risers on Metal2
+#------------------------------------------------------------------------------
+
+
+def mos_frame(w, l):
+    """Extents and riser positions of a transistor whose gate starts at x = 0."""
+    top = max(w, CUT + 2 * ACTIV_CUT)
+    left_cut, right_cut = -CUT_GATE - CUT // 2, l + CUT_GATE + CUT // 2
+    left = min(left_cut, l // 2 - STUB_GAP)
+    right = max(right_cut, l // 2 + STUB_GAP)
+    edge = CUT_GATE + CUT + ACTIV_CUT
+    return {"top": top, "cuts": (left_cut, right_cut), "risers": (left, l // 2, right),
+            "x0": min(left - VIA // 2 - ENDCAP, -edge), "x1": max(right + VIA // 2 + ENDCAP, l + edge),
+            "gate_y": top + 385}
+
+
+def draw_mos(canvas, device, x):
+    """Draws the device with its gate at x; returns [(riser x, riser foot y, net)]."""
+    w, l = device["w"], device["l"]
+    frame = mos_frame(w, l)
+    top = frame["top"]
+    edge = CUT_GATE + CUT + ACTIV_CUT
+
+    # diffusion, with a dogbone under narrow gates
+    if w >= CUT + 2 * ACTIV_CUT:
+        canvas.box(ACTIV, x - edge, 0, x + l + edge, w)
+    else:
+        canvas.box(ACTIV, x - 80, 0, x + l + 80, w)
+        canvas.box(ACTIV, x - edge, 0, x - 80, top)
+        canvas.box(ACTIV, x + l + 80, 0, x + l + edge, top)
+
+    # gate and its contact
+    canvas.box(GATPOLY, x, -POLY_CAP, x + l, top + 235)
+    half = max(l, 300) // 2
+    canvas.box(GATPOLY, x + l // 2 - half, top + 235, x + l // 2 + half, top + 535)
+    canvas.square(CONT, x + l // 2, frame["gate_y"], CUT)
+    canvas.square(METAL1, x + l // 2, frame["gate_y"], 320)
+    canvas.square(VIA1, x + l // 2, frame["gate_y"], VIA)
+
+    # source and drain contact columns
+    count = max(1, (top - 2 * ACTIV_CUT + 180) // (CUT + 180))
+    span = count * CUT + (count - 1) * 180
+    first = (top - span) // 2 // 5 * 5
+    foot = first + CUT // 2
+    feet = []
+    for cut_x, riser_x, net in zip(frame["cuts"], frame["risers"][::2], (device["s"], device["d"])):
+        for k in range(count):
+            canvas.square(CONT, x + cut_x, first + CUT // 2 + k * (CUT + 180), CUT)
+        low = min(first - ENDCAP, foot - VIA // 2 - ENDCAP) - 100
+        high = max(first + span + ENDCAP, foot + VIA // 2 + ENDCAP)
+        canvas.box(METAL1, x + min(cut_x - CUT // 2 - ENDCAP, riser_x - VIA // 2 - ENDCAP), low,
+                   x + max(cut_x + CUT // 2 + ENDCAP, riser_x + VIA // 2 + ENDCAP), high)
+        canvas.square(VIA1, x + riser_x, foot, VIA)
+        feet.append((x + riser_x, foot - VIA // 2 - ENDCAP, net))
+    feet.insert(1, (x + l // 2, frame["gate_y"] - VIA // 2 - ENDCAP, device["g"]))
+    return feet
+
+
+def draw_tap(canvas, kind, x, net):
+    """A substrate tie (P+) or well tie (N+) centred on x; returns its riser."""
+    canvas.box(ACTIV, x - TAP // 2, 0, x + TAP // 2, TAP)
+    if kind == "ptap":
+        canvas.box(PSD, x - TAP // 2 - 100, -100, x + TAP // 2 + 100, TAP + 100)
+    canvas.square(CONT, x, TAP // 2, CUT)
+    canvas.square(METAL1, x, TAP // 2, 320)
+    canvas.square(VIA1, x, TAP // 2, VIA)
+    return [(x, TAP // 2 - VIA // 2 - ENDCAP, net)]
+
+
+#------------------------------------------------------------------------------
+# A stripe: one row of devices under a channel of Metal3 tracks
+#------------------------------------------------------------------------------
+
+
+def place_row(devices):
+    """Gate positions and group spans for NMOS then PMOS, with ties at the start of each group."""
+    order = [d for d in devices if d["kind"] == "n"] + [d for d in devices if d["kind"] == "p"]
+    items = []
+    cursor = 0            # right edge of the last item's extent
+    last_riser = -10**9
+    last_tie = -10**9
+    kind = None
+    for device in order:
+        if device["kind"] != kind:
+            if kind is not None:
+                cursor += 1000
+            tie = "ptap" if device["kind"] == "n" else "ntap"
+            centre = max(cursor + 300 + TAP // 2, last_riser + DEVICE_GAP)
+            items.append({"tie": tie, "x": centre})
+            last_riser, last_tie = centre, centre
+            cursor = centre + TAP // 2 + (300 if tie == "ptap" else 400)
+            kind = device["kind"]
+        elif kind == "n" and cursor - last_tie > TAP_EVERY:
+            centre = max(cursor + 300 + TAP // 2, last_riser + DEVICE_GAP)
+            items.append({"tie": "ptap", "x": centre})
+            last_riser, last_tie = centre, centre
+            cursor = centre + TAP // 2 + 300
+        frame = mos_frame(device["w"], device["l"])
+        x = max(cursor + 250 - frame["x0"], last_riser + DEVICE_GAP - frame["risers"][0])
+        x = (x + 4) // 5 * 5
+        items.append({"device": device, "x": x, "frame": frame})
+        cursor = x + frame["x1"]
+        last_riser = x + frame["risers"][2]
+    return items
+
+
+def pack_tracks(spans):
+    """Track row of each net, first fit by left end."""
+    rows, ends = {}, []
+    for net, (low, high) in sorted(spans.items(), key=lambda item: item[1]):
+        for row, end in enumerate(ends):
+            if low > end + TRACK_GAP:
+                rows[net], ends[row] = row, high
+                break
+        else:
+            rows[net] = len(ends)
+            ends.append(high)
+    return rows, len(ends)
+
+
+def draw_stripe(canvas, devices, base, buses):
+    """Draws one stripe at y = base; returns its top and the nets it reached."""
+    items = place_row(devices)
+    local = Canvas("stripe")
+    risers = []
+    for item in items:
+        if "tie" in item:
+            risers += draw_tap(local, item["tie"], item["x"], "vss" if item["tie"] == "ptap" else "vdd")
+        else:
+            risers += draw_mos(local, item["device"], item["x"])
+
+    # wells and implant over the PMOS group
+    pmos = [item for item in items if "device" in item and item["device"]["kind"] == "p"]
+    if pmos:
+        tie = [item for item in items if item.get("tie") == "ntap"][0]
+        left = min(item["x"] + item["frame"]["x0"] for item in pmos)
+        right = max(item["x"] + item["frame"]["x1"] for item in pmos)
+        height = max(item["frame"]["top"] for item in pmos)
+        local.box(PSD, left - PSD_MARGIN + 100, -PSD_MARGIN, right + PSD_MARGIN - 100, height + PSD_MARGIN)
+        local.box(NWELL, tie["x"] - TAP // 2 - WELL_MARGIN, -WELL_MARGIN, right + WELL_MARGIN, height + WELL_MARGIN)
+        assert right - tie["x"] < 18000, "PMOS group too long for one well tie"
+
+    # channel: spans, rows and risers
+    floor = max([TAP] + [item["frame"]["gate_y"] for item in items if "frame" in item]) + 700
+    spans = {}
+    for x, _, net in risers:
+        low, high = spans.get(net, (min(buses.get(net, [x])), x))
+        spans[net] = (min(low, x), max(high, x))
+    for net, (low, high) in spans.items():
+        spans[net] = (low, max(high, low + 600))
+    rows, count = pack_tracks(spans)
+    track_y = {net: floor + TRACK_PITCH * row + TRACK // 2 for net, row in rows.items()}
+    for x, foot, net in risers:
+        y = track_y[net]
+        local.box(METAL2, x - STUB // 2, foot, x + STUB // 2, y + VIA // 2 + ENDCAP)
+        local.square(VIA2, x, y, VIA)
+    for net, (low, high) in spans.items():
+        y = track_y[net]
+        local.box(METAL3, low - VIA // 2 - ENDCAP, y - TRACK // 2, high + VIA // 2 + ENDCAP, y + TRACK // 2)
+        for x in buses.get(net, []):
+            local.square(VIA2, x, y, VIA)
+
+    # move up to base
+    for polygon in local.cell.polygons:
+        polygon.translate(0, base / 1000)
+        canvas.cell.add(polygon)
+    top = base + floor + TRACK_PITCH * count
+    return top, {net: base + y for net, y in track_y.items()}, {net: spans[net][0] for net in spans}
+
+
+#------------------------------------------------------------------------------
+# A block: stripes stacked on Metal2 column lines
+#------------------------------------------------------------------------------
+
+
+def draw_block(name, ports, stripes, line_order):
+    """Stacks the stripes; nets used by more than one stripe get a Metal2 column line."""
+    canvas = Canvas(name)
+    users = {}
+    for index, stripe in enumerate(stripes):
+        for device in stripe:
+            for net in {device["d"], device["g"], device["s"]} | {"vss" if device["kind"] == "n" else "vdd"}:
+                users.setdefault(net, set()).add(index)
+    shared = sorted(net for net, where in users.items() if len(where) > 1 and net not in line_order)
+    columns = shared + line_order
+    xs = {}
+    for k, net in enumerate(reversed(columns)):
+        xs.setdefault(net, []).append(-700 - k * BUS_PITCH)
+
+    base, tracks, starts, spans = 0, {}, {}, []
+    for stripe in stripes:
+        top, track_y, left = draw_stripe(canvas, stripe, base, xs)
+        spans.append((base, top))
+        for net, y in track_y.items():
+            tracks.setdefault(net, (left[net], y))
+        base = top + STRIPE_GAP
+
+    # column lines over the stripes that use them
+    height = spans[-1][1]
+    ends = {}
+    for net, places in xs.items():
+        where = users.get(net, set())
+        if net in line_order:
+            low, high = -500, height + 300
+        else:
+            low, high = spans[min(where)][0], spans[max(where)][1]
+        ends[net] = high - 200
+        for x in places:
+            canvas.box(METAL2, x - BUS // 2, low, x + BUS // 2, high)
+
+    # port labels, on the column line where there is one
+    for port in ports:
+        if port in xs:
+            canvas.label(METAL2, port, xs[port][0], ends[port])
+        elif port in tracks:
+            x, y = tracks[port]
+            canvas.label(METAL3, port, x, y)
+        else:
+            sys.exit(f"{name}: port {port} reaches no device")
+    return canvas.cell
+
+
+#------------------------------------------------------------------------------
+# The column
+#------------------------------------------------------------------------------
+
+LINES = ["vdd", "vss", "ref_and", "vss", "bl", "vss", "blb", "vss", "ref_nor", "vss"]
+PAIR_FINGERS = 4
+
+
+def sense_amp_stripe(devices, instance):
+    """The input pair split into fingers, interdigitated ABBA with a dummy at each end."""
+    own = pick(devices, instance)
+    plus = pick(own, f"{instance}_xinp")[0]
+    minus = pick(own, f"{instance}_xinn")[0]
+    fingers = {"a": split(plus, PAIR_FINGERS), "b": split(minus, PAIR_FINGERS)}
+    pattern = ("abba" * PAIR_FINGERS)[:2 * PAIR_FINGERS]
+    pair = [fingers[side].pop() for side in pattern]
+    rest = [device for device in own if device not in (plus, minus)]
+    return [dummy(pair[0])] + pair + [dummy(pair[-1])] + rest
+
+
+def column(subckts):
+    ports = subckts["column"]["ports"]
+    devices = flatten(subckts, "column", ports)
+    access = [f"xl{side}_xa{k}" for side in "an" for k in range(16)]
+    junctions = [f"xl{side}_x{part}" for side in "an" for part in ("wn", "wp", "wj")]
+    stripes = [pick(devices, "xqr"), pick(devices, "xqn"), pick(devices, "xqa"),
+               sense_amp_stripe(devices, "xsan"), sense_amp_stripe(devices, "xsaa"),
+               pick(devices, "xwd", *junctions), pick(devices, "xpc"), pick(devices, "xra", "xrn")]
+    stripes += [pick(devices, f"xc{row}") for row in range(16)]
+    stripes += [pick(devices, *access[:16]), pick(devices, *access[16:])]
+    drawn = {re.sub(r"(_f\d+)?(_dummy)?$", "", device["name"]) for stripe in stripes for device in stripe}
+    assert drawn == {device["name"] for device in devices}, "column: devices left out"
+    return draw_block("column", ports, stripes, LINES)
+
+
+#------------------------------------------------------------------------------
+# Main
+#------------------------------------------------------------------------------
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--out", default=str(ROOT / "build" / "gds"))
+    args = parser.parse_args()
+    subckts = read_subckts(sorted(CIRCUITS.glob("*.sp")))
+    out = pathlib.Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    for cell in (column(subckts),):
+        library = gdstk.Library(unit=1e-6, precision=1e-9)
+        library.add(cell)
+        library.write_gds(out / f"{cell.name}.gds")
+        print(f"{cell.name}: {out / (cell.name + '.gds')}")
+
+
+if __name__ == "__main__":
+    main()
