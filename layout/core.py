@@ -3,6 +3,7 @@
 # core.py  draws the bit column and the timing column
 #------------------------------------------------------------------------------
 import argparse
+import os
 import pathlib
 import re
 import sys
@@ -50,6 +51,18 @@ WELL_MARGIN = 400   # NWell around P+ Activ and the N+ tie
 PSD_MARGIN  = 300   # pSD around a PMOS gate, pSD.i
 
 MODELS = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
+
+#------------------------------------------------------------------------------
+# Kit cells of the backstop: riser (x, y) on each pin, in the cell's frame
+#------------------------------------------------------------------------------
+
+KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+KIT_CELLS = KIT / "ihp-sg13g2/libs.ref/sg13g2_stdcell"
+KIT_PINS = {
+    "sg13g2_dlygate4sd3_1": {"width": 4320, "X": (3840, 2620), "A": (600, 1745), "VSS": (1500, 0), "VDD": (2500, 3780)},
+    "sg13g2_and2_1":        {"width": 2400, "X": (2025, 2650), "A": (300, 680), "B": (975, 1650)},
+}
+CELL_HEIGHT = 4000    # top of the VDD rail
 
 #------------------------------------------------------------------------------
 # Netlist reading
@@ -132,6 +145,7 @@ def dummy(device):
 class Canvas:
     def __init__(self, name):
         self.cell = gdstk.Cell(name)
+        self.kit = set()
 
     def box(self, layer, x0, y0, x1, y1):
         x0, x1 = sorted((x0, x1))
@@ -269,8 +283,10 @@ def pack_tracks(spans):
 
 def draw_stripe(canvas, devices, base, buses):
     """Draws one stripe at y = base; returns its top and the nets it reached."""
-    items = place_row(devices)
     local = Canvas("stripe")
+    if devices[0]["kind"] == "cell":
+        return finish_stripe(canvas, local, place_cells(local, devices), [], base, buses, CELL_HEIGHT)
+    items = place_row(devices)
     risers = []
     for item in items:
         if "tie" in item:
@@ -289,8 +305,36 @@ def draw_stripe(canvas, devices, base, buses):
         local.box(NWELL, tie["x"] - TAP // 2 - WELL_MARGIN, -WELL_MARGIN, right + WELL_MARGIN, height + WELL_MARGIN)
         assert right - tie["x"] < 18000, "PMOS group too long for one well tie"
 
-    # channel: spans, rows and risers
-    floor = max([TAP] + [item["frame"]["gate_y"] for item in items if "frame" in item]) + 700
+    floor = max([TAP] + [item["frame"]["gate_y"] for item in items if "frame" in item])
+    return finish_stripe(canvas, local, risers, items, base, buses, floor)
+
+
+def place_cells(local, cells):
+    """Kit cells abutted in one row, rails tapped once at the first cell."""
+    library = gdstk.read_gds(str(KIT_CELLS / "gds" / "sg13g2_stdcell.gds"))
+    masters = {cell.name: cell for cell in library.cells}
+    ports = {}
+    for line in (KIT_CELLS / "spice" / "sg13g2_stdcell.spice").read_text().splitlines():
+        if line.lower().startswith(".subckt"):
+            words = line.split()
+            ports[words[1]] = words[2:]
+    risers, x = [], 500
+    for index, cell in enumerate(cells):
+        pins = KIT_PINS[cell["model"]]
+        local.cell.add(gdstk.Reference(masters[cell["model"]], (x / 1000, 0)))
+        local.kit.add(masters[cell["model"]])
+        for pin, net in zip(ports[cell["model"]], cell["nets"]):
+            if pin in pins and (pin not in ("VDD", "VSS") or index == 0):
+                px, py = pins[pin]
+                local.square(VIA1, x + px, py, VIA)
+                risers.append((x + px, py - VIA // 2 - ENDCAP, net))
+        x += pins["width"]
+    return risers
+
+
+def finish_stripe(canvas, local, risers, items, base, buses, floor):
+    """The channel over a placed row: spans, track rows, risers and vias."""
+    floor += 700
     spans = {}
     for x, _, net in risers:
         low, high = spans.get(net, (min(buses.get(net, [x])), x))
@@ -313,6 +357,10 @@ def draw_stripe(canvas, devices, base, buses):
     for polygon in local.cell.polygons:
         polygon.translate(0, base / 1000)
         canvas.cell.add(polygon)
+    for reference in local.cell.references:
+        reference.origin = (reference.origin[0], reference.origin[1] + base / 1000)
+        canvas.cell.add(reference)
+    canvas.kit |= local.kit
     top = base + floor + TRACK_PITCH * count
     return top, {net: base + y for net, y in track_y.items()}, {net: spans[net][0] for net in spans}
 
@@ -328,7 +376,8 @@ def draw_block(name, ports, stripes, line_order):
     users = {}
     for index, stripe in enumerate(stripes):
         for device in stripe:
-            for net in {device["d"], device["g"], device["s"]} | {"vss" if device["kind"] == "n" else "vdd"}:
+            nets = device["nets"] if device["kind"] == "cell" else [device["d"], device["g"], device["s"], device["b"]]
+            for net in nets:
                 users.setdefault(net, set()).add(index)
     shared = sorted(net for net, where in users.items() if len(where) > 1 and net not in line_order)
     columns = shared + line_order
@@ -366,7 +415,7 @@ def draw_block(name, ports, stripes, line_order):
             canvas.label(METAL3, port, x, y)
         else:
             sys.exit(f"{name}: port {port} reaches no device")
-    return canvas.cell
+    return canvas
 
 
 #------------------------------------------------------------------------------
@@ -405,6 +454,27 @@ def column(subckts):
 
 
 #------------------------------------------------------------------------------
+# The timing column
+#------------------------------------------------------------------------------
+
+TIMING_LINES = ["vdd", "vss", "tbl", "vss"]
+
+
+def timing(subckts):
+    ports = subckts["timing"]["ports"]
+    devices = flatten(subckts, "timing", ports)
+    access = [f"xld0_xa{k}" for k in range(16)]
+    stripes = [pick(devices, *[f"xbd{k}" for k in range(4)], "xbk"), pick(devices, "xrc"),
+               pick(devices, "xpre", *[f"xrp{k}" for k in range(4)]),
+               pick(devices, "xld0_xwn", "xld0_xwp", "xld0_xwj"),
+               pick(devices, *access[:8]), pick(devices, *access[8:]),
+               pick(devices, *[f"xgl{k}" for k in range(12)])]
+    drawn = {device["name"] for stripe in stripes for device in stripe}
+    assert drawn == {device["name"] for device in devices}, "timing: devices left out"
+    return draw_block("timing", ports, stripes, TIMING_LINES)
+
+
+#------------------------------------------------------------------------------
 # Main
 #------------------------------------------------------------------------------
 
@@ -416,11 +486,11 @@ def main():
     subckts = read_subckts(sorted(CIRCUITS.glob("*.sp")))
     out = pathlib.Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    for cell in (column(subckts),):
+    for canvas in (column(subckts), timing(subckts)):
         library = gdstk.Library(unit=1e-6, precision=1e-9)
-        library.add(cell)
-        library.write_gds(out / f"{cell.name}.gds")
-        print(f"{cell.name}: {out / (cell.name + '.gds')}")
+        library.add(canvas.cell, *canvas.kit)
+        library.write_gds(out / f"{canvas.cell.name}.gds")
+        print(f"{canvas.cell.name}: {out / (canvas.cell.name + '.gds')}")
 
 
 if __name__ == "__main__":
