@@ -5,17 +5,18 @@
 PDK_ROOT        ?= /opt/pdk
 STDCELL         := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 PYTHON          ?= python3
+KLAYOUT_PYTHON  ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 CONFIG          := signoff/logram.toml
 SEQUENCER_DIR   := build/sequencer
 SEQUENCER_PORTS := clk rst_n mode op1 op0 pre_n sa_pre_n wl_en rwl_en we cmp sense ld_cmp ld_rd ready
 BENCH           ?= macro
 CORNER          ?= typ
 
-.PHONY: all build sequencer netlists benches sizing test sim check results clean
+.PHONY: all build sequencer netlists benches sizing layout pictures test sim check results clean
 
 all: build
 
-build: sequencer netlists benches sizing
+build: sequencer netlists benches sizing layout
 
 #------------------------------------------------------------------------------
 # Sequencer
@@ -48,6 +49,20 @@ benches:
 sizing:
 	$(PYTHON) sizing/tables.py
 	$(PYTHON) sizing/choose.py
+
+#------------------------------------------------------------------------------
+# Drawn core: GDS of the column and timing column, then the own rule checks
+#------------------------------------------------------------------------------
+
+LAYOUT_GDS := build/gds/column.gds build/gds/timing.gds
+
+layout:
+	$(PYTHON) layout/core.py
+	$(KLAYOUT_PYTHON) scripts/check_rules.py $(LAYOUT_GDS)
+
+# Pictures for the datasheet, committed under doc/
+pictures: layout
+	$(KLAYOUT_PYTHON) layout/picture.py $(LAYOUT_GDS) --out doc
 
 #------------------------------------------------------------------------------
 # Tests, one bench, and the whole sign-off
