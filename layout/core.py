@@ -44,7 +44,9 @@ TRACK_PITCH = 440
 TRACK_GAP   = 520   # riser to riser across a break in a track row
 BUS         = 280   # Metal2 column line width
 BUS_PITCH   = 560
-STRIPE_GAP  = 700
+STRIPE_GAP  = 300
+QUIET       = ("bl", "blb", "ref_and", "ref_nor", "tbl")
+LINE_GAP    = 800   # column line to shield, centre to centre
 TAP         = 360   # tap Activ side
 TAP_EVERY   = 12000 # substrate tie spacing, below LU.b's 20 um
 WELL_MARGIN = 400   # NWell around P+ Activ and the N+ tie
@@ -236,9 +238,11 @@ def draw_tap(canvas, kind, x, net):
 
 
 def place_row(devices):
-    """Gate positions and group spans for NMOS then PMOS, with ties at the start of each group."""
-    order = [d for d in devices if d["kind"] == "n"] + [d for d in devices if d["kind"] == "p"]
-    items = []
+    """Gate positions and group spans for NMOS then PMOS, with ties at the start of each group.
+    Devices with a fixed gate position ("at") sit under the column lines, left of the rest."""
+    items = [{"device": d, "x": d["at"], "frame": mos_frame(d["w"], d["l"])} for d in devices if "at" in d]
+    free = [d for d in devices if "at" not in d]
+    order = [d for d in free if d["kind"] == "n"] + [d for d in free if d["kind"] == "p"]
     cursor = 0            # right edge of the last item's extent
     last_riser = -10**9
     last_tie = -10**9
@@ -267,12 +271,18 @@ def place_row(devices):
     return items
 
 
-def pack_tracks(spans):
-    """Track row of each net, first fit by left end."""
+def pack_tracks(spans, quiet=()):
+    """Track row of each net, first fit by left end. Quiet nets (the sensed lines) get
+    rows of their own with an empty row between them, to keep their coupling low."""
     rows, ends = {}, []
+    for net in [net for net in quiet if net in spans]:
+        rows[net] = len(ends)
+        ends += [10**9, 10**9]
     for net, (low, high) in sorted(spans.items(), key=lambda item: item[1]):
+        if net in rows:
+            continue
         for row, end in enumerate(ends):
-            if low > end + TRACK_GAP:
+            if low > end + TRACK_GAP and row >= 2 * len([q for q in quiet if q in spans]) - 1:
                 rows[net], ends[row] = row, high
                 break
         else:
@@ -334,14 +344,19 @@ def place_cells(local, cells):
 
 def finish_stripe(canvas, local, risers, items, base, buses, floor):
     """The channel over a placed row: spans, track rows, risers and vias."""
-    floor += 700
+    floor += 450
+    landed = [(x, foot, net) for x, foot, net in risers if x in buses.get(net, [])]
+    risers = [riser for riser in risers if riser not in landed]
+    for x, _, net in risers:
+        near = [other for other, places in buses.items() for place in places if abs(place - x) < 450]
+        assert not near, f"riser of {net} at {x} nm too close to the {near[0]} line"
     spans = {}
     for x, _, net in risers:
-        low, high = spans.get(net, (min(buses.get(net, [x])), x))
+        low, high = spans.get(net, (min(buses.get(net, [x])), max(buses.get(net, [x]))))
         spans[net] = (min(low, x), max(high, x))
     for net, (low, high) in spans.items():
         spans[net] = (low, max(high, low + 600))
-    rows, count = pack_tracks(spans)
+    rows, count = pack_tracks(spans, QUIET)
     track_y = {net: floor + TRACK_PITCH * row + TRACK // 2 for net, row in rows.items()}
     for x, foot, net in risers:
         y = track_y[net]
@@ -370,8 +385,9 @@ def finish_stripe(canvas, local, risers, items, base, buses, floor):
 #------------------------------------------------------------------------------
 
 
-def draw_block(name, ports, stripes, line_order):
-    """Stacks the stripes; nets used by more than one stripe get a Metal2 column line."""
+def draw_block(name, ports, stripes, lines):
+    """Stacks the stripes over the Metal2 column lines [(net, x)]; other nets used by more
+    than one stripe get a column line of their own, further left."""
     canvas = Canvas(name)
     users = {}
     for index, stripe in enumerate(stripes):
@@ -379,11 +395,14 @@ def draw_block(name, ports, stripes, line_order):
             nets = device["nets"] if device["kind"] == "cell" else [device["d"], device["g"], device["s"], device["b"]]
             for net in nets:
                 users.setdefault(net, set()).add(index)
+    line_order = [net for net, _ in lines]
     shared = sorted(net for net, where in users.items() if len(where) > 1 and net not in line_order)
-    columns = shared + line_order
     xs = {}
-    for k, net in enumerate(reversed(columns)):
-        xs.setdefault(net, []).append(-700 - k * BUS_PITCH)
+    for net, x in lines:
+        xs.setdefault(net, []).append(x)
+    left = min(x for _, x in lines)
+    for k, net in enumerate(shared):
+        xs[net] = [left - (k + 1) * BUS_PITCH]
 
     base, tracks, starts, spans = 0, {}, {}, []
     for stripe in stripes:
@@ -398,7 +417,7 @@ def draw_block(name, ports, stripes, line_order):
     ends = {}
     for net, places in xs.items():
         where = users.get(net, set())
-        if net in line_order:
+        if net in ("vdd", "vss"):
             low, high = -500, height + 300
         else:
             low, high = spans[min(where)][0], spans[max(where)][1]
@@ -422,8 +441,22 @@ def draw_block(name, ports, stripes, line_order):
 # The column
 #------------------------------------------------------------------------------
 
-LINES = ["vdd", "vss", "ref_and", "vss", "bl", "vss", "blb", "vss", "ref_nor", "vss"]
 PAIR_FINGERS = 4
+LINE_RIGHT   = -700   # the rightmost column line, left of the periphery
+
+
+def at(device, x, flip=False):
+    """The device with its gate fixed at x; flipped puts the drain on the left riser."""
+    placed = dict(device, at=x)
+    if flip:
+        placed["d"], placed["s"] = device["s"], device["d"]
+    return placed
+
+
+def access_frame(devices):
+    access = pick(devices, "xc0_xal")[0]
+    frame = mos_frame(access["w"], access["l"])
+    return frame["risers"][0], frame["risers"][2], frame["risers"][2] - frame["risers"][0] + 2 * LINE_GAP
 
 
 def sense_amp_stripe(devices, instance):
@@ -439,39 +472,65 @@ def sense_amp_stripe(devices, instance):
 
 
 def column(subckts):
+    """Rows under the four lines: each row holds a cell and one junction of each
+    reference line's load, every access device drawn alike with its drain under
+    its line."""
     ports = subckts["column"]["ports"]
     devices = flatten(subckts, "column", ports)
-    access = [f"xl{side}_xa{k}" for side in "an" for k in range(16)]
+    left, right, pitch = access_frame(devices)
+
+    # line positions from the access devices, each line with a shield either side
+    first = LINE_RIGHT - 2 * LINE_GAP - 3 * pitch - right
+    gates = [first + k * pitch for k in range(4)]
+    lines = [("vss", gates[0] + left - LINE_GAP)]
+    for gate, net in zip(gates, ("ref_and", "bl", "blb", "ref_nor")):
+        lines += [(net, gate + left), ("vss", gate + right + LINE_GAP)]
+    lines.append(("vdd", gates[3] + right + 2 * LINE_GAP))
+    assert lines[-1][1] == LINE_RIGHT
+
+    rows = []
+    for row in range(16):
+        cell = pick(devices, f"xc{row}")
+        rows.append([at(pick(devices, f"xla_xa{row}")[0], gates[0], flip=True),
+                     at(pick(cell, f"xc{row}_xal")[0], gates[1], flip=True),
+                     at(pick(cell, f"xc{row}_xar")[0], gates[2], flip=True),
+                     at(pick(devices, f"xln_xa{row}")[0], gates[3], flip=True)]
+                    + [device for device in cell if device["name"][-3:] not in ("xal", "xar")])
     junctions = [f"xl{side}_x{part}" for side in "an" for part in ("wn", "wp", "wj")]
     stripes = [pick(devices, "xqr"), pick(devices, "xqn"), pick(devices, "xqa"),
                sense_amp_stripe(devices, "xsan"), sense_amp_stripe(devices, "xsaa"),
-               pick(devices, "xwd", *junctions), pick(devices, "xpc"), pick(devices, "xra", "xrn")]
-    stripes += [pick(devices, f"xc{row}") for row in range(16)]
-    stripes += [pick(devices, *access[:16]), pick(devices, *access[16:])]
+               pick(devices, "xwd", *junctions), pick(devices, "xpc"), pick(devices, "xra", "xrn")] + rows
     drawn = {re.sub(r"(_f\d+)?(_dummy)?$", "", device["name"]) for stripe in stripes for device in stripe}
     assert drawn == {device["name"] for device in devices}, "column: devices left out"
-    return draw_block("column", ports, stripes, LINES)
+    return draw_block("column", ports, stripes, lines)
 
 
 #------------------------------------------------------------------------------
 # The timing column
 #------------------------------------------------------------------------------
 
-TIMING_LINES = ["vdd", "vss", "tbl", "vss"]
-
 
 def timing(subckts):
+    """TBL drawn as a bitline: one load junction a row, then the four replica paths,
+    each access device with its drain under the line."""
     ports = subckts["timing"]["ports"]
     devices = flatten(subckts, "timing", ports)
-    access = [f"xld0_xa{k}" for k in range(16)]
+    left, right, pitch = access_frame(flatten(subckts, "column", subckts["column"]["ports"]))
+    gate = LINE_RIGHT - 2 * LINE_GAP - right
+    lines = [("vss", gate + left - LINE_GAP), ("tbl", gate + left), ("vss", gate + right + LINE_GAP),
+             ("vdd", gate + right + 2 * LINE_GAP)]
+
+    dummies = [pick(devices, f"xgl{k}")[0] for k in range(12)]
+    rows = [[at(pick(devices, f"xld0_xa{row}")[0], gate, flip=True)] + dummies[row:row + 1] for row in range(12)]
+    rows += [[at(pick(devices, f"xld0_xa{row}")[0], gate, flip=True)] for row in range(12, 16)]
+    for k in range(4):
+        path = pick(devices, f"xrp{k}")
+        rows.append([at(pick(path, f"xrp{k}_xac")[0], gate, flip=True), pick(path, f"xrp{k}_xpd")[0]])
     stripes = [pick(devices, *[f"xbd{k}" for k in range(4)], "xbk"), pick(devices, "xrc"),
-               pick(devices, "xpre", *[f"xrp{k}" for k in range(4)]),
-               pick(devices, "xld0_xwn", "xld0_xwp", "xld0_xwj"),
-               pick(devices, *access[:8]), pick(devices, *access[8:]),
-               pick(devices, *[f"xgl{k}" for k in range(12)])]
+               pick(devices, "xpre", "xld0_xwn", "xld0_xwp", "xld0_xwj")] + rows
     drawn = {device["name"] for stripe in stripes for device in stripe}
     assert drawn == {device["name"] for device in devices}, "timing: devices left out"
-    return draw_block("timing", ports, stripes, TIMING_LINES)
+    return draw_block("timing", ports, stripes, lines)
 
 
 #------------------------------------------------------------------------------
