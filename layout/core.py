@@ -242,6 +242,8 @@ def place_row(devices):
     Devices with a fixed gate position ("at") sit under the column lines, left of the rest."""
     items = [{"device": d, "x": d["at"], "frame": mos_frame(d["w"], d["l"])} for d in devices if "at" in d]
     free = [d for d in devices if "at" not in d]
+    quiet = [d for d in free if {d["d"], d["g"], d["s"]} & set(QUIET) or d["name"].endswith("_dummy")]
+    free = quiet + [d for d in free if d not in quiet]
     order = [d for d in free if d["kind"] == "n"] + [d for d in free if d["kind"] == "p"]
     cursor = 0            # right edge of the last item's extent
     last_riser = -10**9
@@ -499,7 +501,9 @@ def column(subckts):
     junctions = [f"xl{side}_x{part}" for side in "an" for part in ("wn", "wp", "wj")]
     stripes = [pick(devices, "xqr"), pick(devices, "xqn"), pick(devices, "xqa"),
                sense_amp_stripe(devices, "xsan"), sense_amp_stripe(devices, "xsaa"),
-               pick(devices, "xwd", *junctions), pick(devices, "xpc"), pick(devices, "xra", "xrn")] + rows
+               pick(devices, "xwd", *junctions), pick(devices, "xpc"),
+               [at(pick(devices, "xra_xa")[0], gates[0], flip=True), at(pick(devices, "xrn_xa")[0], gates[3], flip=True),
+                pick(devices, "xra_xpd")[0], pick(devices, "xrn_xpd")[0]]] + rows
     drawn = {re.sub(r"(_f\d+)?(_dummy)?$", "", device["name"]) for stripe in stripes for device in stripe}
     assert drawn == {device["name"] for device in devices}, "column: devices left out"
     return draw_block("column", ports, stripes, lines)
