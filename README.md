@@ -50,6 +50,8 @@ The blocks are listed below, one subcircuit to a file under circuits/.
 
 Wire loads that are not drawn yet are estimated in circuits/wires.sp, beside the blocks they load. The row decoder and the top level are regular, so scripts/gen_netlists.py types them out; the other subcircuits are hand-written.
 
+The column and the timing column are drawn by layout/core.py, which reads the device sizes from the same files and writes build/gds/column.gds and build/gds/timing.gds (`make layout`, part of the build). Every access device of a cell, a reference load or a replica path is placed with its drain under its own Metal2 line (BL, BLB, REF_AND, REF_NOR or TBL), with a VSS shield 0.8 um to either side, and the periphery is placed in rows under Metal3 tracks. signoff/logram_core.toml holds both blocks to the kit's DRC deck and to LVS against the schematic, and runs the write bench on their extracted netlists. scripts/check_rules.py then measures LU.b and the wide-metal spacing rules on the GDS. Views of both blocks are in doc/column.png and doc/timing.png.
+
 ## 2 Results
 
 The table below holds every row of the sign-off configuration as the CI run of 2026-12-24 (`bash .ci/run` on a clean clone, `signoff run signoff/logram.toml`, verdict SIGNOFF OPEN) measured it. Least, typical and greatest are taken over the row's corners, and over its 30 fixed-seed samples at each corner for the mismatch rows (sense_offset gives the sigma at each corner). Every figure comes from the schematic with estimated wire loads, since no block is drawn yet. The table is printed by scripts/results_table.py from that run's spec/values.csv (`make results`).
@@ -113,7 +115,8 @@ The project needs the tools below, all on PATH, and the IHP SG13G2 kit under $PD
 | ngspice 45 with the kit's OSDI models | all transistor benches, with KLU |
 | Yosys with read_slang | synthesis of the sequencer to sg13g2 cells |
 | Icarus Verilog | the sequencer's reset test, on the RTL and on the gate netlist |
-| Python 3 with pytest and NumPy | netlist and bench generators, sizing tables, tests |
+| Python 3 with pytest, NumPy and gdstk | netlist and bench generators, sizing tables, the drawn core, tests |
+| KLayout's Python module ($PYTHON_EXE) | the project's rule checks and the layout views |
 | GNU Make, Git | build and drift checks of the generated netlists |
 
 ## 5 Ports

@@ -1,0 +1,30 @@
+# Line capacitance of the first drawn column
+
+## Failure
+
+The first drawn column (48.0 by 147.4 um) passed DRC and LVS, but its extracted bitline carried 135.9 fF of wiring capacitance and each reference line about 100 fF, against 9 fF assumed by the wire estimate of the schematic benches. The far-cell write of the write bench took 1.18 ns at the typical corner on the extracted blocks, against 0.33 ns on the schematic.
+
+| Figure at typ | Schematic | First cut | As drawn now |
+|---|---|---|---|
+| BL wiring (fF) | 9 (estimate) | 135.9 | 27.5 |
+| BLB wiring (fF) | 9 (estimate) | 135.1 | 31.0 |
+| REF_AND wiring (fF) | 9 (estimate) | 100.5 | 33.7 |
+| REF_NOR wiring (fF) | 9 (estimate) | 98.4 | 34.1 |
+| TBL wiring (fF) | 9 (estimate) | not drawn | 20.2 |
+| Cell node q of row 15 (fF) | none | 7.0 | 9.4 |
+| core_write delay (ns) | 0.33 | 1.18 | 0.72 |
+| Column area (um²) | | 7080 | 5849 |
+
+The figures were read from build/extracted/column.spice and build/extracted/timing.spice after `signoff extract signoff/logram_core.toml column timing`, summing the Magic capacitances of each net. The delays come from `signoff sim signoff/logram_core.toml write --corner typ`, with `--schematic` for the schematic figure.
+
+## Cause
+
+Every cell row reached the lines through Metal3 tracks that ran from the Metal2 lines, at the left of the block, across the row to the access devices. Each line thus carried 16 tracks of 10 to 15 um, packed at 0.44 um pitch beside the tracks of the other lines, and the lines coupled to each other through them (BL to REF_AND 11.2 fF, BL to BLB 7.8 fF). The shields also stood only 0.22 um from the lines.
+
+## Fix
+
+The access devices of the cells, of the reference line loads and of the reference paths are drawn alike, each with its drain contact directly under its own line and a via on the line itself, so no track is needed. The shields stand 0.8 um from the line centres, and in the periphery the tracks of BL, BLB, REF_AND, REF_NOR and TBL each get a row of their own with an empty row between them. The lines also end at the last block that uses them. The write delay is now 0.72 ns at typ and 0.99 ns at slow, within the 2.0 ns limit at all five corners (`signoff run signoff/logram_core.toml`).
+
+## Open points
+
+The reference lines still carry about 6 fF more wiring than BL, from the periphery tracks to their extra loads, and TBL carries 7 fF less. Magic also gives the shorted junction device of each line load (XWJ, source and drain on the line) the source area and perimeter of the whole line (as = 4.14 um², ps = 41.4 um) in place of its own 0.48 um², so the extracted reference lines carry more junction capacitance than the drawn devices do. Both differences move the reference and replica timing against the bitline and must be judged in the macro benches once the extracted column replaces the schematic there.
