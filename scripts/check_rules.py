@@ -6,7 +6,9 @@
 
 LU.b is taken strictly here: every part of an N+ Activ outside NWell must lie
 within 20 um of a substrate tie, where the kit's deck passes a region that
-touches the grown tie anywhere.
+touches the grown tie anywhere. The spacing rules are also held between two
+wide lines, which the kit's deck (release 1.0 of its Metal rules) passes at
+any spacing because its check is shielded by the wide copy of each line.
 """
 import argparse
 import sys
@@ -61,15 +63,17 @@ def latchup(layout, top):
 
 
 def spacing(layout, top, metal, width, run, space):
-    """Edge pairs closer than space beside the parts of a line wider than width."""
+    """Gaps narrower than space beside the parts of a line wider than width, each counted once."""
     lines = region(layout, top, METALS[metal])
     half = round(width / 2 / layout.dbu)
     wide = lines.sized(-half).sized(half)
     if wide.is_empty():
         return 0
+    # Shielding is off: with it, two wide lines facing each other hide their own
+    # edges behind the wide copy and pass at any spacing.
     pairs = lines.separation_check(wide, round(space / layout.dbu), False, db.Metrics.Euclidian, None,
-                                   round(run / layout.dbu) + 1, None)
-    return pairs.count()
+                                   round(run / layout.dbu) + 1, None, False)
+    return pairs.polygons(1).merged().count()
 
 
 def measure(path):

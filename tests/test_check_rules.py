@@ -29,7 +29,7 @@ def write(path, cell):
     return path
 
 
-def run(path):
+def run_script(path):
     result = subprocess.run([PYTHON, str(SCRIPT), str(path)], capture_output=True, text=True)
     counts = dict((name, int(count)) for name, count in re.findall(r"^\s+(\S+)\s+(\d+)$", result.stdout, re.M))
     return result.returncode, counts, result.stdout
@@ -56,46 +56,60 @@ def clean_cell():
 
 
 def test_clean_layout_passes(tmp_path):
-    code, counts, output = run(write(tmp_path / "clean.gds", clean_cell()))
+    code, counts, output = run_script(write(tmp_path / "clean.gds", clean_cell()))
     assert code == 0, output
     assert counts and not any(counts.values())
 
 
-def test_one_violation_of_each_rule_is_counted(tmp_path):
+# rule, layer, line width, parallel run, space, all just past the rule
+SPACING = [
+    ("M1.e",   (8, 0),   0.40,  2.0, 0.20),
+    ("M1.f",   (8, 0),   10.5, 12.0, 0.55),
+    ("M2.e",   (10, 0),  0.50,  2.0, 0.22),
+    ("M2.f",   (10, 0),  10.5, 12.0, 0.55),
+    ("M3.e",   (30, 0),  0.50,  2.0, 0.22),
+    ("M3.f",   (30, 0),  10.5, 12.0, 0.55),
+    ("M4.e",   (50, 0),  0.50,  2.0, 0.22),
+    ("M4.f",   (50, 0),  10.5, 12.0, 0.55),
+    ("M5.e",   (67, 0),  0.50,  2.0, 0.22),
+    ("M5.f",   (67, 0),  10.5, 12.0, 0.55),
+    ("TM2.bR", (134, 0), 5.50, 55.0, 4.50),
+]
+
+
+@pytest.mark.parametrize("rule, layer, width, run, space", SPACING, ids=[case[0] for case in SPACING])
+def test_one_spacing_violation_is_counted_under_its_rule(tmp_path, rule, layer, width, run, space):
     cell = clean_cell()
-
-    # N+ area with its far end 25 um from the only tie
-    box(cell, ACTIV, 0, -3, 25, -2.7)
-
-    # 0.20 um beside a 0.5 um Metal1 line over 2 um
-    box(cell, METAL1, 0, 30, 0.5, 32)
-    box(cell, METAL1, 0.7, 30, 0.86, 32)
-
-    # 0.22 um beside a 0.5 um Metal2 line over 2 um
-    box(cell, METAL2, 0, 40, 0.5, 42)
-    box(cell, METAL2, 0.72, 40, 0.92, 42)
-
-    # 0.5 um beside a 12 um Metal2 line over 12 um
-    box(cell, METAL2, 10, 40, 22, 52)
-    box(cell, METAL2, 22.5, 40, 23, 52)
-
-    # 4 um beside a 6 um TopMetal2 line over 60 um
-    box(cell, TOPMETAL2, 40, 20, 46, 80)
-    box(cell, TOPMETAL2, 50, 20, 52, 80)
-
-    code, counts, output = run(write(tmp_path / "dirty.gds", cell))
+    box(cell, layer, 100, 0, 100 + width, run)
+    box(cell, layer, 100 + width + space, 0, 100 + width + space + 2.5, run)
+    code, counts, output = run_script(write(tmp_path / "spacing.gds", cell))
     assert code != 0, output
-    assert counts["LU.b"] == 1
-    assert counts["M1.e"] >= 1 and counts["M2.e"] >= 1
-    assert counts["M2.f"] >= 1 and counts["TM2.bR"] >= 1
-    assert counts["M1.f"] == 0 and counts["M3.e"] == 0
+    assert counts[rule] == 1, output
+    assert sum(counts.values()) == 1, output
+
+
+def test_untied_n_plus_area_is_counted_under_lu_b(tmp_path):
+    cell = clean_cell()
+    box(cell, ACTIV, 0, -3, 25, -2.7)
+    code, counts, output = run_script(write(tmp_path / "latchup.gds", cell))
+    assert code != 0, output
+    assert counts["LU.b"] == 1, output
+    assert sum(counts.values()) == 1, output
+
+
+def test_n_plus_area_inside_nwell_needs_no_tie(tmp_path):
+    cell = clean_cell()
+    box(cell, ACTIV, 0, -3, 25, -2.7)
+    box(cell, NWELL, -1, -4, 26, -2)
+    code, counts, output = run_script(write(tmp_path / "well.gds", cell))
+    assert code == 0, output
 
 
 def test_narrow_lines_need_only_the_plain_spacing(tmp_path):
     cell = clean_cell()
     box(cell, METAL1, 0, 30, 0.3, 32)
     box(cell, METAL1, 0.5, 30, 0.66, 32)
-    code, counts, output = run(write(tmp_path / "narrow.gds", cell))
+    code, counts, output = run_script(write(tmp_path / "narrow.gds", cell))
     assert code == 0, output
 
 
@@ -103,12 +117,12 @@ def test_short_parallel_run_is_not_counted(tmp_path):
     cell = clean_cell()
     box(cell, METAL2, 0, 40, 0.5, 40.9)
     box(cell, METAL2, 0.72, 40, 0.92, 40.9)
-    code, counts, output = run(write(tmp_path / "short.gds", cell))
+    code, counts, output = run_script(write(tmp_path / "short.gds", cell))
     assert code == 0, output
 
 
 def test_missing_file_fails(tmp_path):
-    code, _, output = run(tmp_path / "absent.gds")
+    code, _, output = run_script(tmp_path / "absent.gds")
     assert code != 0
     assert "cannot read" in output
 
@@ -117,6 +131,6 @@ def test_missing_file_fails(tmp_path):
 def test_garbled_file_fails(tmp_path, content):
     path = tmp_path / "garbled.gds"
     path.write_bytes(content)
-    code, _, output = run(path)
+    code, _, output = run_script(path)
     assert code != 0
     assert "cannot read" in output
