@@ -7,8 +7,8 @@
 LU.b is taken strictly here: every part of an N+ Activ outside NWell must lie
 within 20 um of a substrate tie, where the kit's deck passes a region that
 touches the grown tie anywhere. The spacing rules are also held between two
-wide lines, which the kit's KLayout deck passes at
-any spacing because its check is shielded by the wide copy of each line.
+wide lines, which the kit's KLayout deck passes at any spacing because its
+check is shielded by the wide copy of each line.
 """
 import argparse
 import sys
