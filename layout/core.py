@@ -114,6 +114,7 @@ def flatten(subckts, name, nets, prefix=""):
         path = f"{prefix}{part['name'].lower()}"
         if part["model"] in MODELS:
             drain, gate, source, bulk = mapped
+            assert bulk == {"n": "vss", "p": "vdd"}[MODELS[part["model"]]], f"{path}: body on {bulk}"
             found.append({"name": path, "kind": MODELS[part["model"]], "d": drain, "g": gate, "s": source, "b": bulk,
                           "w": round(si(part["params"]["w"]) * 1e9), "l": round(si(part["params"]["l"]) * 1e9)})
         elif part["model"] in subckts:
@@ -130,8 +131,12 @@ def pick(devices, *names):
 
 
 def split(device, fingers):
-    width = device["w"] // fingers // 10 * 10
-    return [dict(device, name=f"{device['name']}_f{k}", w=width) for k in range(fingers)]
+    """Fingers on a 10 nm grid whose widths add up to the device's."""
+    widths = [device["w"] // fingers // 10 * 10] * fingers
+    for k in range((device["w"] - sum(widths)) // 10):
+        widths[k % fingers] += 10
+    assert sum(widths) == device["w"], f"{device['name']}: width off the 10 nm grid"
+    return [dict(device, name=f"{device['name']}_f{k}", w=width) for k, width in enumerate(widths)]
 
 
 def dummy(device):
@@ -284,7 +289,7 @@ def pack_tracks(spans, quiet=()):
         if net in rows:
             continue
         for row, end in enumerate(ends):
-            if low > end + TRACK_GAP and row >= 2 * len([q for q in quiet if q in spans]) - 1:
+            if low > end + TRACK_GAP:
                 rows[net], ends[row] = row, high
                 break
         else:
@@ -297,7 +302,7 @@ def draw_stripe(canvas, devices, base, buses):
     """Draws one stripe at y = base; returns its top and the nets it reached."""
     local = Canvas("stripe")
     if devices[0]["kind"] == "cell":
-        return finish_stripe(canvas, local, place_cells(local, devices), [], base, buses, CELL_HEIGHT)
+        return finish_stripe(canvas, local, place_cells(local, devices), base, buses, CELL_HEIGHT)
     items = place_row(devices)
     risers = []
     for item in items:
@@ -318,7 +323,7 @@ def draw_stripe(canvas, devices, base, buses):
         assert right - tie["x"] < 18000, "PMOS group too long for one well tie"
 
     floor = max([TAP] + [item["frame"]["gate_y"] for item in items if "frame" in item])
-    return finish_stripe(canvas, local, risers, items, base, buses, floor)
+    return finish_stripe(canvas, local, risers, base, buses, floor)
 
 
 def place_cells(local, cells):
@@ -344,8 +349,9 @@ def place_cells(local, cells):
     return risers
 
 
-def finish_stripe(canvas, local, risers, items, base, buses, floor):
-    """The channel over a placed row: spans, track rows, risers and vias."""
+def finish_stripe(canvas, local, risers, base, buses, floor):
+    """The channel over a placed row: spans, track rows, risers and vias. A riser that
+    lands on its own column line needs neither."""
     floor += 450
     landed = [(x, foot, net) for x, foot, net in risers if x in buses.get(net, [])]
     risers = [riser for riser in risers if riser not in landed]
@@ -406,7 +412,7 @@ def draw_block(name, ports, stripes, lines):
     for k, net in enumerate(shared):
         xs[net] = [left - (k + 1) * BUS_PITCH]
 
-    base, tracks, starts, spans = 0, {}, {}, []
+    base, tracks, spans = 0, {}, []
     for stripe in stripes:
         top, track_y, left = draw_stripe(canvas, stripe, base, xs)
         spans.append((base, top))
