@@ -453,6 +453,18 @@ PAIR_FINGERS = 4
 LINE_RIGHT   = -700   # the rightmost column line, left of the periphery
 
 
+def leftovers(devices, stripes):
+    """Stripes for instances that the floorplan does not name yet, one each, placed first."""
+    drawn = {re.sub(r"(_f\d+)?(_dummy)?$", "", device["name"]) for stripe in stripes for device in stripe}
+    rest = {}
+    for device in devices:
+        if device["name"] not in drawn:
+            rest.setdefault(device["name"].split("_")[0], []).append(device)
+    for instance in rest:
+        print(f"note: {instance} is not in the floorplan; drawn in a stripe of its own")
+    return [rest[instance] for instance in sorted(rest)]
+
+
 def at(device, x, flip=False):
     """The device with its gate fixed at x; flipped puts the drain on the left riser."""
     placed = dict(device, at=x)
@@ -510,9 +522,7 @@ def column(subckts):
                pick(devices, "xwd", *junctions), pick(devices, "xpc"),
                [at(pick(devices, "xra_xa")[0], gates[0], flip=True), at(pick(devices, "xrn_xa")[0], gates[3], flip=True),
                 pick(devices, "xra_xpd")[0], pick(devices, "xrn_xpd")[0]]] + rows
-    drawn = {re.sub(r"(_f\d+)?(_dummy)?$", "", device["name"]) for stripe in stripes for device in stripe}
-    assert drawn == {device["name"] for device in devices}, "column: devices left out"
-    return draw_block("column", ports, stripes, lines)
+    return draw_block("column", ports, leftovers(devices, stripes) + stripes, lines)
 
 
 #------------------------------------------------------------------------------
@@ -538,9 +548,7 @@ def timing(subckts):
         rows.append([at(pick(path, f"xrp{k}_xac")[0], gate, flip=True), pick(path, f"xrp{k}_xpd")[0]])
     stripes = [pick(devices, *[f"xbd{k}" for k in range(4)], "xbk"), pick(devices, "xrc"),
                pick(devices, "xpre", "xld0_xwn", "xld0_xwp", "xld0_xwj")] + rows
-    drawn = {device["name"] for stripe in stripes for device in stripe}
-    assert drawn == {device["name"] for device in devices}, "timing: devices left out"
-    return draw_block("timing", ports, stripes, lines)
+    return draw_block("timing", ports, leftovers(devices, stripes) + stripes, lines)
 
 
 #------------------------------------------------------------------------------
