@@ -46,7 +46,6 @@ BUS         = 280   # Metal2 column line width
 BUS_PITCH   = 560
 STRIPE_GAP  = 300
 QUIET       = ("bl", "blb", "ref_and", "ref_nor", "tbl")
-LINE_GAP    = 800   # column line to shield, centre to centre
 TAP         = 360   # tap Activ side
 TAP_EVERY   = 12000 # substrate tie spacing, below LU.b's 20 um
 WELL_MARGIN = 400   # NWell around P+ Activ and the N+ tie
@@ -238,15 +237,63 @@ def draw_tap(canvas, kind, x, net):
 
 
 #------------------------------------------------------------------------------
+# An access device upright under its line: drain on top, via onto the line
+#------------------------------------------------------------------------------
+
+
+def access_top(device):
+    return device["l"] + 2 * (CUT_GATE + CUT + ACTIV_CUT)
+
+
+def draw_access(canvas, device, x, source_to, gate_to):
+    """Channel along the line at x; the source is jogged on Metal1 to source_to and the
+    gate run out on poly to a contact at gate_to. Returns the risers."""
+    w, l = device["w"], device["l"]
+    pad = CUT // 2 + ACTIV_CUT
+    end = CUT + 2 * ACTIV_CUT
+    top = access_top(device)
+    gate_low = end + CUT_GATE - ACTIV_CUT
+    middle = gate_low + l // 2
+
+    # diffusion, widened at the contacts
+    canvas.box(ACTIV, x - w // 2, 0, x + w - w // 2, top)
+    canvas.box(ACTIV, x - pad, 0, x + pad, end)
+    canvas.box(ACTIV, x - pad, top - end, x + pad, top)
+
+    # gate, and its run out to the contact
+    reach = max(w // 2, pad) + POLY_CAP
+    canvas.box(GATPOLY, x - reach, gate_low, x + reach, gate_low + l)
+    canvas.box(GATPOLY, min(x, gate_to - 150), middle - 150, max(x, gate_to + 150), middle + 150)
+    canvas.square(CONT, gate_to, middle, CUT)
+    canvas.square(METAL1, gate_to, middle, 320)
+    canvas.square(VIA1, gate_to, middle, VIA)
+
+    # source, jogged to its riser
+    canvas.square(CONT, x, end // 2, CUT)
+    canvas.box(METAL1, min(x, source_to) - VIA // 2 - ENDCAP, end // 2 - VIA // 2 - ENDCAP,
+               max(x, source_to) + VIA // 2 + ENDCAP, end // 2 + VIA // 2 + ENDCAP)
+    canvas.square(VIA1, source_to, end // 2, VIA)
+
+    # drain, straight up to the line
+    canvas.square(CONT, x, top - end // 2, CUT)
+    canvas.box(METAL1, x - VIA // 2 - ENDCAP, top - end // 2 - VIA // 2 - ENDCAP, x + VIA // 2 + ENDCAP, top + 65)
+    canvas.square(VIA1, x, top - end // 2, VIA)
+
+    foot = VIA // 2 + ENDCAP
+    return [(x, top - end // 2 - foot, device["d"]), (source_to, end // 2 - foot, device["s"]),
+            (gate_to, middle - foot, device["g"])]
+
+
+#------------------------------------------------------------------------------
 # A stripe: one row of devices under a channel of Metal3 tracks
 #------------------------------------------------------------------------------
 
 
 def place_row(devices):
     """Gate positions and group spans for NMOS then PMOS, with ties at the start of each group.
-    Devices with a fixed gate position ("at") sit under the column lines, left of the rest."""
-    items = [{"device": d, "x": d["at"], "frame": mos_frame(d["w"], d["l"])} for d in devices if "at" in d]
-    free = [d for d in devices if "at" not in d]
+    Access devices sit under the column lines, left of the rest."""
+    items = [{"access": d, "frame": {"gate_y": 0, "top": access_top(d)}} for d in devices if "line" in d]
+    free = [d for d in devices if "line" not in d]
     quiet = [d for d in free if {d["d"], d["g"], d["s"]} & set(QUIET) or d["name"].endswith("_dummy")]
     free = quiet + [d for d in free if d not in quiet]
     order = [d for d in free if d["kind"] == "n"] + [d for d in free if d["kind"] == "p"]
@@ -302,12 +349,15 @@ def draw_stripe(canvas, devices, base, buses):
     """Draws one stripe at y = base; returns its top and the nets it reached."""
     local = Canvas("stripe")
     if devices[0]["kind"] == "cell":
-        return finish_stripe(canvas, local, place_cells(local, devices), base, buses, CELL_HEIGHT)
+        return finish_stripe(canvas, local, place_cells(local, devices), base, buses, CELL_HEIGHT, 0)
     items = place_row(devices)
     risers = []
     for item in items:
         if "tie" in item:
             risers += draw_tap(local, item["tie"], item["x"], "vss" if item["tie"] == "ptap" else "vdd")
+        elif "access" in item:
+            device = item["access"]
+            risers += draw_access(local, device, device["line"], device["source_to"], device["gate_to"])
         else:
             risers += draw_mos(local, item["device"], item["x"])
 
@@ -322,8 +372,10 @@ def draw_stripe(canvas, devices, base, buses):
         local.box(NWELL, tie["x"] - TAP // 2 - WELL_MARGIN, -WELL_MARGIN, right + WELL_MARGIN, height + WELL_MARGIN)
         assert right - tie["x"] < 18000, "PMOS group too long for one well tie"
 
+    # Tracks may pass over the upright access devices, but the next stripe may not.
     floor = max([TAP] + [item["frame"]["gate_y"] for item in items if "frame" in item])
-    return finish_stripe(canvas, local, risers, base, buses, floor)
+    ceiling = max([0] + [item["frame"]["top"] + 400 for item in items if "access" in item])
+    return finish_stripe(canvas, local, risers, base, buses, floor, ceiling)
 
 
 def place_cells(local, cells):
@@ -349,10 +401,11 @@ def place_cells(local, cells):
     return risers
 
 
-def finish_stripe(canvas, local, risers, base, buses, floor):
+def finish_stripe(canvas, local, risers, base, buses, floor, ceiling):
     """The channel over a placed row: spans, track rows, risers and vias. A riser that
     lands on its own column line needs neither."""
     floor += 450
+    risers = sorted(set(risers))
     landed = [(x, foot, net) for x, foot, net in risers if x in buses.get(net, [])]
     risers = [riser for riser in risers if riser not in landed]
     for x, _, net in risers:
@@ -384,7 +437,7 @@ def finish_stripe(canvas, local, risers, base, buses, floor):
         reference.origin = (reference.origin[0], reference.origin[1] + base / 1000)
         canvas.cell.add(reference)
     canvas.kit |= local.kit
-    top = base + floor + TRACK_PITCH * count
+    top = base + max(floor + TRACK_PITCH * count, ceiling)
     return top, {net: base + y for net, y in track_y.items()}, {net: spans[net][0] for net in spans}
 
 
@@ -452,6 +505,20 @@ def draw_block(name, ports, stripes, lines):
 PAIR_FINGERS = 4
 LINE_RIGHT   = -700   # the rightmost column line, left of the periphery
 
+# Column lines (net.index) and riser spots (/name) across a row, in nm. Every line
+# stands 800 nm from the shield on either side, and the cell's own risers stand
+# together between the shields of BL and BLB, away from both.
+COLUMN_SPOTS = [
+    ("vss.0",   0),    ("/left",  500),  ("ref_and", 1300), ("vss.1",   2100),
+    ("bl",      2900), ("vss.2",  3700), ("/q",      4200), ("/wl",     4700),
+    ("/qb",     5200), ("vss.3",  5700), ("blb",     6500), ("vss.4",   7300),
+    ("ref_nor", 8100), ("/right", 8900), ("vss.5",   9400), ("vdd",     9900),
+]
+TIMING_SPOTS = [
+    ("vss.0",   0),    ("/rwl",   500),  ("tbl",     1300), ("vss.1",   2100),
+    ("/mid",    2600), ("vdd",    3100),
+]
+
 
 def leftovers(devices, stripes):
     """Stripes for instances that the floorplan does not name yet, one each, placed first."""
@@ -465,18 +532,17 @@ def leftovers(devices, stripes):
     return [rest[instance] for instance in sorted(rest)]
 
 
-def at(device, x, flip=False):
-    """The device with its gate fixed at x; flipped puts the drain on the left riser."""
-    placed = dict(device, at=x)
-    if flip:
-        placed["d"], placed["s"] = device["s"], device["d"]
-    return placed
+def access(device, line, source_to, gate_to, spots):
+    """The device placed upright under the line named, with its source and gate run out
+    to the spots named."""
+    places = dict(spots)
+    return dict(device, line=places[line], source_to=places[source_to], gate_to=places[gate_to])
 
 
-def access_frame(devices):
-    access = pick(devices, "xc0_xal")[0]
-    frame = mos_frame(access["w"], access["l"])
-    return frame["risers"][0], frame["risers"][2], frame["risers"][2] - frame["risers"][0] + 2 * LINE_GAP
+def positions(table):
+    """Line and riser positions, shifted so that the last one is LINE_RIGHT."""
+    shift = LINE_RIGHT - table[-1][1]
+    return [(name, x + shift) for name, x in table]
 
 
 def sense_amp_stripe(devices, instance):
@@ -497,30 +563,23 @@ def column(subckts):
     its line."""
     ports = subckts["column"]["ports"]
     devices = flatten(subckts, "column", ports)
-    left, right, pitch = access_frame(devices)
-
-    # line positions from the access devices, each line with a shield either side
-    first = LINE_RIGHT - 2 * LINE_GAP - 3 * pitch - right
-    gates = [first + k * pitch for k in range(4)]
-    lines = [("vss", gates[0] + left - LINE_GAP)]
-    for gate, net in zip(gates, ("ref_and", "bl", "blb", "ref_nor")):
-        lines += [(net, gate + left), ("vss", gate + right + LINE_GAP)]
-    lines.append(("vdd", gates[3] + right + 2 * LINE_GAP))
-    assert lines[-1][1] == LINE_RIGHT
+    spots = positions(COLUMN_SPOTS)
+    lines = [(name.split(".")[0], x) for name, x in spots if "/" not in name]
 
     rows = []
     for row in range(16):
         cell = pick(devices, f"xc{row}")
-        rows.append([at(pick(devices, f"xla_xa{row}")[0], gates[0], flip=True),
-                     at(pick(cell, f"xc{row}_xal")[0], gates[1], flip=True),
-                     at(pick(cell, f"xc{row}_xar")[0], gates[2], flip=True),
-                     at(pick(devices, f"xln_xa{row}")[0], gates[3], flip=True)]
+        rows.append([access(pick(devices, f"xla_xa{row}")[0], "ref_and", "vss.0", "vss.0", spots),
+                     access(pick(cell, f"xc{row}_xal")[0], "bl", "/q", "/wl", spots),
+                     access(pick(cell, f"xc{row}_xar")[0], "blb", "/qb", "/wl", spots),
+                     access(pick(devices, f"xln_xa{row}")[0], "ref_nor", "vss.5", "vss.5", spots)]
                     + [device for device in cell if device["name"][-3:] not in ("xal", "xar")])
     junctions = [f"xl{side}_x{part}" for side in "an" for part in ("wn", "wp", "wj")]
     stripes = [pick(devices, "xqr"), pick(devices, "xqn"), pick(devices, "xqa"),
                sense_amp_stripe(devices, "xsan"), sense_amp_stripe(devices, "xsaa"),
                pick(devices, "xwd", *junctions), pick(devices, "xpc"),
-               [at(pick(devices, "xra_xa")[0], gates[0], flip=True), at(pick(devices, "xrn_xa")[0], gates[3], flip=True),
+               [access(pick(devices, "xra_xa")[0], "ref_and", "/left", "/wl", spots),
+                access(pick(devices, "xrn_xa")[0], "ref_nor", "/right", "/wl", spots),
                 pick(devices, "xra_xpd")[0], pick(devices, "xrn_xpd")[0]]] + rows
     return draw_block("column", ports, leftovers(devices, stripes) + stripes, lines)
 
@@ -535,17 +594,15 @@ def timing(subckts):
     each access device with its drain under the line."""
     ports = subckts["timing"]["ports"]
     devices = flatten(subckts, "timing", ports)
-    left, right, pitch = access_frame(flatten(subckts, "column", subckts["column"]["ports"]))
-    gate = LINE_RIGHT - 2 * LINE_GAP - right
-    lines = [("vss", gate + left - LINE_GAP), ("tbl", gate + left), ("vss", gate + right + LINE_GAP),
-             ("vdd", gate + right + 2 * LINE_GAP)]
+    spots = positions(TIMING_SPOTS)
+    lines = [(name.split(".")[0], x) for name, x in spots if "/" not in name]
 
     dummies = [pick(devices, f"xgl{k}")[0] for k in range(12)]
-    rows = [[at(pick(devices, f"xld0_xa{row}")[0], gate, flip=True)] + dummies[row:row + 1] for row in range(12)]
-    rows += [[at(pick(devices, f"xld0_xa{row}")[0], gate, flip=True)] for row in range(12, 16)]
+    rows = [[access(pick(devices, f"xld0_xa{row}")[0], "tbl", "vss.0", "vss.0", spots)] + dummies[row:row + 1]
+            for row in range(16)]
     for k in range(4):
         path = pick(devices, f"xrp{k}")
-        rows.append([at(pick(path, f"xrp{k}_xac")[0], gate, flip=True), pick(path, f"xrp{k}_xpd")[0]])
+        rows.append([access(pick(path, f"xrp{k}_xac")[0], "tbl", "/mid", "/rwl", spots), pick(path, f"xrp{k}_xpd")[0]])
     stripes = [pick(devices, *[f"xbd{k}" for k in range(4)], "xbk"), pick(devices, "xrc"),
                pick(devices, "xpre", "xld0_xwn", "xld0_xwp", "xld0_xwj")] + rows
     return draw_block("timing", ports, leftovers(devices, stripes) + stripes, lines)
