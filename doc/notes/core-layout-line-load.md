@@ -6,14 +6,14 @@ The first drawn column (48.0 by 147.4 um) passed DRC and LVS, but its extracted 
 
 | Figure at typ | Schematic | First cut | As drawn now |
 |---|---|---|---|
-| BL wiring (fF) | 9 (estimate) | 135.9 | 27.5 |
-| BLB wiring (fF) | 9 (estimate) | 135.1 | 31.0 |
-| REF_AND wiring (fF) | 9 (estimate) | 100.5 | 33.7 |
-| REF_NOR wiring (fF) | 9 (estimate) | 98.4 | 34.1 |
-| TBL wiring (fF) | 9 (estimate) | not drawn | 20.2 |
-| Cell node q of row 15 (fF) | none | 7.0 | 9.4 |
-| core_write delay (ns) | 0.33 | 1.18 | 0.72 |
-| Column area (um²) | | 7080 | 5849 |
+| BL wiring (fF) | 9 (estimate) | 135.9 | 30.4 |
+| BLB wiring (fF) | 9 (estimate) | 135.1 | 34.0 |
+| REF_AND wiring (fF) | 9 (estimate) | 100.5 | 33.1 |
+| REF_NOR wiring (fF) | 9 (estimate) | 98.4 | 34.5 |
+| TBL wiring (fF) | 9 (estimate) | not drawn | 21.5 |
+| Cell node q of row 15 (fF) | none | 7.0 | 8.6 |
+| core_write delay (ns) | 0.33 | 1.18 | 0.70 |
+| Column area (um²) | | 7080 | 5390 |
 
 The figures were read from build/extracted/column.spice and build/extracted/timing.spice after `signoff extract signoff/logram_core.toml column timing`, summing the Magic capacitances of each net. The delays come from `signoff sim signoff/logram_core.toml write --corner typ`, with `--schematic` for the schematic figure.
 
@@ -23,8 +23,8 @@ Every cell row reached the lines through Metal3 tracks that ran from the Metal2 
 
 ## Fix
 
-The access devices of the cells, of the reference line loads and of the reference paths are drawn alike, each with its drain contact directly under its own line and a via on the line itself, so no track is needed. The shields stand 0.8 um from the line centres, and in the periphery the tracks of BL, BLB, REF_AND, REF_NOR and TBL each get a row of their own with an empty row between them. The lines also end at the last block that uses them. The write delay is now 0.72 ns at typ and 0.99 ns at slow, within the 2.0 ns limit at all five corners (`signoff run signoff/logram_core.toml`).
+The access devices of the cells, of the reference line loads and of the reference paths are drawn alike, upright under their own line, with the drain contact and a via directly on the line, so no track is needed. Each source is run out on Metal1 to a riser, and each gate on poly to a contact, where the riser stands at least 1.3 um from any line (the cell's q, qb and WL risers stand together between the shields of BL and BLB). Every line has a VSS shield 0.8 um from its centre on either side, and in the periphery the tracks of BL, BLB, REF_AND, REF_NOR and TBL each get a row of their own with an empty row between them. The lines also end at the last block that uses them. The write delay is now 0.70 ns at typ and 0.95 ns at slow, within the 2.0 ns limit at all five corners (`signoff run signoff/logram_core.toml`).
 
 ## Open points
 
-The reference lines still carry about 6 fF more wiring than BL, from the periphery tracks to their extra loads, and TBL carries 7 fF less. Magic also gives the shorted junction device of each line load (XWJ, source and drain on the line) the source area and perimeter of the whole line (as = 4.14 um², ps = 41.4 um) in place of its own 0.48 um², so the extracted reference lines carry more junction capacitance than the drawn devices do. Both differences move the reference and replica timing against the bitline and must be judged in the macro benches once the extracted column replaces the schematic there.
+REF_AND still carries 2.7 fF more wiring than BL (REF_NOR 0.5 fF more than BLB), from the periphery tracks to its extra loads, and TBL carries 9 fF less than BL. Magic also gives the shorted junction device of each line load (XWJ, source and drain on the line) the source area and perimeter of the whole line (as = 4.14 um², ps = 41.4 um) in place of its own 0.48 um², so the extracted reference lines carry more junction capacitance than the drawn devices do. Both differences move the reference and replica timing against the bitline and must be judged in the macro benches once the extracted column replaces the schematic there.
