@@ -446,9 +446,10 @@ def finish_stripe(canvas, local, risers, base, buses, floor, ceiling):
 #------------------------------------------------------------------------------
 
 
-def draw_block(name, ports, stripes, lines):
+def draw_block(name, ports, stripes, lines, row_pitch=0, rows=0):
     """Stacks the stripes over the Metal2 column lines [(net, x)]; other nets used by more
-    than one stripe get a column line of their own, further left."""
+    than one stripe get a column line of their own, further left. The last rows stripes
+    are spaced at least row_pitch apart."""
     canvas = Canvas(name)
     users = {}
     for index, stripe in enumerate(stripes):
@@ -466,12 +467,13 @@ def draw_block(name, ports, stripes, lines):
         xs[net] = [left - (k + 1) * BUS_PITCH]
 
     base, tracks, spans = 0, {}, []
-    for stripe in stripes:
+    for index, stripe in enumerate(stripes):
         top, track_y, left = draw_stripe(canvas, stripe, base, xs)
         spans.append((base, top))
         for net, y in track_y.items():
             tracks.setdefault(net, (left[net], y))
-        base = top + STRIPE_GAP
+        base = max(top + STRIPE_GAP, base + row_pitch if index >= len(stripes) - rows else 0)
+    canvas.row_pitch = spans[-1][0] - spans[-2][0]
 
     # column lines over the stripes that use them
     height = spans[-1][1]
@@ -589,9 +591,9 @@ def column(subckts):
 #------------------------------------------------------------------------------
 
 
-def timing(subckts):
-    """TBL drawn as a bitline: one load junction a row, then the four replica paths,
-    each access device with its drain under the line."""
+def timing(subckts, row_pitch):
+    """TBL drawn as a bitline: one load junction a row at the column's row pitch, then
+    the four replica paths, each access device with its drain under the line."""
     ports = subckts["timing"]["ports"]
     devices = flatten(subckts, "timing", ports)
     spots = positions(TIMING_SPOTS)
@@ -605,7 +607,7 @@ def timing(subckts):
         rows.append([access(pick(path, f"xrp{k}_xac")[0], "tbl", "/mid", "/rwl", spots), pick(path, f"xrp{k}_xpd")[0]])
     stripes = [pick(devices, *[f"xbd{k}" for k in range(4)], "xbk"), pick(devices, "xrc"),
                pick(devices, "xpre", "xld0_xwn", "xld0_xwp", "xld0_xwj")] + rows
-    return draw_block("timing", ports, leftovers(devices, stripes) + stripes, lines)
+    return draw_block("timing", ports, leftovers(devices, stripes) + stripes, lines, row_pitch, len(rows))
 
 
 #------------------------------------------------------------------------------
@@ -620,7 +622,8 @@ def main():
     subckts = read_subckts(sorted(CIRCUITS.glob("*.sp")))
     out = pathlib.Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    for canvas in (column(subckts), timing(subckts)):
+    bits = column(subckts)
+    for canvas in (bits, timing(subckts, bits.row_pitch)):
         library = gdstk.Library(unit=1e-6, precision=1e-9)
         library.add(canvas.cell, *canvas.kit)
         library.write_gds(out / f"{canvas.cell.name}.gds")
