@@ -10,7 +10,7 @@ The first drawn column (48.0 by 147.4 um) passed DRC and LVS, but its extracted 
 | BLB wiring (fF) | 9 (estimate) | 135.1 | 34.0 |
 | REF_AND wiring (fF) | 9 (estimate) | 100.5 | 33.1 |
 | REF_NOR wiring (fF) | 9 (estimate) | 98.4 | 34.5 |
-| TBL wiring (fF) | 9 (estimate) | not drawn | 21.5 |
+| TBL wiring (fF) | 9 (estimate) | not drawn | 24.2 |
 | Cell node q of row 15 (fF) | none | 7.0 | 8.6 |
 | core_write delay (ns) | 0.33 | 1.18 | 0.70 |
 | Column area (um²) | | 7080 | 5390 |
@@ -27,4 +27,4 @@ The access devices of the cells, of the reference line loads and of the referenc
 
 ## Open points
 
-REF_AND still carries 2.7 fF more wiring than BL (REF_NOR 0.5 fF more than BLB), from the periphery tracks to its extra loads, and TBL carries 9 fF less than BL. Magic also gives the shorted junction device of each line load (XWJ, source and drain on the line) the source area and perimeter of the whole line (as = 4.14 um², ps = 41.4 um) in place of its own 0.48 um², so the extracted reference lines carry more junction capacitance than the drawn devices do. Both differences move the reference and replica timing against the bitline and must be judged in the macro benches once the extracted column replaces the schematic there.
+REF_AND still carries 2.7 fF more wiring than BL (REF_NOR 0.5 fF more than BLB), from the periphery tracks to its extra loads, and TBL carries 6 fF less than BL (24.2 fF), although its 20 rows are drawn at the column's row pitch. Magic also gives the shorted junction device of each line load (XWJ, source and drain on the line) the source area and perimeter of the whole line (as = 4.14 um², ps = 41.4 um) in place of its own 0.48 um², so the extracted reference lines carry more junction capacitance than the drawn devices do. Both differences move the reference and replica timing against the bitline and must be judged in the macro benches once the extracted column replaces the schematic there.
