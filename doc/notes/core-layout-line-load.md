@@ -28,3 +28,17 @@ The access devices of the cells, of the reference line loads and of the referenc
 ## Open points
 
 REF_AND still carries 2.7 fF more wiring than BL (REF_NOR 0.5 fF more than BLB), from the periphery tracks to its extra loads, and TBL carries 6 fF less than BL (24.2 fF), although its 20 rows are drawn at the column's row pitch. Magic also gives the shorted junction device of each line load (XWJ, source and drain on the line) the source area and perimeter of the whole line (as = 4.14 um², ps = 41.4 um) in place of its own 0.48 um², so the extracted reference lines carry more junction capacitance than the drawn devices do. Both differences move the reference and replica timing against the bitline and must be judged in the macro benches once the extracted column replaces the schematic there.
+
+## Macro bench on the drawn blocks
+
+The macro bench was run once at typ with both extracted blocks in place of the schematic (`signoff sim` on a copy of signoff/logram.toml that gives column and timing their layout keys, and a copy of benches/macro.sp). The estimated wire loads of circuits/wires.sp were still in the macro, so each line carried its 9 fF estimate on top of its extracted wiring. The table below compares its figures with the schematic run of the README.
+
+| Figure at typ | Schematic | Drawn blocks |
+|---|---|---|
+| errors, read and write | 0 | 0 |
+| errors, compute | 0 | 0 |
+| one-cell drop at SET (mV) | 548 | 612 |
+| separation of a line pulled by one cell (mV) | 340 | 381 |
+| separation of an unpulled line (mV) | 231 | 194 |
+
+The bench's .ic lines and probes name the cell nodes through the hierarchy (v(xmac.xcol0.xc0.q)), but the extracted column is flat, with the node named xc0_q. ngspice stops on such an .ic, so the copy of the bench names xmac.xcol0.xc0_q, and the bench generator must do the same once the drawn blocks are simulated in the macro.
