@@ -24,9 +24,12 @@ XA13  line  vss  vss  vss  sg13_lv_nmos  w=0.30u  l=1.20u  as=0.102p  ad=0.102p 
 XA14  line  vss  vss  vss  sg13_lv_nmos  w=0.30u  l=1.20u  as=0.102p  ad=0.102p  ps=1.28u  pd=1.28u
 XA15  line  vss  vss  vss  sg13_lv_nmos  w=0.30u  l=1.20u  as=0.102p  ad=0.102p  ps=1.28u  pd=1.28u
 
-* write-driver output junctions, gates off
-XWN   line  vss  vss  vss  sg13_lv_nmos  w=1.00u  l=0.13u  as=0.34p   ad=0.34p   ps=2.68u  pd=2.68u
-XWP   line  vdd  vdd   vdd  sg13_lv_pmos  w=0.60u  l=0.13u  as=0.204p  ad=0.204p  ps=1.88u  pd=1.88u  $ leaks as the driver's one off PMOS
-XWJ   line  vdd  line  vdd  sg13_lv_pmos  w=1.40u  l=0.13u  as=0.476p  ad=0.476p  ps=3.48u  pd=3.48u  $ rest of the junction, no channel path
+* write-driver output devices, held off
+* The driver's own output stacks, so the line sees the same junctions and
+* the same off-state leakage as a bitline.
+XWPE  line  vdd  wp    vdd  sg13_lv_pmos  w=0.60u  l=0.13u  as=0.204p  ad=0.204p  ps=1.88u  pd=1.88u
+XWPD  wp    vss  vdd   vdd  sg13_lv_pmos  w=0.60u  l=0.13u  as=0.204p  ad=0.204p  ps=1.88u  pd=1.88u
+XWNE  line  vss  wn    vss  sg13_lv_nmos  w=0.80u  l=0.13u  as=0.272p  ad=0.272p  ps=2.28u  pd=2.28u
+XWND  wn    vdd  vss   vss  sg13_lv_nmos  w=0.80u  l=0.13u  as=0.272p  ad=0.272p  ps=2.28u  pd=2.28u
 
 .ends line_load
