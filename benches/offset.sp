@@ -66,11 +66,11 @@ XCINN   inn      vss  cap_cmim  w=3.2u  l=3.2u
 *------------------------------------------------------------------------------
 * amplifier and its latches
 *------------------------------------------------------------------------------
-XSA     inp  inn  set  sa_pre_n  one_n  zero_n  vdd  vss  sense_amp
+XSA     inp  inn  set  sa_pre_n  one_n  zero_n  one  zero  vdd  vss  sense_amp
 
 * one latch loading, one holding, as SA_AND drives the AND and RDATA latches
-XLLOAD  one_n  zero_n  load  q_load  vdd  vss  out_latch
-XLHOLD  one_n  zero_n  vss   q_hold  vdd  vss  out_latch
+XLLOAD  one  zero  load  q_load  vdd  vss  out_latch
+XLHOLD  one  zero  vss   q_hold  vdd  vss  out_latch
 
 XNLOAD  q_load_b  q_load  vdd  vss  sg13g2_inv_1
 XNHOLD  q_hold_b  q_hold  vdd  vss  sg13g2_inv_1

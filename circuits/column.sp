@@ -35,12 +35,12 @@ XPC   bl  blb  ref_and  ref_nor  pre_n  vdd  vss  precharge
 XWD   bl  blb  d  we  we_n  vdd  vss  write_driver
 
 * sensing, one amplifier gate on each line
-XSAA  bl   ref_and  set  sa_pre_n  and_one_n  and_zero_n  vdd  vss  sense_amp
-XSAN  blb  ref_nor  set  sa_pre_n  nor_one_n  nor_zero_n  vdd  vss  sense_amp
+XSAA  bl   ref_and  set  sa_pre_n  and_one_n  and_zero_n  and_one  and_zero  vdd  vss  sense_amp
+XSAN  blb  ref_nor  set  sa_pre_n  nor_one_n  nor_zero_n  nor_one  nor_zero  vdd  vss  sense_amp
 
-* output latches
-XQA   and_one_n  and_zero_n  ld_cmp  and    vdd  vss  out_latch
-XQN   nor_one_n  nor_zero_n  ld_cmp  nor    vdd  vss  out_latch
-XQR   and_one_n  and_zero_n  ld_rd   rdata  vdd  vss  out_latch
+* output latches, AND and RDATA on the same detectors
+XQA   and_one  and_zero  ld_cmp  and    vdd  vss  out_latch
+XQN   nor_one  nor_zero  ld_cmp  nor    vdd  vss  out_latch
+XQR   and_one  and_zero  ld_rd   rdata  vdd  vss  out_latch
 
 .ends column

@@ -1,15 +1,16 @@
 *------------------------------------------------------------------------------
 * sense_amp.sp  input-decoupled latch sense amplifier
 *------------------------------------------------------------------------------
-.subckt sense_amp inp inn set sa_pre_n one_n zero_n vdd vss
+.subckt sense_amp inp inn set sa_pre_n one_n zero_n one zero vdd vss
 
 * tail
 XTAIL  tail     set      vss    vss   sg13_lv_nmos  w=0.50u  l=0.13u  as=0.170p  ad=0.170p  ps=1.68u  pd=1.68u  $ narrow, so the pair integrates before the latch turns on
 
 * input pair
-* The lines see only these gates. Gate area sets most of the offset.
-XINP   x_p      inp      tail   vss   sg13_lv_nmos  w=4.00u  l=0.35u  as=1.360p  ad=1.360p  ps=8.68u  pd=8.68u
-XINN   x_n      inn      tail   vss   sg13_lv_nmos  w=4.00u  l=0.35u  as=1.360p  ad=1.360p  ps=8.68u  pd=8.68u
+* The pair's channel charge is what SET pulls out of the lines, so its area is
+* held to what the offset needs.
+XINP   x_p      inp      tail   vss   sg13_lv_nmos  w=2.00u  l=0.35u  as=0.680p  ad=0.680p  ps=4.68u  pd=4.68u
+XINN   x_n      inn      tail   vss   sg13_lv_nmos  w=2.00u  l=0.35u  as=0.680p  ad=0.680p  ps=4.68u  pd=4.68u
 
 * cross-coupled latch
 XLNP   one_n    zero_n   x_p    vss   sg13_lv_nmos  w=1.00u  l=0.40u  as=0.340p  ad=0.340p  ps=2.68u  pd=2.68u  $ long, to keep its mismatch below the pair's
@@ -20,9 +21,17 @@ XLPN   zero_n   one_n    vdd    vdd   sg13_lv_pmos  w=0.60u  l=0.20u  as=0.204p 
 * output and internal precharge
 * The internal nodes are precharged too, so that no charge of the last
 * decision is left on them.
-XPOP   one_n    sa_pre_n vdd    vdd   sg13_lv_pmos  w=0.30u  l=0.13u  as=0.102p  ad=0.102p  ps=1.28u  pd=1.28u
-XPON   zero_n   sa_pre_n vdd    vdd   sg13_lv_pmos  w=0.30u  l=0.13u  as=0.102p  ad=0.102p  ps=1.28u  pd=1.28u
-XPXP   x_p      sa_pre_n vdd    vdd   sg13_lv_pmos  w=0.30u  l=0.13u  as=0.102p  ad=0.102p  ps=1.28u  pd=1.28u
-XPXN   x_n      sa_pre_n vdd    vdd   sg13_lv_pmos  w=0.30u  l=0.13u  as=0.102p  ad=0.102p  ps=1.28u  pd=1.28u
+XPOP   one_n    sa_pre_n vdd    vdd   sg13_lv_pmos  w=0.20u  l=0.20u  as=0.068p  ad=0.068p  ps=1.08u  pd=1.08u  $ long, since one output is low and this is off in standby
+XPON   zero_n   sa_pre_n vdd    vdd   sg13_lv_pmos  w=0.20u  l=0.20u  as=0.068p  ad=0.068p  ps=1.08u  pd=1.08u
+XPXP   x_p      sa_pre_n vdd    vdd   sg13_lv_pmos  w=0.15u  l=0.13u  as=0.051p  ad=0.051p  ps=0.98u  pd=0.98u
+XPXN   x_n      sa_pre_n vdd    vdd   sg13_lv_pmos  w=0.15u  l=0.13u  as=0.051p  ad=0.051p  ps=0.98u  pd=0.98u
+
+* output detectors, shared by every latch on this amplifier
+* Both outputs dip together before one recovers. The detectors switch near
+* 0.4 V, well below VDD/2, so the dip never sets and resets a latch at once.
+XDON   one      one_n    vss    vss   sg13_lv_nmos  w=0.60u  l=0.13u  as=0.204p  ad=0.204p  ps=1.88u  pd=1.88u
+XDOP   one      one_n    vdd    vdd   sg13_lv_pmos  w=0.40u  l=0.20u  as=0.136p  ad=0.136p  ps=1.48u  pd=1.48u  $ long, off in standby
+XDZN   zero     zero_n   vss    vss   sg13_lv_nmos  w=0.60u  l=0.13u  as=0.204p  ad=0.204p  ps=1.88u  pd=1.88u
+XDZP   zero     zero_n   vdd    vdd   sg13_lv_pmos  w=0.40u  l=0.20u  as=0.136p  ad=0.136p  ps=1.48u  pd=1.48u
 
 .ends sense_amp

@@ -91,12 +91,12 @@ def macro():
     lines.append("")
 
     lines.append("* control drivers")
-    lines.append("XDPRE  pre_n     seq_pre_n     vdd  vss  sg13g2_buf_8")
-    lines.append("XDSAP  sa_pre_n  seq_sa_pre_n  vdd  vss  sg13g2_buf_8")
-    lines.append("XDWE   we        seq_we        vdd  vss  sg13g2_buf_4")
-    lines.append("XDWEN  we_n      we            vdd  vss  sg13g2_inv_4")
-    lines.append("XDLC   ld_cmp    seq_ld_cmp    vdd  vss  sg13g2_buf_4")
-    lines.append("XDLR   ld_rd     seq_ld_rd     vdd  vss  sg13g2_buf_4")
+    lines.append("XDPRE  pre_n     seq_pre_n     vdd  vss  sg13g2_buf_4")
+    lines.append("XDSAP  sa_pre_n  seq_sa_pre_n  vdd  vss  sg13g2_buf_1")
+    lines.append("XDWE   we        seq_we        vdd  vss  sg13g2_buf_1")
+    lines.append("XDWEN  we_n      we            vdd  vss  sg13g2_inv_2")
+    lines.append("XDLC   ld_cmp    seq_ld_cmp    vdd  vss  sg13g2_buf_1  $ the latches load well after LD_CMP rises")
+    lines.append("XDLR   ld_rd     seq_ld_rd     vdd  vss  sg13g2_buf_1")
     lines.append("XDSET  set       set_n         vdd  vss  sg13g2_inv_8  $ set_n comes from the detector, gated by RWL_EN")
     lines.append("")
 

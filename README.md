@@ -40,8 +40,8 @@ The blocks are listed below, one subcircuit to a file under circuits/.
 | line_load | line_load.sp | a bitline's access and write-driver junctions, for the reference and timing lines |
 | precharge | precharge.sp | PMOS precharge of BL, BLB, REF_AND, REF_NOR and a BL-BLB equaliser |
 | write_driver | write_driver.sp | two tri-state inverters enabled by stacked WE and WE_N devices |
-| sense_amp | sense_amp.sp | input-decoupled latch amplifier: lines on the gates of a 4.0/0.35 um pair, narrow SET tail, outputs precharged to VDD |
-| out_latch | out_latch.sp | result latch: low-threshold detectors and a NAND SR latch, loaded by LD_CMP or LD_RD |
+| sense_amp | sense_amp.sp | input-decoupled latch amplifier: lines on the gates of a 2.0/0.35 um pair, narrow SET tail, outputs precharged to VDD, low-threshold output detectors |
+| out_latch | out_latch.sp | result latch: NAND SR latch set from the amplifier's detectors, loaded by LD_CMP or LD_RD |
 | column | column.sp | 16 cells, two reference lines, precharge, write driver, SA_AND, SA_NOR and latches for AND, NOR and RDATA |
 | replica_path, replica_control, timing | replica_path.sp, replica_control.sp, timing.sp | timing bitline, four replica paths, gated detector, STOP latch, backstop of four delay cells |
 | wl_driver, row_decoder | wl_driver.sp, row_decoder.sp | NAND predecode and decode for ports A and B, dual-row enable by CMP, NOR wordline drivers gated by STOP |
