@@ -25,8 +25,8 @@ XB_rwl   q_rwl   g_wl    vddb  0  sg13g2_buf_1
 XB_ld    q_ld    g_ld    vddb  0  sg13g2_buf_1
 
 * macro control drivers
-XDPRE  pre_n     q_pre   vdd  0  sg13g2_buf_8
-XDLC   ld_cmp    q_ld    vdd  0  sg13g2_buf_4
+XDPRE  pre_n     q_pre   vdd  0  sg13g2_buf_4
+XDLC   ld_cmp    q_ld    vdd  0  sg13g2_buf_1
 XDSET  set       set_n   vdd  0  sg13g2_inv_8
 
 * wordline drivers of rows 14 and 15 and of the replica, as in the decoder

@@ -35,12 +35,12 @@ XWA   wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + rwl tbl pre_n sa_pre_n set we we_n ld_cmp ld_rd vss array_wires
 
 * control drivers, as in the macro
-XDPRE  pre_n     seq_pre_n     vdd  vss  sg13g2_buf_8
-XDSAP  sa_pre_n  seq_sa_pre_n  vdd  vss  sg13g2_buf_8
-XDWE   we        seq_we        vdd  vss  sg13g2_buf_4
-XDWEN  we_n      we            vdd  vss  sg13g2_inv_4
-XDLC   ld_cmp    seq_ld_cmp    vdd  vss  sg13g2_buf_4
-XDLR   ld_rd     seq_ld_rd     vdd  vss  sg13g2_buf_4
+XDPRE  pre_n     seq_pre_n     vdd  vss  sg13g2_buf_4
+XDSAP  sa_pre_n  seq_sa_pre_n  vdd  vss  sg13g2_buf_1
+XDWE   we        seq_we        vdd  vss  sg13g2_buf_1
+XDWEN  we_n      we            vdd  vss  sg13g2_inv_2
+XDLC   ld_cmp    seq_ld_cmp    vdd  vss  sg13g2_buf_1
+XDLR   ld_rd     seq_ld_rd     vdd  vss  sg13g2_buf_1
 
 *------------------------------------------------------------------------------
 * loads of the other 15 columns

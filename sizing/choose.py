@@ -139,7 +139,7 @@ def choose(folder):
         f"{margins['slow']:.2f} V at slow",
         f"ref_path access w={ACCESS_WIDTH / 2:.2f}u l={access:.2f}u, pull-down w={1.5 * ACCESS_WIDTH:.2f}u "
         f"l=0.13u: ratio {min(ratios):.3f} to {max(ratios):.3f} over corners",
-        f"precharge w={precharge_width:.2f}u l=0.13u: restore {restore['slow']:.2f} ns at slow, "
+        f"precharge w={precharge_width:.2f}u l=0.20u: restore {restore['slow']:.2f} ns at slow, "
         f"{restore['fast']:.2f} ns at fast",
         f"write_driver nmos stack w={fall_width:.2f}u: line to 10% in {fall['slow']:.2f} ns at slow, "
         f"{fall['sf']:.2f} ns at sf",

@@ -31,6 +31,7 @@ ACCESS_LENGTHS  = [0.13, 0.2, 0.3, 0.5, 0.8, 1.0, 1.1, 1.2, 1.3, 1.4, 1.6, 1.8, 
 PULLUP_WIDTH    = 0.15
 PULLUP_LENGTHS  = [0.13, 0.2, 0.3, 0.4, 0.5, 0.6, 0.8, 1.0]
 PRECHARGE_WIDTHS = [0.2, 0.3, 0.4, 0.5, 0.6, 0.8, 1.0]
+PRECHARGE_LENGTH = 0.20    # longer than minimum, for standby leakage
 DRIVER_WIDTHS   = [0.3, 0.4, 0.5, 0.6, 0.8, 1.0, 1.2]
 LINE_SIDE_UM    = 3.8     # cap_cmim side for about 22 fF of line
 EDGE            = 150e-12
@@ -236,7 +237,7 @@ def precharge_table(corner, folder, out):
     lines += driven_edge("pre_n", "pre_n", vdd, 0, 0.2e-9)
     names = []
     for index, width in enumerate(PRECHARGE_WIDTHS):
-        lines += [mos(f"xp{index}", f"line{index}", "pre_n", "vdd", "pmos", width, 0.13),
+        lines += [mos(f"xp{index}", f"line{index}", "pre_n", "vdd", "pmos", width, PRECHARGE_LENGTH),
                   line_cap(f"xc{index}", f"line{index}"), f".ic v(line{index})=0"]
         names.append(f"restore{index}")
     lines += [".option klu method=gear reltol=1e-4", ".control", "tran 5p 6n"]
