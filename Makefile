@@ -23,9 +23,9 @@ build: sequencer netlists benches sizing
 
 sequencer: $(SEQUENCER_DIR)/sequencer.sp
 
-$(SEQUENCER_DIR)/sequencer.v: rtl/sequencer.sv scripts/synth_sequencer.ys
+$(SEQUENCER_DIR)/sequencer.v: rtl/sequencer.sv scripts/synth_sequencer.tcl signoff/logram.toml
 	mkdir -p $(SEQUENCER_DIR)
-	TMPDIR=/tmp yosys -q -l $(SEQUENCER_DIR)/synth.log scripts/synth_sequencer.ys
+	TMPDIR=/tmp yosys -q -l $(SEQUENCER_DIR)/synth.log -c scripts/synth_sequencer.tcl
 
 $(SEQUENCER_DIR)/sequencer.sp: $(SEQUENCER_DIR)/sequencer.v scripts/verilog_to_spice.py
 	$(PYTHON) scripts/verilog_to_spice.py $< --top sequencer \

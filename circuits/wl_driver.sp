@@ -1,18 +1,25 @@
 *------------------------------------------------------------------------------
 * wl_driver.sp  wordline driver gated by STOP
 *------------------------------------------------------------------------------
-* A two-input NOR. STOP acts on the last stage alone, so a wordline falls one
-* gate after STOP rises. The STOP pull-up sits at the supply so that the
-* rising edge is set by the select input only.
+* STOP drives only the small NOR at the input, so the 17 local STOP lines carry
+* a fifth of the gate they did on the output stage. The two inverters behind
+* it and the wide output NMOS still put the wordline down within about 0.25 ns
+* of STOP at the slow corner.
 
 .subckt wl_driver sel_n stop wl vdd vss
 
-* pull-up stack
-XPS   mid  stop   vdd  vdd  sg13_lv_pmos  w=4.00u  l=0.13u  as=1.360p  ad=1.360p  ps=8.68u  pd=8.68u  $ 32 access gates and wire in 100 ps
-XPW   wl   sel_n  mid  vdd  sg13_lv_pmos  w=4.00u  l=0.13u  as=1.360p  ad=1.360p  ps=8.68u  pd=8.68u
+* input NOR, wl logic
+XPA   za   stop   vdd  vdd  sg13_lv_pmos  w=1.20u  l=0.13u  as=0.408p  ad=0.408p  ps=3.08u  pd=3.08u
+XPB   z    sel_n  za   vdd  sg13_lv_pmos  w=1.20u  l=0.13u  as=0.408p  ad=0.408p  ps=3.08u  pd=3.08u
+XNA   z    sel_n  vss  vss  sg13_lv_nmos  w=0.30u  l=0.13u  as=0.102p  ad=0.102p  ps=1.28u  pd=1.28u
+XNB   z    stop   vss  vss  sg13_lv_nmos  w=1.50u  l=0.13u  as=0.510p  ad=0.510p  ps=3.68u  pd=3.68u  $ first step of the end
 
-* pull-downs
-XNW   wl   sel_n  vss  vss  sg13_lv_nmos  w=0.80u  l=0.13u  as=0.272p  ad=0.272p  ps=2.28u  pd=2.28u
-XNS   wl   stop   vss  vss  sg13_lv_nmos  w=1.60u  l=0.13u  as=0.544p  ad=0.544p  ps=3.88u  pd=3.88u  $ fast end of the access
+* inverter
+XPY   y    z      vdd  vdd  sg13_lv_pmos  w=3.00u  l=0.13u  as=1.020p  ad=1.020p  ps=6.68u  pd=6.68u  $ turns the output NMOS on
+XNY   y    z      vss  vss  sg13_lv_nmos  w=1.00u  l=0.13u  as=0.340p  ad=0.340p  ps=2.68u  pd=2.68u
+
+* output stage
+XPW   wl   y      vdd  vdd  sg13_lv_pmos  w=3.00u  l=0.20u  as=1.020p  ad=1.020p  ps=6.68u  pd=6.68u  $ long, off between operations
+XNW   wl   y      vss  vss  sg13_lv_nmos  w=3.00u  l=0.13u  as=1.020p  ad=1.020p  ps=6.68u  pd=6.68u  $ fall of 32 access gates
 
 .ends wl_driver

@@ -64,42 +64,35 @@ module sequencer (
   // Operation capture and count
   //----------------------------------------------------------------------------
 
-  logic mode_fast;
-  logic read_op;
-  logic write_op;
-  logic compute_op;
-  logic accept;
-  logic step_forward;
-  logic step_back;
-  logic finish;
+  logic       mode_fast;
+  logic [1:0] code;
+  logic       accept;
+  logic       step_forward;
+  logic       step_back;
 
   assign accept       = ready_phase & (op != 2'b00);
   assign step_forward = accept | (precharge_phase & mode_fast) | wordline_phase;
   assign step_back    = precharge_phase & ~mode_fast;
-  assign finish       = wordline_phase | step_back;
 
+  // OP and MODE are loaded on every ready edge and held until the next one,
+  // not cleared when the operation ends. They change only while WL_EN is low,
+  // so the decodes below cannot glitch an enable, and a run of computes
+  // leaves CMP and SENSE still. The clock gate lets a ready edge through only
+  // for a new operation.
   always_ff @(posedge gclk or negedge rst_n)
     if (!rst_n) begin
-      count      <= 3'b000;
-      mode_fast  <= 1'b0;
-      read_op    <= 1'b0;
-      write_op   <= 1'b0;
-      compute_op <= 1'b0;
+      count     <= 3'b000;
+      mode_fast <= 1'b0;
+      code      <= 2'b00;
     end else begin
       if (step_forward)
         count <= {count[1], count[0], ~count[2]};
       else if (step_back)
         count <= {~count[0], count[2], count[1]};
 
-      if (accept) begin
-        mode_fast  <= mode;
-        read_op    <= (op == 2'b01);
-        write_op   <= (op == 2'b10);
-        compute_op <= (op == 2'b11);
-      end else if (finish) begin
-        read_op    <= 1'b0;
-        write_op   <= 1'b0;
-        compute_op <= 1'b0;
+      if (ready_phase) begin
+        mode_fast <= mode;
+        code      <= op;
       end
     end
 
@@ -122,15 +115,23 @@ module sequencer (
   // Every gate below sees one changing input at a time, or inputs that all
   // move the output the same way. WE also waits for PRE_N, so the write
   // driver never fights the precharge.
+  logic read_op;
+  logic write_op;
+  logic compute_op;
+
+  assign read_op    = (code == 2'b01);
+  assign write_op   = (code == 2'b10);
+  assign compute_op = (code == 2'b11);
+
   assign pre_n    = ~(precharge_phase & ~half);
   assign sa_pre_n = ~(precharge_phase & ~half);
   assign wl_en    = wordline_phase | (precharge_phase & half);
-  assign rwl_en   = wl_en & (read_op | compute_op);
+  assign rwl_en   = wl_en & code[0];
   assign we       = wl_en & write_op & pre_n;
   assign ld_cmp   = wl_en & compute_op;
   assign ld_rd    = wl_en & read_op;
   assign cmp      = compute_op;
-  assign sense    = read_op | compute_op;
+  assign sense    = code[0];
   assign ready    = ready_phase;
 
 endmodule

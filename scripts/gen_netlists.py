@@ -48,8 +48,8 @@ def decoder():
 
     lines.append("* STOP, one local driver for every four rows and one for the replica")
     for group in range(ROWS // 4):
-        lines.append(f"XST{group}   stop{group}  stop_n  vdd  vss  sg13g2_inv_4")
-    lines.append("XSTR   stop_r  stop_n  vdd  vss  sg13g2_inv_2")
+        lines.append(f"XST{group}   stop{group}  stop_n  vdd  vss  sg13g2_inv_2")
+    lines.append("XSTR   stop_r  stop_n  vdd  vss  sg13g2_inv_1")
     lines.append("")
     lines.append("* wordline enable to all rows")
     lines.append("XWG    wlg  wl_en  vdd  vss  sg13g2_buf_4")

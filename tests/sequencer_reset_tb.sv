@@ -43,14 +43,19 @@ module sequencer_reset_tb;
   //----------------------------------------------------------------------------
 
   // Expected order: pre_n sa_pre_n wl_en rwl_en we cmp sense ld_cmp ld_rd ready
+  // CMP and SENSE hold the last operation's code until the next one starts.
+  logic [1:0] held = IDLE;
+
   function automatic logic [9:0] expected(input logic [1:0] kind, input logic active,
                                           input logic wordline, input logic done);
-    logic is_read, is_write, is_compute;
-    is_read    = (kind == READ);
-    is_write   = (kind == WRITE);
-    is_compute = (kind == COMPUTE);
+    logic is_read, is_write, is_compute, held_compute, held_sense;
+    is_read      = (kind == READ);
+    is_write     = (kind == WRITE);
+    is_compute   = (kind == COMPUTE);
+    held_compute = (held == COMPUTE);
+    held_sense   = (held == READ) || (held == COMPUTE);
     if (done || !active)
-      return 10'b1_1_0_0_0_0_0_0_0_1;
+      return {2'b11, 1'b0, 1'b0, 1'b0, held_compute, held_sense, 1'b0, 1'b0, 1'b1};
     if (!wordline)
       return {2'b00, 1'b0, 1'b0, 1'b0, is_compute, is_read | is_compute, 1'b0, 1'b0, 1'b0};
     return {2'b11, 1'b1, is_read | is_compute, is_write, is_compute, is_read | is_compute,
@@ -85,6 +90,7 @@ module sequencer_reset_tb;
     #(period / 4.0);
     op   = IDLE;
     mode = ~fast;
+    held = kind;
     check(expected(kind, 1, 0, 0), {label, " count 0 high"});
     @(negedge clk);
     #(period / 4.0);
@@ -113,6 +119,7 @@ module sequencer_reset_tb;
     for (int i = 0; i < 2; i++) begin
       @(posedge clk);
       #(period / 4.0);
+      held = kind;
       check(expected(kind, 1, 0, 0), {label, " count 0"});
       @(posedge clk);
       #(period / 4.0);
