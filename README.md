@@ -44,7 +44,7 @@ The blocks are listed below, one subcircuit to a file under circuits/.
 | out_latch | out_latch.sp | result latch: low-threshold detectors and a NAND SR latch, loaded by LD_CMP or LD_RD |
 | column | column.sp | 16 cells, two reference lines, precharge, write driver, SA_AND, SA_NOR and latches for AND, NOR and RDATA |
 | replica_path, replica_control, timing | replica_path.sp, replica_control.sp, timing.sp | timing bitline, four replica paths, gated detector, STOP latch, backstop of four delay cells |
-| wl_driver, row_decoder | wl_driver.sp, row_decoder.sp | NAND predecode and decode for ports A and B, dual-row enable by CMP, NOR wordline drivers gated by STOP |
+| wl_driver, row_decoder | wl_driver.sp, row_decoder.sp | NAND predecode and decode for ports A and B, dual-row enable by CMP, wordline drivers whose small input NOR takes STOP |
 | logram | logram.sp | the macro: sequencer, control drivers, decoder, timing column, 16 columns and estimated wires |
 | sequencer | rtl/sequencer.sv | OP and MODE capture, count, outputs, clock gate |
 
@@ -135,7 +135,7 @@ The macro's ports are listed below. OP and MODE are captured on the rising CLK e
 
 ## 6 Operation
 
-The sequencer steps a three-bit Johnson count, so each phase is the exclusive OR of two neighbouring bits and no decode can glitch. The bitlines, reference lines and timing bitline are precharged and equalised only at the start of an operation and float afterwards and between operations. WE rises only after PRE_N has risen. SET is taken from the detector and the backstop, both gated by RWL_EN, so it never fires in a write and always falls before the next precharge. The phases of one operation are given below.
+The sequencer steps a three-bit Johnson count, so each phase is the exclusive OR of two neighbouring bits and no decode can glitch. OP is held as a two-bit code from the edge that starts an operation to the edge that starts the next, so CMP and SENSE keep the last operation's levels between operations and stay still through a run of computes. The bitlines, reference lines and timing bitline are precharged and equalised only at the start of an operation and float afterwards and between operations. WE rises only after PRE_N has risen. SET is taken from the detector and the backstop, both gated by RWL_EN, so it never fires in a write and always falls before the next precharge. The phases of one operation are given below.
 
 | Step | Fast mode (5 ns count) | Low-power mode (250 ns count) |
 |---|---|---|
