@@ -30,8 +30,8 @@ XDLC   ld_cmp    q_ld    vdd  0  sg13g2_buf_1
 XDSET  set       set_n   vdd  0  sg13g2_inv_8
 
 * wordline drivers of rows 14 and 15 and of the replica, as in the decoder
-XST3   stop3   stop_n  vdd  0  sg13g2_inv_4
-XSTR   stop_r  stop_n  vdd  0  sg13g2_inv_2
+XST3   stop3   stop_n  vdd  0  sg13g2_inv_2
+XSTR   stop_r  stop_n  vdd  0  sg13g2_inv_1
 XWG    wlg     q_wl    vdd  0  sg13g2_buf_4
 XHI    hi      vdd     0       sg13g2_tiehi
 XWN14  wl14_n  wlg     hi   vdd  0  sg13g2_nand2_1
@@ -40,6 +40,9 @@ XRN    rwl_n   hi      wlg  vdd  0  sg13g2_nand2_1
 XWD14  wl14_n  stop3   wl14  vdd  0  wl_driver
 XWD15  wl15_n  stop3   wl15  vdd  0  wl_driver
 XRD    rwl_n   stop_r  rwl   vdd  0  wl_driver
+* the two other rows on the same local STOP line, unselected
+XWD12  hi      stop3   wl12  vdd  0  wl_driver
+XWD13  hi      stop3   wl13  vdd  0  wl_driver
 
 * timing column
 XTIM   rwl  q_rwl  pre_n  tbl  stop  stop_n  set_n  vdd  0  timing
