@@ -217,6 +217,10 @@ save v(wl15) v(xcol.xc15.q) v(xcol.xc15.qb) v(stop)
 tran 100p 13n
 
 meas tran t_wl     when v(wl15)=vhalf rise=1
+
+* A cell that never flips keeps the end of the run as its time, so the
+* delay prints as longer than the wordline instead of voiding the run.
+let t_cell = 13e-9
 meas tran t_cell   when v(xcol.xc15.q)=vhalf fall=1
 meas tran stop_max max v(stop)
 meas tran qb_final find v(xcol.xc15.qb) at=12.9n
