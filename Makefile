@@ -82,8 +82,17 @@ sim: build
 
 # The open items are printed whatever the verdict, and the verdict's exit
 # status is kept.
+# Every configuration in signoff/ is run whole. The open items are printed
+# whatever the verdicts, and the first failing status is kept.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 check: build test
-	@signoff run $(CONFIG); status=$$?; \
+	@status=0; \
+	  for config in $(CONFIGS); do \
+	    echo "=== signoff run $$config"; \
+	    signoff run $$config; code=$$?; \
+	    [ $$status -ne 0 ] || status=$$code; \
+	  done; \
 	  echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 results:

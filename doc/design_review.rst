@@ -165,3 +165,103 @@ The following budgets of the plan were missed in the first whole-macro runs.
      - 1.1 uA
      - 1.80 uA
      - long-channel NMOS leak more than short ones in this kit (0.3/1.2 um access about 2 nA at fast), and the output latches and wordline drivers use minimum-length PMOS.
+
+4 Findings of the third review
+------------------------------
+
+The first whole-macro landing was read and run on a clean clone, and its low-power and standby decks were split by block group. The findings below were taken in order. Figures are from ``signoff sim`` runs of one bench at one corner on the schematic with estimated wire loads, unless the cover names the CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 17 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+     - Result now
+   * - T1
+     - The wordlines stay up 0.69 ns and SET rises 0.52 ns after them, so a one-cell line has fallen 553 mV at SET (590 mV in a read).
+     - serious
+     - The timing bitline carries no dummy junctions and RWL no dummy gates, so the replica crosses 200 ps earlier (note 'One-cell drop at SET above its budget').
+     - macro bench prints the drop for a compute and a read; disturb bench at five corners and the crossings
+     - Macro at typ: 381 mV (compute), 393 mV (read). Disturb: 333 to 405 mV over the five corners, 312 to 380 mV at the crossings.
+   * - T2
+     - SET's kickback pulls every line 400 to 580 mV further, below ground, and the amplifiers' precharge pays it back.
+     - serious
+     - Input pair 2.0/0.35 um in place of 4.0/0.35 um, smaller internal precharge devices.
+     - offset row at three corners; macro bench ``bl_min_mv``
+     - Kickback 214 to 222 mV at typ. Offset sigma 7.8 to 11.4 mV. Lowest one-cell line 420 mV at typ, none below ground.
+   * - T3
+     - STOP drives 5.6 um of gate in each of 17 drivers, 0.32 pC an operation.
+     - serious
+     - STOP acts on a small NOR at the driver's input (2.7 um a row), behind which two inverters drive the wordline; local STOP inverters are sg13g2_inv_2.
+     - lp_current; disturb bench's victim margin
+     - Decoder group 0.86 pC (1.02 before). Victim's high node at least 1,020 mV at five corners.
+   * - T4
+     - The sequencer takes 1.03 pC an operation.
+     - serious
+     - The one-hot operation flip-flops became a two-bit code held between operations (7 flip-flops).
+     - lp_current
+     - 0.91 pC against the 0.60 pC budget; open (section 5, V1).
+   * - T5
+     - The backstop's four delay cells toggle every operation, 0.16 pC.
+     - lesser
+     - Three minimum-width inverters at the access length, about 31 fC an operation.
+     - disturb bench ``backstop_margin_ps``
+     - 811 to 870 ps behind the detector over the five corners, 650 ps at ff, 1.32 V, 0 C.
+   * - T6
+     - Standby at fast is set by the access devices, the decoder, the latches and the sequencer: 1.80 uA.
+     - serious
+     - Longer PMOS devices wherever a device only holds a level (latches, precharge, output stages), lighter latches and drivers, no dummy loads on TBL.
+     - standby row at fast
+     - 1.395 uA, met.
+   * - T7
+     - A kind analog configuration fails for any listed block without a layout.
+     - serious
+     - signoff/logram_core.toml lists only the column and the timing column, each with its own leaf files; the write bench includes the wordline driver, precharge and write driver.
+     - ``signoff run signoff/logram_core.toml`` in CI
+     - Signed off in the CI run named in the README.
+   * - T8
+     - A held OP repeats the operation, which the README did not say.
+     - lesser
+     - The README's Ports section says so.
+     - the sequencer's self-checking bench
+     - That bench is not built yet; listed.
+   * - T9
+     - A one-cell drop of 240 mV gives too little separation.
+     - serious
+     - Drop budgeted at 290 to 450 mV at every corner, reads included; wordlines fall within 0.15 ns of SET.
+     - macro and disturb benches
+     - Drop in its band everywhere it was run. Wordline fall after SET is 123 to 224 ps, above 0.15 ns (V4).
+   * - T10
+     - The decoder's budget was below its own wordlines, and moving STOP onto WLG adds 0.16 ns of fall.
+     - serious
+     - Budget 0.60 pC; STOP stays local and the fall got faster.
+     - lp_current; disturb victim margin
+     - 0.86 pC; open with T4.
+   * - T11
+     - The amplifier budget left nothing for the internal precharge.
+     - serious
+     - Budget 0.70 pC; the pair keeps its offset margin.
+     - sense_offset at three corners; lp_current
+     - 0.76 pC; offset met with at least 3.6 mV in hand.
+   * - T12
+     - 256 cells leak at least 253 nA through their pull-downs.
+     - serious
+     - Cells budgeted at 550 nA; the other groups cut.
+     - standby row at fast
+     - Met, 1.395 uA.
+   * - T13
+     - The sequencer's function needs at least 0.48 pC.
+     - serious
+     - Budget 0.60 pC; the stretch row needs a change of architecture.
+     - lp_current
+     - 0.91 pC; the stretch row is recorded in the note 'Low-power current above the limit'.
+   * - T-L
+     - Generated decks did not say so; the synthesis script named the kit's path; MODE's source had two points at 0; two detector pairs on one amplifier; 12 RWL dummy gates.
+     - lesser
+     - Each deck carries the line; the synthesis script is Tcl and reads PDK_ROOT; the generator merges a change at time 0; one detector pair inside the amplifier; the dummy gates are removed because they made RWL lag the wordlines by 53 ps.
+     - ``make benches`` drift check; the macro bench; the decoder and disturb benches
+     - Done.
