@@ -576,7 +576,7 @@ def column(subckts):
                      access(pick(cell, f"xc{row}_xar")[0], "blb", "/qb", "/wl", spots),
                      access(pick(devices, f"xln_xa{row}")[0], "ref_nor", "vss.5", "vss.5", spots)]
                     + [device for device in cell if device["name"][-3:] not in ("xal", "xar")])
-    junctions = [f"xl{side}_x{part}" for side in "an" for part in ("wn", "wp", "wj")]
+    junctions = [f"xl{side}_x{part}" for side in "an" for part in ("wpe", "wpd", "wne", "wnd")]
     stripes = [pick(devices, "xqr"), pick(devices, "xqn"), pick(devices, "xqa"),
                sense_amp_stripe(devices, "xsan"), sense_amp_stripe(devices, "xsaa"),
                pick(devices, "xwd", *junctions), pick(devices, "xpc"),
@@ -592,21 +592,18 @@ def column(subckts):
 
 
 def timing(subckts, row_pitch):
-    """TBL drawn as a bitline: one load junction a row at the column's row pitch, then
-    the four replica paths, each access device with its drain under the line."""
+    """TBL drawn as a bitline: sixteen empty rows at the column's row pitch, then the
+    four replica paths, each access device with its drain under the line."""
     ports = subckts["timing"]["ports"]
     devices = flatten(subckts, "timing", ports)
     spots = positions(TIMING_SPOTS)
     lines = [(name.split(".")[0], x) for name, x in spots if "/" not in name]
 
-    dummies = [pick(devices, f"xgl{k}")[0] for k in range(12)]
-    rows = [[access(pick(devices, f"xld0_xa{row}")[0], "tbl", "vss.0", "vss.0", spots)] + dummies[row:row + 1]
-            for row in range(16)]
+    rows = []
     for k in range(4):
         path = pick(devices, f"xrp{k}")
         rows.append([access(pick(path, f"xrp{k}_xac")[0], "tbl", "/mid", "/rwl", spots), pick(path, f"xrp{k}_xpd")[0]])
-    stripes = [pick(devices, *[f"xbd{k}" for k in range(4)], "xbk"), pick(devices, "xrc"),
-               pick(devices, "xpre", "xld0_xwn", "xld0_xwp", "xld0_xwj")] + rows
+    stripes = [pick(devices, "xbs"), pick(devices, "xrc"), pick(devices, "xpre")] + rows
     return draw_block("timing", ports, leftovers(devices, stripes) + stripes, lines, row_pitch, len(rows))
 
 
