@@ -3,7 +3,6 @@
 # core.py  draws the bit column and the timing column
 #------------------------------------------------------------------------------
 import argparse
-import os
 import pathlib
 import re
 import sys
@@ -26,12 +25,14 @@ VIA1    = (19, 0)
 METAL2  = (10, 0)
 VIA2    = (29, 0)
 METAL3  = (30, 0)
+VIA3    = (49, 0)
+METAL4  = (50, 0)
 NWELL   = (31, 0)
 PIN     = 2
 TEXT    = 25
 
 CUT         = 160   # contact side
-VIA         = 190   # Via1 and Via2 side
+VIA         = 190   # Via1 to Via3 side
 CUT_GATE    = 150   # contact to gate edge, above Cnt.f so the dogbone clears Gat.d
 ACTIV_CUT   = 70    # Activ around a contact
 ENDCAP      = 50    # metal beyond a cut
@@ -39,31 +40,28 @@ POLY_CAP    = 180   # gate end cap
 STUB        = 200   # Metal2 riser width
 STUB_GAP    = 410   # riser centre to riser centre within a device
 DEVICE_GAP  = 500   # riser centre to riser centre between devices
+PAD         = 720   # length of a stacked via's pads, for the 0.144 um2 of M2.d to M4.d
 TRACK       = 200   # Metal3 track width
 TRACK_PITCH = 440
 TRACK_GAP   = 520   # riser to riser across a break in a track row
-BUS         = 280   # Metal2 column line width
-BUS_PITCH   = 560
+LINE        = 280   # Metal4 column line width
+SPUR        = 200   # Metal4 width of a net shared by stripes
+SLOT_PITCH  = 500
 STRIPE_GAP  = 300
+WIDTH       = 11600 # block width; devices, risers and shared nets stay inside
+SIDE        = 250
+FINGER      = 1000  # widest finger, wider devices are folded
 QUIET       = ("bl", "blb", "ref_and", "ref_nor", "tbl")
 TAP         = 360   # tap Activ side
 TAP_EVERY   = 12000 # substrate tie spacing, below LU.b's 20 um
 WELL_MARGIN = 400   # NWell around P+ Activ and the N+ tie
 PSD_MARGIN  = 300   # pSD around a PMOS gate, pSD.i
 
+# Control nets run across the block on Metal3 from side to side, so that the
+# columns of the array join them by abutment.
+ACROSS = {"rwl", "rwl_en", "pre_n", "sa_pre_n", "set", "we", "we_n", "ld_cmp", "ld_rd"} | {f"wl{k}" for k in range(16)}
+
 MODELS = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
-
-#------------------------------------------------------------------------------
-# Kit cells of the backstop: riser (x, y) on each pin, in the cell's frame
-#------------------------------------------------------------------------------
-
-KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-KIT_CELLS = KIT / "ihp-sg13g2/libs.ref/sg13g2_stdcell"
-KIT_PINS = {
-    "sg13g2_dlygate4sd3_1": {"width": 4320, "X": (3840, 2620), "A": (600, 1745), "VSS": (1500, 0), "VDD": (2500, 3780)},
-    "sg13g2_and2_1":        {"width": 2400, "X": (2025, 2650), "A": (300, 680), "B": (975, 1650)},
-}
-CELL_HEIGHT = 4000    # top of the VDD rail
 
 #------------------------------------------------------------------------------
 # Netlist reading
@@ -151,7 +149,6 @@ def dummy(device):
 class Canvas:
     def __init__(self, name):
         self.cell = gdstk.Cell(name)
-        self.kit = set()
 
     def box(self, layer, x0, y0, x1, y1):
         x0, x1 = sorted((x0, x1))
@@ -160,6 +157,14 @@ class Canvas:
 
     def square(self, layer, x, y, side):
         self.box(layer, x - side // 2, y - side // 2, x + side - side // 2, y + side - side // 2)
+
+    def stack(self, x, y, down=False):
+        """Via2 and Via3 on Via1 at (x, y), with pads long enough for the area rules."""
+        low, high = (y - PAD + VIA // 2 + ENDCAP, y + VIA // 2 + ENDCAP) if down else (y - VIA // 2 - ENDCAP, y + PAD - VIA // 2 - ENDCAP)
+        for layer in (METAL2, METAL3):
+            self.box(layer, x - STUB // 2, low, x + STUB // 2, high)
+        self.square(VIA2, x, y, VIA)
+        self.square(VIA3, x, y, VIA)
 
     def label(self, layer, text, x, y):
         self.cell.add(gdstk.Label(text, (x / 1000, y / 1000), layer=layer[0], texttype=TEXT))
@@ -237,7 +242,7 @@ def draw_tap(canvas, kind, x, net):
 
 
 #------------------------------------------------------------------------------
-# An access device upright under its line: drain on top, via onto the line
+# An access device upright under its line: drain on top, stacked onto the line
 #------------------------------------------------------------------------------
 
 
@@ -274,7 +279,7 @@ def draw_access(canvas, device, x, source_to, gate_to):
                max(x, source_to) + VIA // 2 + ENDCAP, end // 2 + VIA // 2 + ENDCAP)
     canvas.square(VIA1, source_to, end // 2, VIA)
 
-    # drain, straight up to the line
+    # drain, straight up under the line
     canvas.square(CONT, x, top - end // 2, CUT)
     canvas.box(METAL1, x - VIA // 2 - ENDCAP, top - end // 2 - VIA // 2 - ENDCAP, x + VIA // 2 + ENDCAP, top + 65)
     canvas.square(VIA1, x, top - end // 2, VIA)
@@ -289,40 +294,62 @@ def draw_access(canvas, device, x, source_to, gate_to):
 #------------------------------------------------------------------------------
 
 
-def place_row(devices):
-    """Gate positions and group spans for NMOS then PMOS, with ties at the start of each group.
-    Access devices sit under the column lines, left of the rest."""
-    items = [{"access": d, "frame": {"gate_y": 0, "top": access_top(d)}} for d in devices if "line" in d]
-    free = [d for d in devices if "line" not in d]
+def fold(device):
+    return split(device, -(-device["w"] // FINGER)) if device["w"] > FINGER else [device]
+
+
+def place_rows(devices):
+    """Rows of items that fit the block: access devices under their lines, then the NMOS
+    and the PMOS group, each opened by its tie. A device that does not fit opens a row."""
+    access = [d for d in devices if "line" in d]
+    free = [finger for d in devices if "line" not in d for finger in fold(d)]
     quiet = [d for d in free if {d["d"], d["g"], d["s"]} & set(QUIET) or d["name"].endswith("_dummy")]
     free = quiet + [d for d in free if d not in quiet]
     order = [d for d in free if d["kind"] == "n"] + [d for d in free if d["kind"] == "p"]
-    cursor = 0            # right edge of the last item's extent
-    last_riser = -10**9
-    last_tie = -10**9
-    kind = None
-    for device in order:
-        if device["kind"] != kind:
-            if kind is not None:
+    rows = []
+
+    def open_row(items, cursor):
+        rows.append({"items": items, "cursor": cursor, "riser": -10**9, "tie": -10**9, "kind": None})
+
+    def put(row, device):
+        cursor, riser, tie, kind = row["cursor"], row["riser"], row["tie"], row["kind"]
+        added = []
+        if device["kind"] != kind or (kind == "n" and cursor - tie > TAP_EVERY):
+            if kind is not None and device["kind"] != kind:
                 cursor += 1000
-            tie = "ptap" if device["kind"] == "n" else "ntap"
-            centre = max(cursor + 300 + TAP // 2, last_riser + DEVICE_GAP)
-            items.append({"tie": tie, "x": centre})
-            last_riser, last_tie = centre, centre
-            cursor = centre + TAP // 2 + (300 if tie == "ptap" else 400)
-            kind = device["kind"]
-        elif kind == "n" and cursor - last_tie > TAP_EVERY:
-            centre = max(cursor + 300 + TAP // 2, last_riser + DEVICE_GAP)
-            items.append({"tie": "ptap", "x": centre})
-            last_riser, last_tie = centre, centre
-            cursor = centre + TAP // 2 + 300
+            name = "ptap" if device["kind"] == "n" else "ntap"
+            centre = max(cursor + 300 + TAP // 2, riser + DEVICE_GAP)
+            added.append({"tie": name, "x": centre})
+            riser = tie = centre
+            cursor = centre + TAP // 2 + (300 if name == "ptap" else 400)
         frame = mos_frame(device["w"], device["l"])
-        x = max(cursor + 250 - frame["x0"], last_riser + DEVICE_GAP - frame["risers"][0])
+        x = max(cursor + 250 - frame["x0"], riser + DEVICE_GAP - frame["risers"][0])
         x = (x + 4) // 5 * 5
-        items.append({"device": device, "x": x, "frame": frame})
-        cursor = x + frame["x1"]
-        last_riser = x + frame["risers"][2]
-    return items
+        if x + frame["x1"] > WIDTH - 2 * SIDE:
+            return False
+        added.append({"device": device, "x": x, "frame": frame})
+        row.update(items=row["items"] + added, cursor=x + frame["x1"], riser=x + frame["risers"][2],
+                   tie=tie, kind=device["kind"])
+        return True
+
+    start = max((max(d["line"], d["source_to"], d["gate_to"]) + 400 for d in access), default=SIDE - 300)
+    open_row([{"access": d, "frame": {"gate_y": 0, "top": access_top(d)}} for d in access], start)
+    for device in order:
+        if not put(rows[-1], device):
+            open_row([], SIDE - 300)
+            assert put(rows[-1], device), f"{device['name']}: wider than the block"
+    return [row["items"] for row in rows if row["items"]]
+
+
+def nets_of(items):
+    nets = set()
+    for item in items:
+        device = item.get("device") or item.get("access")
+        if device:
+            nets |= {device["d"], device["g"], device["s"]}
+        else:
+            nets.add("vss" if item["tie"] == "ptap" else "vdd")
+    return nets
 
 
 def pack_tracks(spans, quiet=()):
@@ -345,12 +372,11 @@ def pack_tracks(spans, quiet=()):
     return rows, len(ends)
 
 
-def draw_stripe(canvas, devices, base, buses):
-    """Draws one stripe at y = base; returns its top and the nets it reached."""
+def draw_stripe(canvas, items, base, here, lines_here):
+    """Draws one row at y = base under its tracks. here holds the Metal4 verticals that
+    pass the row, lines_here those of the column lines, which risers may land on.
+    Returns the row's top and the y of each track."""
     local = Canvas("stripe")
-    if devices[0]["kind"] == "cell":
-        return finish_stripe(canvas, local, place_cells(local, devices), base, buses, CELL_HEIGHT, 0)
-    items = place_row(devices)
     risers = []
     for item in items:
         if "tie" in item:
@@ -372,51 +398,33 @@ def draw_stripe(canvas, devices, base, buses):
         local.box(NWELL, tie["x"] - TAP // 2 - WELL_MARGIN, -WELL_MARGIN, right + WELL_MARGIN, height + WELL_MARGIN)
         assert right - tie["x"] < 18000, "PMOS group too long for one well tie"
 
-    # Tracks may pass over the upright access devices, but the next stripe may not.
-    floor = max([TAP] + [item["frame"]["gate_y"] for item in items if "frame" in item])
-    ceiling = max([0] + [item["frame"]["top"] + 400 for item in items if "access" in item])
-    return finish_stripe(canvas, local, risers, base, buses, floor, ceiling)
+    # Tracks may pass over the upright access devices, but not over their stacked drains.
+    floor = max([TAP] + [item["frame"]["gate_y"] for item in items if "device" in item]
+                + [item["frame"]["top"] - 200 for item in items if "access" in item]) + 450
 
-
-def place_cells(local, cells):
-    """Kit cells abutted in one row, rails tapped once at the first cell."""
-    library = gdstk.read_gds(str(KIT_CELLS / "gds" / "sg13g2_stdcell.gds"))
-    masters = {cell.name: cell for cell in library.cells}
-    ports = {}
-    for line in (KIT_CELLS / "spice" / "sg13g2_stdcell.spice").read_text().splitlines():
-        if line.lower().startswith(".subckt"):
-            words = line.split()
-            ports[words[1]] = words[2:]
-    risers, x = [], 500
-    for index, cell in enumerate(cells):
-        pins = KIT_PINS[cell["model"]]
-        local.cell.add(gdstk.Reference(masters[cell["model"]], (x / 1000, 0)))
-        local.kit.add(masters[cell["model"]])
-        for pin, net in zip(ports[cell["model"]], cell["nets"]):
-            if pin in pins and (pin not in ("VDD", "VSS") or index == 0):
-                px, py = pins[pin]
-                local.square(VIA1, x + px, py, VIA)
-                risers.append((x + px, py - VIA // 2 - ENDCAP, net))
-        x += pins["width"]
-    return risers
-
-
-def finish_stripe(canvas, local, risers, base, buses, floor, ceiling):
-    """The channel over a placed row: spans, track rows, risers and vias. A riser that
-    lands on its own column line needs neither."""
-    floor += 450
+    # risers on a column line of their own net are stacked onto it
     risers = sorted(set(risers))
-    landed = [(x, foot, net) for x, foot, net in risers if x in buses.get(net, [])]
+    landed = [(x, foot, net) for x, foot, net in risers if x in lines_here.get(net, [])]
     risers = [riser for riser in risers if riser not in landed]
+    stacks = {}
+    for x, foot, net in landed:
+        stacks.setdefault((x, net), []).append(foot + VIA // 2 + ENDCAP)
+    for (x, net), places in stacks.items():
+        for y in places:
+            local.stack(x, y, down=y + PAD + 210 > floor)
+        if len(places) > 1:
+            for layer in (METAL2, METAL3):
+                local.box(layer, x - STUB // 2, min(places), x + STUB // 2, max(places))
+
+    spans, across = {}, set()
     for x, _, net in risers:
-        near = [other for other, places in buses.items() for place in places if abs(place - x) < 450]
-        assert not near, f"riser of {net} at {x} nm too close to the {near[0]} line"
-    spans = {}
-    for x, _, net in risers:
-        low, high = spans.get(net, (min(buses.get(net, [x])), max(buses.get(net, [x]))))
+        low, high = spans.get(net, (min(here.get(net, [x])), max(here.get(net, [x]))))
         spans[net] = (min(low, x), max(high, x))
     for net, (low, high) in spans.items():
         spans[net] = (low, max(high, low + 600))
+        if net in ACROSS:
+            spans[net] = (0, WIDTH)
+            across.add(net)
     rows, count = pack_tracks(spans, QUIET)
     track_y = {net: floor + TRACK_PITCH * row + TRACK // 2 for net, row in rows.items()}
     for x, foot, net in risers:
@@ -425,78 +433,127 @@ def finish_stripe(canvas, local, risers, base, buses, floor, ceiling):
         local.square(VIA2, x, y, VIA)
     for net, (low, high) in spans.items():
         y = track_y[net]
-        local.box(METAL3, low - VIA // 2 - ENDCAP, y - TRACK // 2, high + VIA // 2 + ENDCAP, y + TRACK // 2)
-        for x in buses.get(net, []):
-            local.square(VIA2, x, y, VIA)
+        if net in across:
+            local.box(METAL3, 0, y - TRACK // 2, WIDTH, y + TRACK // 2)
+        else:
+            local.box(METAL3, low - VIA // 2 - ENDCAP, y - TRACK // 2, high + VIA // 2 + ENDCAP, y + TRACK // 2)
+        for x in here.get(net, []):
+            local.square(VIA3, x, y, VIA)
 
     # move up to base
     for polygon in local.cell.polygons:
         polygon.translate(0, base / 1000)
         canvas.cell.add(polygon)
-    for reference in local.cell.references:
-        reference.origin = (reference.origin[0], reference.origin[1] + base / 1000)
-        canvas.cell.add(reference)
-    canvas.kit |= local.kit
-    top = base + max(floor + TRACK_PITCH * count, ceiling)
+    top = base + floor + TRACK_PITCH * count
     return top, {net: base + y for net, y in track_y.items()}, {net: spans[net][0] for net in spans}
 
 
 #------------------------------------------------------------------------------
-# A block: stripes stacked on Metal2 column lines
+# A block: rows stacked under Metal4 verticals
 #------------------------------------------------------------------------------
 
 
-def draw_block(name, ports, stripes, lines, row_pitch=0, rows=0):
-    """Stacks the stripes over the Metal2 column lines [(net, x)]; other nets used by more
-    than one stripe get a column line of their own, further left. The last rows stripes
-    are spaced at least row_pitch apart."""
-    canvas = Canvas(name)
+def allocate(reach, fixed):
+    """Metal4 slot of each net that more than one row uses, given its first and last row.
+    A slot keeps clear of the column lines present over the same rows."""
+    candidates = list(range(550, WIDTH - 2 * SIDE + 1, SLOT_PITCH))
+    taken = []    # (x, first, last)
+    slots = {}
+    for net, (first, last) in sorted(reach.items(), key=lambda item: (item[1], item[0])):
+        for x in candidates:
+            blocked = [1 for place, low, high in fixed + taken
+                       if abs(place - x) < SLOT_PITCH - 50 and low <= last and first <= high]
+            if not blocked:
+                slots[net] = x
+                taken.append((x, first, last))
+                break
+        else:
+            sys.exit(f"no Metal4 slot left for {net} over rows {first} to {last}")
+    return slots
+
+
+def draw_block(name, ports, groups, lines, row_pitch=0, rows=0, reach=0):
+    """Stacks the groups of devices, each in one or more rows, from y = 0 up. lines holds
+    the column lines (net, x, neighbours): a rail runs the whole height, a line from its
+    first user up, a shield from the first user of its neighbours up. The last rows groups
+    are spaced at least row_pitch apart, and the lines reach at least reach above their
+    first user."""
+    placed = [place_rows(group) for group in groups]
+    stripes = [items for group in placed for items in group]
+    starts = [sum(len(group) for group in placed[:k]) for k in range(len(placed))]
     users = {}
-    for index, stripe in enumerate(stripes):
-        for device in stripe:
-            nets = device["nets"] if device["kind"] == "cell" else [device["d"], device["g"], device["s"], device["b"]]
-            for net in nets:
-                users.setdefault(net, set()).add(index)
-    line_order = [net for net, _ in lines]
-    shared = sorted(net for net, where in users.items() if len(where) > 1 and net not in line_order)
-    xs = {}
-    for net, x in lines:
-        xs.setdefault(net, []).append(x)
-    left = min(x for _, x in lines)
-    for k, net in enumerate(shared):
-        xs[net] = [left - (k + 1) * BUS_PITCH]
+    for index, items in enumerate(stripes):
+        for net in nets_of(items):
+            users.setdefault(net, set()).add(index)
 
-    base, tracks, spans = 0, {}, []
-    for index, stripe in enumerate(stripes):
-        top, track_y, left = draw_stripe(canvas, stripe, base, xs)
-        spans.append((base, top))
-        for net, y in track_y.items():
-            tracks.setdefault(net, (left[net], y))
-        base = max(top + STRIPE_GAP, base + row_pitch if index >= len(stripes) - rows else 0)
-    canvas.row_pitch = spans[-1][0] - spans[-2][0]
+    # column lines
+    last = len(stripes) - 1
+    fixed = []
+    for net, x, kind in lines:
+        if kind == "rail":
+            first = 0
+        else:
+            first = min(min(users.get(other, {last})) for other in (kind if isinstance(kind, tuple) else (net,)))
+        fixed.append((net, x, first))
+    line_nets = {net for net, _, _ in lines}
+    shared = {net: (min(where), max(where)) for net, where in users.items() if len(where) > 1 and net not in line_nets}
+    slots = allocate(shared, [(x, first, last) for _, x, first in fixed])
 
-    # column lines over the stripes that use them
+    def present(index, only_lines=False):
+        here = {}
+        for net, x, first in fixed:
+            if index >= first:
+                here.setdefault(net, []).append(x)
+        if not only_lines:
+            for net, x in slots.items():
+                if shared[net][0] <= index <= shared[net][1]:
+                    here.setdefault(net, []).append(x)
+        return here
+
+    canvas = Canvas(name)
+    base, tracks, spans, track_rows = 0, {}, [], []
+    group_bases = []
+    for group, start in enumerate(starts):
+        if group >= len(placed) - rows and group_bases:
+            base = max(base, group_bases[-1] + row_pitch)
+        group_bases.append(base)
+        for index in range(start, start + len(placed[group])):
+            top, track_y, left = draw_stripe(canvas, stripes[index], base, present(index), present(index, True))
+            spans.append((base, top))
+            track_rows.append(track_y)
+            for net, y in track_y.items():
+                tracks.setdefault(net, (max(left[net], 200), y))
+            base = top + STRIPE_GAP
+    canvas.row_pitch = group_bases[-1] - group_bases[-2]
+    canvas.line_reach = None
+
+    # column lines over the rows from their first user up
     height = spans[-1][1]
     ends = {}
-    for net, places in xs.items():
-        where = users.get(net, set())
-        if net in ("vdd", "vss"):
-            low, high = -500, height + 300
-        else:
-            low, high = spans[min(where)][0], spans[max(where)][1]
+    for net, x, first in fixed:
+        low = -500 if first == 0 else spans[first][0]
+        high = max(height, spans[first][0] + reach) + 300
+        canvas.box(METAL4, x - LINE // 2, low, x + LINE // 2, high)
         ends[net] = high - 200
-        for x in places:
-            canvas.box(METAL2, x - BUS // 2, low, x + BUS // 2, high)
+        if net in QUIET:
+            canvas.line_reach = high - low
+    for net, x in slots.items():
+        first, last = shared[net]
+        canvas.box(METAL4, x - SPUR // 2, track_rows[first][net] - VIA // 2 - ENDCAP,
+                   x + SPUR // 2, track_rows[last][net] + VIA // 2 + ENDCAP)
 
     # port labels, on the column line where there is one
+    places = {net: x for net, x, _ in lines}
     for port in ports:
-        if port in xs:
-            canvas.label(METAL2, port, xs[port][0], ends[port])
+        if port in places:
+            canvas.label(METAL4, port, places[port], ends[port])
         elif port in tracks:
             x, y = tracks[port]
             canvas.label(METAL3, port, x, y)
         else:
             sys.exit(f"{name}: port {port} reaches no device")
+    canvas.width = WIDTH
+    canvas.height = max(high for high in [spans[-1][1]] + [max(height, spans[first][0] + reach) + 300 for _, _, first in fixed])
     return canvas
 
 
@@ -505,58 +562,60 @@ def draw_block(name, ports, stripes, lines, row_pitch=0, rows=0):
 #------------------------------------------------------------------------------
 
 PAIR_FINGERS = 4
-LINE_RIGHT   = -700   # the rightmost column line, left of the periphery
 
-# Column lines (net.index) and riser spots (/name) across a row, in nm. Every line
-# stands 800 nm from the shield on either side, and the cell's own risers stand
-# together between the shields of BL and BLB, away from both.
-COLUMN_SPOTS = [
-    ("vss.0",   0),    ("/left",  500),  ("ref_and", 1300), ("vss.1",   2100),
-    ("bl",      2900), ("vss.2",  3700), ("/q",      4200), ("/wl",     4700),
-    ("/qb",     5200), ("vss.3",  5700), ("blb",     6500), ("vss.4",   7300),
-    ("ref_nor", 8100), ("/right", 8900), ("vss.5",   9400), ("vdd",     9900),
+# Column lines on Metal4 (net, x in nm, extent). Every sensed line stands 800 nm
+# from a VSS shield on either side; the outer shields are rails.
+COLUMN_LINES = [
+    ("vss",     300,  "rail"),
+    ("ref_and", 1100, "line"),
+    ("vss",     1900, ("ref_and", "bl")),
+    ("bl",      2700, "line"),
+    ("vss",     3500, ("bl", "blb")),
+    ("blb",     4300, "line"),
+    ("vss",     5100, ("blb", "ref_nor")),
+    ("ref_nor", 5900, "line"),
+    ("vss",     6700, "rail"),
+    ("vdd",     7300, "rail"),
 ]
-TIMING_SPOTS = [
-    ("vss.0",   0),    ("/rwl",   500),  ("tbl",     1300), ("vss.1",   2100),
-    ("/mid",    2600), ("vdd",    3100),
+TIMING_LINES = [
+    ("vss",     300,  "rail"),
+    ("tbl",     1100, "line"),
+    ("vss",     1900, "rail"),
+    ("vdd",     2500, "rail"),
 ]
 
 
-def leftovers(devices, stripes):
-    """Stripes for instances that the floorplan does not name yet, one each, placed first."""
-    drawn = {re.sub(r"(_f\d+)?(_dummy)?$", "", device["name"]) for stripe in stripes for device in stripe}
+def leftovers(devices, groups):
+    """Groups for instances that the floorplan does not name yet, one each, placed first."""
+    drawn = {re.sub(r"(_f\d+)?(_dummy)?$", "", device["name"]) for group in groups for device in group}
     rest = {}
     for device in devices:
         if device["name"] not in drawn:
             rest.setdefault(device["name"].split("_")[0], []).append(device)
     for instance in rest:
-        print(f"note: {instance} is not in the floorplan; drawn in a stripe of its own")
+        print(f"note: {instance} is not in the floorplan; drawn in rows of its own")
     return [rest[instance] for instance in sorted(rest)]
 
 
-def access(device, line, source_to, gate_to, spots):
-    """The device placed upright under the line named, with its source and gate run out
-    to the spots named."""
-    places = dict(spots)
-    return dict(device, line=places[line], source_to=places[source_to], gate_to=places[gate_to])
+def access(device, line, source_to, gate_to):
+    """The device placed upright at x = line, with its source jogged to x = source_to and
+    its gate run out to x = gate_to."""
+    return dict(device, line=line, source_to=source_to, gate_to=gate_to)
 
 
-def positions(table):
-    """Line and riser positions, shifted so that the last one is LINE_RIGHT."""
-    shift = LINE_RIGHT - table[-1][1]
-    return [(name, x + shift) for name, x in table]
-
-
-def sense_amp_stripe(devices, instance):
-    """The input pair split into fingers, interdigitated ABBA with a dummy at each end."""
+def sense_amp_groups(devices, instance):
+    """The input pair split into fingers, interdigitated ABBA in rows with a dummy at
+    each end, then the rest of the amplifier."""
     own = pick(devices, instance)
     plus = pick(own, f"{instance}_xinp")[0]
     minus = pick(own, f"{instance}_xinn")[0]
     fingers = {"a": split(plus, PAIR_FINGERS), "b": split(minus, PAIR_FINGERS)}
-    pattern = ("abba" * PAIR_FINGERS)[:2 * PAIR_FINGERS]
-    pair = [fingers[side].pop() for side in pattern]
+    rows = []
+    for _ in range(PAIR_FINGERS // 2):
+        pair = [fingers[side].pop() for side in "abba"]
+        rows.append([dummy(pair[0])] + pair + [dummy(pair[-1])])
     rest = [device for device in own if device not in (plus, minus)]
-    return [dummy(pair[0])] + pair + [dummy(pair[-1])] + rest
+    return rows + [rest]
 
 
 def column(subckts):
@@ -565,25 +624,29 @@ def column(subckts):
     its line."""
     ports = subckts["column"]["ports"]
     devices = flatten(subckts, "column", ports)
-    spots = positions(COLUMN_SPOTS)
-    lines = [(name.split(".")[0], x) for name, x in spots if "/" not in name]
+    x = {net: place for net, place, _ in COLUMN_LINES if net != "vss"}
 
     rows = []
     for row in range(16):
         cell = pick(devices, f"xc{row}")
-        rows.append([access(pick(devices, f"xla_xa{row}")[0], "ref_and", "vss.0", "vss.0", spots),
-                     access(pick(cell, f"xc{row}_xal")[0], "bl", "/q", "/wl", spots),
-                     access(pick(cell, f"xc{row}_xar")[0], "blb", "/qb", "/wl", spots),
-                     access(pick(devices, f"xln_xa{row}")[0], "ref_nor", "vss.5", "vss.5", spots)]
+        rows.append([access(pick(devices, f"xla_xa{row}")[0], x["ref_and"], 300, 300),
+                     access(pick(cell, f"xc{row}_xal")[0], x["bl"], x["bl"] - 500, x["bl"] + 500),
+                     access(pick(cell, f"xc{row}_xar")[0], x["blb"], x["blb"] + 500, x["blb"] - 500),
+                     access(pick(devices, f"xln_xa{row}")[0], x["ref_nor"], 6700, 6700)]
                     + [device for device in cell if device["name"][-3:] not in ("xal", "xar")])
-    junctions = [f"xl{side}_x{part}" for side in "an" for part in ("wpe", "wpd", "wne", "wnd")]
-    stripes = [pick(devices, "xqr"), pick(devices, "xqn"), pick(devices, "xqa"),
-               sense_amp_stripe(devices, "xsan"), sense_amp_stripe(devices, "xsaa"),
-               pick(devices, "xwd", *junctions), pick(devices, "xpc"),
-               [access(pick(devices, "xra_xa")[0], "ref_and", "/left", "/wl", spots),
-                access(pick(devices, "xrn_xa")[0], "ref_nor", "/right", "/wl", spots),
-                pick(devices, "xra_xpd")[0], pick(devices, "xrn_xpd")[0]]] + rows
-    return draw_block("column", ports, leftovers(devices, stripes) + stripes, lines)
+    # The reference lines' driver junctions are drawn as the write driver's own
+    # output stacks, in rows of their own beside it.
+    driver = [pick(devices, "xwd_xbnd", "xwd_xbne", "xwd_xcne", "xwd_xcnd", "xwd_xinn"),
+              pick(devices, "xla_xwnd", "xla_xwne", "xln_xwne", "xln_xwnd"),
+              pick(devices, "xwd_xbpd", "xwd_xbpe", "xwd_xcpe", "xwd_xcpd", "xwd_xinp"),
+              pick(devices, "xla_xwpd", "xla_xwpe", "xln_xwpe", "xln_xwpd")]
+    groups = [pick(devices, "xqr"), pick(devices, "xqn"), pick(devices, "xqa"),
+              *sense_amp_groups(devices, "xsan"), *sense_amp_groups(devices, "xsaa"),
+              *driver, pick(devices, "xpc"),
+              [access(pick(devices, "xra_xa")[0], x["ref_and"], x["ref_and"] - 500, x["ref_and"] + 500),
+               access(pick(devices, "xrn_xa")[0], x["ref_nor"], x["ref_nor"] + 500, x["ref_nor"] - 500),
+               pick(devices, "xra_xpd")[0], pick(devices, "xrn_xpd")[0]]] + rows
+    return draw_block("column", ports, leftovers(devices, groups) + groups, COLUMN_LINES)
 
 
 #------------------------------------------------------------------------------
@@ -591,20 +654,21 @@ def column(subckts):
 #------------------------------------------------------------------------------
 
 
-def timing(subckts, row_pitch):
-    """TBL drawn as a bitline: sixteen empty rows at the column's row pitch, then the
-    four replica paths, each access device with its drain under the line."""
+def timing(subckts, row_pitch, reach):
+    """TBL drawn as a bitline of the array: the four replica paths at the column's row
+    pitch, each access device with its drain under the line, and the line run as far
+    as a bitline."""
     ports = subckts["timing"]["ports"]
     devices = flatten(subckts, "timing", ports)
-    spots = positions(TIMING_SPOTS)
-    lines = [(name.split(".")[0], x) for name, x in spots if "/" not in name]
+    x = {net: place for net, place, _ in TIMING_LINES if net != "vss"}
 
     rows = []
     for k in range(4):
         path = pick(devices, f"xrp{k}")
-        rows.append([access(pick(path, f"xrp{k}_xac")[0], "tbl", "/mid", "/rwl", spots), pick(path, f"xrp{k}_xpd")[0]])
-    stripes = [pick(devices, "xbs"), pick(devices, "xrc"), pick(devices, "xpre")] + rows
-    return draw_block("timing", ports, leftovers(devices, stripes) + stripes, lines, row_pitch, len(rows))
+        rows.append([access(pick(path, f"xrp{k}_xac")[0], x["tbl"], x["tbl"] + 500, x["tbl"] - 500),
+                     pick(path, f"xrp{k}_xpd")[0]])
+    groups = [pick(devices, "xbs"), pick(devices, "xrc"), pick(devices, "xpre")] + rows
+    return draw_block("timing", ports, leftovers(devices, groups) + groups, TIMING_LINES, row_pitch, len(rows), reach)
 
 
 #------------------------------------------------------------------------------
@@ -620,11 +684,12 @@ def main():
     out = pathlib.Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     bits = column(subckts)
-    for canvas in (bits, timing(subckts, bits.row_pitch)):
+    for canvas in (bits, timing(subckts, bits.row_pitch, bits.line_reach)):
         library = gdstk.Library(unit=1e-6, precision=1e-9)
-        library.add(canvas.cell, *canvas.kit)
+        library.add(canvas.cell)
         library.write_gds(out / f"{canvas.cell.name}.gds")
-        print(f"{canvas.cell.name}: {out / (canvas.cell.name + '.gds')}")
+        print(f"{canvas.cell.name}: {canvas.width / 1000:.2f} by {canvas.height / 1000:.2f} um, "
+              f"row pitch {canvas.row_pitch / 1000:.2f} um, {out / (canvas.cell.name + '.gds')}")
 
 
 if __name__ == "__main__":
