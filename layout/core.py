@@ -242,7 +242,7 @@ def draw_tap(canvas, kind, x, net):
 
 
 #------------------------------------------------------------------------------
-# An access device upright under its line: drain on top, stacked onto the line
+# An access device upright under its line: drain below, stacked onto the line
 #------------------------------------------------------------------------------
 
 
@@ -251,8 +251,9 @@ def access_top(device):
 
 
 def draw_access(canvas, device, x, source_to, gate_to):
-    """Channel along the line at x; the source is jogged on Metal1 to source_to and the
-    gate run out on poly to a contact at gate_to. Returns the risers."""
+    """Channel along the line at x, drain contact at the foot; the source is jogged on
+    Metal1 to source_to and the gate run out on poly to a contact at gate_to. Returns
+    the risers."""
     w, l = device["w"], device["l"]
     pad = CUT // 2 + ACTIV_CUT
     end = CUT + 2 * ACTIV_CUT
@@ -273,19 +274,19 @@ def draw_access(canvas, device, x, source_to, gate_to):
     canvas.square(METAL1, gate_to, middle, 320)
     canvas.square(VIA1, gate_to, middle, VIA)
 
-    # source, jogged to its riser
+    # drain under the line
     canvas.square(CONT, x, end // 2, CUT)
-    canvas.box(METAL1, min(x, source_to) - VIA // 2 - ENDCAP, end // 2 - VIA // 2 - ENDCAP,
-               max(x, source_to) + VIA // 2 + ENDCAP, end // 2 + VIA // 2 + ENDCAP)
-    canvas.square(VIA1, source_to, end // 2, VIA)
+    canvas.box(METAL1, x - VIA // 2 - ENDCAP, end // 2 - VIA // 2 - ENDCAP, x + VIA // 2 + ENDCAP, end // 2 + VIA // 2 + 2 * ENDCAP)
+    canvas.square(VIA1, x, end // 2, VIA)
 
-    # drain, straight up under the line
+    # source, jogged to its riser
     canvas.square(CONT, x, top - end // 2, CUT)
-    canvas.box(METAL1, x - VIA // 2 - ENDCAP, top - end // 2 - VIA // 2 - ENDCAP, x + VIA // 2 + ENDCAP, top + 65)
-    canvas.square(VIA1, x, top - end // 2, VIA)
+    canvas.box(METAL1, min(x, source_to) - VIA // 2 - ENDCAP, top - end // 2 - VIA // 2 - ENDCAP,
+               max(x, source_to) + VIA // 2 + ENDCAP, top - end // 2 + VIA // 2 + ENDCAP)
+    canvas.square(VIA1, source_to, top - end // 2, VIA)
 
     foot = VIA // 2 + ENDCAP
-    return [(x, top - end // 2 - foot, device["d"]), (source_to, end // 2 - foot, device["s"]),
+    return [(x, end // 2 - foot, device["d"]), (source_to, top - end // 2 - foot, device["s"]),
             (gate_to, middle - foot, device["g"])]
 
 
@@ -400,7 +401,7 @@ def draw_stripe(canvas, items, base, here, lines_here):
 
     # Tracks may pass over the upright access devices, but not over their stacked drains.
     floor = max([TAP] + [item["frame"]["gate_y"] for item in items if "device" in item]
-                + [item["frame"]["top"] - 200 for item in items if "access" in item]) + 450
+                + [500 for item in items if "access" in item]) + 450
 
     # risers on a column line of their own net are stacked onto it
     risers = sorted(set(risers))
@@ -411,7 +412,7 @@ def draw_stripe(canvas, items, base, here, lines_here):
         stacks.setdefault((x, net), []).append(foot + VIA // 2 + ENDCAP)
     for (x, net), places in stacks.items():
         for y in places:
-            local.stack(x, y, down=y + PAD + 210 > floor)
+            local.stack(x, y, down=y - VIA // 2 - ENDCAP + PAD + 210 > floor)
         if len(places) > 1:
             for layer in (METAL2, METAL3):
                 local.box(layer, x - STUB // 2, min(places), x + STUB // 2, max(places))
@@ -429,7 +430,7 @@ def draw_stripe(canvas, items, base, here, lines_here):
     track_y = {net: floor + TRACK_PITCH * row + TRACK // 2 for net, row in rows.items()}
     for x, foot, net in risers:
         y = track_y[net]
-        local.box(METAL2, x - STUB // 2, foot, x + STUB // 2, y + VIA // 2 + ENDCAP)
+        local.box(METAL2, x - STUB // 2, foot, x + STUB // 2, max(y + VIA // 2 + ENDCAP, foot + PAD))
         local.square(VIA2, x, y, VIA)
     for net, (low, high) in spans.items():
         y = track_y[net]
@@ -474,8 +475,8 @@ def allocate(reach, fixed):
 
 def draw_block(name, ports, groups, lines, row_pitch=0, rows=0, reach=0):
     """Stacks the groups of devices, each in one or more rows, from y = 0 up. lines holds
-    the column lines (net, x, neighbours): a rail runs the whole height, a line from its
-    first user up, a shield from the first user of its neighbours up. The last rows groups
+    the column lines (net, x, kind): a rail runs the whole height, a sensed line or a
+    shield from the first row that uses a sensed line up. The last rows groups
     are spaced at least row_pitch apart, and the lines reach at least reach above their
     first user."""
     placed = [place_rows(group) for group in groups]
@@ -486,15 +487,11 @@ def draw_block(name, ports, groups, lines, row_pitch=0, rows=0, reach=0):
         for net in nets_of(items):
             users.setdefault(net, set()).add(index)
 
-    # column lines
+    # Column lines. The sensed lines and their shields all start at the first row that
+    # uses any of them, so that every line runs as long as the others.
     last = len(stripes) - 1
-    fixed = []
-    for net, x, kind in lines:
-        if kind == "rail":
-            first = 0
-        else:
-            first = min(min(users.get(other, {last})) for other in (kind if isinstance(kind, tuple) else (net,)))
-        fixed.append((net, x, first))
+    sensed = min(min(users[net]) for net in QUIET if net in users)
+    fixed = [(net, x, 0 if kind == "rail" else sensed) for net, x, kind in lines]
     line_nets = {net for net, _, _ in lines}
     shared = {net: (min(where), max(where)) for net, where in users.items() if len(where) > 1 and net not in line_nets}
     slots = allocate(shared, [(x, first, last) for _, x, first in fixed])
@@ -524,8 +521,7 @@ def draw_block(name, ports, groups, lines, row_pitch=0, rows=0, reach=0):
             for net, y in track_y.items():
                 tracks.setdefault(net, (max(left[net], 200), y))
             base = top + STRIPE_GAP
-    canvas.row_pitch = group_bases[-1] - group_bases[-2]
-    canvas.line_reach = None
+    canvas.group_bases = group_bases
 
     # column lines over the rows from their first user up
     height = spans[-1][1]
@@ -537,6 +533,7 @@ def draw_block(name, ports, groups, lines, row_pitch=0, rows=0, reach=0):
         ends[net] = high - 200
         if net in QUIET:
             canvas.line_reach = high - low
+            canvas.line_low = low
     for net, x in slots.items():
         first, last = shared[net]
         canvas.box(METAL4, x - SPUR // 2, track_rows[first][net] - VIA // 2 - ENDCAP,
@@ -563,16 +560,16 @@ def draw_block(name, ports, groups, lines, row_pitch=0, rows=0, reach=0):
 
 PAIR_FINGERS = 4
 
-# Column lines on Metal4 (net, x in nm, extent). Every sensed line stands 800 nm
+# Column lines on Metal4 (net, x in nm, kind). Every sensed line stands 800 nm
 # from a VSS shield on either side; the outer shields are rails.
 COLUMN_LINES = [
     ("vss",     300,  "rail"),
     ("ref_and", 1100, "line"),
-    ("vss",     1900, ("ref_and", "bl")),
+    ("vss",     1900, "line"),
     ("bl",      2700, "line"),
-    ("vss",     3500, ("bl", "blb")),
+    ("vss",     3500, "line"),
     ("blb",     4300, "line"),
-    ("vss",     5100, ("blb", "ref_nor")),
+    ("vss",     5100, "line"),
     ("ref_nor", 5900, "line"),
     ("vss",     6700, "rail"),
     ("vdd",     7300, "rail"),
@@ -615,7 +612,7 @@ def sense_amp_groups(devices, instance):
         pair = [fingers[side].pop() for side in "abba"]
         rows.append([dummy(pair[0])] + pair + [dummy(pair[-1])])
     rest = [device for device in own if device not in (plus, minus)]
-    return rows + [rest]
+    return rows, rest
 
 
 def column(subckts):
@@ -626,27 +623,36 @@ def column(subckts):
     devices = flatten(subckts, "column", ports)
     x = {net: place for net, place, _ in COLUMN_LINES if net != "vss"}
 
+    # Two rows of cells share one row of pull-ups.
     rows = []
     for row in range(16):
         cell = pick(devices, f"xc{row}")
-        rows.append([access(pick(devices, f"xla_xa{row}")[0], x["ref_and"], 300, 300),
-                     access(pick(cell, f"xc{row}_xal")[0], x["bl"], x["bl"] - 500, x["bl"] + 500),
-                     access(pick(cell, f"xc{row}_xar")[0], x["blb"], x["blb"] + 500, x["blb"] - 500),
-                     access(pick(devices, f"xln_xa{row}")[0], x["ref_nor"], 6700, 6700)]
-                    + [device for device in cell if device["name"][-3:] not in ("xal", "xar")])
+        rows.append([access(pick(devices, f"xla_xa{row}")[0], x["ref_and"], x["ref_and"] + 410, x["ref_and"] + 410),
+                     access(pick(cell, f"xc{row}_xal")[0], x["bl"], x["bl"] - 410, x["bl"] + 410),
+                     access(pick(cell, f"xc{row}_xar")[0], x["blb"], x["blb"] + 410, x["blb"] - 410),
+                     access(pick(devices, f"xln_xa{row}")[0], x["ref_nor"], x["ref_nor"] - 410, x["ref_nor"] - 410)]
+                    + pick(cell, f"xc{row}_xpdl", f"xc{row}_xpdr"))
+        if row % 2:
+            rows.append(pick(devices, *[f"xc{row - side}_xpu{half}" for side in (1, 0) for half in "lr"]))
+            rows.append(rows.pop(-2))
     # The reference lines' driver junctions are drawn as the write driver's own
     # output stacks, in rows of their own beside it.
     driver = [pick(devices, "xwd_xbnd", "xwd_xbne", "xwd_xcne", "xwd_xcnd", "xwd_xinn"),
               pick(devices, "xla_xwnd", "xla_xwne", "xln_xwne", "xln_xwnd"),
               pick(devices, "xwd_xbpd", "xwd_xbpe", "xwd_xcpe", "xwd_xcpd", "xwd_xinp"),
               pick(devices, "xla_xwpd", "xla_xwpe", "xln_xwpe", "xln_xwpd")]
-    groups = [pick(devices, "xqr"), pick(devices, "xqn"), pick(devices, "xqa"),
-              *sense_amp_groups(devices, "xsan"), *sense_amp_groups(devices, "xsaa"),
-              *driver, pick(devices, "xpc"),
+    # Rows that use no sensed line go below the first that does.
+    nor_pairs, nor_rest = sense_amp_groups(devices, "xsan")
+    and_pairs, and_rest = sense_amp_groups(devices, "xsaa")
+    pairs = [row for both in zip(nor_pairs, and_pairs) for row in both]
+    groups = [pick(devices, "xqr"), pick(devices, "xqn"), pick(devices, "xqa"), nor_rest, and_rest,
+              *pairs, *driver, pick(devices, "xpc"),
               [access(pick(devices, "xra_xa")[0], x["ref_and"], x["ref_and"] - 500, x["ref_and"] + 500),
                access(pick(devices, "xrn_xa")[0], x["ref_nor"], x["ref_nor"] + 500, x["ref_nor"] - 500),
                pick(devices, "xra_xpd")[0], pick(devices, "xrn_xpd")[0]]] + rows
-    return draw_block("column", ports, leftovers(devices, groups) + groups, COLUMN_LINES)
+    block = draw_block("column", ports, leftovers(devices, groups) + groups, COLUMN_LINES)
+    block.row_pitch = (block.height - block.group_bases[-len(rows)]) // 160 * 10
+    return block
 
 
 #------------------------------------------------------------------------------
@@ -668,7 +674,9 @@ def timing(subckts, row_pitch, reach):
         rows.append([access(pick(path, f"xrp{k}_xac")[0], x["tbl"], x["tbl"] + 500, x["tbl"] - 500),
                      pick(path, f"xrp{k}_xpd")[0]])
     groups = [pick(devices, "xbs"), pick(devices, "xrc"), pick(devices, "xpre")] + rows
-    return draw_block("timing", ports, leftovers(devices, groups) + groups, TIMING_LINES, row_pitch, len(rows), reach)
+    block = draw_block("timing", ports, leftovers(devices, groups) + groups, TIMING_LINES, row_pitch, len(rows), reach)
+    block.row_pitch = row_pitch
+    return block
 
 
 #------------------------------------------------------------------------------
