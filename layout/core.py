@@ -299,7 +299,7 @@ def fold(device):
     return split(device, -(-device["w"] // FINGER)) if device["w"] > FINGER else [device]
 
 
-def place_rows(devices):
+def place_rows(devices, lines):
     """Rows of items that fit the block: access devices under their lines, then the NMOS
     and the PMOS group, each opened by its tie. A device that does not fit opens a row."""
     access = [d for d in devices if "line" in d]
@@ -326,6 +326,12 @@ def place_rows(devices):
         frame = mos_frame(device["w"], device["l"])
         x = max(cursor + 250 - frame["x0"], riser + DEVICE_GAP - frame["risers"][0])
         x = (x + 4) // 5 * 5
+        # A drain or source on a sensed line is moved right until its riser stands
+        # under the line, where it is stacked onto it and needs no track.
+        for terminal, offset in (("d", frame["risers"][2]), ("s", frame["risers"][0])):
+            if device[terminal] in lines and lines[device[terminal]] - offset >= x:
+                x = lines[device[terminal]] - offset
+                break
         if x + frame["x1"] > WIDTH - 2 * SIDE:
             return False
         added.append({"device": device, "x": x, "frame": frame})
@@ -479,7 +485,8 @@ def draw_block(name, ports, groups, lines, row_pitch=0, rows=0, reach=0):
     shield from the first row that uses a sensed line up. The last rows groups
     are spaced at least row_pitch apart, and the lines reach at least reach above their
     first user."""
-    placed = [place_rows(group) for group in groups]
+    sensed_x = {net: x for net, x, _ in lines if net in QUIET}
+    placed = [place_rows(group, sensed_x) for group in groups]
     stripes = [items for group in placed for items in group]
     starts = [sum(len(group) for group in placed[:k]) for k in range(len(placed))]
     users = {}
@@ -529,7 +536,8 @@ def draw_block(name, ports, groups, lines, row_pitch=0, rows=0, reach=0):
     for net, x, first in fixed:
         low = -500 if first == 0 else spans[first][0]
         high = max(height, spans[first][0] + reach) + 300
-        canvas.box(METAL4, x - LINE // 2, low, x + LINE // 2, high)
+        width = LINE_WIDTHS.get(net, LINE)
+        canvas.box(METAL4, x - width // 2, low, x + width // 2, high)
         ends[net] = high - 200
         if net in QUIET:
             canvas.line_reach = high - low
@@ -558,7 +566,7 @@ def draw_block(name, ports, groups, lines, row_pitch=0, rows=0, reach=0):
 # The column
 #------------------------------------------------------------------------------
 
-PAIR_FINGERS = 4
+PAIR_FINGERS = 2
 
 # Column lines on Metal4 (net, x in nm, kind). Every sensed line stands 800 nm
 # from a VSS shield on either side; the outer shields are rails.
@@ -574,6 +582,7 @@ COLUMN_LINES = [
     ("vss",     6700, "rail"),
     ("vdd",     7300, "rail"),
 ]
+LINE_WIDTHS = {"bl": 310, "blb": 260, "ref_and": 260, "ref_nor": 200, "tbl": 200}
 TIMING_LINES = [
     ("vss",     300,  "rail"),
     ("tbl",     1100, "line"),
