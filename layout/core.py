@@ -44,7 +44,7 @@ PAD         = 720   # length of a stacked via's pads, for the 0.144 um2 of M2.d 
 TRACK       = 200   # Metal3 track width
 TRACK_PITCH = 440
 TRACK_GAP   = 520   # riser to riser across a break in a track row
-LINE        = 280   # Metal4 column line width
+LINE        = 200   # Metal4 column line width
 SPUR        = 200   # Metal4 width of a net shared by stripes
 SLOT_PITCH  = 500
 STRIPE_GAP  = 300
@@ -582,7 +582,7 @@ COLUMN_LINES = [
     ("vss",     6700, "rail"),
     ("vdd",     7300, "rail"),
 ]
-LINE_WIDTHS = {"bl": 310, "blb": 260, "ref_and": 260, "ref_nor": 200, "tbl": 200}
+LINE_WIDTHS = {"bl": 290, "blb": 260, "ref_and": 240}
 TIMING_LINES = [
     ("vss",     300,  "rail"),
     ("tbl",     1100, "line"),
