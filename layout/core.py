@@ -339,11 +339,11 @@ def place_rows(devices, lines):
                    tie=tie, kind=device["kind"])
         return True
 
-    start = max((max(d["line"], d["source_to"], d["gate_to"]) + 400 for d in access), default=SIDE - 300)
+    start = max((max(d["line"], d["source_to"], d["gate_to"]) + 400 for d in access), default=SIDE - 150)
     open_row([{"access": d, "frame": {"gate_y": 0, "top": access_top(d)}} for d in access], start)
     for device in order:
         if not put(rows[-1], device):
-            open_row([], SIDE - 300)
+            open_row([], SIDE - 150)
             assert put(rows[-1], device), f"{device['name']}: wider than the block"
     return [row["items"] for row in rows if row["items"]]
 
@@ -531,11 +531,11 @@ def draw_block(name, ports, groups, lines, row_pitch=0, rows=0, reach=0):
     canvas.group_bases = group_bases
 
     # column lines over the rows from their first user up
-    height = spans[-1][1]
+    height = max([spans[-1][1]] + [spans[first][0] + reach for _, _, first in fixed if first]) + 300
     ends = {}
     for net, x, first in fixed:
         low = -500 if first == 0 else spans[first][0]
-        high = max(height, spans[first][0] + reach) + 300
+        high = height
         width = LINE_WIDTHS.get(net, LINE)
         canvas.box(METAL4, x - width // 2, low, x + width // 2, high)
         ends[net] = high - 200
@@ -558,7 +558,7 @@ def draw_block(name, ports, groups, lines, row_pitch=0, rows=0, reach=0):
         else:
             sys.exit(f"{name}: port {port} reaches no device")
     canvas.width = WIDTH
-    canvas.height = max(high for high in [spans[-1][1]] + [max(height, spans[first][0] + reach) + 300 for _, _, first in fixed])
+    canvas.height = height
     return canvas
 
 

@@ -3,12 +3,14 @@
 # picture.py  PNG views of the drawn blocks for the datasheet
 #------------------------------------------------------------------------------
 import argparse
+import math
 import pathlib
 
 import klayout.db as db
 import klayout.lay as lay
 
 HEIGHT = 900
+PANEL_GAP = 3.0   # um between the panels of a tall block
 
 # layer: fill colour, drawn bottom to top
 STYLE = {
@@ -27,9 +29,34 @@ STYLE = {
 }
 
 
+def panels(gds):
+    """The block cut into slices of equal height, bottom slice first, set side by side."""
+    source = db.Layout()
+    source.read(str(gds))
+    top = source.top_cell()
+    box = top.dbbox()
+    count = max(1, round(math.sqrt(box.height() / box.width() / 2)))
+    step = box.height() / count
+    layout = db.Layout()
+    layout.dbu = source.dbu
+    cell = layout.create_cell(top.name)
+    for layer, datatype in STYLE:
+        index = source.find_layer(layer, datatype)
+        if index is None:
+            continue
+        shapes = db.Region(top.begin_shapes_rec(index))
+        target = layout.layer(layer, datatype)
+        for k in range(count):
+            window = db.DBox(box.left, box.bottom + k * step, box.right, box.bottom + (k + 1) * step)
+            piece = shapes & db.Region(window.to_itype(source.dbu))
+            shift = db.DVector(k * (box.width() + PANEL_GAP), -k * step)
+            cell.shapes(target).insert(piece.moved(shift.to_itype(source.dbu)))
+    return layout
+
+
 def picture(gds, png):
     view = lay.LayoutView()
-    view.load_layout(str(gds), True)
+    view.show_layout(panels(gds), False)
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
@@ -42,7 +69,7 @@ def picture(gds, png):
         node.visible = colour is not None
         if colour is not None:
             node.fill_color = node.frame_color = 0xff000000 | colour
-            node.dither_pattern = 0 if info.layer not in (31, 14) else 1
+            node.dither_pattern = {31: 1, 14: 1, 50: 5}.get(info.layer, 0)
     view.max_hier()
     view.zoom_fit()
 
