@@ -57,7 +57,7 @@ TAP_EVERY   = 12000 # substrate tie spacing, below LU.b's 20 um
 WELL_MARGIN = 400   # NWell around P+ Activ and the N+ tie
 PSD_MARGIN  = 300   # pSD around a PMOS gate, pSD.i
 
-# Control nets run across the block on Metal3 from side to side, so that the
+# Control nets run across the column on Metal3 from side to side, so that the
 # columns of the array join them by abutment.
 ACROSS = {"rwl", "rwl_en", "pre_n", "sa_pre_n", "set", "we", "we_n", "ld_cmp", "ld_rd"} | {f"wl{k}" for k in range(16)}
 
@@ -379,7 +379,7 @@ def pack_tracks(spans, quiet=()):
     return rows, len(ends)
 
 
-def draw_stripe(canvas, items, base, here, lines_here):
+def draw_stripe(canvas, items, base, here, lines_here, across):
     """Draws one row at y = base under its tracks. here holds the Metal4 verticals that
     pass the row, lines_here those of the column lines, which risers may land on.
     Returns the row's top and the y of each track."""
@@ -423,15 +423,15 @@ def draw_stripe(canvas, items, base, here, lines_here):
             for layer in (METAL2, METAL3):
                 local.box(layer, x - STUB // 2, min(places), x + STUB // 2, max(places))
 
-    spans, across = {}, set()
+    spans, full = {}, set()
     for x, _, net in risers:
         low, high = spans.get(net, (min(here.get(net, [x])), max(here.get(net, [x]))))
         spans[net] = (min(low, x), max(high, x))
     for net, (low, high) in spans.items():
         spans[net] = (low, max(high, low + 600))
-        if net in ACROSS:
+        if net in across:
             spans[net] = (0, WIDTH)
-            across.add(net)
+            full.add(net)
     rows, count = pack_tracks(spans, QUIET)
     track_y = {net: floor + TRACK_PITCH * row + TRACK // 2 for net, row in rows.items()}
     for x, foot, net in risers:
@@ -440,7 +440,7 @@ def draw_stripe(canvas, items, base, here, lines_here):
         local.square(VIA2, x, y, VIA)
     for net, (low, high) in spans.items():
         y = track_y[net]
-        if net in across:
+        if net in full:
             local.box(METAL3, 0, y - TRACK // 2, WIDTH, y + TRACK // 2)
         else:
             local.box(METAL3, low - VIA // 2 - ENDCAP, y - TRACK // 2, high + VIA // 2 + ENDCAP, y + TRACK // 2)
@@ -479,12 +479,13 @@ def allocate(reach, fixed):
     return slots
 
 
-def draw_block(name, ports, groups, lines, row_pitch=0, rows=0, reach=0):
+def draw_block(name, ports, groups, lines, across=(), floors=None, line_low=None, least_top=0):
     """Stacks the groups of devices, each in one or more rows, from y = 0 up. lines holds
     the column lines (net, x, kind): a rail runs the whole height, a sensed line or a
-    shield from the first row that uses a sensed line up. The last rows groups
-    are spaced at least row_pitch apart, and the lines reach at least reach above their
-    first user."""
+    shield from the first row that uses a sensed line (or from line_low) up. The nets in
+    across run from side to side on Metal3. floors
+    gives the lowest base of some groups, least_top the lowest top of the block."""
+    floors = floors or {}
     sensed_x = {net: x for net, x, _ in lines if net in QUIET}
     placed = [place_rows(group, sensed_x) for group in groups]
     stripes = [items for group in placed for items in group]
@@ -498,14 +499,14 @@ def draw_block(name, ports, groups, lines, row_pitch=0, rows=0, reach=0):
     # uses any of them, so that every line runs as long as the others.
     last = len(stripes) - 1
     sensed = min(min(users[net]) for net in QUIET if net in users)
-    fixed = [(net, x, 0 if kind == "rail" else sensed) for net, x, kind in lines]
+    fixed = [(net, x, 0 if kind == "rail" else sensed, kind) for net, x, kind in lines]
     line_nets = {net for net, _, _ in lines}
     shared = {net: (min(where), max(where)) for net, where in users.items() if len(where) > 1 and net not in line_nets}
-    slots = allocate(shared, [(x, first, last) for _, x, first in fixed])
+    slots = allocate(shared, [(x, first, last) for _, x, first, _ in fixed])
 
     def present(index, only_lines=False):
         here = {}
-        for net, x, first in fixed:
+        for net, x, first, _ in fixed:
             if index >= first:
                 here.setdefault(net, []).append(x)
         if not only_lines:
@@ -518,11 +519,10 @@ def draw_block(name, ports, groups, lines, row_pitch=0, rows=0, reach=0):
     base, tracks, spans, track_rows = 0, {}, [], []
     group_bases = []
     for group, start in enumerate(starts):
-        if group >= len(placed) - rows and group_bases:
-            base = max(base, group_bases[-1] + row_pitch)
+        base = max(base, floors.get(group, 0))
         group_bases.append(base)
         for index in range(start, start + len(placed[group])):
-            top, track_y, left = draw_stripe(canvas, stripes[index], base, present(index), present(index, True))
+            top, track_y, left = draw_stripe(canvas, stripes[index], base, present(index), present(index, True), across)
             spans.append((base, top))
             track_rows.append(track_y)
             for net, y in track_y.items():
@@ -531,16 +531,15 @@ def draw_block(name, ports, groups, lines, row_pitch=0, rows=0, reach=0):
     canvas.group_bases = group_bases
 
     # column lines over the rows from their first user up
-    height = max([spans[-1][1]] + [spans[first][0] + reach for _, _, first in fixed if first]) + 300
+    height = max(spans[-1][1] + 300, least_top)
     ends = {}
-    for net, x, first in fixed:
-        low = -500 if first == 0 else spans[first][0]
+    for net, x, first, kind in fixed:
+        low = -500 if kind == "rail" else min(spans[first][0], line_low or spans[first][0])
         high = height
         width = LINE_WIDTHS.get(net, LINE)
         canvas.box(METAL4, x - width // 2, low, x + width // 2, high)
         ends[net] = high - 200
         if net in QUIET:
-            canvas.line_reach = high - low
             canvas.line_low = low
     for net, x in slots.items():
         first, last = shared[net]
@@ -659,8 +658,11 @@ def column(subckts):
               [access(pick(devices, "xra_xa")[0], x["ref_and"], x["ref_and"] - 500, x["ref_and"] + 500),
                access(pick(devices, "xrn_xa")[0], x["ref_nor"], x["ref_nor"] + 500, x["ref_nor"] - 500),
                pick(devices, "xra_xpd")[0], pick(devices, "xrn_xpd")[0]]] + rows
-    block = draw_block("column", ports, leftovers(devices, groups) + groups, COLUMN_LINES)
-    block.row_pitch = (block.height - block.group_bases[-len(rows)]) // 160 * 10
+    groups = leftovers(devices, groups) + groups
+    block = draw_block("column", ports, groups, COLUMN_LINES, ACROSS)
+    array = len(groups) - len(rows)
+    block.row_pitch = (block.height - block.group_bases[array]) / 16
+    block.access_bases = [block.group_bases[array + k] for k in (0, 2, 3, 5)]
     return block
 
 
@@ -669,10 +671,11 @@ def column(subckts):
 #------------------------------------------------------------------------------
 
 
-def timing(subckts, row_pitch, reach):
-    """TBL drawn as a bitline of the array: the four replica paths at the column's row
-    pitch, each access device with its drain under the line, and the line run as far
-    as a bitline."""
+def timing(subckts, bits):
+    """TBL drawn as a bitline of the array beside the column: it runs over the same
+    height as the bitlines, its detector starts where they start, and the four replica
+    paths stand in the rows of cells 0 to 3, each access device with its drain under
+    the line."""
     ports = subckts["timing"]["ports"]
     devices = flatten(subckts, "timing", ports)
     x = {net: place for net, place, _ in TIMING_LINES if net != "vss"}
@@ -682,9 +685,12 @@ def timing(subckts, row_pitch, reach):
         path = pick(devices, f"xrp{k}")
         rows.append([access(pick(path, f"xrp{k}_xac")[0], x["tbl"], x["tbl"] + 500, x["tbl"] - 500),
                      pick(path, f"xrp{k}_xpd")[0]])
-    groups = [pick(devices, "xbs"), pick(devices, "xrc"), pick(devices, "xpre")] + rows
-    block = draw_block("timing", ports, leftovers(devices, groups) + groups, TIMING_LINES, row_pitch, len(rows), reach)
-    block.row_pitch = row_pitch
+    groups = [pick(devices, "xrc"), pick(devices, "xbs"), pick(devices, "xpre")] + rows
+    groups = leftovers(devices, groups) + groups
+    first = len(groups) - len(rows)
+    floors = {first - 3: bits.line_low, **{first + k: base for k, base in enumerate(bits.access_bases)}}
+    block = draw_block("timing", ports, groups, TIMING_LINES, (), floors, bits.line_low, bits.height)
+    block.row_pitch = bits.row_pitch
     return block
 
 
@@ -701,7 +707,7 @@ def main():
     out = pathlib.Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     bits = column(subckts)
-    for canvas in (bits, timing(subckts, bits.row_pitch, bits.line_reach)):
+    for canvas in (bits, timing(subckts, bits)):
         library = gdstk.Library(unit=1e-6, precision=1e-9)
         library.add(canvas.cell)
         library.write_gds(out / f"{canvas.cell.name}.gds")
