@@ -50,7 +50,7 @@ The blocks are listed below, one subcircuit to a file under circuits/.
 
 Wire loads that are not drawn yet are estimated in circuits/wires.sp, beside the blocks they load. The row decoder and the top level are regular, so scripts/gen_netlists.py types them out; the other subcircuits are hand-written.
 
-The column and the timing column are drawn by layout/core.py, which reads the device sizes from the same files and writes build/gds/column.gds and build/gds/timing.gds (`make layout`, part of the build). Every access device of a cell, a reference load or a replica path is drawn upright under its own Metal2 line (BL, BLB, REF_AND, REF_NOR or TBL) with its drain on the line, every line has a VSS shield 0.8 um to either side, and the periphery is placed in rows under Metal3 tracks. signoff/logram_core.toml holds both blocks to the kit's DRC deck and to LVS against the schematic, and runs the write bench on their extracted netlists. scripts/check_rules.py then measures LU.b and the wide-metal spacing rules on the GDS. Views of both blocks are in doc/column.png and doc/timing.png.
+The column and the timing column are drawn by layout/core.py, which reads the device sizes from the same files and writes build/gds/column.gds and build/gds/timing.gds (`make layout`, part of the build). Both blocks are 11.6 um wide, with the periphery stacked under the array in rows of that width. Every access device of a cell, a reference load or a replica path is drawn upright under its own Metal4 line (BL, BLB, REF_AND, REF_NOR or TBL) with its drain stacked onto the line, every line has a VSS shield 0.8 um to either side, and the devices of each row reach their Metal3 tracks through Metal2 risers. The control nets and wordlines cross the column from side to side on Metal3, so the columns of the array join them by abutment. signoff/logram_core.toml holds both blocks to the kit's DRC deck and to LVS against the schematic, and runs the write bench on their extracted netlists. scripts/check_rules.py then measures LU.b and the wide-metal spacing rules on the GDS. Views of both blocks, cut into slices set side by side, are in doc/column.png and doc/timing.png (`make pictures`).
 
 ## 2 Results
 

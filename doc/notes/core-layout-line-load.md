@@ -1,44 +1,74 @@
-# Line capacitance of the first drawn column
+# Line load and width of the drawn column
 
-## Failure
+## 1 Failure
 
-The first drawn column (48.0 by 147.4 um) passed DRC and LVS, but its extracted bitline carried 135.9 fF of wiring capacitance and each reference line about 100 fF, against 9 fF assumed by the wire estimate of the schematic benches. The far-cell write of the write bench took 1.18 ns at the typical corner on the extracted blocks, against 0.33 ns on the schematic.
+The first drawn column (48.0 by 147.4 um) passed DRC and LVS, but its extracted bitline carried 135.9 fF of wiring capacitance and each reference line about 100 fF, against 9 fF assumed by the wire estimate of the schematic benches. The far-cell write of the write bench took 1.18 ns at typ on the extracted blocks, against 0.33 ns on the schematic.
 
-| Figure at typ | Schematic | First cut | As drawn now |
-|---|---|---|---|
-| BL wiring (fF) | 9 (estimate) | 135.9 | 30.4 |
-| BLB wiring (fF) | 9 (estimate) | 135.1 | 34.0 |
-| REF_AND wiring (fF) | 9 (estimate) | 100.5 | 33.1 |
-| REF_NOR wiring (fF) | 9 (estimate) | 98.4 | 34.5 |
-| TBL wiring (fF) | 9 (estimate) | not drawn | 24.2 |
-| Cell node q of row 15 (fF) | none | 7.0 | 8.6 |
-| core_write delay (ns) | 0.33 | 1.18 | 0.70 |
-| Column area (um²) | | 7080 | 5390 |
+The second column drew every access device upright under its own Metal2 line and brought the lines to 30 to 35 fF, but it was still 46.25 um wide. Across the 16 columns and the timing column a wordline would run 786 um, and its wire would take more charge than the access gates it drives, which the low-power current cannot carry.
 
-The figures were read from build/extracted/column.spice and build/extracted/timing.spice after `signoff extract signoff/logram_core.toml column timing`, summing the Magic capacitances of each net. The delays come from `signoff sim signoff/logram_core.toml write --corner typ`, with `--schematic` for the schematic figure.
+## 2 Cause
 
-## Cause
+In the first column every cell row reached the lines through Metal3 tracks of 10 to 15 um, packed at 0.44 um pitch beside the tracks of the other lines, and the shields stood only 0.22 um from the lines. In the second, the lines were on Metal2, so no device could stand under them unless it landed on them, and the cell's pull-downs and pull-ups and every periphery block were placed in one row each beside the lines, up to 35 um long.
 
-Every cell row reached the lines through Metal3 tracks that ran from the Metal2 lines, at the left of the block, across the row to the access devices. Each line thus carried 16 tracks of 10 to 15 um, packed at 0.44 um pitch beside the tracks of the other lines, and the lines coupled to each other through them (BL to REF_AND 11.2 fF, BL to BLB 7.8 fF). The shields also stood only 0.22 um from the lines.
+## 3 Fix
 
-## Fix
+Every vertical wire is now on Metal4: the four sensed lines, a VSS shield 0.8 um from each line on either side, the supply rails, and each net that more than one row of devices uses. Metal3 carries the horizontal tracks of each row and Metal2 only the risers from the devices to them, so devices can stand anywhere under the lines. A row that would pass the column's side continues in a new row, and devices wider than 1.0 um are folded into fingers.
 
-The access devices of the cells, of the reference line loads and of the reference paths are drawn alike, upright under their own line, with the drain contact and a via directly on the line, so no track is needed. Each source is run out on Metal1 to a riser, and each gate on poly to a contact, where the riser stands at least 1.3 um from any line (the cell's q, qb and WL risers stand together between the shields of BL and BLB). Every line has a VSS shield 0.8 um from its centre on either side, and in the periphery the tracks of BL, BLB, REF_AND, REF_NOR and TBL each get a row of their own with an empty row between them. The lines also end at the last block that uses them. The write delay is now 0.70 ns at typ and 0.95 ns at slow, within the 2.0 ns limit at all five corners (`signoff run signoff/logram_core.toml`).
+Each cell row holds the cell's two access devices and one access junction of each reference line's load, upright under their lines with the drain contact at the foot and a via stack onto the line, and the cell's two pull-downs beside them. Two cell rows share one row of pull-ups. A periphery device whose drain or source is on a sensed line is moved along its row until that riser stands under the line and is stacked onto it, so the line needs no track there.
 
-## Open points
+The periphery is stacked under the array in this order, from the array down:
 
-REF_AND still carries 2.7 fF more wiring than BL (REF_NOR 0.5 fF more than BLB), from the periphery tracks to its extra loads, and TBL carries 6 fF less than BL (24.2 fF), although its 20 rows are drawn at the column's row pitch. Magic also gives the shorted junction device of each line load (XWJ, source and drain on the line) the source area and perimeter of the whole line (as = 4.14 um², ps = 41.4 um) in place of its own 0.48 um², so the extracted reference lines carry more junction capacitance than the drawn devices do. Both differences move the reference and replica timing against the bitline and must be judged in the macro benches once the extracted column replaces the schematic there.
+| Rows | Contents |
+|---|---|
+| 1 | reference paths |
+| 1 | precharge and equaliser |
+| 4 | write driver, NMOS and PMOS output stacks, and the reference lines' driver junctions drawn as the same stacks |
+| 2 | input pair of each sense amplifier, ABBA with a dummy at each end |
+| 6 | rest of both sense amplifiers, with the output detectors |
+| 9 | output latches QA, QN and QR |
 
-## Macro bench on the drawn blocks
+Rows that use no sensed line are placed below the first one that does, and all four lines and their shields start at that row and end at the top of the column, so every line runs 128.8 um. The wordlines, RWL, PRE_N, SA_PRE_N, SET, WE, WE_N, LD_CMP and LD_RD run across the column on Metal3 from side to side, so neighbouring columns join them by abutment.
 
-The macro bench was run once at typ with both extracted blocks in place of the schematic (`signoff sim` on a copy of signoff/logram.toml that gives column and timing their layout keys, and a copy of benches/macro.sp). The estimated wire loads of circuits/wires.sp were still in the macro, so each line carried its 9 fF estimate on top of its extracted wiring. The table below compares its figures with the schematic run of the README.
+The lines nearer the cell's pull-downs are crossed by more of the cells' tracks. With all four lines 200 nm wide, BL carried 31.4 fF, BLB 32.0 fF, REF_AND 32.9 fF and REF_NOR 33.6 fF. The lighter lines are therefore drawn wider (BL 290 nm, BLB 260 nm, REF_AND 240 nm, REF_NOR 200 nm), which brings the four within 0.3 fF of each other.
 
-| Figure at typ | Schematic | Drawn blocks |
-|---|---|---|
-| errors, read and write | 0 | 0 |
-| errors, compute | 0 | 0 |
-| one-cell drop at SET (mV) | 548 | 612 |
-| separation of a line pulled by one cell (mV) | 340 | 381 |
-| separation of an unpulled line (mV) | 231 | 194 |
+The timing column has the same width and height. TBL runs over the same span as the bitlines, its detector and STOP latch start where the bitlines start, and the four replica paths stand at the heights of the access rows of cells 0 to 3.
 
-The bench's .ic lines and probes name the cell nodes through the hierarchy (v(xmac.xcol0.xc0.q)), but the extracted column is flat, with the node named xc0_q. ngspice stops on such an .ic, so the copy of the bench names xmac.xcol0.xc0_q, and the bench generator must do the same once the drawn blocks are simulated in the macro.
+## 4 Figures
+
+The table below compares the three drawn columns. The first two were drawn from the circuits of their time, the third from the present ones (the detectors in the sense amplifier, 2.0/0.35 um input pair, lighter latches and precharge, no junctions on TBL).
+
+| Figure | Schematic | First cut | Upright on Metal2 | Narrow, Metal4 |
+|---|---|---|---|---|
+| Column width (um) | | 48.0 | 46.25 | 11.60 |
+| Column height (um) | | 147.4 | | 198.9 |
+| Column area (um²) | | 7080 | 5390 | 2313 |
+| Cell row pitch (um) | | | 3.80 | 5.61 |
+| Wordline over 16 columns and the timing column (um) | | | 786 | 197 |
+| Wordline wiring per column (fF) | | | | 3.3 |
+| BL wiring (fF) | 9 (estimate) | 135.9 | 30.4 | 33.7 |
+| BLB wiring (fF) | 9 (estimate) | 135.1 | 34.0 | 33.5 |
+| REF_AND wiring (fF) | 9 (estimate) | 100.5 | 33.1 | 33.8 |
+| REF_NOR wiring (fF) | 9 (estimate) | 98.4 | 34.5 | 33.6 |
+| TBL wiring (fF) | 9 (estimate) | not drawn | 24.2 | 26.6 |
+| Cell node q of row 15 (fF) | none | 7.0 | 8.6 | 8.3 |
+
+The wiring figures were read from build/extracted/column.spice and build/extracted/timing.spice after `signoff extract signoff/logram_core.toml column timing`, summing the Magic capacitances of each net. Sizes come from `python3 layout/core.py`, the area from the figures of `signoff run signoff/logram_core.toml -j 2`.
+
+The write delay of the narrow column is given below at every corner. The extracted figures come from `signoff run signoff/logram_core.toml -j 2` (SIGNOFF PASS), the schematic ones from `signoff sim signoff/logram_core.toml write --corner typ,slow --schematic`.
+
+| core_write (ns) | typ | slow | fast | sf | fs |
+|---|---|---|---|---|---|
+| Schematic | 0.38 | 0.54 | | | |
+| Extracted | 0.82 | 1.17 | 0.68 | 1.04 | 0.73 |
+
+All five corners are within the 2.0 ns limit. `make layout` also reports 0 for LU.b and the wide-metal spacing rules on both blocks.
+
+## 5 Open points
+
+TBL carries 7 fF less wiring than a bitline, since it runs over the same span but has no junctions of its own. Its crossing therefore moves against the bitline, and must be judged in the macro bench once the extracted blocks replace the schematic there.
+
+The write delay on the extracted column is twice the schematic's. The cell nodes carry 7 to 8 fF of wiring, of which 4 to 5 fF is coupling between q and qb, whose tracks run side by side from the access devices to the pull-downs and pull-ups.
+
+RWL carries 9.2 fF in the timing column, where it reaches four rows, and 3.4 fF in each column. In the timing column it runs only as far as its devices, since the column's RWL track lies in the reference-path row and does not meet the timing column's replica rows.
+
+The wire loads of the schematic macro (9 fF for each line) stand well below the extracted 33.6 fF. The macro bench was run once at typ on the earlier drawn blocks (`signoff sim` on a copy of the macro configuration that gives column and timing their layout keys) and reported no errors, with the estimated wire loads still in place on top of the extracted wiring. The extracted netlists are flat, so the bench's .ic lines and probes must name the cell nodes as xmac.xcol0.xc0_q in place of xmac.xcol0.xc0.q once the drawn blocks are simulated in the macro.
