@@ -359,9 +359,11 @@ def nets_of(items):
     return nets
 
 
-def pack_tracks(spans, quiet=()):
-    """Track row of each net, first fit by left end. Quiet nets (the sensed lines) get
-    rows of their own with an empty row between them, to keep their coupling low."""
+def pack_tracks(spans, quiet=(), lowest=None):
+    """Track row of each net, first fit by left end, at or above its lowest row. Quiet
+    nets (the sensed lines) get rows of their own with an empty row between them, to
+    keep their coupling low."""
+    lowest = lowest or {}
     rows, ends = {}, []
     for net in [net for net in quiet if net in spans]:
         rows[net] = len(ends)
@@ -370,10 +372,11 @@ def pack_tracks(spans, quiet=()):
         if net in rows:
             continue
         for row, end in enumerate(ends):
-            if low > end + TRACK_GAP:
+            if row >= lowest.get(net, 0) and low > end + TRACK_GAP:
                 rows[net], ends[row] = row, high
                 break
         else:
+            ends += [-10**9] * (lowest.get(net, 0) - len(ends))
             rows[net] = len(ends)
             ends.append(high)
     return rows, len(ends)
@@ -432,7 +435,12 @@ def draw_stripe(canvas, items, base, here, lines_here, across):
         if net in across:
             spans[net] = (0, WIDTH)
             full.add(net)
-    rows, count = pack_tracks(spans, QUIET)
+    # A riser whose foot stands above the first tracks (the source of an upright
+    # access device) needs a track above its via.
+    lowest = {}
+    for x, foot, net in risers:
+        lowest[net] = max(lowest.get(net, 0), -(-(foot + VIA + 2 * ENDCAP + 200 - floor - TRACK // 2) // TRACK_PITCH))
+    rows, count = pack_tracks(spans, QUIET, lowest)
     track_y = {net: floor + TRACK_PITCH * row + TRACK // 2 for net, row in rows.items()}
     for x, foot, net in risers:
         y = track_y[net]
