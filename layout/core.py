@@ -49,7 +49,7 @@ SPUR        = 200   # Metal4 width of a net shared by stripes
 SLOT_PITCH  = 500
 STRIPE_GAP  = 300
 WIDTH       = 11600 # block width; devices, risers and shared nets stay inside
-SIDE        = 250
+SIDE        = 100   # a row starts here, so a leading well tie's NWell starts at the side
 FINGER      = 1000  # widest finger, wider devices are folded
 QUIET       = ("bl", "blb", "ref_and", "ref_nor", "tbl")
 TAP         = 360   # tap Activ side
@@ -59,7 +59,7 @@ PSD_MARGIN  = 300   # pSD around a PMOS gate, pSD.i
 
 # Control nets run across the column on Metal3 from side to side, so that the
 # columns of the array join them by abutment.
-ACROSS = {"rwl", "rwl_en", "pre_n", "sa_pre_n", "set", "we", "we_n", "ld_cmp", "ld_rd"} | {f"wl{k}" for k in range(16)}
+ACROSS = {"rwl", "pre_n", "sa_pre_n", "set", "we", "we_n", "ld_cmp", "ld_rd"} | {f"wl{k}" for k in range(16)}
 
 MODELS = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
 
@@ -332,18 +332,18 @@ def place_rows(devices, lines):
             if device[terminal] in lines and lines[device[terminal]] - offset >= x:
                 x = lines[device[terminal]] - offset
                 break
-        if x + frame["x1"] > WIDTH - 2 * SIDE:
+        if x + frame["x1"] > WIDTH - WELL_MARGIN - SIDE:
             return False
         added.append({"device": device, "x": x, "frame": frame})
         row.update(items=row["items"] + added, cursor=x + frame["x1"], riser=x + frame["risers"][2],
                    tie=tie, kind=device["kind"])
         return True
 
-    start = max((max(d["line"], d["source_to"], d["gate_to"]) + 400 for d in access), default=SIDE - 150)
+    start = max((max(d["line"], d["source_to"], d["gate_to"]) + 400 for d in access), default=SIDE)
     open_row([{"access": d, "frame": {"gate_y": 0, "top": access_top(d)}} for d in access], start)
     for device in order:
         if not put(rows[-1], device):
-            open_row([], SIDE - 150)
+            open_row([], SIDE)
             assert put(rows[-1], device), f"{device['name']}: wider than the block"
     return [row["items"] for row in rows if row["items"]]
 
@@ -471,7 +471,7 @@ def draw_stripe(canvas, items, base, here, lines_here, across):
 def allocate(reach, fixed):
     """Metal4 slot of each net that more than one row uses, given its first and last row.
     A slot keeps clear of the column lines present over the same rows."""
-    candidates = list(range(550, WIDTH - 2 * SIDE + 1, SLOT_PITCH))
+    candidates = list(range(550, WIDTH - WELL_MARGIN - SIDE + 1, SLOT_PITCH))
     taken = []    # (x, first, last)
     slots = {}
     for net, (first, last) in sorted(reach.items(), key=lambda item: (item[1], item[0])):
