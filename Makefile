@@ -58,7 +58,7 @@ LAYOUT_GDS := build/gds/column.gds build/gds/timing.gds
 
 layout:
 	$(PYTHON) layout/core.py
-	$(KLAYOUT_PYTHON) scripts/check_rules.py $(LAYOUT_GDS)
+	$(KLAYOUT_PYTHON) scripts/check_rules.py $(LAYOUT_GDS) build/gds/tile.gds
 
 # Pictures for the datasheet, committed under doc/
 pictures: layout

@@ -55,6 +55,7 @@ QUIET       = ("bl", "blb", "ref_and", "ref_nor", "tbl")
 TAP         = 360   # tap Activ side
 TAP_EVERY   = 12000 # substrate tie spacing, below LU.b's 20 um
 WELL_MARGIN = 400   # NWell around P+ Activ and the N+ tie
+WELL_SPACE  = 620   # NW.b
 PSD_MARGIN  = 300   # pSD around a PMOS gate, pSD.i
 
 # Control nets run across the column on Metal3 from side to side, so that the
@@ -405,7 +406,12 @@ def draw_stripe(canvas, items, base, here, lines_here, across):
         right = max(item["x"] + item["frame"]["x1"] for item in pmos)
         height = max(item["frame"]["top"] for item in pmos)
         local.box(PSD, left - PSD_MARGIN + 100, -PSD_MARGIN, right + PSD_MARGIN - 100, height + PSD_MARGIN)
-        local.box(NWELL, tie["x"] - TAP // 2 - WELL_MARGIN, -WELL_MARGIN, right + WELL_MARGIN, height + WELL_MARGIN)
+        # A well that ends within NW.b of a side is run to it, so that it merges with
+        # the well of the column beside.
+        well_left, well_right = tie["x"] - TAP // 2 - WELL_MARGIN, right + WELL_MARGIN
+        well_left = 0 if well_left < WELL_SPACE else well_left
+        well_right = WIDTH if well_right > WIDTH - WELL_SPACE else well_right
+        local.box(NWELL, well_left, -WELL_MARGIN, well_right, height + WELL_MARGIN)
         assert right - tie["x"] < 18000, "PMOS group too long for one well tie"
 
     # Tracks may pass over the upright access devices, but not over their stacked drains.
@@ -590,11 +596,13 @@ COLUMN_LINES = [
     ("vdd",     7300, "rail"),
 ]
 LINE_WIDTHS = {"bl": 290, "blb": 260, "ref_and": 240}
+# The timing column's tracks keep clear of its left side, where the column's
+# control tracks end.
 TIMING_LINES = [
-    ("vss",     300,  "rail"),
-    ("tbl",     1100, "line"),
-    ("vss",     1900, "rail"),
-    ("vdd",     2500, "rail"),
+    ("vss",     400,  "rail"),
+    ("tbl",     1200, "line"),
+    ("vss",     2000, "rail"),
+    ("vdd",     2600, "rail"),
 ]
 
 
@@ -715,12 +723,22 @@ def main():
     out = pathlib.Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     bits = column(subckts)
-    for canvas in (bits, timing(subckts, bits)):
+    beside = timing(subckts, bits)
+    for canvas in (bits, beside):
         library = gdstk.Library(unit=1e-6, precision=1e-9)
         library.add(canvas.cell)
         library.write_gds(out / f"{canvas.cell.name}.gds")
         print(f"{canvas.cell.name}: {canvas.width / 1000:.2f} by {canvas.height / 1000:.2f} um, "
               f"row pitch {canvas.row_pitch / 1000:.2f} um, {out / (canvas.cell.name + '.gds')}")
+
+    # abutment check: two columns between two timing columns
+    tile = gdstk.Cell("tile")
+    for place, canvas in enumerate((beside, bits, bits, beside)):
+        tile.add(gdstk.Reference(canvas.cell, ((place - 1) * WIDTH / 1000, 0)))
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(tile, bits.cell, beside.cell)
+    library.write_gds(out / "tile.gds")
+    print(f"tile: {out / 'tile.gds'}")
 
 
 if __name__ == "__main__":

@@ -61,7 +61,7 @@ The write delay of the narrow column is given below at every corner. The extract
 | Schematic | 0.34 | 0.45 | | | |
 | Extracted | 0.73 | 1.02 | 0.62 | 0.92 | 0.66 |
 
-All five corners are within the 2.0 ns limit. `make layout` also reports 0 for LU.b and the wide-metal spacing rules on both blocks.
+All five corners are within the 2.0 ns limit. `make layout` also reports 0 for LU.b and the wide-metal spacing rules on both blocks and on build/gds/tile.gds, which abuts two columns between two timing columns. The tile also passes the kit's KLayout deck (`klayout -b -r $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/ihp-sg13g2.drc -rd input=build/gds/tile.gds -rd topcell=tile`, front and back end), since every well that ends within NW.b of a side is run to it and the timing column's tracks keep clear of the side where the column's control tracks end.
 
 ## 5 Open points
 
@@ -69,6 +69,6 @@ TBL carries 7 fF less wiring than a bitline, since it runs over the same span bu
 
 The write delay on the extracted column is twice the schematic's. The cell nodes carry 7 to 8 fF of wiring, of which 4 to 5 fF is coupling between q and qb, whose tracks run side by side from the access devices to the pull-downs and pull-ups. Packing the supply track between them halved that coupling but moved q beside the wordline, and the write delay did not change. The write bench also still adds the estimated 9 fF of each line on top of the extracted wiring.
 
-RWL carries 9.2 fF in the timing column, where it reaches four rows, and 3.4 fF in each column. In the timing column it runs only as far as its devices, since the column's RWL track lies in the reference-path row and does not meet the timing column's replica rows.
+RWL carries 10.0 fF in the timing column, where it reaches four rows, and 3.4 fF in each column. In the timing column it runs only as far as its devices, since the column's RWL track lies in the reference-path row and does not meet the timing column's replica rows.
 
 The wire loads of the schematic macro stand well below the extracted ones: 9 fF for each line against 33.6 fF, and 10 fF for each wordline along all 16 columns against 3.3 fF in each column, or 53 fF in all. The macro bench was run once at typ on the earlier drawn blocks (`signoff sim` on a copy of the macro configuration that gives column and timing their layout keys) and reported no errors, with the estimated wire loads still in place on top of the extracted wiring. The extracted netlists are flat, so the bench's .ic lines and probes must name the cell nodes as xmac.xcol0.xc0_q in place of xmac.xcol0.xc0.q once the drawn blocks are simulated in the macro.
