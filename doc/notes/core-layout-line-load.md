@@ -61,7 +61,7 @@ The write delay of the narrow column is given below at every corner. The extract
 | Schematic | 0.34 | 0.45 | | | |
 | Extracted | 0.73 | 1.02 | 0.62 | 0.92 | 0.66 |
 
-All five corners are within the 2.0 ns limit. `make layout` also reports 0 for LU.b and the wide-metal spacing rules on both blocks and on build/gds/tile.gds, which abuts two columns between two timing columns. The tile also passes the kit's KLayout deck (`klayout -b -r $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/ihp-sg13g2.drc -rd input=build/gds/tile.gds -rd topcell=tile`, front and back end), since every well that ends within NW.b of a side is run to it and the timing column's tracks keep clear of the side where the column's control tracks end.
+All five corners are within the 2.0 ns limit. `make layout` also reports 0 for LU.b and the wide-metal spacing rules on both blocks and on build/gds/tile.gds, which abuts two columns between two timing columns. The tile also passes the kit's KLayout deck with no violation (`klayout -b -r $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/ihp-sg13g2.drc -rd input=build/gds/tile.gds -rd topcell=tile -rd thr=1`, which writes its report beside the GDS), since every well that ends within NW.b of a side is run to it and the timing column's tracks keep clear of the side where the column's control tracks end.
 
 ## 5 Open points
 
