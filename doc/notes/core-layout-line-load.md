@@ -40,7 +40,7 @@ The table below compares the three drawn columns. The first two were drawn from 
 | Figure | Schematic | First cut | Upright on Metal2 | Narrow, Metal4 |
 |---|---|---|---|---|
 | Column width (um) | | 48.0 | 46.25 | 11.60 |
-| Column height (um) | | 147.4 | | 198.9 |
+| Column height (um) | | 147.4 | | 199.4 |
 | Column area (um²) | | 7080 | 5390 | 2313 |
 | Cell row pitch (um) | | | 3.80 | 5.61 |
 | Wordline over 16 columns and the timing column (um) | | | 786 | 197 |
