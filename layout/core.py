@@ -3,7 +3,6 @@
 # core.py  draws the bit column and the timing column
 #------------------------------------------------------------------------------
 import argparse
-import os
 import pathlib
 import re
 import sys
@@ -26,12 +25,14 @@ VIA1    = (19, 0)
 METAL2  = (10, 0)
 VIA2    = (29, 0)
 METAL3  = (30, 0)
+VIA3    = (49, 0)
+METAL4  = (50, 0)
 NWELL   = (31, 0)
 PIN     = 2
 TEXT    = 25
 
 CUT         = 160   # contact side
-VIA         = 190   # Via1 and Via2 side
+VIA         = 190   # Via1 to Via3 side
 CUT_GATE    = 150   # contact to gate edge, above Cnt.f so the dogbone clears Gat.d
 ACTIV_CUT   = 70    # Activ around a contact
 ENDCAP      = 50    # metal beyond a cut
@@ -39,31 +40,29 @@ POLY_CAP    = 180   # gate end cap
 STUB        = 200   # Metal2 riser width
 STUB_GAP    = 410   # riser centre to riser centre within a device
 DEVICE_GAP  = 500   # riser centre to riser centre between devices
+PAD         = 720   # length of a stacked via's pads, for the 0.144 um2 of M2.d to M4.d
 TRACK       = 200   # Metal3 track width
 TRACK_PITCH = 440
 TRACK_GAP   = 520   # riser to riser across a break in a track row
-BUS         = 280   # Metal2 column line width
-BUS_PITCH   = 560
+LINE        = 200   # Metal4 column line width
+SPUR        = 200   # Metal4 width of a net shared by stripes
+SLOT_PITCH  = 500
 STRIPE_GAP  = 300
+WIDTH       = 11600 # block width; devices, risers and shared nets stay inside
+SIDE        = 100   # a row starts here, so a leading well tie's NWell starts at the side
+FINGER      = 1000  # widest finger, wider devices are folded
 QUIET       = ("bl", "blb", "ref_and", "ref_nor", "tbl")
 TAP         = 360   # tap Activ side
 TAP_EVERY   = 12000 # substrate tie spacing, below LU.b's 20 um
 WELL_MARGIN = 400   # NWell around P+ Activ and the N+ tie
+WELL_SPACE  = 620   # NW.b
 PSD_MARGIN  = 300   # pSD around a PMOS gate, pSD.i
 
+# Control nets run across the column on Metal3 from side to side, so that the
+# columns of the array join them by abutment.
+ACROSS = {"rwl", "pre_n", "sa_pre_n", "set", "we", "we_n", "ld_cmp", "ld_rd"} | {f"wl{k}" for k in range(16)}
+
 MODELS = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
-
-#------------------------------------------------------------------------------
-# Kit cells of the backstop: riser (x, y) on each pin, in the cell's frame
-#------------------------------------------------------------------------------
-
-KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-KIT_CELLS = KIT / "ihp-sg13g2/libs.ref/sg13g2_stdcell"
-KIT_PINS = {
-    "sg13g2_dlygate4sd3_1": {"width": 4320, "X": (3840, 2620), "A": (600, 1745), "VSS": (1500, 0), "VDD": (2500, 3780)},
-    "sg13g2_and2_1":        {"width": 2400, "X": (2025, 2650), "A": (300, 680), "B": (975, 1650)},
-}
-CELL_HEIGHT = 4000    # top of the VDD rail
 
 #------------------------------------------------------------------------------
 # Netlist reading
@@ -151,7 +150,6 @@ def dummy(device):
 class Canvas:
     def __init__(self, name):
         self.cell = gdstk.Cell(name)
-        self.kit = set()
 
     def box(self, layer, x0, y0, x1, y1):
         x0, x1 = sorted((x0, x1))
@@ -160,6 +158,14 @@ class Canvas:
 
     def square(self, layer, x, y, side):
         self.box(layer, x - side // 2, y - side // 2, x + side - side // 2, y + side - side // 2)
+
+    def stack(self, x, y, down=False):
+        """Via2 and Via3 on Via1 at (x, y), with pads long enough for the area rules."""
+        low, high = (y - PAD + VIA // 2 + ENDCAP, y + VIA // 2 + ENDCAP) if down else (y - VIA // 2 - ENDCAP, y + PAD - VIA // 2 - ENDCAP)
+        for layer in (METAL2, METAL3):
+            self.box(layer, x - STUB // 2, low, x + STUB // 2, high)
+        self.square(VIA2, x, y, VIA)
+        self.square(VIA3, x, y, VIA)
 
     def label(self, layer, text, x, y):
         self.cell.add(gdstk.Label(text, (x / 1000, y / 1000), layer=layer[0], texttype=TEXT))
@@ -237,7 +243,7 @@ def draw_tap(canvas, kind, x, net):
 
 
 #------------------------------------------------------------------------------
-# An access device upright under its line: drain on top, via onto the line
+# An access device upright under its line: drain below, stacked onto the line
 #------------------------------------------------------------------------------
 
 
@@ -246,8 +252,9 @@ def access_top(device):
 
 
 def draw_access(canvas, device, x, source_to, gate_to):
-    """Channel along the line at x; the source is jogged on Metal1 to source_to and the
-    gate run out on poly to a contact at gate_to. Returns the risers."""
+    """Channel along the line at x, drain contact at the foot; the source is jogged on
+    Metal1 to source_to and the gate run out on poly to a contact at gate_to. Returns
+    the risers."""
     w, l = device["w"], device["l"]
     pad = CUT // 2 + ACTIV_CUT
     end = CUT + 2 * ACTIV_CUT
@@ -268,19 +275,19 @@ def draw_access(canvas, device, x, source_to, gate_to):
     canvas.square(METAL1, gate_to, middle, 320)
     canvas.square(VIA1, gate_to, middle, VIA)
 
-    # source, jogged to its riser
+    # drain under the line
     canvas.square(CONT, x, end // 2, CUT)
-    canvas.box(METAL1, min(x, source_to) - VIA // 2 - ENDCAP, end // 2 - VIA // 2 - ENDCAP,
-               max(x, source_to) + VIA // 2 + ENDCAP, end // 2 + VIA // 2 + ENDCAP)
-    canvas.square(VIA1, source_to, end // 2, VIA)
+    canvas.box(METAL1, x - VIA // 2 - ENDCAP, end // 2 - VIA // 2 - ENDCAP, x + VIA // 2 + ENDCAP, end // 2 + VIA // 2 + 2 * ENDCAP)
+    canvas.square(VIA1, x, end // 2, VIA)
 
-    # drain, straight up to the line
+    # source, jogged to its riser
     canvas.square(CONT, x, top - end // 2, CUT)
-    canvas.box(METAL1, x - VIA // 2 - ENDCAP, top - end // 2 - VIA // 2 - ENDCAP, x + VIA // 2 + ENDCAP, top + 65)
-    canvas.square(VIA1, x, top - end // 2, VIA)
+    canvas.box(METAL1, min(x, source_to) - VIA // 2 - ENDCAP, top - end // 2 - VIA // 2 - ENDCAP,
+               max(x, source_to) + VIA // 2 + ENDCAP, top - end // 2 + VIA // 2 + ENDCAP)
+    canvas.square(VIA1, source_to, top - end // 2, VIA)
 
     foot = VIA // 2 + ENDCAP
-    return [(x, top - end // 2 - foot, device["d"]), (source_to, end // 2 - foot, device["s"]),
+    return [(x, end // 2 - foot, device["d"]), (source_to, top - end // 2 - foot, device["s"]),
             (gate_to, middle - foot, device["g"])]
 
 
@@ -289,45 +296,75 @@ def draw_access(canvas, device, x, source_to, gate_to):
 #------------------------------------------------------------------------------
 
 
-def place_row(devices):
-    """Gate positions and group spans for NMOS then PMOS, with ties at the start of each group.
-    Access devices sit under the column lines, left of the rest."""
-    items = [{"access": d, "frame": {"gate_y": 0, "top": access_top(d)}} for d in devices if "line" in d]
-    free = [d for d in devices if "line" not in d]
+def fold(device):
+    return split(device, -(-device["w"] // FINGER)) if device["w"] > FINGER else [device]
+
+
+def place_rows(devices, lines):
+    """Rows of items that fit the block: access devices under their lines, then the NMOS
+    and the PMOS group, each opened by its tie. A device that does not fit opens a row."""
+    access = [d for d in devices if "line" in d]
+    free = [finger for d in devices if "line" not in d for finger in fold(d)]
     quiet = [d for d in free if {d["d"], d["g"], d["s"]} & set(QUIET) or d["name"].endswith("_dummy")]
     free = quiet + [d for d in free if d not in quiet]
     order = [d for d in free if d["kind"] == "n"] + [d for d in free if d["kind"] == "p"]
-    cursor = 0            # right edge of the last item's extent
-    last_riser = -10**9
-    last_tie = -10**9
-    kind = None
-    for device in order:
-        if device["kind"] != kind:
-            if kind is not None:
+    rows = []
+
+    def open_row(items, cursor):
+        rows.append({"items": items, "cursor": cursor, "riser": -10**9, "tie": -10**9, "kind": None})
+
+    def put(row, device):
+        cursor, riser, tie, kind = row["cursor"], row["riser"], row["tie"], row["kind"]
+        added = []
+        if device["kind"] != kind or (kind == "n" and cursor - tie > TAP_EVERY):
+            if kind is not None and device["kind"] != kind:
                 cursor += 1000
-            tie = "ptap" if device["kind"] == "n" else "ntap"
-            centre = max(cursor + 300 + TAP // 2, last_riser + DEVICE_GAP)
-            items.append({"tie": tie, "x": centre})
-            last_riser, last_tie = centre, centre
-            cursor = centre + TAP // 2 + (300 if tie == "ptap" else 400)
-            kind = device["kind"]
-        elif kind == "n" and cursor - last_tie > TAP_EVERY:
-            centre = max(cursor + 300 + TAP // 2, last_riser + DEVICE_GAP)
-            items.append({"tie": "ptap", "x": centre})
-            last_riser, last_tie = centre, centre
-            cursor = centre + TAP // 2 + 300
+            name = "ptap" if device["kind"] == "n" else "ntap"
+            centre = max(cursor + 300 + TAP // 2, riser + DEVICE_GAP)
+            added.append({"tie": name, "x": centre})
+            riser = tie = centre
+            cursor = centre + TAP // 2 + (300 if name == "ptap" else 400)
         frame = mos_frame(device["w"], device["l"])
-        x = max(cursor + 250 - frame["x0"], last_riser + DEVICE_GAP - frame["risers"][0])
+        x = max(cursor + 250 - frame["x0"], riser + DEVICE_GAP - frame["risers"][0])
         x = (x + 4) // 5 * 5
-        items.append({"device": device, "x": x, "frame": frame})
-        cursor = x + frame["x1"]
-        last_riser = x + frame["risers"][2]
-    return items
+        # A drain or source on a sensed line is moved right until its riser stands
+        # under the line, where it is stacked onto it and needs no track.
+        for terminal, offset in (("d", frame["risers"][2]), ("s", frame["risers"][0])):
+            if device[terminal] in lines and lines[device[terminal]] - offset >= x:
+                x = lines[device[terminal]] - offset
+                break
+        if x + frame["x1"] > WIDTH - WELL_MARGIN - SIDE:
+            return False
+        added.append({"device": device, "x": x, "frame": frame})
+        row.update(items=row["items"] + added, cursor=x + frame["x1"], riser=x + frame["risers"][2],
+                   tie=tie, kind=device["kind"])
+        return True
+
+    start = max((max(d["line"], d["source_to"], d["gate_to"]) + 400 for d in access), default=SIDE)
+    open_row([{"access": d, "frame": {"gate_y": 0, "top": access_top(d)}} for d in access], start)
+    for device in order:
+        if not put(rows[-1], device):
+            open_row([], SIDE)
+            assert put(rows[-1], device), f"{device['name']}: wider than the block"
+    return [row["items"] for row in rows if row["items"]]
 
 
-def pack_tracks(spans, quiet=()):
-    """Track row of each net, first fit by left end. Quiet nets (the sensed lines) get
-    rows of their own with an empty row between them, to keep their coupling low."""
+def nets_of(items):
+    nets = set()
+    for item in items:
+        device = item.get("device") or item.get("access")
+        if device:
+            nets |= {device["d"], device["g"], device["s"]}
+        else:
+            nets.add("vss" if item["tie"] == "ptap" else "vdd")
+    return nets
+
+
+def pack_tracks(spans, quiet=(), lowest=None):
+    """Track row of each net, first fit by left end, at or above its lowest row. Quiet
+    nets (the sensed lines) get rows of their own with an empty row between them, to
+    keep their coupling low."""
+    lowest = lowest or {}
     rows, ends = {}, []
     for net in [net for net in quiet if net in spans]:
         rows[net] = len(ends)
@@ -336,21 +373,21 @@ def pack_tracks(spans, quiet=()):
         if net in rows:
             continue
         for row, end in enumerate(ends):
-            if low > end + TRACK_GAP:
+            if row >= lowest.get(net, 0) and low > end + TRACK_GAP:
                 rows[net], ends[row] = row, high
                 break
         else:
+            ends += [-10**9] * (lowest.get(net, 0) - len(ends))
             rows[net] = len(ends)
             ends.append(high)
     return rows, len(ends)
 
 
-def draw_stripe(canvas, devices, base, buses):
-    """Draws one stripe at y = base; returns its top and the nets it reached."""
+def draw_stripe(canvas, items, base, here, lines_here, across):
+    """Draws one row at y = base under its tracks. here holds the Metal4 verticals that
+    pass the row, lines_here those of the column lines, which risers may land on.
+    Returns the row's top and the y of each track."""
     local = Canvas("stripe")
-    if devices[0]["kind"] == "cell":
-        return finish_stripe(canvas, local, place_cells(local, devices), base, buses, CELL_HEIGHT, 0)
-    items = place_row(devices)
     risers = []
     for item in items:
         if "tie" in item:
@@ -369,134 +406,172 @@ def draw_stripe(canvas, devices, base, buses):
         right = max(item["x"] + item["frame"]["x1"] for item in pmos)
         height = max(item["frame"]["top"] for item in pmos)
         local.box(PSD, left - PSD_MARGIN + 100, -PSD_MARGIN, right + PSD_MARGIN - 100, height + PSD_MARGIN)
-        local.box(NWELL, tie["x"] - TAP // 2 - WELL_MARGIN, -WELL_MARGIN, right + WELL_MARGIN, height + WELL_MARGIN)
+        # A well that ends within NW.b of a side is run to it, so that it merges with
+        # the well of the column beside.
+        well_left, well_right = tie["x"] - TAP // 2 - WELL_MARGIN, right + WELL_MARGIN
+        well_left = 0 if well_left < WELL_SPACE else well_left
+        well_right = WIDTH if well_right > WIDTH - WELL_SPACE else well_right
+        local.box(NWELL, well_left, -WELL_MARGIN, well_right, height + WELL_MARGIN)
         assert right - tie["x"] < 18000, "PMOS group too long for one well tie"
 
-    # Tracks may pass over the upright access devices, but the next stripe may not.
-    floor = max([TAP] + [item["frame"]["gate_y"] for item in items if "frame" in item])
-    ceiling = max([0] + [item["frame"]["top"] + 400 for item in items if "access" in item])
-    return finish_stripe(canvas, local, risers, base, buses, floor, ceiling)
+    # Tracks may pass over the upright access devices, but not over their stacked drains.
+    floor = max([TAP] + [item["frame"]["gate_y"] for item in items if "device" in item]
+                + [500 for item in items if "access" in item]) + 450
 
-
-def place_cells(local, cells):
-    """Kit cells abutted in one row, rails tapped once at the first cell."""
-    library = gdstk.read_gds(str(KIT_CELLS / "gds" / "sg13g2_stdcell.gds"))
-    masters = {cell.name: cell for cell in library.cells}
-    ports = {}
-    for line in (KIT_CELLS / "spice" / "sg13g2_stdcell.spice").read_text().splitlines():
-        if line.lower().startswith(".subckt"):
-            words = line.split()
-            ports[words[1]] = words[2:]
-    risers, x = [], 500
-    for index, cell in enumerate(cells):
-        pins = KIT_PINS[cell["model"]]
-        local.cell.add(gdstk.Reference(masters[cell["model"]], (x / 1000, 0)))
-        local.kit.add(masters[cell["model"]])
-        for pin, net in zip(ports[cell["model"]], cell["nets"]):
-            if pin in pins and (pin not in ("VDD", "VSS") or index == 0):
-                px, py = pins[pin]
-                local.square(VIA1, x + px, py, VIA)
-                risers.append((x + px, py - VIA // 2 - ENDCAP, net))
-        x += pins["width"]
-    return risers
-
-
-def finish_stripe(canvas, local, risers, base, buses, floor, ceiling):
-    """The channel over a placed row: spans, track rows, risers and vias. A riser that
-    lands on its own column line needs neither."""
-    floor += 450
+    # risers on a column line of their own net are stacked onto it
     risers = sorted(set(risers))
-    landed = [(x, foot, net) for x, foot, net in risers if x in buses.get(net, [])]
+    landed = [(x, foot, net) for x, foot, net in risers if x in lines_here.get(net, [])]
     risers = [riser for riser in risers if riser not in landed]
+    stacks = {}
+    for x, foot, net in landed:
+        stacks.setdefault((x, net), []).append(foot + VIA // 2 + ENDCAP)
+    for (x, net), places in stacks.items():
+        for y in places:
+            local.stack(x, y, down=y - VIA // 2 - ENDCAP + PAD + 210 > floor)
+        if len(places) > 1:
+            for layer in (METAL2, METAL3):
+                local.box(layer, x - STUB // 2, min(places), x + STUB // 2, max(places))
+
+    spans, full = {}, set()
     for x, _, net in risers:
-        near = [other for other, places in buses.items() for place in places if abs(place - x) < 450]
-        assert not near, f"riser of {net} at {x} nm too close to the {near[0]} line"
-    spans = {}
-    for x, _, net in risers:
-        low, high = spans.get(net, (min(buses.get(net, [x])), max(buses.get(net, [x]))))
+        low, high = spans.get(net, (min(here.get(net, [x])), max(here.get(net, [x]))))
         spans[net] = (min(low, x), max(high, x))
     for net, (low, high) in spans.items():
         spans[net] = (low, max(high, low + 600))
-    rows, count = pack_tracks(spans, QUIET)
+        if net in across:
+            spans[net] = (0, WIDTH)
+            full.add(net)
+    # A riser whose foot stands above the first tracks (the source of an upright
+    # access device) needs a track above its via.
+    lowest = {}
+    for x, foot, net in risers:
+        lowest[net] = max(lowest.get(net, 0), -(-(foot + VIA + 2 * ENDCAP + 200 - floor - TRACK // 2) // TRACK_PITCH))
+    rows, count = pack_tracks(spans, QUIET, lowest)
     track_y = {net: floor + TRACK_PITCH * row + TRACK // 2 for net, row in rows.items()}
     for x, foot, net in risers:
         y = track_y[net]
-        local.box(METAL2, x - STUB // 2, foot, x + STUB // 2, y + VIA // 2 + ENDCAP)
+        local.box(METAL2, x - STUB // 2, foot, x + STUB // 2, max(y + VIA // 2 + ENDCAP, foot + PAD))
         local.square(VIA2, x, y, VIA)
     for net, (low, high) in spans.items():
         y = track_y[net]
-        local.box(METAL3, low - VIA // 2 - ENDCAP, y - TRACK // 2, high + VIA // 2 + ENDCAP, y + TRACK // 2)
-        for x in buses.get(net, []):
-            local.square(VIA2, x, y, VIA)
+        if net in full:
+            local.box(METAL3, 0, y - TRACK // 2, WIDTH, y + TRACK // 2)
+        else:
+            local.box(METAL3, low - VIA // 2 - ENDCAP, y - TRACK // 2, high + VIA // 2 + ENDCAP, y + TRACK // 2)
+        for x in here.get(net, []):
+            local.square(VIA3, x, y, VIA)
 
     # move up to base
     for polygon in local.cell.polygons:
         polygon.translate(0, base / 1000)
         canvas.cell.add(polygon)
-    for reference in local.cell.references:
-        reference.origin = (reference.origin[0], reference.origin[1] + base / 1000)
-        canvas.cell.add(reference)
-    canvas.kit |= local.kit
-    top = base + max(floor + TRACK_PITCH * count, ceiling)
+    top = base + floor + TRACK_PITCH * count
     return top, {net: base + y for net, y in track_y.items()}, {net: spans[net][0] for net in spans}
 
 
 #------------------------------------------------------------------------------
-# A block: stripes stacked on Metal2 column lines
+# A block: rows stacked under Metal4 verticals
 #------------------------------------------------------------------------------
 
 
-def draw_block(name, ports, stripes, lines, row_pitch=0, rows=0):
-    """Stacks the stripes over the Metal2 column lines [(net, x)]; other nets used by more
-    than one stripe get a column line of their own, further left. The last rows stripes
-    are spaced at least row_pitch apart."""
-    canvas = Canvas(name)
-    users = {}
-    for index, stripe in enumerate(stripes):
-        for device in stripe:
-            nets = device["nets"] if device["kind"] == "cell" else [device["d"], device["g"], device["s"], device["b"]]
-            for net in nets:
-                users.setdefault(net, set()).add(index)
-    line_order = [net for net, _ in lines]
-    shared = sorted(net for net, where in users.items() if len(where) > 1 and net not in line_order)
-    xs = {}
-    for net, x in lines:
-        xs.setdefault(net, []).append(x)
-    left = min(x for _, x in lines)
-    for k, net in enumerate(shared):
-        xs[net] = [left - (k + 1) * BUS_PITCH]
-
-    base, tracks, spans = 0, {}, []
-    for index, stripe in enumerate(stripes):
-        top, track_y, left = draw_stripe(canvas, stripe, base, xs)
-        spans.append((base, top))
-        for net, y in track_y.items():
-            tracks.setdefault(net, (left[net], y))
-        base = max(top + STRIPE_GAP, base + row_pitch if index >= len(stripes) - rows else 0)
-    canvas.row_pitch = spans[-1][0] - spans[-2][0]
-
-    # column lines over the stripes that use them
-    height = spans[-1][1]
-    ends = {}
-    for net, places in xs.items():
-        where = users.get(net, set())
-        if net in ("vdd", "vss"):
-            low, high = -500, height + 300
+def allocate(reach, fixed):
+    """Metal4 slot of each net that more than one row uses, given its first and last row.
+    A slot keeps clear of the column lines present over the same rows."""
+    candidates = list(range(550, WIDTH - WELL_MARGIN - SIDE + 1, SLOT_PITCH))
+    taken = []    # (x, first, last)
+    slots = {}
+    for net, (first, last) in sorted(reach.items(), key=lambda item: (item[1], item[0])):
+        for x in candidates:
+            blocked = [1 for place, low, high in fixed + taken
+                       if abs(place - x) < SLOT_PITCH - 50 and low <= last and first <= high]
+            if not blocked:
+                slots[net] = x
+                taken.append((x, first, last))
+                break
         else:
-            low, high = spans[min(where)][0], spans[max(where)][1]
+            sys.exit(f"no Metal4 slot left for {net} over rows {first} to {last}")
+    return slots
+
+
+def draw_block(name, ports, groups, lines, across=(), floors=None, line_low=None, least_top=0):
+    """Stacks the groups of devices, each in one or more rows, from y = 0 up. lines holds
+    the column lines (net, x, kind): a rail runs the whole height, a sensed line or a
+    shield from the first row that uses a sensed line (or from line_low) up. The nets in
+    across run from side to side on Metal3. floors
+    gives the lowest base of some groups, least_top the lowest top of the block."""
+    floors = floors or {}
+    sensed_x = {net: x for net, x, _ in lines if net in QUIET}
+    placed = [place_rows(group, sensed_x) for group in groups]
+    stripes = [items for group in placed for items in group]
+    starts = [sum(len(group) for group in placed[:k]) for k in range(len(placed))]
+    users = {}
+    for index, items in enumerate(stripes):
+        for net in nets_of(items):
+            users.setdefault(net, set()).add(index)
+
+    # Column lines. The sensed lines and their shields all start at the first row that
+    # uses any of them, so that every line runs as long as the others.
+    last = len(stripes) - 1
+    sensed = min(min(users[net]) for net in QUIET if net in users)
+    fixed = [(net, x, 0 if kind == "rail" else sensed, kind) for net, x, kind in lines]
+    line_nets = {net for net, _, _ in lines}
+    shared = {net: (min(where), max(where)) for net, where in users.items() if len(where) > 1 and net not in line_nets}
+    slots = allocate(shared, [(x, first, last) for _, x, first, _ in fixed])
+
+    def present(index, only_lines=False):
+        here = {}
+        for net, x, first, _ in fixed:
+            if index >= first:
+                here.setdefault(net, []).append(x)
+        if not only_lines:
+            for net, x in slots.items():
+                if shared[net][0] <= index <= shared[net][1]:
+                    here.setdefault(net, []).append(x)
+        return here
+
+    canvas = Canvas(name)
+    base, tracks, spans, track_rows = 0, {}, [], []
+    group_bases = []
+    for group, start in enumerate(starts):
+        base = max(base, floors.get(group, 0))
+        group_bases.append(base)
+        for index in range(start, start + len(placed[group])):
+            top, track_y, left = draw_stripe(canvas, stripes[index], base, present(index), present(index, True), across)
+            spans.append((base, top))
+            track_rows.append(track_y)
+            for net, y in track_y.items():
+                tracks.setdefault(net, (max(left[net], 200), y))
+            base = top + STRIPE_GAP
+    canvas.group_bases = group_bases
+
+    # column lines over the rows from their first user up
+    height = max(spans[-1][1] + 300, least_top)
+    ends = {}
+    for net, x, first, kind in fixed:
+        low = -500 if kind == "rail" else min(spans[first][0], line_low or spans[first][0])
+        high = height
+        width = LINE_WIDTHS.get(net, LINE)
+        canvas.box(METAL4, x - width // 2, low, x + width // 2, high)
         ends[net] = high - 200
-        for x in places:
-            canvas.box(METAL2, x - BUS // 2, low, x + BUS // 2, high)
+        if net in QUIET:
+            canvas.line_low = low
+    for net, x in slots.items():
+        first, last = shared[net]
+        canvas.box(METAL4, x - SPUR // 2, track_rows[first][net] - VIA // 2 - ENDCAP,
+                   x + SPUR // 2, track_rows[last][net] + VIA // 2 + ENDCAP)
 
     # port labels, on the column line where there is one
+    places = {net: x for net, x, _ in lines}
     for port in ports:
-        if port in xs:
-            canvas.label(METAL2, port, xs[port][0], ends[port])
+        if port in places:
+            canvas.label(METAL4, port, places[port], ends[port])
         elif port in tracks:
             x, y = tracks[port]
             canvas.label(METAL3, port, x, y)
         else:
             sys.exit(f"{name}: port {port} reaches no device")
+    canvas.width = WIDTH
+    canvas.height = height
     return canvas
 
 
@@ -504,59 +579,64 @@ def draw_block(name, ports, stripes, lines, row_pitch=0, rows=0):
 # The column
 #------------------------------------------------------------------------------
 
-PAIR_FINGERS = 4
-LINE_RIGHT   = -700   # the rightmost column line, left of the periphery
+PAIR_FINGERS = 2
 
-# Column lines (net.index) and riser spots (/name) across a row, in nm. Every line
-# stands 800 nm from the shield on either side, and the cell's own risers stand
-# together between the shields of BL and BLB, away from both.
-COLUMN_SPOTS = [
-    ("vss.0",   0),    ("/left",  500),  ("ref_and", 1300), ("vss.1",   2100),
-    ("bl",      2900), ("vss.2",  3700), ("/q",      4200), ("/wl",     4700),
-    ("/qb",     5200), ("vss.3",  5700), ("blb",     6500), ("vss.4",   7300),
-    ("ref_nor", 8100), ("/right", 8900), ("vss.5",   9400), ("vdd",     9900),
+# Column lines on Metal4 (net, x in nm, kind). Every sensed line stands 800 nm
+# from a VSS shield on either side; the outer shields are rails.
+COLUMN_LINES = [
+    ("vss",     300,  "rail"),
+    ("ref_and", 1100, "line"),
+    ("vss",     1900, "line"),
+    ("bl",      2700, "line"),
+    ("vss",     3500, "line"),
+    ("blb",     4300, "line"),
+    ("vss",     5100, "line"),
+    ("ref_nor", 5900, "line"),
+    ("vss",     6700, "rail"),
+    ("vdd",     7300, "rail"),
 ]
-TIMING_SPOTS = [
-    ("vss.0",   0),    ("/rwl",   500),  ("tbl",     1300), ("vss.1",   2100),
-    ("/mid",    2600), ("vdd",    3100),
+LINE_WIDTHS = {"bl": 290, "blb": 260, "ref_and": 240}
+# The timing column's tracks keep clear of its left side, where the column's
+# control tracks end.
+TIMING_LINES = [
+    ("vss",     400,  "rail"),
+    ("tbl",     1200, "line"),
+    ("vss",     2000, "rail"),
+    ("vdd",     2600, "rail"),
 ]
 
 
-def leftovers(devices, stripes):
-    """Stripes for instances that the floorplan does not name yet, one each, placed first."""
-    drawn = {re.sub(r"(_f\d+)?(_dummy)?$", "", device["name"]) for stripe in stripes for device in stripe}
+def leftovers(devices, groups):
+    """Groups for instances that the floorplan does not name yet, one each, placed first."""
+    drawn = {re.sub(r"(_f\d+)?(_dummy)?$", "", device["name"]) for group in groups for device in group}
     rest = {}
     for device in devices:
         if device["name"] not in drawn:
             rest.setdefault(device["name"].split("_")[0], []).append(device)
     for instance in rest:
-        print(f"note: {instance} is not in the floorplan; drawn in a stripe of its own")
+        print(f"note: {instance} is not in the floorplan; drawn in rows of its own")
     return [rest[instance] for instance in sorted(rest)]
 
 
-def access(device, line, source_to, gate_to, spots):
-    """The device placed upright under the line named, with its source and gate run out
-    to the spots named."""
-    places = dict(spots)
-    return dict(device, line=places[line], source_to=places[source_to], gate_to=places[gate_to])
+def access(device, line, source_to, gate_to):
+    """The device placed upright at x = line, with its source jogged to x = source_to and
+    its gate run out to x = gate_to."""
+    return dict(device, line=line, source_to=source_to, gate_to=gate_to)
 
 
-def positions(table):
-    """Line and riser positions, shifted so that the last one is LINE_RIGHT."""
-    shift = LINE_RIGHT - table[-1][1]
-    return [(name, x + shift) for name, x in table]
-
-
-def sense_amp_stripe(devices, instance):
-    """The input pair split into fingers, interdigitated ABBA with a dummy at each end."""
+def sense_amp_groups(devices, instance):
+    """The input pair split into fingers, interdigitated ABBA in rows with a dummy at
+    each end, then the rest of the amplifier."""
     own = pick(devices, instance)
     plus = pick(own, f"{instance}_xinp")[0]
     minus = pick(own, f"{instance}_xinn")[0]
     fingers = {"a": split(plus, PAIR_FINGERS), "b": split(minus, PAIR_FINGERS)}
-    pattern = ("abba" * PAIR_FINGERS)[:2 * PAIR_FINGERS]
-    pair = [fingers[side].pop() for side in pattern]
+    rows = []
+    for _ in range(PAIR_FINGERS // 2):
+        pair = [fingers[side].pop() for side in "abba"]
+        rows.append([dummy(pair[0])] + pair + [dummy(pair[-1])])
     rest = [device for device in own if device not in (plus, minus)]
-    return [dummy(pair[0])] + pair + [dummy(pair[-1])] + rest
+    return rows, rest
 
 
 def column(subckts):
@@ -565,25 +645,41 @@ def column(subckts):
     its line."""
     ports = subckts["column"]["ports"]
     devices = flatten(subckts, "column", ports)
-    spots = positions(COLUMN_SPOTS)
-    lines = [(name.split(".")[0], x) for name, x in spots if "/" not in name]
+    x = {net: place for net, place, _ in COLUMN_LINES if net != "vss"}
 
+    # Two rows of cells share one row of pull-ups.
     rows = []
     for row in range(16):
         cell = pick(devices, f"xc{row}")
-        rows.append([access(pick(devices, f"xla_xa{row}")[0], "ref_and", "vss.0", "vss.0", spots),
-                     access(pick(cell, f"xc{row}_xal")[0], "bl", "/q", "/wl", spots),
-                     access(pick(cell, f"xc{row}_xar")[0], "blb", "/qb", "/wl", spots),
-                     access(pick(devices, f"xln_xa{row}")[0], "ref_nor", "vss.5", "vss.5", spots)]
-                    + [device for device in cell if device["name"][-3:] not in ("xal", "xar")])
-    junctions = [f"xl{side}_x{part}" for side in "an" for part in ("wn", "wp", "wj")]
-    stripes = [pick(devices, "xqr"), pick(devices, "xqn"), pick(devices, "xqa"),
-               sense_amp_stripe(devices, "xsan"), sense_amp_stripe(devices, "xsaa"),
-               pick(devices, "xwd", *junctions), pick(devices, "xpc"),
-               [access(pick(devices, "xra_xa")[0], "ref_and", "/left", "/wl", spots),
-                access(pick(devices, "xrn_xa")[0], "ref_nor", "/right", "/wl", spots),
-                pick(devices, "xra_xpd")[0], pick(devices, "xrn_xpd")[0]]] + rows
-    return draw_block("column", ports, leftovers(devices, stripes) + stripes, lines)
+        rows.append([access(pick(devices, f"xla_xa{row}")[0], x["ref_and"], x["ref_and"] + 410, x["ref_and"] + 410),
+                     access(pick(cell, f"xc{row}_xal")[0], x["bl"], x["bl"] - 410, x["bl"] + 410),
+                     access(pick(cell, f"xc{row}_xar")[0], x["blb"], x["blb"] + 410, x["blb"] - 410),
+                     access(pick(devices, f"xln_xa{row}")[0], x["ref_nor"], x["ref_nor"] - 410, x["ref_nor"] - 410)]
+                    + pick(cell, f"xc{row}_xpdl", f"xc{row}_xpdr"))
+        if row % 2:
+            rows.append(pick(devices, *[f"xc{row - side}_xpu{half}" for side in (1, 0) for half in "lr"]))
+            rows.append(rows.pop(-2))
+    # The reference lines' driver junctions are drawn as the write driver's own
+    # output stacks, in rows of their own beside it.
+    driver = [pick(devices, "xwd_xbnd", "xwd_xbne", "xwd_xcne", "xwd_xcnd", "xwd_xinn"),
+              pick(devices, "xla_xwnd", "xla_xwne", "xln_xwne", "xln_xwnd"),
+              pick(devices, "xwd_xbpd", "xwd_xbpe", "xwd_xcpe", "xwd_xcpd", "xwd_xinp"),
+              pick(devices, "xla_xwpd", "xla_xwpe", "xln_xwpe", "xln_xwpd")]
+    # Rows that use no sensed line go below the first that does.
+    nor_pairs, nor_rest = sense_amp_groups(devices, "xsan")
+    and_pairs, and_rest = sense_amp_groups(devices, "xsaa")
+    pairs = [row for both in zip(nor_pairs, and_pairs) for row in both]
+    groups = [pick(devices, "xqr"), pick(devices, "xqn"), pick(devices, "xqa"), nor_rest, and_rest,
+              *pairs, *driver, pick(devices, "xpc"),
+              [access(pick(devices, "xra_xa")[0], x["ref_and"], x["ref_and"] - 500, x["ref_and"] + 500),
+               access(pick(devices, "xrn_xa")[0], x["ref_nor"], x["ref_nor"] + 500, x["ref_nor"] - 500),
+               pick(devices, "xra_xpd")[0], pick(devices, "xrn_xpd")[0]]] + rows
+    groups = leftovers(devices, groups) + groups
+    block = draw_block("column", ports, groups, COLUMN_LINES, ACROSS)
+    array = len(groups) - len(rows)
+    block.row_pitch = (block.height - block.group_bases[array]) / 16
+    block.access_bases = [block.group_bases[array + k] for k in (0, 2, 3, 5)]
+    return block
 
 
 #------------------------------------------------------------------------------
@@ -591,23 +687,27 @@ def column(subckts):
 #------------------------------------------------------------------------------
 
 
-def timing(subckts, row_pitch):
-    """TBL drawn as a bitline: one load junction a row at the column's row pitch, then
-    the four replica paths, each access device with its drain under the line."""
+def timing(subckts, bits):
+    """TBL drawn as a bitline of the array beside the column: it runs over the same
+    height as the bitlines, its detector starts where they start, and the four replica
+    paths stand in the rows of cells 0 to 3, each access device with its drain under
+    the line."""
     ports = subckts["timing"]["ports"]
     devices = flatten(subckts, "timing", ports)
-    spots = positions(TIMING_SPOTS)
-    lines = [(name.split(".")[0], x) for name, x in spots if "/" not in name]
+    x = {net: place for net, place, _ in TIMING_LINES if net != "vss"}
 
-    dummies = [pick(devices, f"xgl{k}")[0] for k in range(12)]
-    rows = [[access(pick(devices, f"xld0_xa{row}")[0], "tbl", "vss.0", "vss.0", spots)] + dummies[row:row + 1]
-            for row in range(16)]
+    rows = []
     for k in range(4):
         path = pick(devices, f"xrp{k}")
-        rows.append([access(pick(path, f"xrp{k}_xac")[0], "tbl", "/mid", "/rwl", spots), pick(path, f"xrp{k}_xpd")[0]])
-    stripes = [pick(devices, *[f"xbd{k}" for k in range(4)], "xbk"), pick(devices, "xrc"),
-               pick(devices, "xpre", "xld0_xwn", "xld0_xwp", "xld0_xwj")] + rows
-    return draw_block("timing", ports, leftovers(devices, stripes) + stripes, lines, row_pitch, len(rows))
+        rows.append([access(pick(path, f"xrp{k}_xac")[0], x["tbl"], x["tbl"] + 500, x["tbl"] - 500),
+                     pick(path, f"xrp{k}_xpd")[0]])
+    groups = [pick(devices, "xrc"), pick(devices, "xbs"), pick(devices, "xpre")] + rows
+    groups = leftovers(devices, groups) + groups
+    first = len(groups) - len(rows)
+    floors = {first - 3: bits.line_low, **{first + k: base for k, base in enumerate(bits.access_bases)}}
+    block = draw_block("timing", ports, groups, TIMING_LINES, (), floors, bits.line_low, bits.height)
+    block.row_pitch = bits.row_pitch
+    return block
 
 
 #------------------------------------------------------------------------------
@@ -623,11 +723,22 @@ def main():
     out = pathlib.Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     bits = column(subckts)
-    for canvas in (bits, timing(subckts, bits.row_pitch)):
+    beside = timing(subckts, bits)
+    for canvas in (bits, beside):
         library = gdstk.Library(unit=1e-6, precision=1e-9)
-        library.add(canvas.cell, *canvas.kit)
+        library.add(canvas.cell)
         library.write_gds(out / f"{canvas.cell.name}.gds")
-        print(f"{canvas.cell.name}: {out / (canvas.cell.name + '.gds')}")
+        print(f"{canvas.cell.name}: {canvas.width / 1000:.2f} by {canvas.height / 1000:.2f} um, "
+              f"row pitch {canvas.row_pitch / 1000:.2f} um, {out / (canvas.cell.name + '.gds')}")
+
+    # abutment check: two columns between two timing columns
+    tile = gdstk.Cell("tile")
+    for place, canvas in enumerate((beside, bits, bits, beside)):
+        tile.add(gdstk.Reference(canvas.cell, ((place - 1) * WIDTH / 1000, 0)))
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(tile, bits.cell, beside.cell)
+    library.write_gds(out / "tile.gds")
+    print(f"tile: {out / 'tile.gds'}")
 
 
 if __name__ == "__main__":
