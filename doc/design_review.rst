@@ -265,3 +265,61 @@ The first whole-macro landing was read and run on a clean clone, and its low-pow
      - Each deck carries the line; the synthesis script is Tcl and reads PDK_ROOT; the generator merges a change at time 0; one detector pair inside the amplifier; the dummy gates are removed because they made RWL lag the wordlines by 53 ps.
      - ``make benches`` drift check; the macro bench; the decoder and disturb benches
      - Done.
+
+5 Review of the changes for the low-power and standby rows
+----------------------------------------------------------
+
+The changes made for the third review's findings alter the timing column, the amplifier and latches, the wordline driver and the sequencer's operation register. They were reviewed by reading and arithmetic against the specification and the changed plan, before any extracted figure was in. The findings and their cover are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 17 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+     - Result now
+   * - V1
+     - Recomputed from the plan's split, the low-power current is about 4.1 uA on the schematic and at least 4.35 uA once the drawn lines' wiring is in.
+     - serious
+     - A second cut of the sequencer and the decoder; the drawn periphery's wiring kept out of the array until it is compact.
+     - lp_current at typ on the schematic; the same bench with the extracted blocks
+     - Schematic: 3.87 uA before the second cut. Extracted blocks: 8.72 uA, so the drawn blocks stay out of the array benches (note 'Line capacitance of the first drawn column', section 6).
+   * - V2
+     - With every other group on budget the standby total is 1,514 nA, and the new wordline driver adds two unstacked off devices per row.
+     - serious
+     - Standby measured after the changes, by group.
+     - standby row at fast
+     - 1.395 uA, met.
+   * - V3
+     - Extracted wiring (34 fF a line, 27 fF on TBL) may take the fast corner's drop below 290 mV or push the slow restore past half a fast count.
+     - lesser
+     - TBL drawn over the same span as the bitlines, with the same shields.
+     - macro bench with the extracted blocks
+     - One run at typ: drop 444 mV (compute) and 432 mV (read), 0 wrong bits. Other corners not run with the extracted blocks; listed with the layout.
+   * - V4
+     - The wordlines fall 123 to 224 ps after SET, above the 150 ps budget.
+     - lesser
+     - A faster end of the wordline for the second cut of the decoder.
+     - disturb bench at slow and fs
+     - Listed as wordline_fall on the pending list.
+   * - V5
+     - The offset at fast (11.4 mV) leaves less than the plan's 6-sigma floor at a 290 mV drop.
+     - lesser
+     - The floor is judged on the measured separation, not the 0.42 ratio.
+     - disturb bench with 30 samples at fast
+     - Least separation 132 mV over 30 samples, before the decoder's change. The crossings give at least 140 mV without mismatch.
+   * - V6
+     - The low-power bench runs computes only, which is the best case for the held operation code.
+     - lesser
+     - A read and compute mix to be run beside it.
+     - a mixed-programme copy of the low-power bench
+     - Not run yet.
+   * - V7
+     - Open points without a figure: SA_PRE_N on sg13g2_buf_1 against SET at slow, WE against PRE_N on the same edge, an open replica path at slow and fs, and reset in the middle of an operation.
+     - lesser
+     - None yet.
+     - the macro bench at slow and sf (function, every corner), the sequencer's self-checking bench
+     - Function rows met at five corners in the CI run named in the README; the other points are not run yet.

@@ -37,20 +37,21 @@ The blocks are listed below, one subcircuit to a file under circuits/.
 |---|---|---|
 | bitcell | bitcell.sp | 6T cell, access 0.30/1.20 um, pull-down 0.90/0.13 um, pull-up 0.15/0.50 um |
 | ref_path | ref_path.sp | the cell's read path at half width, gate on RWL |
-| line_load | line_load.sp | a bitline's access and write-driver junctions, for the reference and timing lines |
+| line_load | line_load.sp | a bitline's sixteen access junctions and the write driver's output stacks held off, for the reference lines |
 | precharge | precharge.sp | PMOS precharge of BL, BLB, REF_AND, REF_NOR and a BL-BLB equaliser |
 | write_driver | write_driver.sp | two tri-state inverters enabled by stacked WE and WE_N devices |
 | sense_amp | sense_amp.sp | input-decoupled latch amplifier: lines on the gates of a 2.0/0.35 um pair, narrow SET tail, outputs precharged to VDD, low-threshold output detectors |
 | out_latch | out_latch.sp | result latch: NAND SR latch set from the amplifier's detectors, loaded by LD_CMP or LD_RD |
 | column | column.sp | 16 cells, two reference lines, precharge, write driver, SA_AND, SA_NOR and latches for AND, NOR and RDATA |
-| replica_path, replica_control, timing | replica_path.sp, replica_control.sp, timing.sp | timing bitline, four replica paths, gated detector, STOP latch, backstop of four delay cells |
+| replica_path, replica_control, timing | replica_path.sp, replica_control.sp, timing.sp | timing bitline with no dummy load, four replica paths, gated detector, STOP latch |
+| backstop | backstop.sp | three minimum-width inverters at the access device's length from RWL_EN, and a NOR with RWL_EN |
 | wl_driver, row_decoder | wl_driver.sp, row_decoder.sp | NAND predecode and decode for ports A and B, dual-row enable by CMP, wordline drivers whose small input NOR takes STOP |
 | logram | logram.sp | the macro: sequencer, control drivers, decoder, timing column, 16 columns and estimated wires |
 | sequencer | rtl/sequencer.sv | OP and MODE capture, count, outputs, clock gate |
 
 Wire loads that are not drawn yet are estimated in circuits/wires.sp, beside the blocks they load. The row decoder and the top level are regular, so scripts/gen_netlists.py types them out; the other subcircuits are hand-written.
 
-The column and the timing column are drawn by layout/core.py, which reads the device sizes from the same files and writes build/gds/column.gds and build/gds/timing.gds (`make layout`, part of the build). Both blocks are 11.6 um wide, with the periphery stacked under the array in rows of that width. Every access device of a cell, a reference load or a replica path is drawn upright under its own Metal4 line (BL, BLB, REF_AND, REF_NOR or TBL) with its drain stacked onto the line, every line has a VSS shield 0.8 um to either side, and the devices of each row reach their Metal3 tracks through Metal2 risers. The control nets and wordlines cross the column from side to side on Metal3, so the columns of the array join them by abutment. signoff/logram_core.toml holds both blocks to the kit's DRC deck and to LVS against the schematic, and runs the write bench on their extracted netlists. scripts/check_rules.py then measures LU.b and the wide-metal spacing rules on the GDS. Views of both blocks, cut into slices set side by side, are in doc/column.png and doc/timing.png (`make pictures`).
+The column and the timing column are drawn by layout/core.py, which reads the device sizes from the same files and writes build/gds/column.gds and build/gds/timing.gds (`make layout`, part of the build). Both blocks are 11.6 um wide, with the periphery stacked under the array in rows of that width. Every access device of a cell, a reference load or a replica path is drawn upright under its own Metal4 line (BL, BLB, REF_AND, REF_NOR or TBL) with its drain stacked onto the line, every line has a VSS shield 0.8 um to either side, and the devices of each row reach their Metal3 tracks through Metal2 risers. The control nets and wordlines cross the column from side to side on Metal3, so the columns of the array join them by abutment. signoff/logram_core.toml holds both blocks to the kit's DRC deck and to LVS against the schematic, and runs the write bench on their extracted netlists. scripts/check_rules.py then measures LU.b and the wide-metal spacing rules on the GDS. Views of both blocks, cut into slices set side by side, are in doc/column.png and doc/timing.png (`make pictures`). The array benches still simulate the schematic column with estimated wires, because the drawn periphery's wiring is too heavy for the low-power current (section 7).
 
 ## 2 Results
 
@@ -97,13 +98,19 @@ The macro bench at the typical corner (writes, reads and computes in both modes;
 make sim BENCH=macro CORNER=typ
 ```
 
-The whole check that CI runs (build, tests, `signoff run signoff/logram.toml`, open items):
+The whole check that CI runs (build, tests, `signoff run` on signoff/logram.toml and signoff/logram_core.toml, open items):
 
 ```
 bash .ci/run
 ```
 
 `.ci/run` installs the Python packages the tests use and calls `make check`, which is the project's test command. Other benches run the same way as the macro bench (BENCH is one of macro, write, offset, disturb, lp_current, standby, ratio, decoder, sequencer).
+
+The shortest bench of each block runs at the crossings of the supply and temperature ranges that the sign-off corners leave out (ss at 1.08 V and 70 C, ff at 1.08 V and 70 C, ff at 1.32 V and 0 C) with the command below, outside CI. It writes doc/crossings.rst, which holds the last run's table.
+
+```
+make crossings
+```
 
 ## 4 Tools
 

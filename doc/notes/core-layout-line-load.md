@@ -72,3 +72,20 @@ The write delay on the extracted column is twice the schematic's. The cell nodes
 RWL carries 10.0 fF in the timing column, where it reaches four rows, and 3.4 fF in each column. In the timing column it runs only as far as its devices, since the column's RWL track lies in the reference-path row and does not meet the timing column's replica rows.
 
 The wire loads of the schematic macro stand well below the extracted ones: 9 fF for each line against 33.6 fF, and 10 fF for each wordline along all 16 columns against 3.3 fF in each column, or 53 fF in all. The macro bench was run once at typ on the earlier drawn blocks (`signoff sim` on a copy of the macro configuration that gives column and timing their layout keys) and reported no errors, with the estimated wire loads still in place on top of the extracted wiring. The extracted netlists are flat, so the bench's .ic lines and probes must name the cell nodes as xmac.xcol0.xc0_q in place of xmac.xcol0.xc0.q once the drawn blocks are simulated in the macro.
+
+## 6 The drawn blocks in the array
+
+A copy of the project, with the narrow column as it was drawn before its line widths were trimmed, was run with both drawn blocks in the macro configuration (layout keys for column and timing, the leaf cells taken from their own files, the top level's estimated wire loads removed, and the bench's .ic lines and probes named as in the flat extracted netlists). The macro bench at typ read 0 wrong bits, with a one-cell drop at SET of 444 mV in a compute and 432 mV in a read, and separations of 235 mV (pulled line) and 196 mV (unpulled). The low-power current bench at typ read 8.72 uA, against 3.87 uA on the schematic, with 3.31 pC per operation in the start window, 4.23 pC in the wordline window and 0.88 pC at the closing edge.
+
+The lines are not the main cause. Summed per net from the extracted column, the amplifier and latch nets carry the wiring listed below, against 2 to 4 fF of their own devices each. Each of these nets switches in every compute, so their wiring adds about twice the whole schematic periphery's charge.
+
+| Net (per column) | Wiring and coupling (fF) |
+|---|---|
+| detector outputs and_one, and_zero, nor_one, nor_zero | 31.3, 29.6, 20.6, 15.4 |
+| amplifier tails | 18.3, 18.8 |
+| amplifier nodes x_p, x_n | 15.1 to 17.6 |
+| amplifier outputs | 12.8 to 14.2 |
+| latch set_n, reset_n, qb | 11.8 to 13.6 |
+| LD_CMP in one column | 20.2 |
+
+Every net that serves more than one device row runs on a Metal4 spur down the periphery, so an amplifier's tail or output crosses several rows of other nets. The periphery must be drawn with each amplifier and each latch in one compact group, local wires on Metal1 and Metal2, before the drawn column can replace the schematic in the array benches. Until then the array benches stay on the schematic, and the drawn blocks are signed off on the write bench alone (signoff/logram_core.toml).

@@ -23,3 +23,7 @@ Long NMOS devices leak more than short ones in this kit: at the fast corner an o
 ## Fix
 
 The line load now leaks through a 0.6 um PMOS, with the rest of its junction on a device whose source is the line, and the output latches' feedback PMOS devices are 0.30/0.20 um. Together they took about 0.18 uA off a column-level estimate, and the standby bench now reads 1.80 uA at the fast corner. The remaining excess needs the wordline drivers' and precharge devices' pull-ups at a longer length and a review of the sequencer's cells, which belong with the corner work. Until then the standby row stays on the pending list with its measured figure.
+
+## Second fix
+
+The standby deck was split by block group at the fast corner, and every group was cut at once. The timing column lost its dummy line junctions and the kit delay cells of its backstop. The output latches lost their detectors (one pair now serves two latches, inside the amplifier) and their off PMOS devices became 0.20 um long. The line precharge devices became 0.50/0.20 um, the wordline driver's output PMOS 3.0/0.20 um, and the control drivers smaller kit buffers. The sequencer lost one flip-flop. The standby bench at the fast corner now reads 1.395 uA against the specification's 1.5 uA, of which the latches take 64 nA (295 before), the control buffers 46 nA (95), the decoder and wordline drivers 313 nA (372) and the sequencer 198 nA (223). The cells are unchanged.
