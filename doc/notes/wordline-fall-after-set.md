@@ -1,0 +1,39 @@
+# Wordlines fall late after SET
+
+## Failure
+
+The design review (finding V4) measured the wordlines falling 123 ps (fs) to 224 ps (slow) after SET, against the 150 ps that the line charge budget allows. A one-cell line loses about 1 mV for every picosecond the wordline stays up.
+
+## Cause
+
+A copy of the slow disturb deck (`signoff sim signoff/logram.toml disturb --corner slow --samples 0`) with every stage of row 15's driver measured gave the times below, relative to SET crossing VDD/2.
+
+| Node | Edge | Time after SET |
+|---|---|---|
+| STOP_N | fall | -90 ps |
+| local STOP line | rise | -19 ps |
+| driver NOR output | fall | 38 ps |
+| driver inverter output | rise | 87 ps |
+| wordline | fall | 189 ps |
+| RWL | fall | 163 ps |
+
+SET is one stage behind the detector's SET_N, while the wordline is four stages behind STOP_N: the local STOP inverter, the driver's NOR, its inverter and the output stage. The largest single delay is the output stage, whose 3 um NMOS discharges 32 access gates of 0.30/1.20 um in 102 ps. This deck carries only two of the five local STOP inverters on STOP_N, so its STOP_N is lighter than the macro's, which probably explains why it reads 35 ps less than the macro at slow.
+
+## Sizes tried
+
+The driver was resized in the same deck. Every size that shortens the fall also loads the inverter output, so the wordline rises later after WLG, as the table below shows (slow corner).
+
+| Output NMOS | Inverter PMOS | Inverter NMOS | Fall after SET | Rise after WLG |
+|---|---|---|---|---|
+| 3.0 um | 3.0 um | 1.0 um | 189 ps | 491 ps |
+| 6.0 um | 5.0 um | 1.0 um | 152 ps | 584 ps |
+| 6.0 um | 4.0 um | 1.5 um | 160 ps | 529 ps |
+| 6.0 um | 4.0 um | 2.0 um | 164 ps | 521 ps |
+
+A wider NOR pull-down (2.0 um) gained nothing, because it loads the local STOP line by as much as it speeds the NOR.
+
+The 6.0/4.0/1.5 um driver was run through the benches. At fs its fall moved from 106 to 90 ps and its rise from 319 to 344 ps. At slow the disturb bench read a lowest line of 340 mV (326 mV before), a lowest victim node of 1006 mV (1020 mV) and a backstop margin of 826 ps (870 ps), with no flips. The decoder bench read 0 wrong lines at typ, slow and fast. The low-power current bench at typ read 3.922 uA against 3.872 uA: the wordline window rose from 1.588 to 1.643 pC, while the start window, which pays for the line charge, fell only from 1.594 to 1.588 pC.
+
+## Fix
+
+Not fixed. Sizing costs about 0.05 pC an operation for 30 ps at slow and cannot reach 150 ps, so the driver keeps its sizes. The fall needs fewer stages behind STOP_N. For example, the driver's middle stage could be a NAND of the row select and an active-low STOP, which puts the wordline two stages behind STOP_N with no two devices fighting. Taken from the shared STOP_N, it would load that line with 17 gate pairs, which the local STOP lines were introduced to avoid, so it must be weighed against the STOP line charge. The finding stays open with the figures above.
