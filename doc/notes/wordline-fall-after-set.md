@@ -32,7 +32,7 @@ The driver was resized in the same deck. Every size that shortens the fall also 
 
 A wider NOR pull-down (2.0 um) gained nothing, because it loads the local STOP line by as much as it speeds the NOR.
 
-The 6.0/4.0/1.5 um driver was run through the benches. At fs its fall moved from 106 to 90 ps and its rise from 319 to 344 ps. At slow the disturb bench read a lowest line of 340 mV (326 mV before), a lowest victim node of 1006 mV (1020 mV) and a backstop margin of 826 ps (870 ps), with no flips. The decoder bench read 0 wrong lines at typ, slow and fast. The low-power current bench at typ read 3.922 uA against 3.872 uA: the wordline window rose from 1.588 to 1.643 pC, while the start window, which pays for the line charge, fell only from 1.594 to 1.588 pC.
+The 6.0/4.0/1.5 um driver was run through the benches. At fs its fall moved from 106 to 90 ps and its rise from 319 to 344 ps. At slow the disturb bench read a lowest line of 340 mV (326 mV before), a lowest victim node of 1006 mV (1020 mV) and a backstop margin of 826 ps (870 ps), with no flips. The decoder bench read 0 wrong lines at typ, slow and fast, and the macro bench at typ read no wrong bits in its function, 20 ns and 15 ns compute rows. The low-power current bench at typ read 3.922 uA against 3.872 uA: the wordline window rose from 1.588 to 1.643 pC, while the start window, which pays for the line charge, fell only from 1.594 to 1.588 pC.
 
 ## Fix
 
