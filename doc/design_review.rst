@@ -303,8 +303,8 @@ The changes made for the third review's findings alter the timing column, the am
      - The wordlines fall 123 to 224 ps after SET, above the 150 ps budget.
      - lesser
      - A faster end of the wordline for the second cut of the decoder.
-     - disturb bench at slow and fs
-     - Listed as wordline_fall on the pending list.
+     - disturb bench at slow and fs, with the fall of each stage measured in a copy
+     - Open: 189 ps at slow. Output stages of 6 to 8 um gave 146 to 164 ps for about 0.05 pC an operation and a slower rise, so the sizes stay; listed as wordline_fall.
    * - V5
      - The offset at fast (11.4 mV) leaves less than the plan's 6-sigma floor at a 290 mV drop.
      - lesser
