@@ -55,21 +55,21 @@ The column and the timing column are drawn by layout/core.py, which reads the de
 
 ## 2 Results
 
-The table below holds every row of the sign-off configuration as the CI run of 2026-12-24 (`bash .ci/run` on a clean clone, `signoff run signoff/logram.toml`, verdict SIGNOFF OPEN) measured it. Least, typical and greatest are taken over the row's corners, and over its 30 fixed-seed samples at each corner for the mismatch rows (sense_offset gives the sigma at each corner). Every figure comes from the schematic with estimated wire loads, since no block is drawn yet. The table is printed by scripts/results_table.py from that run's spec/values.csv (`make results`).
+The table below holds every row of the two sign-off configurations as the CI run of 2026-12-24 measured them (`bash .ci/run` on a clean clone of commit 387b237, 1,361 s on 8 cores; `signoff run signoff/logram.toml`, verdict SIGNOFF OPEN, and `signoff run signoff/logram_core.toml`, verdict SIGNOFF PASS). Least, typical and greatest are taken over the row's corners, and over its 30 fixed-seed samples at each corner for the mismatch rows (sense_offset gives the sigma at each corner). The rows of signoff/logram.toml come from the schematic with estimated wire loads, and core_write from the extracted column and timing column. Its rows of signoff/logram.toml are printed by scripts/results_table.py from that run's spec/values.csv (`make results`), and the core_write row is taken from the core run's own spec/values.csv.
 
 | Row | Limit | Least | Typical | Greatest | Unit | Netlist | State |
 |---|---|---|---|---|---|---|---|
 | function_typ | at most 0 | 0 | 0 | 0 | bits | schematic | met |
 | function | at most 0 | 0 | 0 | 0 | bits | schematic | met |
 | compute_20ns | at most 0 | 0 | 0 | 0 | bits | schematic | met |
-| write_far | at most 2 | 0.2813 | 0.3262 | 0.4522 | ns | schematic | met |
-| sense_offset | at most 15 | 5.596 | 6.867 | 8.428 | mV | schematic | met |
+| write_far | at most 2 | 0.2908 | 0.3364 | 0.4528 | ns | schematic | met |
+| sense_offset | at most 15 | 7.767 | 9.306 | 11.42 | mV | schematic | met |
 | no_flip | at most 0 | 0 |  | 0 | cells | schematic | met |
-| lp_current | at most 4 | 5.008 | 5.008 | 5.008 | uA | schematic | missed |
-| standby | at most 1.5 | 1.802 |  | 1.802 | uA | schematic | missed |
+| lp_current | at most 4 | 3.872 | 3.872 | 3.872 | uA | schematic | met |
+| standby | at most 1.5 | 1.395 |  | 1.395 | uA | schematic | met |
 | model_agreement | at most 15 | | | | % | | not measured |
 | compute_15ns | at most 0 | 0 | 0 | 0 | bits | schematic | met (stretch) |
-| lp_current_2ua | at most 2 | 5.008 | 5.008 | 5.008 | uA | schematic | missed (stretch) |
+| lp_current_2ua | at most 2 | 3.872 | 3.872 | 3.872 | uA | schematic | missed (stretch) |
 | sequencer_bench | at most 0 | | | | checks | | not measured |
 | sequencer_reset | at most 0 | 0 | 0 | 0 | outputs | configured | met |
 | flow_routed | at most 0 | | | | markers | | not measured |
@@ -78,17 +78,20 @@ The table below holds every row of the sign-off configuration as the CI run of 2
 | decoder_map | at most 0 | 0 | 0 | 0 | lines | schematic | met |
 | write_stop_clear | at most 0 | 0 | 0 | 0 | events | schematic | met |
 | reference_ratio | at least 0.45, at most 0.55 | 0.4778 | 0.5019 | 0.5218 |  | schematic | met |
+| core_write | at most 2 | 0.6227 | 0.7337 | 1.023 | ns | extracted | met |
 
-The last three rows are the project's own: the decoder map, STOP staying clear in a write, and the reference ratio. The unmet and unmeasured rows are on the pending list (section 7). Other figures of the same run are given below: the macro bench's at its five corners without mismatch, and the disturb bench's worst sample at each of its four corners, as a range over those corners.
+The last three rows of signoff/logram.toml are the project's own: the decoder map, STOP staying clear in a write, and the reference ratio. The unmet and unmeasured rows are on the pending list (section 7). Other figures of the same run are given below: the macro bench's at its five corners without mismatch (a fast compute of rows 14 and 15, and a fast read of row 14), and the disturb bench's worst sample at each of its four corners, as a range over those corners.
 
 | Figure | Least | Typical | Greatest | Unit | Bench |
 |---|---|---|---|---|---|
-| one-cell drop at SET | 501 | 548 | 578 | mV | macro |
-| separation of a line pulled by one cell from its reference at SET | 302 | 340 | 362 | mV | macro |
-| separation of an unpulled line from its reference at SET | 211 | 231 | 244 | mV | macro |
-| separation at SET, worst of 30 samples | 161 | | 210 | mV | disturb |
-| victim cell's high node, worst of 30 samples | 1041 | | 1275 | mV | disturb |
-| backstop behind the detector, worst of 30 samples | 666 | | 873 | ps | disturb |
+| one-cell drop at SET, compute | 346 | 381 | 404 | mV | macro |
+| one-cell drop at SET, read | 363 | 393 | 421 | mV | macro |
+| separation of a line pulled by one cell from its reference at SET, compute | 150 | 176 | 200 | mV | macro |
+| separation of an unpulled line from its reference at SET, compute | 223 | 242 | 263 | mV | macro |
+| lowest one-cell line after SET, compute | 332 | 420 | 500 | mV | macro |
+| separation at SET, worst of 30 samples | 127 | | 171 | mV | disturb |
+| victim cell's high node, worst of 30 samples | 1006 | | 1243 | mV | disturb |
+| backstop behind the detector, worst of 30 samples | 794 | | 820 | ps | disturb |
 
 ## 3 Use
 
