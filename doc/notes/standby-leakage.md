@@ -26,4 +26,4 @@ The line load now leaks through a 0.6 um PMOS, with the rest of its junction on 
 
 ## Second fix
 
-The standby deck was split by block group at the fast corner, and every group was cut at once. The timing column lost its dummy line junctions and the kit delay cells of its backstop. The output latches lost their detectors (one pair now serves two latches, inside the amplifier) and their off PMOS devices became 0.20 um long. The line precharge devices became 0.50/0.20 um, the wordline driver's output PMOS 3.0/0.20 um, and the control drivers smaller kit buffers. The sequencer lost one flip-flop. The standby bench at the fast corner now reads 1.395 uA against the specification's 1.5 uA, of which the latches take 64 nA (295 before), the control buffers 46 nA (95), the decoder and wordline drivers 313 nA (372) and the sequencer 198 nA (223). The cells are unchanged.
+The standby deck was split by block group at the fast corner, and every group was cut at once. The timing column lost its dummy line junctions and the kit delay cells of its backstop. The output latches lost their detectors (one pair now serves two latches, inside the amplifier) and their off PMOS devices became 0.20 um long. The line precharge devices became 0.50/0.20 um, the wordline driver's output PMOS 3.0/0.20 um, and the control drivers smaller kit buffers. The sequencer lost one flip-flop. The standby bench at the fast corner now reads 1.395 uA against the specification's 1.5 uA. Split runs made after each change, with the changed group on its own supply, gave 64 nA for the latches (295 before), 46 nA for the control buffers (95), 313 nA for the decoder and wordline drivers (372) and 198 nA for the sequencer (223). The cells are unchanged.
