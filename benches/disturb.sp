@@ -44,6 +44,23 @@ XRD    rwl_n   stop_r  rwl   vdd  0  wl_driver
 XWD12  hi      stop3   wl12  vdd  0  wl_driver
 XWD13  hi      stop3   wl13  vdd  0  wl_driver
 
+* the other three local STOP lines, so STOP_N carries the decoder's load
+XST0   stop0   stop_n  vdd  0  sg13g2_inv_2
+XST1   stop1   stop_n  vdd  0  sg13g2_inv_2
+XST2   stop2   stop_n  vdd  0  sg13g2_inv_2
+XWD0   hi      stop0   wl0d  vdd  0  wl_driver
+XWD1   hi      stop0   wl1d  vdd  0  wl_driver
+XWD2   hi      stop0   wl2d  vdd  0  wl_driver
+XWD3   hi      stop0   wl3d  vdd  0  wl_driver
+XWD4   hi      stop1   wl4d  vdd  0  wl_driver
+XWD5   hi      stop1   wl5d  vdd  0  wl_driver
+XWD6   hi      stop1   wl6d  vdd  0  wl_driver
+XWD7   hi      stop1   wl7d  vdd  0  wl_driver
+XWD8   hi      stop2   wl8d  vdd  0  wl_driver
+XWD9   hi      stop2   wl9d  vdd  0  wl_driver
+XWD10  hi      stop2   wl10d vdd  0  wl_driver
+XWD11  hi      stop2   wl11d vdd  0  wl_driver
+
 * timing column
 XTIM   rwl  q_rwl  pre_n  tbl  stop  stop_n  set_n  vdd  0  timing
 
@@ -80,7 +97,7 @@ CPRE   pre_n 0  10f
 .control
 save v(vdd) v(xca.xc14.q) v(xca.xc14.qb) v(xca.xc15.q) v(xca.xc15.qb) v(xcb.xc14.q) v(xcb.xc14.qb)
 + v(xcb.xc15.q) v(xcb.xc15.qb) v(set) v(bla) v(blba) v(raa) v(rna) v(blb) v(blbb) v(rab) v(rnb)
-+ v(xtim.bk) v(xtim.xrc.det) v(anda) v(nora) v(andb) v(norb)
++ v(xtim.bk) v(xtim.xrc.det) v(anda) v(nora) v(andb) v(norb) v(wl14)
 * Step held to 100 ps. At 200 ps one slow-corner sample stopped with
 * 'timestep too small' at 2.3 ns, in a stretch where no node moves.
 tran 100p 52n
@@ -116,6 +133,11 @@ let drop_mv = 1000*(vsup - l1)
 let separation_mv = 1000*min(min(r1 - l1, r2 - l2), min(r3 - l3, r4 - l4))
 echo "drop_mv = $&drop_mv"
 echo "separation_mv = $&separation_mv"
+
+* wordline fall after SET, fast compute
+meas tran t_wl_fall when v(wl14)=vsup/2 fall=1 from=t_set
+let wl_fall_ps = 1e12*(t_wl_fall - t_set)
+echo "wl_fall_ps = $&wl_fall_ps"
 
 * lowest line, and the backstop's lead over the replica, low-power compute
 meas tran bl_min min v(bla) from=5n to=14n

@@ -304,7 +304,7 @@ The changes made for the third review's findings alter the timing column, the am
      - lesser
      - A faster end of the wordline for the second cut of the decoder.
      - disturb bench at slow and fs, with the fall of each stage measured in a copy
-     - Open: 189 ps at slow. Output stages of 6 to 8 um gave 146 to 164 ps for about 0.05 pC an operation and a slower rise, so the sizes stay; listed as wordline_fall.
+     - Open: the disturb bench, now with the decoder's whole STOP_N load, prints ``wl_fall_ps`` of 115 (fast) to 238 ps (slow). Output stages of 6 to 8 um gave 146 to 164 ps in the lighter bench for about 0.05 pC an operation and a slower rise, so the sizes stay; listed as wordline_fall.
    * - V5
      - The offset at fast (11.4 mV) leaves less than the plan's 6-sigma floor at a 290 mV drop.
      - lesser
