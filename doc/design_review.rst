@@ -78,7 +78,7 @@ The plan was reviewed before any design work by reading and arithmetic. The tabl
      - serious
      - KLU, preloaded cells and latches, a maximum step given to every long transient.
      - CI wall time and the CPU time of each bench
-     - The clean-clone CI run named in the README took 22.7 minutes on 8 cores and about 111 minutes of simulation, summed from its run folders: macro 52 (five corners), disturb 32 (120 samples), offset 11 (90 samples), low-power current 9.5, decoder 4.3, write 1.4, standby 0.9. The drawn core's configuration took 26 s.
+     - The clean-clone CI run named in the README took 22.5 minutes on 8 cores and about 111 minutes of simulation, summed from its run folders: macro 52 (five corners), disturb 32 (120 samples), offset 11 (90 samples), low-power current 9.5, decoder 4.3, write 1.4, standby 0.9. The drawn core's configuration took 26 s.
    * - R11
      - The stretch computes counted in the function figure would let a stretch row fail binding rows.
      - serious

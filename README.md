@@ -55,7 +55,7 @@ The column and the timing column are drawn by layout/core.py, which reads the de
 
 ## 2 Results
 
-The table below holds every row of the two sign-off configurations as the CI run of 2026-12-24 measured them (`bash .ci/run` on a clean clone of commit 387b237, 1,361 s on 8 cores; `signoff run signoff/logram.toml`, verdict SIGNOFF OPEN, and `signoff run signoff/logram_core.toml`, verdict SIGNOFF PASS). Least, typical and greatest are taken over the row's corners, and over its 30 fixed-seed samples at each corner for the mismatch rows (sense_offset gives the sigma at each corner). The rows of signoff/logram.toml come from the schematic with estimated wire loads, and core_write from the extracted column and timing column. Its rows of signoff/logram.toml are printed by scripts/results_table.py from that run's spec/values.csv (`make results`), and the core_write row is taken from the core run's own spec/values.csv.
+The table below holds every row of the two sign-off configurations as the CI run of 2026-12-24 measured them (`bash .ci/run` on a clean clone of commit 05c14bb, 1,352 s on 8 cores; `signoff run signoff/logram.toml`, verdict SIGNOFF OPEN, and `signoff run signoff/logram_core.toml`, verdict SIGNOFF PASS). Least, typical and greatest are taken over the row's corners, and over its 30 fixed-seed samples at each corner for the mismatch rows (sense_offset gives the sigma at each corner). The rows of signoff/logram.toml come from the schematic with estimated wire loads, and core_write from the extracted column and timing column. Its rows of signoff/logram.toml are printed by scripts/results_table.py from that run's spec/values.csv (`make results`), and the core_write row is taken from the core run's own spec/values.csv.
 
 | Row | Limit | Least | Typical | Greatest | Unit | Netlist | State |
 |---|---|---|---|---|---|---|---|
@@ -89,9 +89,10 @@ The last three rows of signoff/logram.toml are the project's own: the decoder ma
 | separation of a line pulled by one cell from its reference at SET, compute | 150 | 176 | 200 | mV | macro |
 | separation of an unpulled line from its reference at SET, compute | 223 | 242 | 263 | mV | macro |
 | lowest one-cell line after SET, compute | 332 | 420 | 500 | mV | macro |
-| separation at SET, worst of 30 samples | 127 | | 171 | mV | disturb |
-| victim cell's high node, worst of 30 samples | 1006 | | 1243 | mV | disturb |
-| backstop behind the detector, worst of 30 samples | 794 | | 820 | ps | disturb |
+| separation at SET, worst of 30 samples | 126 | | 168 | mV | disturb |
+| victim cell's high node, worst of 30 samples | 967 | | 1210 | mV | disturb |
+| backstop behind the detector, worst of 30 samples | 793 | | 816 | ps | disturb |
+| wordline fall after SET, worst of 30 samples | 118 | | 246 | ps | disturb |
 
 ## 3 Use
 
