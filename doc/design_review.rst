@@ -310,7 +310,7 @@ The changes made for the third review's findings alter the timing column, the am
      - lesser
      - The floor is judged on the measured separation, not the 0.42 ratio.
      - disturb bench with 30 samples at fast
-     - Least separation 132 mV over 30 samples, before the decoder's change. The crossings give at least 140 mV without mismatch.
+     - Least separation 126 mV over 30 samples at fast in the CI run named in the README, with 11.4 mV of that corner's offset sigma inside the 6-sigma floor. The crossings give at least 140 mV without mismatch.
    * - V6
      - The low-power bench runs computes only, which is the best case for the held operation code.
      - lesser
