@@ -24,7 +24,7 @@ The plan was reviewed before any design work by reading and arithmetic. The tabl
      - serious
      - The timing bitline carries a bitline's junctions (one line_load and one precharge device). The planned extra load (1.6 C_BL) was left out, because the delay from the detector to SET already adds more than the planned drop.
      - macro bench (``drop_mv``, ``sep_low_mv``, ``sep_high_mv``), disturb bench (``drop_mv``, ``separation_mv``) at every corner
-     - Drop 548 mV at typ in the macro bench, above the 450 mV budget, and 386 to 456 mV over the five corners in the disturb bench; separation at least 191 mV. Listed as open.
+     - The timing bitline now carries no dummy junctions (T1). In the CI run named in the README the macro bench's drop is 346 to 404 mV (compute) and 363 to 421 mV (read) over the five corners, inside the 290 to 450 mV budget.
    * - R2
      - A reference path of twice the access length carries 0.55 to 0.72 of a cell's current.
      - serious
@@ -36,7 +36,7 @@ The plan was reviewed before any design work by reading and arithmetic. The tabl
      - serious
      - Separation of at least 6 combined sigma (about 120 mV); one-cell drop 240 to 450 mV.
      - disturb bench, 30 samples at four corners, prints ``separation_mv``
-     - At least 161 mV over 30 samples at each of slow, fast, sf and fs (fast is the least); nominal 191 to 259 mV.
+     - At least 126 mV over 30 samples at each of slow, fast, sf and fs in the CI run named in the README (fast is the least).
    * - R4
      - A shared reference takes two SET kicks and both AND and NOR can read 1 on a mixed pair.
      - serious
@@ -48,13 +48,13 @@ The plan was reviewed before any design work by reading and arithmetic. The tabl
      - serious
      - VSS shields between adjacent lines in the drawn column.
      - extracted column in the macro bench
-     - Not built yet; listed.
+     - The drawn column has a VSS shield 0.8 um from each line on Metal4. One macro run at typ with the extracted blocks read 0 wrong bits and separations of 235 and 196 mV; the drawn column is not yet in the array benches (listed as layout).
    * - R6
      - Input registers and flop leakage put the sequencer over its power and standby budgets.
      - serious
      - Addresses and write data are held by the host and not registered; 8 flops and one clock gate.
      - lp_current and standby benches on the synthesised sequencer
-     - Missed: see section 3.
+     - Met in the CI run named in the README: 3.87 uA and 1.395 uA (sections 3 and 4).
    * - R7
      - A read after a compute overwrites NOR, and a compute overwrites RDATA.
      - serious
@@ -66,13 +66,13 @@ The plan was reviewed before any design work by reading and arithmetic. The tabl
      - serious
      - The STOP detector is a clocked inverter gated by RWL_EN.
      - standby bench, floating lines started at mid-rail, 50 us
-     - The detector draws no static current; the standby total, 1.80 uA at fast, is missed for other reasons (section 3).
+     - The detector draws no static current; the standby total is 1.395 uA at fast, met.
    * - R9
      - With an open replica path the wordlines stay up for a count and SET never fires.
      - serious
      - Backstop delay chain of four delay cells from RWL_EN; replica paths are stacks with tied gates.
      - disturb bench prints ``backstop_margin_ps`` at every corner and sample
-     - At least 666 ps behind the detector over 30 samples at each of four corners; nominal 678 to 904 ps.
+     - At least 793 ps behind the detector over 30 samples at each of four corners in the CI run named in the README, with the long-channel backstop (T5).
    * - R10
      - Without KLU the benches take about 106 minutes of CI.
      - serious
@@ -90,13 +90,13 @@ The plan was reviewed before any design work by reading and arithmetic. The tabl
      - serious
      - Locked with the layout.
      - lock check of every run
-     - Not built yet; listed.
+     - The project holds signoff/logram_core.limits.toml; the lock check passes in both configurations.
    * - L1
      - The floor on the lowest bitline belongs to the victim of a mixed pair.
      - lesser
      - The disturb bench prints the victim's lowest high node.
      - disturb bench ``victim_min_mv``
-     - At least 1041 mV over 30 samples at each of four corners; no cell flipped.
+     - At least 967 mV over 30 samples at each of four corners in the CI run named in the README; no cell flipped.
    * - L2
      - The write budget equalled the specification's limit.
      - lesser
