@@ -80,8 +80,6 @@ test: sequencer
 sim: build
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# The open items are printed whatever the verdict, and the verdict's exit
-# status is kept.
 # Every configuration in signoff/ is run whole. The open items are printed
 # whatever the verdicts, and the first failing status is kept.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
