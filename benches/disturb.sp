@@ -69,8 +69,6 @@ XCA  0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl14 wl15 rwl bla blba raa rna pre_n pre_n set
 + 0 vdd 0 ld_cmp 0 anda nora rda vdd 0 column
 XCB  0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl14 wl15 rwl blb blbb rab rnb pre_n pre_n set
 + 0 vdd 0 ld_cmp 0 andb norb rdb vdd 0 column
-XWA  bla blba raa rna 0 column_wires
-XWB  blb blbb rab rnb 0 column_wires
 
 * loads of the fourteen columns left out, and wire
 XL14   wl14  vdd  0  row_load
@@ -79,7 +77,6 @@ XLR    rwl   0  rwl_load
 CW14   wl14  0  10f
 CW15   wl15  0  10f
 CWR    rwl   0  10f
-CTBL   tbl   0  9f
 CSET   set   0  10f
 CPRE   pre_n 0  10f
 

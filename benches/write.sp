@@ -26,11 +26,10 @@ XDEC  a3 a2 a1 a0 b3 b2 b1 b0 cmp wl_en sense stop_n
 XTIM  rwl rwl_en pre_n tbl stop stop_n set_n vdd vss timing
 XDSET  set     set_n   vdd  vss  sg13g2_inv_8
 
-* far column and its wires
+* far column, drawn
 XCOL  wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + rwl bl blb ref_and ref_nor pre_n sa_pre_n set we we_n d ld_cmp ld_rd
 + and nor rdata vdd vss column
-XWC   bl blb ref_and ref_nor vss column_wires
 XWA   wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + rwl tbl pre_n sa_pre_n set we we_n ld_cmp ld_rd vss array_wires
 

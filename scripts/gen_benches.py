@@ -11,6 +11,7 @@ change, a sample per output bit), so they are typed out here.
 """
 import pathlib
 import sys
+import tomllib
 
 ROWS = 16
 COLUMNS = 16
@@ -35,6 +36,21 @@ PRELOAD[15] = 0xFFFF
 # pair appears four times and the far column 15 holds a mixed pair
 WORD_A = 0x5555
 WORD_B = 0x9999
+
+
+def drawn_cells():
+    """Cells that the sign-off configuration simulates from their extracted layout."""
+    config = tomllib.loads((pathlib.Path(__file__).resolve().parent.parent / "signoff" / "logram.toml").read_text())
+    return {cell["name"] for cell in config.get("cell", []) if cell.get("layout")}
+
+
+DRAWN = drawn_cells()
+
+
+def column_net(c, path):
+    """Name of a net inside column c. An extracted netlist is flat, so its inner
+    nets are named with underscores (xc3.q becomes xc3_q)."""
+    return f"xmac.xcol{c}." + (path.replace(".", "_") if "column" in DRAWN else path)
 
 
 class Programme:
@@ -166,15 +182,15 @@ def preload(lines, memory, lines_at="{vdd}"):
     for r in range(ROWS):
         for c in range(COLUMNS):
             bit = (memory[r] >> c) & 1
-            cell = f"xmac.xcol{c}.xc{r}"
-            ic.append(f"v({cell}.q)={{{bit}*vdd}} v({cell}.qb)={{{1 - bit}*vdd}}")
+            q, qb = column_net(c, f"xc{r}.q"), column_net(c, f"xc{r}.qb")
+            ic.append(f"v({q})={{{bit}*vdd}} v({qb})={{{1 - bit}*vdd}}")
     for c in range(COLUMNS):
         for net in ("bl", "blb", "ref_and", "ref_nor"):
             ic.append(f"v(xmac.{net}{c})={lines_at}")
         for latch, port in (("xqa", "and"), ("xqn", "nor"), ("xqr", "rd")):
-            ic.append(f"v(p_{port}{c})=0 v(xmac.xcol{c}.{latch}.qb)={{vdd}}")
+            ic.append(f"v(p_{port}{c})=0 v({column_net(c, latch + '.qb')})={{vdd}}")
         for amp in ("and_one_n", "and_zero_n", "nor_one_n", "nor_zero_n"):
-            ic.append(f"v(xmac.xcol{c}.{amp})={{vdd}}")
+            ic.append(f"v({column_net(c, amp)})={{vdd}}")
     ic.append(f"v(xmac.tbl)={lines_at} v(xmac.stop)=0 v(xmac.stop_n)={{vdd}}")
     for item in ic:
         lines.append(f".ic {item}")
@@ -244,7 +260,7 @@ def macro_bench():
     lines.append("set num_threads=1")
     probes = " ".join(f"v(p_{n})" for n in outputs() if n != "ready")
     lines.append(f"save v(vdd) {probes} v(xmac.set) v(xmac.bl15) v(xmac.blb15) v(xmac.ref_and15)")
-    lines.append("+ v(xmac.ref_nor15) v(xmac.bl0) v(xmac.ref_and0) v(xmac.xcol15.xc14.q) v(xmac.xcol15.xc15.q)")
+    lines.append("+ v(xmac.ref_nor15) v(xmac.bl0) v(xmac.ref_and0) v({column_net(15, 'xc14.q')}) v({column_net(15, 'xc15.q')})")
     lines.append("* The fourth argument lets the step grow in the long low-power counts.")
     lines.append("* Without it the step is held to 200 ps over all 2 us.")
     lines.append(f"tran 200p {stop_ns:.1f}n 0 10n")
@@ -342,10 +358,10 @@ def standby_bench():
     sources(lines, p, [], 0)
     lines.append("* average supply current over the last 10 us of 50 us")
     lines.append(".control")
-    lines.append("save i(vdd) v(xmac.bl0) v(xmac.tbl) v(xmac.xcol15.xc15.q)")
+    lines.append(f"save i(vdd) v(xmac.bl0) v(xmac.tbl) v({column_net(15, 'xc15.q')})")
     lines.append("tran 100n 50u 0 500n")
     lines.append("meas tran charge integ i(vdd) from=40u to=50u")
-    lines.append("meas tran q_end find v(xmac.xcol15.xc15.q) at=50u")
+    lines.append(f"meas tran q_end find v({column_net(15, 'xc15.q')}) at=50u")
     lines.append("let idd_ua = -1e6*charge/10e-6")
     lines.append("echo \"idd_ua = $&idd_ua\"")
     lines.append(".endc")

@@ -113,11 +113,8 @@ def macro():
         lines.append(f"+ and{c} nor{c} rd{c} vdd vss column")
     lines.append("")
 
-    lines.append("* estimated wire loads, dropped where a drawn block brings its own")
-    for c in range(COLUMNS):
-        lines.append(f"XWC{c}  bl{c} blb{c} ref_and{c} ref_nor{c} vss column_wires")
-    lines.append(f"XWA  {rows}")
-    lines.append("+ rwl tbl pre_n sa_pre_n set we we_n ld_cmp ld_rd vss array_wires")
+    lines.append("* The lines, TBL and every net that runs along the array are wired inside")
+    lines.append("* the drawn column and timing column, so the macro adds no estimate for them.")
     lines += ["", ".ends logram", ""]
     return lines
 
