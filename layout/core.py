@@ -360,27 +360,44 @@ def nets_of(items):
     return nets
 
 
-def pack_tracks(spans, quiet=(), lowest=None):
-    """Track row of each net, first fit by left end, at or above its lowest row. Quiet
-    nets (the sensed lines) get rows of their own with an empty row between them, to
-    keep their coupling low."""
-    lowest = lowest or {}
-    rows, ends = {}, []
-    for net in [net for net in quiet if net in spans]:
-        rows[net] = len(ends)
-        ends += [10**9, 10**9]
-    for net, (low, high) in sorted(spans.items(), key=lambda item: item[1]):
-        if net in rows:
-            continue
-        for row, end in enumerate(ends):
-            if row >= lowest.get(net, 0) and low > end + TRACK_GAP:
-                rows[net], ends[row] = row, high
+def pack_tracks(spans, blocked):
+    """Track y of each net, first fit by left end from the row's foot, clear of the
+    stacked pads. Quiet nets (the sensed lines) get rows of their own with an empty
+    row on either side, to keep their coupling low."""
+    rows = {}    # row -> [(low, high)]
+    track_y = {}
+
+    def clear(net, row):
+        low, high = spans[net]
+        y = TRACK // 2 + TRACK_PITCH * row
+        x0, x1 = low - VIA // 2 - ENDCAP, high + VIA // 2 + ENDCAP
+        for (px0, py0, px1, py1), owner in blocked:
+            if owner != net and px0 < x1 + 210 and x0 < px1 + 210 and py0 < y + TRACK // 2 + 210 and y - TRACK // 2 < py1 + 210:
+                return False
+        return True
+
+    def free(row, low, high):
+        return all(high + TRACK_GAP < start or end + TRACK_GAP < low for start, end in rows.get(row, []))
+
+    quiet = [net for net in QUIET if net in spans]
+    for net in quiet + sorted((net for net in spans if net not in quiet), key=lambda net: spans[net]):
+        low, high = spans[net]
+        row = 0
+        while True:
+            if net in quiet:
+                ok = all(not rows.get(r) for r in (row - 1, row, row + 1)) and clear(net, row)
+            else:
+                ok = free(row, low, high) and clear(net, row)
+            if ok:
                 break
+            row += 1
+        if net in quiet:
+            for r in (row - 1, row, row + 1):
+                rows.setdefault(r, []).append((-10**9, 10**9))
         else:
-            ends += [-10**9] * (lowest.get(net, 0) - len(ends))
-            rows[net] = len(ends)
-            ends.append(high)
-    return rows, len(ends)
+            rows.setdefault(row, []).append((low, high))
+        track_y[net] = TRACK // 2 + TRACK_PITCH * row
+    return track_y
 
 
 def draw_stripe(canvas, items, base, here, lines_here, across):
@@ -414,10 +431,6 @@ def draw_stripe(canvas, items, base, here, lines_here, across):
         local.box(NWELL, well_left, -WELL_MARGIN, well_right, height + WELL_MARGIN)
         assert right - tie["x"] < 18000, "PMOS group too long for one well tie"
 
-    # Tracks may pass over the upright access devices, but not over their stacked drains.
-    floor = max([TAP] + [item["frame"]["gate_y"] for item in items if "device" in item]
-                + [500 for item in items if "access" in item]) + 450
-
     # risers on a column line of their own net are stacked onto it
     risers = sorted(set(risers))
     landed = [(x, foot, net) for x, foot, net in risers if x in lines_here.get(net, [])]
@@ -425,13 +438,9 @@ def draw_stripe(canvas, items, base, here, lines_here, across):
     stacks = {}
     for x, foot, net in landed:
         stacks.setdefault((x, net), []).append(foot + VIA // 2 + ENDCAP)
-    for (x, net), places in stacks.items():
-        for y in places:
-            local.stack(x, y, down=y - VIA // 2 - ENDCAP + PAD + 210 > floor)
-        if len(places) > 1:
-            for layer in (METAL2, METAL3):
-                local.box(layer, x - STUB // 2, min(places), x + STUB // 2, max(places))
+    blocked = stack_all(local, stacks)
 
+    # tracks over the devices, wherever no stacked pad is in the way
     spans, full = {}, set()
     for x, _, net in risers:
         low, high = spans.get(net, (min(here.get(net, [x])), max(here.get(net, [x]))))
@@ -441,17 +450,15 @@ def draw_stripe(canvas, items, base, here, lines_here, across):
         if net in across:
             spans[net] = (0, WIDTH)
             full.add(net)
-    # A riser whose foot stands above the first tracks (the source of an upright
-    # access device) needs a track above its via.
-    lowest = {}
-    for x, foot, net in risers:
-        lowest[net] = max(lowest.get(net, 0), -(-(foot + VIA + 2 * ENDCAP + 200 - floor - TRACK // 2) // TRACK_PITCH))
-    rows, count = pack_tracks(spans, QUIET, lowest)
-    track_y = {net: floor + TRACK_PITCH * row + TRACK // 2 for net, row in rows.items()}
+    track_y = pack_tracks(spans, blocked)
+    reach = []
     for x, foot, net in risers:
         y = track_y[net]
-        local.box(METAL2, x - STUB // 2, foot, x + STUB // 2, max(y + VIA // 2 + ENDCAP, foot + PAD))
+        low = min(foot, y - VIA // 2 - ENDCAP)
+        high = max(foot + VIA + 2 * ENDCAP, y + VIA // 2 + ENDCAP, low + PAD)
+        local.box(METAL2, x - STUB // 2, low, x + STUB // 2, high)
         local.square(VIA2, x, y, VIA)
+        reach.append(high)
     for net, (low, high) in spans.items():
         y = track_y[net]
         if net in full:
@@ -461,12 +468,45 @@ def draw_stripe(canvas, items, base, here, lines_here, across):
         for x in here.get(net, []):
             local.square(VIA3, x, y, VIA)
 
+    # The next row starts STRIPE_GAP above the top. Gate contacts and diffusion need
+    # 300 nm more, and a well must clear the next row's well by NW.b.
+    extent = [TAP + 100] + [access_top(item["access"]) for item in items if "access" in item]
+    extent += [item["frame"]["top"] + 545 for item in items if "device" in item]
+    top = max(extent) + 300
+    if pmos:
+        top = max(top, height + 2 * WELL_MARGIN + WELL_SPACE - STRIPE_GAP)
+    top = max([top] + reach + [y + TRACK // 2 + 140 for y in track_y.values()])
+    top = (top + 4) // 5 * 5
+
     # move up to base
     for polygon in local.cell.polygons:
         polygon.translate(0, base / 1000)
         canvas.cell.add(polygon)
-    top = base + floor + TRACK_PITCH * count
-    return top, {net: base + y for net, y in track_y.items()}, {net: spans[net][0] for net in spans}
+    return base + top, {net: base + y for net, y in track_y.items()}, {net: spans[net][0] for net in spans}
+
+
+def stack_all(canvas, stacks):
+    """Via stacks onto the column lines. The Metal3 pad lies across, under the tracks'
+    direction, unless another stack stands too near; returns the pads as blocked areas."""
+    blocked = []
+    spots = [(x, y) for (x, _), places in stacks.items() for y in places]
+    for (x, net), places in stacks.items():
+        for layer in (METAL2,):
+            canvas.box(layer, x - STUB // 2, min(places) - VIA // 2 - ENDCAP, x + STUB // 2, max(max(places) + VIA // 2 + ENDCAP, min(places) + PAD - VIA // 2 - ENDCAP))
+        for y in places:
+            canvas.square(VIA2, x, y, VIA)
+            canvas.square(VIA3, x, y, VIA)
+            crowded = [1 for sx, sy in spots if sx != x and abs(sx - x) < PAD + 210 and abs(sy - y) < TRACK + 210]
+            if crowded:
+                pad = (x - STUB // 2, y - VIA // 2 - ENDCAP, x + STUB // 2, y + PAD - VIA // 2 - ENDCAP)
+            else:
+                pad = (x - PAD // 2, y - TRACK // 2, x + PAD // 2, y + TRACK // 2)
+            canvas.box(METAL3, *pad)
+            blocked.append((pad, net))
+        if len(places) > 1:
+            canvas.box(METAL3, x - STUB // 2, min(places), x + STUB // 2, max(places))
+            blocked.append(((x - STUB // 2, min(places), x + STUB // 2, max(places)), net))
+    return blocked
 
 
 #------------------------------------------------------------------------------
@@ -548,7 +588,7 @@ def draw_block(name, ports, groups, lines, across=(), floors=None, line_low=None
     height = max(spans[-1][1] + 300, least_top)
     ends = {}
     for net, x, first, kind in fixed:
-        low = -500 if kind == "rail" else min(spans[first][0], line_low or spans[first][0])
+        low = -500 if kind == "rail" else min(spans[first][0] - 100, line_low or spans[first][0] - 100)
         high = height
         width = LINE_WIDTHS.get(net, LINE)
         canvas.box(METAL4, x - width // 2, low, x + width // 2, high)
