@@ -514,23 +514,41 @@ def stack_all(canvas, stacks):
 #------------------------------------------------------------------------------
 
 
-def allocate(reach, fixed):
+def allocate(reach, fixed, centres):
     """Metal4 slot of each net that more than one row uses, given its first and last row.
-    A slot keeps clear of the column lines present over the same rows."""
-    candidates = list(range(550, WIDTH - WELL_MARGIN - SIDE + 1, SLOT_PITCH))
+    A slot keeps clear of the column lines present over the same rows, and stands as
+    near the net's risers and as far from other verticals as it can."""
+    candidates = range(550, WIDTH - WELL_MARGIN - SIDE + 1, 50)
     taken = []    # (x, first, last)
     slots = {}
-    for net, (first, last) in sorted(reach.items(), key=lambda item: (item[1], item[0])):
+    for net, (first, last) in sorted(reach.items(), key=lambda item: (item[1][0] - item[1][1], item[0])):
+        costs = []
         for x in candidates:
-            blocked = [1 for place, low, high in fixed + taken
-                       if abs(place - x) < SLOT_PITCH - 50 and low <= last and first <= high]
-            if not blocked:
-                slots[net] = x
-                taken.append((x, first, last))
-                break
-        else:
+            near = [abs(place - x) for place, low, high in fixed + taken if low <= last and first <= high]
+            if all(gap >= SLOT_PITCH - 50 for gap in near):
+                crowd = sum(1 for gap in near if gap < 2 * SLOT_PITCH)
+                costs.append((abs(x - centres[net]) + 1500 * crowd, x))
+        if not costs:
             sys.exit(f"no Metal4 slot left for {net} over rows {first} to {last}")
+        slots[net] = min(costs)[1]
+        taken.append((slots[net], first, last))
     return slots
+
+
+def riser_places(items):
+    places = {}
+    for item in items:
+        if "tie" in item:
+            places.setdefault("vss" if item["tie"] == "ptap" else "vdd", []).append(item["x"])
+        elif "access" in item:
+            device = item["access"]
+            for net, x in ((device["d"], device["line"]), (device["s"], device["source_to"]), (device["g"], device["gate_to"])):
+                places.setdefault(net, []).append(x)
+        else:
+            device = item["device"]
+            for net, offset in zip((device["s"], device["g"], device["d"]), item["frame"]["risers"]):
+                places.setdefault(net, []).append(item["x"] + offset)
+    return places
 
 
 def draw_block(name, ports, groups, lines, across=(), floors=None, line_low=None, least_top=0):
@@ -556,7 +574,12 @@ def draw_block(name, ports, groups, lines, across=(), floors=None, line_low=None
     fixed = [(net, x, 0 if kind == "rail" else sensed, kind) for net, x, kind in lines]
     line_nets = {net for net, _, _ in lines}
     shared = {net: (min(where), max(where)) for net, where in users.items() if len(where) > 1 and net not in line_nets}
-    slots = allocate(shared, [(x, first, last) for _, x, first, _ in fixed])
+    places = {}
+    for items in stripes:
+        for net, xs in riser_places(items).items():
+            places.setdefault(net, []).extend(xs)
+    centres = {net: sorted(xs)[len(xs) // 2] for net, xs in places.items()}
+    slots = allocate(shared, [(x, first, last) for _, x, first, _ in fixed], centres)
 
     def present(index, only_lines=False):
         here = {}
@@ -705,11 +728,15 @@ def column(subckts):
               pick(devices, "xla_xwnd", "xla_xwne", "xln_xwne", "xln_xwnd"),
               pick(devices, "xwd_xbpd", "xwd_xbpe", "xwd_xcpe", "xwd_xcpd", "xwd_xinp"),
               pick(devices, "xla_xwpd", "xla_xwpe", "xln_xwpe", "xln_xwpd")]
-    # Rows that use no sensed line go below the first that does.
+    # Rows that use no sensed line go below the first that does. The amplifiers'
+    # cores stand next to their input pairs and their detectors next to the latches,
+    # so that only the two outputs of each core run between the groups.
     nor_pairs, nor_rest = sense_amp_groups(devices, "xsan")
     and_pairs, and_rest = sense_amp_groups(devices, "xsaa")
     pairs = [row for both in zip(nor_pairs, and_pairs) for row in both]
-    groups = [pick(devices, "xqr"), pick(devices, "xqn"), pick(devices, "xqa"), nor_rest, and_rest,
+    detectors = [device for device in nor_rest + and_rest if device["name"].split("_")[1].startswith("xd")]
+    cores = [device for device in nor_rest + and_rest if device not in detectors]
+    groups = [pick(devices, "xqr"), pick(devices, "xqa"), pick(devices, "xqn"), detectors, cores,
               *pairs, *driver, pick(devices, "xpc"),
               [access(pick(devices, "xra_xa")[0], x["ref_and"], x["ref_and"] - 500, x["ref_and"] + 500),
                access(pick(devices, "xrn_xa")[0], x["ref_nor"], x["ref_nor"] + 500, x["ref_nor"] - 500),
