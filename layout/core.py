@@ -231,6 +231,127 @@ def draw_mos(canvas, device, x):
     return feet
 
 
+def terminals(device):
+    if "gates" in device:
+        return {net for net in device["nodes"] if net} | {net for _, net in device["gates"]}
+    return {device["d"], device["g"], device["s"]}
+
+
+def frame_of(device):
+    """Frame of a single device or of a chain; risers and their nets left to right."""
+    if "gates" not in device:
+        frame = mos_frame(device["w"], device["l"])
+        return dict(frame, nets=(device["s"], device["g"], device["d"]))
+    gates, nodes = device["gates"], device["nodes"]
+    top = max(device["w"], CUT + 2 * ACTIV_CUT)
+    edge = CUT_GATE + CUT + ACTIV_CUT
+    centres = [gates[0][0] // 2]
+    for k in range(1, len(gates)):
+        longest = max(gates[k - 1][0], gates[k][0])
+        pitch = max(2 * STUB_GAP, longest + 2 * CUT_GATE + CUT) if nodes[k] else max(DEVICE_GAP, longest + 180)
+        centres.append(centres[-1] + (pitch + 4) // 5 * 5)
+    starts = [centre - l // 2 for centre, (l, _) in zip(centres, gates)]
+    ends = [start + l for start, (l, _) in zip(starts, gates)]
+    left_cut, right_cut = starts[0] - CUT_GATE - CUT // 2, ends[-1] + CUT_GATE + CUT // 2
+    left, right = min(left_cut, centres[0] - STUB_GAP), max(right_cut, centres[-1] + STUB_GAP)
+    risers, nets, cuts = [left], [nodes[0]], [(left_cut, left, nodes[0])]
+    for k, (centre, (_, gate)) in enumerate(zip(centres, gates)):
+        if k and nodes[k]:
+            middle = (centres[k - 1] + centre) // 2
+            risers.append(middle)
+            nets.append(nodes[k])
+            cuts.append((middle, middle, nodes[k]))
+        risers.append(centre)
+        nets.append(gate)
+    risers.append(right)
+    nets.append(nodes[-1])
+    cuts.append((right_cut, right, nodes[-1]))
+    return {"top": top, "risers": tuple(risers), "nets": tuple(nets), "cuts": cuts, "centres": centres,
+            "starts": starts, "ends": ends, "x0": min(left - VIA // 2 - ENDCAP, starts[0] - edge),
+            "x1": max(right + VIA // 2 + ENDCAP, ends[-1] + edge), "gate_y": top + 385}
+
+
+def draw_chain(canvas, device, x):
+    """Gates in a row on one diffusion; a node shared by two gates and nothing else
+    has no contact. Returns the risers as draw_mos does."""
+    frame = frame_of(device)
+    top, w = frame["top"], device["w"]
+    edge = CUT_GATE + CUT + ACTIV_CUT
+    starts, ends = frame["starts"], frame["ends"]
+
+    # diffusion, widened at the contacts under narrow gates
+    if w >= CUT + 2 * ACTIV_CUT:
+        canvas.box(ACTIV, x + starts[0] - edge, 0, x + ends[-1] + edge, w)
+    else:
+        canvas.box(ACTIV, x + starts[0] - 80, 0, x + ends[-1] + 80, w)
+        canvas.box(ACTIV, x + starts[0] - edge, 0, x + starts[0] - 80, top)
+        canvas.box(ACTIV, x + ends[-1] + 80, 0, x + ends[-1] + edge, top)
+        for k in range(1, len(starts)):
+            if device["nodes"][k]:
+                canvas.box(ACTIV, x + ends[k - 1] + 80, 0, x + starts[k] - 80, top)
+
+    # gates and their contacts
+    feet = []
+    for start, end, centre, (l, net) in zip(starts, ends, frame["centres"], device["gates"]):
+        canvas.box(GATPOLY, x + start, -POLY_CAP, x + end, top + 235)
+        half = max(l, 300) // 2
+        canvas.box(GATPOLY, x + centre - half, top + 235, x + centre + half, top + 535)
+        canvas.square(CONT, x + centre, frame["gate_y"], CUT)
+        canvas.square(METAL1, x + centre, frame["gate_y"], 320)
+        canvas.square(VIA1, x + centre, frame["gate_y"], VIA)
+        feet.append((x + centre, frame["gate_y"] - VIA // 2 - ENDCAP, net))
+
+    # contacted nodes
+    count = max(1, (top - 2 * ACTIV_CUT + 180) // (CUT + 180))
+    span = count * CUT + (count - 1) * 180
+    first = (top - span) // 2 // 5 * 5
+    foot = first + CUT // 2
+    for cut_x, riser_x, net in frame["cuts"]:
+        for k in range(count):
+            canvas.square(CONT, x + cut_x, first + CUT // 2 + k * (CUT + 180), CUT)
+        low = min(first - ENDCAP, foot - VIA // 2 - ENDCAP) - 100
+        high = max(first + span + ENDCAP, foot + VIA // 2 + ENDCAP)
+        canvas.box(METAL1, x + min(cut_x - CUT // 2 - ENDCAP, riser_x - VIA // 2 - ENDCAP), low,
+                   x + max(cut_x + CUT // 2 + ENDCAP, riser_x + VIA // 2 + ENDCAP), high)
+        canvas.square(VIA1, x + riser_x, foot, VIA)
+        feet.append((x + riser_x, foot - VIA // 2 - ENDCAP, net))
+    return feet
+
+
+def chains(devices, everything, ports):
+    """Pairs of equal-width devices of a group drawn on one diffusion: two in series
+    whose shared node goes nowhere else lose that node's contact, two on the same
+    supply share its contact."""
+    uses = {}
+    for device in everything:
+        for terminal in "dgs":
+            uses.setdefault(device[terminal], []).append(terminal)
+    inner = {net for net, where in uses.items() if len(where) == 2 and "g" not in where and net not in ports}
+    single = [d for d in devices if "line" not in d and not re.search(r"_f\d+|_dummy", d["name"]) and d["w"] <= FINGER]
+    merged, taken = [], set()
+    for shared_kind in ("inner", "supply"):
+        for a in single:
+            for b in single:
+                if a is b or id(a) in taken or id(b) in taken or a["kind"] != b["kind"] or a["w"] != b["w"]:
+                    continue
+                shared = ({a["s"], a["d"]} & {b["s"], b["d"]})
+                shared = {net for net in shared if (net in inner) == (shared_kind == "inner")
+                          and (shared_kind == "inner" or net in ("vss", "vdd"))}
+                if not shared:
+                    continue
+                net = shared.pop()
+                if len(({a["s"], a["d"], b["s"], b["d"]} - {net}) & set(QUIET)) > 1:
+                    continue
+                outer_a = a["s"] if a["d"] == net else a["d"]
+                outer_b = b["s"] if b["d"] == net else b["d"]
+                merged.append({"name": a["name"] + "+" + b["name"], "kind": a["kind"], "w": a["w"],
+                               "gates": [(a["l"], a["g"]), (b["l"], b["g"])],
+                               "nodes": [outer_a, None if shared_kind == "inner" else net, outer_b],
+                               "s": outer_a, "d": outer_b, "g": a["g"]})
+                taken |= {id(a), id(b)}
+    return [d for d in devices if id(d) not in taken] + merged
+
+
 def draw_tap(canvas, kind, x, net):
     """A substrate tie (P+) or well tie (N+) centred on x; returns its riser."""
     canvas.box(ACTIV, x - TAP // 2, 0, x + TAP // 2, TAP)
@@ -305,7 +426,7 @@ def place_rows(devices, lines):
     and the PMOS group, each opened by its tie. A device that does not fit opens a row."""
     access = [d for d in devices if "line" in d]
     free = [finger for d in devices if "line" not in d for finger in fold(d)]
-    quiet = [d for d in free if {d["d"], d["g"], d["s"]} & set(QUIET) or d["name"].endswith("_dummy")]
+    quiet = [d for d in free if terminals(d) & set(QUIET) or d["name"].endswith("_dummy")]
     free = quiet + [d for d in free if d not in quiet]
     order = [d for d in free if d["kind"] == "n"] + [d for d in free if d["kind"] == "p"]
     rows = []
@@ -324,19 +445,19 @@ def place_rows(devices, lines):
             added.append({"tie": name, "x": centre})
             riser = tie = centre
             cursor = centre + TAP // 2 + (300 if name == "ptap" else 400)
-        frame = mos_frame(device["w"], device["l"])
+        frame = frame_of(device)
         x = max(cursor + 250 - frame["x0"], riser + DEVICE_GAP - frame["risers"][0])
         x = (x + 4) // 5 * 5
         # A drain or source on a sensed line is moved right until its riser stands
         # under the line, where it is stacked onto it and needs no track.
-        for terminal, offset in (("d", frame["risers"][2]), ("s", frame["risers"][0])):
-            if device[terminal] in lines and lines[device[terminal]] - offset >= x:
-                x = lines[device[terminal]] - offset
+        for net, offset in ((frame["nets"][-1], frame["risers"][-1]), (frame["nets"][0], frame["risers"][0])):
+            if net in lines and lines[net] - offset >= x:
+                x = lines[net] - offset
                 break
         if x + frame["x1"] > WIDTH - WELL_MARGIN - SIDE:
             return False
         added.append({"device": device, "x": x, "frame": frame})
-        row.update(items=row["items"] + added, cursor=x + frame["x1"], riser=x + frame["risers"][2],
+        row.update(items=row["items"] + added, cursor=x + frame["x1"], riser=x + frame["risers"][-1],
                    tie=tie, kind=device["kind"])
         return True
 
@@ -354,7 +475,7 @@ def nets_of(items):
     for item in items:
         device = item.get("device") or item.get("access")
         if device:
-            nets |= {device["d"], device["g"], device["s"]}
+            nets |= terminals(device)
         else:
             nets.add("vss" if item["tie"] == "ptap" else "vdd")
     return nets
@@ -372,7 +493,7 @@ def pack_tracks(spans, blocked):
         y = TRACK // 2 + TRACK_PITCH * row
         x0, x1 = low - VIA // 2 - ENDCAP, high + VIA // 2 + ENDCAP
         for (px0, py0, px1, py1), owner in blocked:
-            if owner != net and px0 < x1 + 210 and x0 < px1 + 210 and py0 < y + TRACK // 2 + 210 and y - TRACK // 2 < py1 + 210:
+            if px0 < x1 + 210 and x0 < px1 + 210 and py0 < y + TRACK // 2 + 210 and y - TRACK // 2 < py1 + 210:
                 return False
         return True
 
@@ -413,7 +534,8 @@ def draw_stripe(canvas, items, base, here, lines_here, across):
             device = item["access"]
             risers += draw_access(local, device, device["line"], device["source_to"], device["gate_to"])
         else:
-            risers += draw_mos(local, item["device"], item["x"])
+            draw = draw_chain if "gates" in item["device"] else draw_mos
+            risers += draw(local, item["device"], item["x"])
 
     # wells and implant over the PMOS group
     pmos = [item for item in items if "device" in item and item["device"]["kind"] == "p"]
@@ -546,7 +668,7 @@ def riser_places(items):
                 places.setdefault(net, []).append(x)
         else:
             device = item["device"]
-            for net, offset in zip((device["s"], device["g"], device["d"]), item["frame"]["risers"]):
+            for net, offset in zip(item["frame"]["nets"], item["frame"]["risers"]):
                 places.setdefault(net, []).append(item["x"] + offset)
     return places
 
@@ -559,7 +681,8 @@ def draw_block(name, ports, groups, lines, across=(), floors=None, line_low=None
     gives the lowest base of some groups, least_top the lowest top of the block."""
     floors = floors or {}
     sensed_x = {net: x for net, x, _ in lines if net in QUIET}
-    placed = [place_rows(group, sensed_x) for group in groups]
+    everything = [device for group in groups for device in group]
+    placed = [place_rows(chains(group, everything, ports), sensed_x) for group in groups]
     stripes = [items for group in placed for items in group]
     starts = [sum(len(group) for group in placed[:k]) for k in range(len(placed))]
     users = {}
