@@ -421,12 +421,19 @@ def fold(device):
     return split(device, -(-device["w"] // FINGER)) if device["w"] > FINGER else [device]
 
 
-def place_rows(devices, lines):
+def turned(device):
+    if "gates" in device:
+        return dict(device, gates=device["gates"][::-1], nodes=device["nodes"][::-1], s=device["d"], d=device["s"])
+    return dict(device, s=device["d"], d=device["s"])
+
+
+def place_rows(devices, lines, defer=True):
     """Rows of items that fit the block: access devices under their lines, then the NMOS
     and the PMOS group, each opened by its tie. A device that does not fit opens a row."""
     access = [d for d in devices if "line" in d]
     free = [finger for d in devices if "line" not in d for finger in fold(d)]
     quiet = [d for d in free if terminals(d) & set(QUIET) or d["name"].endswith("_dummy")]
+    quiet.sort(key=lambda d: min([lines[net] for net in terminals(d) if net in lines] or [0]))
     free = quiet + [d for d in free if d not in quiet]
     order = [d for d in free if d["kind"] == "n"] + [d for d in free if d["kind"] == "p"]
     rows = []
@@ -437,6 +444,11 @@ def place_rows(devices, lines):
     def put(row, device):
         cursor, riser, tie, kind = row["cursor"], row["riser"], row["tie"], row["kind"]
         added = []
+        if defer and kind is None and len(rows) == 1 and terminals(device) & set(lines):
+            # The tie of a row that starts on the lines is placed last, in a gap, so
+            # that the first device can still reach the leftmost line.
+            row["pending"] = "ptap" if device["kind"] == "n" else "ntap"
+            kind, tie = device["kind"], cursor
         if device["kind"] != kind or (kind == "n" and cursor - tie > TAP_EVERY):
             if kind is not None and device["kind"] != kind:
                 cursor += 1000
@@ -445,15 +457,20 @@ def place_rows(devices, lines):
             added.append({"tie": name, "x": centre})
             riser = tie = centre
             cursor = centre + TAP // 2 + (300 if name == "ptap" else 400)
-        frame = frame_of(device)
-        x = max(cursor + 250 - frame["x0"], riser + DEVICE_GAP - frame["risers"][0])
-        x = (x + 4) // 5 * 5
         # A drain or source on a sensed line is moved right until its riser stands
-        # under the line, where it is stacked onto it and needs no track.
-        for net, offset in ((frame["nets"][-1], frame["risers"][-1]), (frame["nets"][0], frame["risers"][0])):
-            if net in lines and lines[net] - offset >= x:
-                x = lines[net] - offset
-                break
+        # under the line, where it is stacked onto it and needs no track. The device
+        # is turned round if that lands it sooner.
+        choices = []
+        for variant in (device, turned(device)):
+            frame = frame_of(variant)
+            least = max(cursor + 250 - frame["x0"], riser + DEVICE_GAP - frame["risers"][0])
+            least = (least + 4) // 5 * 5
+            choices.append((10**9, least, variant, frame))
+            for net, offset in ((frame["nets"][-1], frame["risers"][-1]), (frame["nets"][0], frame["risers"][0])):
+                if net in lines and lines[net] - offset >= least:
+                    choices.append((lines[net] - offset, lines[net] - offset, variant, frame))
+        landing = [choice for choice in choices if choice[0] < 10**9]
+        _, x, device, frame = min(landing or choices[:1], key=lambda choice: choice[1])
         if x + frame["x1"] > WIDTH - WELL_MARGIN - SIDE:
             return False
         added.append({"device": device, "x": x, "frame": frame})
@@ -467,7 +484,26 @@ def place_rows(devices, lines):
         if not put(rows[-1], device):
             open_row([], SIDE)
             assert put(rows[-1], device), f"{device['name']}: wider than the block"
+    for row in rows:
+        if row.get("pending"):
+            spot = tie_spot(row["items"])
+            if spot is None:
+                return place_rows(devices, lines, defer=False)
+            row["items"].append({"tie": row["pending"], "x": spot})
     return [row["items"] for row in rows if row["items"]]
+
+
+def tie_spot(items):
+    """Centre of the leftmost gap in a row that takes a tie."""
+    devices = sorted((item["x"] + item["frame"]["x0"], item["x"] + item["frame"]["x1"],
+                      [item["x"] + offset for offset in item["frame"]["risers"]]) for item in items if "device" in item)
+    risers = [x for _, _, places in devices for x in places]
+    edges = [(-10**9, SIDE - 200)] + [(x0, x1) for x0, x1, _ in devices] + [(WIDTH - WELL_MARGIN - SIDE + 250, 10**9)]
+    for (_, left), (right, _) in zip(edges, edges[1:]):
+        for centre in range(left + 250 + 280, right - 250 - 280 + 1, 10):
+            if all(abs(centre - x) >= DEVICE_GAP for x in risers):
+                return centre
+    return None
 
 
 def nets_of(items):
@@ -483,8 +519,8 @@ def nets_of(items):
 
 def pack_tracks(spans, blocked):
     """Track y of each net, first fit by left end from the row's foot, clear of the
-    stacked pads. Quiet nets (the sensed lines) get rows of their own with an empty
-    row on either side, to keep their coupling low."""
+    stacked pads. A quiet net (a sensed line) keeps the track places on either side
+    of its own empty along its length, to keep its coupling low."""
     rows = {}    # row -> [(low, high)]
     track_y = {}
 
@@ -506,7 +542,7 @@ def pack_tracks(spans, blocked):
         row = 0
         while True:
             if net in quiet:
-                ok = all(not rows.get(r) for r in (row - 1, row, row + 1)) and clear(net, row)
+                ok = all(free(r, low - 600, high + 600) for r in (row - 1, row, row + 1)) and clear(net, row)
             else:
                 ok = free(row, low, high) and clear(net, row)
             if ok:
@@ -514,7 +550,7 @@ def pack_tracks(spans, blocked):
             row += 1
         if net in quiet:
             for r in (row - 1, row, row + 1):
-                rows.setdefault(r, []).append((-10**9, 10**9))
+                rows.setdefault(r, []).append((low - 600, high + 600))
         else:
             rows.setdefault(row, []).append((low, high))
         track_y[net] = TRACK // 2 + TRACK_PITCH * row
@@ -544,10 +580,15 @@ def draw_stripe(canvas, items, base, here, lines_here, across):
         left = min(item["x"] + item["frame"]["x0"] for item in pmos)
         right = max(item["x"] + item["frame"]["x1"] for item in pmos)
         height = max(item["frame"]["top"] for item in pmos)
-        local.box(PSD, left - PSD_MARGIN + 100, -PSD_MARGIN, right + PSD_MARGIN - 100, height + PSD_MARGIN)
+        for side, after in ((left, tie["x"]), (tie["x"], right)):
+            group = [item for item in pmos if side <= item["x"] <= after]
+            if group:
+                local.box(PSD, min(item["x"] + item["frame"]["x0"] for item in group) - PSD_MARGIN + 100, -PSD_MARGIN,
+                          max(item["x"] + item["frame"]["x1"] for item in group) + PSD_MARGIN - 100, height + PSD_MARGIN)
+        left, right = min(left, tie["x"] - TAP // 2), max(right, tie["x"] + TAP // 2)
         # A well that ends within NW.b of a side is run to it, so that it merges with
         # the well of the column beside.
-        well_left, well_right = tie["x"] - TAP // 2 - WELL_MARGIN, right + WELL_MARGIN
+        well_left, well_right = left - WELL_MARGIN, right + WELL_MARGIN
         well_left = 0 if well_left < WELL_SPACE else well_left
         well_right = WIDTH if well_right > WIDTH - WELL_SPACE else well_right
         local.box(NWELL, well_left, -WELL_MARGIN, well_right, height + WELL_MARGIN)
@@ -847,10 +888,10 @@ def column(subckts):
             rows.append(rows.pop(-2))
     # The reference lines' driver junctions are drawn as the write driver's own
     # output stacks, in rows of their own beside it.
-    driver = [pick(devices, "xwd_xbnd", "xwd_xbne", "xwd_xcne", "xwd_xcnd", "xwd_xinn"),
-              pick(devices, "xla_xwnd", "xla_xwne", "xln_xwne", "xln_xwnd"),
-              pick(devices, "xwd_xbpd", "xwd_xbpe", "xwd_xcpe", "xwd_xcpd", "xwd_xinp"),
-              pick(devices, "xla_xwpd", "xla_xwpe", "xln_xwpe", "xln_xwpd")]
+    driver = [pick(devices, "xwd_xbnd", "xwd_xbne", "xwd_xcne", "xwd_xcnd", "xwd_xinn",
+                   "xla_xwnd", "xla_xwne", "xln_xwne", "xln_xwnd"),
+              pick(devices, "xwd_xbpd", "xwd_xbpe", "xwd_xcpe", "xwd_xcpd", "xwd_xinp",
+                   "xla_xwpd", "xla_xwpe", "xln_xwpe", "xln_xwpd")]
     # Rows that use no sensed line go below the first that does. The amplifiers'
     # cores stand next to their input pairs and their detectors next to the latches,
     # so that only the two outputs of each core run between the groups.
