@@ -521,39 +521,28 @@ def pack_tracks(spans, blocked):
     """Track y of each net, first fit by left end from the row's foot, clear of the
     stacked pads. A quiet net (a sensed line) keeps the track places on either side
     of its own empty along its length, to keep its coupling low."""
-    rows = {}    # row -> [(low, high)]
+    placed = []   # (y, low, high, quiet)
     track_y = {}
-
-    def clear(net, row):
-        low, high = spans[net]
-        y = TRACK // 2 + TRACK_PITCH * row
-        x0, x1 = low - VIA // 2 - ENDCAP, high + VIA // 2 + ENDCAP
-        for (px0, py0, px1, py1), owner in blocked:
-            if px0 < x1 + 210 and x0 < px1 + 210 and py0 < y + TRACK // 2 + 210 and y - TRACK // 2 < py1 + 210:
-                return False
-        return True
-
-    def free(row, low, high):
-        return all(high + TRACK_GAP < start or end + TRACK_GAP < low for start, end in rows.get(row, []))
-
     quiet = [net for net in QUIET if net in spans]
     for net in quiet + sorted((net for net in spans if net not in quiet), key=lambda net: spans[net]):
         low, high = spans[net]
-        row = 0
+        x0, x1 = low - VIA // 2 - ENDCAP, high + VIA // 2 + ENDCAP
+        y = TRACK // 2
         while True:
-            if net in quiet:
-                ok = all(free(r, low - 600, high + 600) for r in (row - 1, row, row + 1)) and clear(net, row)
-            else:
-                ok = free(row, low, high) and clear(net, row)
-            if ok:
+            lift = []
+            for other, start, end, hush in placed:
+                reach = 2 * TRACK_PITCH if hush or net in quiet else TRACK_PITCH
+                margin = 600 if hush or net in quiet else TRACK_GAP
+                if start <= high + margin and low <= end + margin and abs(other - y) < reach:
+                    lift.append(other + reach)
+            for (px0, py0, px1, py1), _ in blocked:
+                if px0 < x1 + 210 and x0 < px1 + 210 and py0 < y + TRACK // 2 + 210 and y - TRACK // 2 < py1 + 210:
+                    lift.append(py1 + 210 + TRACK // 2)
+            if not lift:
                 break
-            row += 1
-        if net in quiet:
-            for r in (row - 1, row, row + 1):
-                rows.setdefault(r, []).append((low - 600, high + 600))
-        else:
-            rows.setdefault(row, []).append((low, high))
-        track_y[net] = TRACK // 2 + TRACK_PITCH * row
+            y = max(y + 10, min(lift) // 10 * 10 + 10 if min(lift) % 10 else min(lift))
+        placed.append((y, low, high, net in quiet))
+        track_y[net] = y
     return track_y
 
 
@@ -688,7 +677,7 @@ def allocate(reach, fixed, centres):
         costs = []
         for x in candidates:
             near = [abs(place - x) for place, low, high in fixed + taken if low <= last and first <= high]
-            if all(gap >= SLOT_PITCH - 50 for gap in near):
+            if all(gap >= SLOT_PITCH - 30 for gap in near):
                 crowd = sum(1 for gap in near if gap < 2 * SLOT_PITCH)
                 costs.append((abs(x - centres[net]) + 1500 * crowd, x))
         if not costs:
@@ -731,6 +720,9 @@ def draw_block(name, ports, groups, lines, across=(), floors=None, line_low=None
         for net in nets_of(items):
             users.setdefault(net, set()).add(index)
 
+    # A control net runs from side to side in the first row that uses it; the other
+    # rows reach it over a Metal4 spur.
+
     # Column lines. The sensed lines and their shields all start at the first row that
     # uses any of them, so that every line runs as long as the others.
     last = len(stripes) - 1
@@ -763,7 +755,8 @@ def draw_block(name, ports, groups, lines, across=(), floors=None, line_low=None
         base = max(base, floors.get(group, 0))
         group_bases.append(base)
         for index in range(start, start + len(placed[group])):
-            top, track_y, left = draw_stripe(canvas, stripes[index], base, present(index), present(index, True), across)
+            whole = {net for net in across if net in users and min(users[net]) == index}
+            top, track_y, left = draw_stripe(canvas, stripes[index], base, present(index), present(index, True), whole)
             spans.append((base, top))
             track_rows.append(track_y)
             for net, y in track_y.items():
@@ -812,15 +805,15 @@ PAIR_FINGERS = 2
 # from a VSS shield on either side; the outer shields are rails.
 COLUMN_LINES = [
     ("vss",     300,  "rail"),
-    ("ref_and", 1100, "line"),
-    ("vss",     1900, "line"),
-    ("bl",      2700, "line"),
-    ("vss",     3500, "line"),
-    ("blb",     4300, "line"),
-    ("vss",     5100, "line"),
-    ("ref_nor", 5900, "line"),
-    ("vss",     6700, "rail"),
-    ("vdd",     7300, "rail"),
+    ("ref_and", 1300, "line"),
+    ("vss",     2300, "line"),
+    ("bl",      3300, "line"),
+    ("vss",     4300, "line"),
+    ("blb",     5300, "line"),
+    ("vss",     6300, "line"),
+    ("ref_nor", 7300, "line"),
+    ("vss",     8300, "rail"),
+    ("vdd",     8900, "rail"),
 ]
 LINE_WIDTHS = {"bl": 290, "blb": 260, "ref_and": 240}
 # The timing column's tracks keep clear of its left side, where the column's
