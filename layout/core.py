@@ -671,19 +671,20 @@ def allocate(reach, fixed, centres):
     A slot keeps clear of the column lines present over the same rows, and stands as
     near the net's risers and as far from other verticals as it can."""
     candidates = range(550, WIDTH - WELL_MARGIN - SIDE + 1, 50)
-    taken = []    # (x, first, last)
+    taken = []    # (x, first, last, width)
     slots = {}
     for net, (first, last) in sorted(reach.items(), key=lambda item: (item[1][0] - item[1][1], item[0])):
         costs = []
         for x in candidates:
-            near = [abs(place - x) for place, low, high in fixed + taken if low <= last and first <= high]
+            near = [abs(place - x) - (width - SPUR) // 2 for place, low, high, width in fixed + taken
+                    if low <= last and first <= high]
             if all(gap >= SLOT_PITCH - 30 for gap in near):
                 crowd = sum(1 for gap in near if gap < 2 * SLOT_PITCH)
                 costs.append((abs(x - centres[net]) + 1500 * crowd, x))
         if not costs:
             sys.exit(f"no Metal4 slot left for {net} over rows {first} to {last}")
         slots[net] = min(costs)[1]
-        taken.append((slots[net], first, last))
+        taken.append((slots[net], first, last, SPUR))
     return slots
 
 
@@ -703,7 +704,7 @@ def riser_places(items):
     return places
 
 
-def draw_block(name, ports, groups, lines, across=(), floors=None, line_low=None, least_top=0):
+def draw_block(name, ports, groups, lines, across=(), floors=None, line_low=None, least_top=0, wide_group=0):
     """Stacks the groups of devices, each in one or more rows, from y = 0 up. lines holds
     the column lines (net, x, kind): a rail runs the whole height, a sensed line or a
     shield from the first row that uses a sensed line (or from line_low) up. The nets in
@@ -735,7 +736,12 @@ def draw_block(name, ports, groups, lines, across=(), floors=None, line_low=None
         for net, xs in riser_places(items).items():
             places.setdefault(net, []).extend(xs)
     centres = {net: sorted(xs)[len(xs) // 2] for net, xs in places.items()}
-    slots = allocate(shared, [(x, first, last) for _, x, first, _ in fixed], centres)
+    # A line drawn wider for balance is widened only from wide_group up, clear of the
+    # periphery's spurs.
+    wide = starts[wide_group]
+    bounds = [(x, first, wide - 1, LINE) for net, x, first, _ in fixed if first < wide]
+    bounds += [(x, max(first, wide), last, LINE_WIDTHS.get(net, LINE)) for net, x, first, _ in fixed]
+    slots = allocate(shared, bounds, centres)
 
     def present(index, only_lines=False):
         here = {}
@@ -771,7 +777,9 @@ def draw_block(name, ports, groups, lines, across=(), floors=None, line_low=None
         low = -500 if kind == "rail" else min(spans[first][0] - 100, line_low or spans[first][0] - 100)
         high = height
         width = LINE_WIDTHS.get(net, LINE)
-        canvas.box(METAL4, x - width // 2, low, x + width // 2, high)
+        middle = max(low, group_bases[wide_group] - STRIPE_GAP // 2)
+        canvas.box(METAL4, x - LINE // 2, low, x + LINE // 2, middle)
+        canvas.box(METAL4, x - width // 2, middle, x + width // 2, high)
         ends[net] = high - 200
         if net in QUIET:
             canvas.line_low = low
@@ -815,7 +823,7 @@ COLUMN_LINES = [
     ("vss",     8300, "rail"),
     ("vdd",     8900, "rail"),
 ]
-LINE_WIDTHS = {"bl": 290, "blb": 260, "ref_and": 240}
+LINE_WIDTHS = {"bl": 550, "ref_and": 800, "ref_nor": 540, "tbl": 600}
 # The timing column's tracks keep clear of its left side, where the column's
 # control tracks end.
 TIMING_LINES = [
@@ -899,8 +907,8 @@ def column(subckts):
                access(pick(devices, "xrn_xa")[0], x["ref_nor"], x["ref_nor"] + 500, x["ref_nor"] - 500),
                pick(devices, "xra_xpd")[0], pick(devices, "xrn_xpd")[0]]] + rows
     groups = leftovers(devices, groups) + groups
-    block = draw_block("column", ports, groups, COLUMN_LINES, ACROSS)
     array = len(groups) - len(rows)
+    block = draw_block("column", ports, groups, COLUMN_LINES, ACROSS, wide_group=array)
     block.row_pitch = (block.height - block.group_bases[array]) / 16
     block.access_bases = [block.group_bases[array + k] for k in (0, 2, 3, 5)]
     return block
