@@ -427,6 +427,29 @@ def turned(device):
     return dict(device, s=device["d"], d=device["s"])
 
 
+def arrange(head, devices, below=()):
+    """Devices after head in an order that keeps each net's devices together: each next
+    device shares the most signal nets with those placed last, or, when a row below is
+    given, the devices follow the mean place of their nets there."""
+    signals = lambda device: terminals(device) - {"vss", "vdd"}
+    if below:
+        where = {}
+        for index, device in enumerate(below):
+            for net in signals(device):
+                where.setdefault(net, []).append(index)
+        def place(device):
+            spots = [spot for net in signals(device) for spot in where.get(net, [])]
+            return sum(spots) / len(spots) if spots else len(below)
+        return head + sorted(devices, key=place)
+    order, left = list(head), list(devices)
+    while left:
+        recent = set().union(*[signals(device) for device in order[-2:]]) if order else set()
+        best = max(left, key=lambda device: (len(signals(device) & recent), -left.index(device)))
+        order.append(best)
+        left.remove(best)
+    return order
+
+
 def place_rows(devices, lines, defer=True):
     """Rows of items that fit the block: access devices under their lines, then the NMOS
     and the PMOS group, each opened by its tie. A device that does not fit opens a row."""
@@ -434,8 +457,9 @@ def place_rows(devices, lines, defer=True):
     free = [finger for d in devices if "line" not in d for finger in fold(d)]
     quiet = [d for d in free if terminals(d) & set(QUIET) or d["name"].endswith("_dummy")]
     quiet.sort(key=lambda d: min([lines[net] for net in terminals(d) if net in lines] or [0]))
-    free = quiet + [d for d in free if d not in quiet]
-    order = [d for d in free if d["kind"] == "n"] + [d for d in free if d["kind"] == "p"]
+    rest = [d for d in free if d not in quiet]
+    order = arrange([d for d in quiet if d["kind"] == "n"], [d for d in rest if d["kind"] == "n"])
+    order += arrange([d for d in quiet if d["kind"] == "p"], [d for d in rest if d["kind"] == "p"], order)
     rows = []
 
     def open_row(items, cursor):
