@@ -43,6 +43,7 @@ DEVICE_GAP  = 500   # riser centre to riser centre between devices
 PAD         = 720   # length of a stacked via's pads, for the 0.144 um2 of M2.d to M4.d
 TRACK       = 200   # Metal3 track width
 TRACK_PITCH = 440
+WIDE_PITCH  = 640
 TRACK_GAP   = 520   # riser to riser across a break in a track row
 LINE        = 200   # Metal4 column line width
 SPUR        = 200   # Metal4 width of a net shared by stripes
@@ -541,7 +542,7 @@ def nets_of(items):
     return nets
 
 
-def pack_tracks(spans, blocked):
+def pack_tracks(spans, blocked, pitch=TRACK_PITCH):
     """Track y of each net, first fit by left end from the row's foot, clear of the
     stacked pads. A quiet net (a sensed line) keeps the track places on either side
     of its own empty along its length, to keep its coupling low."""
@@ -555,7 +556,7 @@ def pack_tracks(spans, blocked):
         while True:
             lift = []
             for other, start, end, hush in placed:
-                reach = 2 * TRACK_PITCH if hush or net in quiet else TRACK_PITCH
+                reach = 2 * TRACK_PITCH if hush or net in quiet else pitch
                 margin = 600 if hush or net in quiet else TRACK_GAP
                 if start <= high + margin and low <= end + margin and abs(other - y) < reach:
                     lift.append(other + reach)
@@ -570,7 +571,7 @@ def pack_tracks(spans, blocked):
     return track_y
 
 
-def draw_stripe(canvas, items, base, here, lines_here, across):
+def draw_stripe(canvas, items, base, here, lines_here, across, pitch=TRACK_PITCH):
     """Draws one row at y = base under its tracks. here holds the Metal4 verticals that
     pass the row, lines_here those of the column lines, which risers may land on.
     Returns the row's top and the y of each track."""
@@ -626,7 +627,7 @@ def draw_stripe(canvas, items, base, here, lines_here, across):
         if net in across:
             spans[net] = (0, WIDTH)
             full.add(net)
-    track_y = pack_tracks(spans, blocked)
+    track_y = pack_tracks(spans, blocked, pitch)
     reach = []
     for x, foot, net in risers:
         y = track_y[net]
@@ -786,7 +787,10 @@ def draw_block(name, ports, groups, lines, across=(), floors=None, line_low=None
         group_bases.append(base)
         for index in range(start, start + len(placed[group])):
             whole = {net for net in across if net in users and min(users[net]) == index}
-            top, track_y, left = draw_stripe(canvas, stripes[index], base, present(index), present(index, True), whole)
+            # Rows under the lines are kept short; below them, tracks are spread to cut
+            # their coupling.
+            pitch = TRACK_PITCH if index >= sensed else WIDE_PITCH
+            top, track_y, left = draw_stripe(canvas, stripes[index], base, present(index), present(index, True), whole, pitch)
             spans.append((base, top))
             track_rows.append(track_y)
             for net, y in track_y.items():
