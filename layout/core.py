@@ -41,6 +41,7 @@ STUB        = 200   # Metal2 riser width
 STUB_GAP    = 410   # riser centre to riser centre within a device
 DEVICE_GAP  = 500   # riser centre to riser centre between devices
 PAD         = 720   # length of a stacked via's pads, for the 0.144 um2 of M2.d to M4.d
+SQUARE      = 380   # side of a square Metal3 pad, for the same area
 TRACK       = 200   # Metal3 track width
 TRACK_PITCH = 440
 WIDE_PITCH  = 640
@@ -677,7 +678,7 @@ def stack_all(canvas, stacks):
             if crowded:
                 pad = (x - STUB // 2, y - VIA // 2 - ENDCAP, x + STUB // 2, y + PAD - VIA // 2 - ENDCAP)
             else:
-                pad = (x - PAD // 2, y - TRACK // 2, x + PAD // 2, y + TRACK // 2)
+                pad = (x - SQUARE // 2, y - SQUARE // 2, x + SQUARE // 2, y + SQUARE // 2)
             canvas.box(METAL3, *pad)
             blocked.append((pad, net))
         if len(places) > 1:
@@ -851,7 +852,7 @@ COLUMN_LINES = [
     ("vss",     8300, "rail"),
     ("vdd",     8900, "rail"),
 ]
-LINE_WIDTHS = {"bl": 550, "ref_and": 800, "ref_nor": 540, "tbl": 600}
+LINE_WIDTHS = {"bl": 550, "ref_and": 800, "ref_nor": 540, "tbl": 520}
 # The timing column's tracks keep clear of its left side, where the column's
 # control tracks end.
 TIMING_LINES = [
