@@ -550,7 +550,7 @@ def pack_tracks(spans, blocked, pitch=TRACK_PITCH):
     placed = []   # (y, low, high, quiet)
     track_y = {}
     quiet = [net for net in QUIET if net in spans]
-    for net in quiet + sorted((net for net in spans if net not in quiet), key=lambda net: spans[net]):
+    for net in quiet + sorted((net for net in spans if net not in quiet), key=lambda net: (spans[net] == (0, WIDTH), spans[net])):
         low, high = spans[net]
         x0, x1 = low - VIA // 2 - ENDCAP, high + VIA // 2 + ENDCAP
         y = TRACK // 2
@@ -653,6 +653,10 @@ def draw_stripe(canvas, items, base, here, lines_here, across, pitch=TRACK_PITCH
     top = max(extent) + 300
     if pmos:
         top = max(top, height + 2 * WELL_MARGIN + WELL_SPACE - STRIPE_GAP)
+    # N+ diffusion clears a well of the next row by NW.d
+    active = [TAP] + [access_top(item["access"]) for item in items if "access" in item]
+    active += [item["frame"]["top"] for item in items if "device" in item]
+    top = max(top, max(active) + WELL_MARGIN + 320 - STRIPE_GAP)
     top = max([top] + reach + [y + TRACK // 2 + 140 for y in track_y.values()])
     top = (top + 4) // 5 * 5
 
@@ -852,7 +856,7 @@ COLUMN_LINES = [
     ("vss",     8300, "rail"),
     ("vdd",     8900, "rail"),
 ]
-LINE_WIDTHS = {"bl": 550, "ref_and": 800, "ref_nor": 540, "tbl": 520}
+LINE_WIDTHS = {"bl": 550, "ref_and": 730, "ref_nor": 520, "tbl": 520}
 # The timing column's tracks keep clear of its left side, where the column's
 # control tracks end.
 TIMING_LINES = [
