@@ -89,3 +89,76 @@ The lines are not the main cause. Summed per net from the extracted column, the 
 | LD_CMP in one column | 20.2 |
 
 Every net that serves more than one device row runs on a Metal4 spur down the periphery, so an amplifier's tail or output crosses several rows of other nets. The periphery must be drawn with each amplifier and each latch in one compact group, local wires on Metal1 and Metal2, before the drawn column can replace the schematic in the array benches. Until then the array benches stay on the schematic, and the drawn blocks are signed off on the write bench alone (signoff/logram_core.toml).
+
+## 7 The light column
+
+The column of sections 3 and 4 put every row's tracks above its tallest gate contact, gave each net shared by two rows a Metal4 spur, and drew each latch and each amplifier in three rows. The column drawn now keeps the floorplan of section 3 but packs every row tighter, as follows.
+
+- A row's tracks are placed anywhere over its devices, with no grid, and a riser runs up or down from its device to its track. Tracks keep 210 nm clear of the stacked pads, whose Metal3 is a 380 nm square at the via.
+- Two devices of one group with equal widths are drawn on one diffusion, with no contact on a node shared by those two alone (the latches' and the write driver's series stacks) and one contact on a shared supply. The latches' internal nodes set_m, reset_m, q_m and qb_m are no longer wires.
+- Each latch takes two rows, one NMOS and one PMOS. The amplifiers' cores stand next to the input pairs and their detectors next to the latches, in the order QR, QA, QN, detectors, cores from the bottom.
+- The devices of a row follow their shared nets, and the PMOS row follows the NMOS row it serves. Each Metal4 spur stands near its net's risers and as far from other verticals as the slots allow.
+- A control net (LD_CMP, LD_RD, SET, SA_PRE_N) runs from side to side in the first row that uses it only, and reaches its other rows over a spur. Control tracks are packed last in a row, away from the stacked pads.
+- The write driver's and the line loads' output stacks share one NMOS and one PMOS row, each device turned to land on its line where that lands it sooner. The tie of a row that starts on the lines is placed last, in a gap.
+- Rows below the lines spread their tracks at 0.64 um, rows under the lines keep 0.44 um.
+- The shields stand 1.0 um from the lines. The lines are 200 nm wide under the periphery, and over the array BL is 550 nm, REF_AND 730 nm and REF_NOR 540 nm wide, which brings the four within 0.6 fF of each other. TBL is 520 nm wide over its whole length.
+
+### 7.1 Measurements behind the choices
+
+On an intermediate column with the shields 0.8 um from the lines, leaving out the three inner shields took BL from 28.7 to 23.8 fF, so the shields carry less than a fifth of a line's wiring. Moving them to 1.0 um on the same column took BL from 28.7 to 27.4 fF and REF_AND from 24.4 to 21.1 fF, and the cell's pull-down pair then fitted its row, so the row pitch fell from 4.04 to 3.67 um. With all four lines 200 nm wide at 1.0 um, BL carried 25.2 fF, of which 10.9 fF was to VSS (shields, rails, substrate and VSS tracks), 4.5 fF to the sixteen wordlines and 3.6 fF to the cell nodes q. The rest is spread over the periphery nets that the line crosses.
+
+The Metal3 pads of the line stacks were first drawn 720 by 200 nm across the tracks' direction. Square pads of the same area took 1.7 fF off each line and 0.3 fF off each wordline.
+
+A wider block was drawn at 14.0 and 16.4 um. The amplifier and latch nets of the table below then added up to 208 and 225 fF, against 198 fF at 11.60 um, since the rows spread out rather than shrink in number. The block therefore stays 11.60 um wide.
+
+### 7.2 Figures
+
+The table below compares the narrow column of section 4 with the light column.
+
+| Figure | Narrow, Metal4 | Light |
+|---|---|---|
+| Column width (um) | 11.60 | 11.60 |
+| Column height (um) | 199.4 | 122.7 |
+| Column area, signoff figure (um²) | 2313 | 1429 |
+| Cell row pitch (um) | 5.61 | 3.88 |
+| Line length (um) | 128.8 | 81.9 |
+| Periphery under the lines (um) | 38.8 | 19.7 |
+| Shield distance (um) | 0.8 | 1.0 |
+
+Each net's wiring is given below, summed per net over every capacitor of the extracted netlist. Where a row gives several nets, the figures are listed in the order of the names.
+
+| Net | Narrow, Metal4 (fF) | Light (fF) |
+|---|---|---|
+| BL, BLB, REF_AND, REF_NOR | 33.7, 33.5, 33.8, 33.6 | 25.5, 25.6, 26.0, 25.8 |
+| TBL | 26.6 | 25.2 |
+| Detector outputs and_one, and_zero, nor_one, nor_zero | 31.3, 29.6, 20.6, 15.4 | 9.0, 9.6, 5.0, 6.5 |
+| Amplifier tails, AND and NOR | 18.3, 18.8 | 8.8, 8.3 |
+| AND amplifier x_p, x_n | 15.1, 15.4 | 8.5, 8.7 |
+| NOR amplifier x_p, x_n | 17.6, 17.6 | 7.7, 9.2 |
+| Amplifier outputs and_one_n, and_zero_n, nor_one_n, nor_zero_n | 14.2, 12.8, 14.1, 13.9 | 9.8, 10.0, 7.3, 8.5 |
+| QA set_n, reset_n, qb | 12.3, 13.5, 11.8 | 5.1, 5.3, 4.8 |
+| QN set_n, reset_n, qb | 12.8, 13.5, 11.9 | 5.7, 5.9, 3.5 |
+| QR set_n, reset_n, qb | 12.9, 13.6, 12.6 | 4.9, 5.3, 4.8 |
+| LD_CMP, LD_RD | 20.2, 8.5 | 9.3, 5.2 |
+| SET, SA_PRE_N, PRE_N | 9.5, 13.6, 10.4 | 2.9, 6.2, 6.3 |
+| WE, WE_N, RWL (column) | 3.2, 3.2, 3.4 | 3.0, 3.1, 2.6 |
+| RWL (timing column) | 10.0 | 7.5 |
+| Wordlines WL0 to WL15 | 3.3 to 3.4 | 2.9 to 3.4 |
+| Cell nodes q and qb | 7.2 to 9.0 | 5.3 to 7.1 |
+
+The figures come from `signoff extract signoff/logram_core.toml column timing`, summing each capacitor of build/extracted/column.spice and build/extracted/timing.spice onto both of its nets, and the sizes from `python3 layout/core.py`. `signoff run signoff/logram_core.toml -j 2` reads SIGNOFF PASS (DRC, LVS, extraction, the write bench at five corners and the planted fault), `make layout` reports 0 on every rule of scripts/check_rules.py for both blocks and the tile, and the kit's KLayout deck reports no violation on build/gds/tile.gds.
+
+The write delay on the extracted blocks is given below for both columns.
+
+| core_write (ns) | typ | slow | fast | sf | fs |
+|---|---|---|---|---|---|
+| Narrow, Metal4 | 0.73 | 1.02 | 0.62 | 0.92 | 0.66 |
+| Light | 0.65 | 0.89 | 0.55 | 0.80 | 0.59 |
+
+The planted shield fault now moves the shield between BL and BLB 720 nm towards BLB, which is 200 nm wide over its whole length. A fault beside one of the widened lines would be caught by the wide-metal spacing rule of scripts/check_rules.py in `make layout` first, before the kit's deck could see it.
+
+### 7.3 Open points
+
+The amplifier and latch nets still carry 3.5 to 10 fF, against 2 to 4 fF wanted, and the lines 25.5 fF against 15 fF. Most of what is left on a latch or an amplifier net is the spur and the second track that join its NMOS and PMOS rows, and the coupling of tracks that run side by side over the width of a row. A latch drawn with its PMOS row turned over above its NMOS row, so that both share one set of tracks, was tried and dropped, since the Metal2 risers of two facing rows stand at nearly the same places and cross each other's paths for almost every shared net. That arrangement needs the risers of one of the two rows on another layer.
+
+The bitlines are crossed by the cells' q and qb tracks on their way to the pull-downs, which stand to the right of REF_NOR, and BLB and REF_NOR carry 2 to 4 fF more than BL and REF_AND for it. The lighter lines are widened to match, so every line carries the heaviest one's wiring. The reference path's pull-downs no longer fit beside its access devices and take a row of their own under the lines (1.7 um).
