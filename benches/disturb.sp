@@ -70,15 +70,13 @@ XCA  0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl14 wl15 rwl bla blba raa rna pre_n pre_n set
 XCB  0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl14 wl15 rwl blb blbb rab rnb pre_n pre_n set
 + 0 vdd 0 ld_cmp 0 andb norb rdb vdd 0 column
 
-* loads of the fourteen columns left out, and wire
+* loads of the fourteen columns left out: their devices, and their wiring
+* on the nets this bench drives (the drawn column's own, per column)
 XL14   wl14  vdd  0  row_load
 XL15   wl15  vdd  0  row_load
 XLR    rwl   0  rwl_load
-CW14   wl14  0  10f
-CW15   wl15  0  10f
-CWR    rwl   0  10f
-CSET   set   0  10f
-CPRE   pre_n 0  10f
+XWS    0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl14 wl15 rwl pre_n pre_n set 0 vdd ld_cmp 0 0
++ column_share n=14
 
 * preload: the pair, the other rows, lines, latches and STOP
 .ic v(xca.xc14.q)=0 v(xca.xc14.qb)={vdd} v(xca.xc15.q)={vdd} v(xca.xc15.qb)=0

@@ -30,8 +30,9 @@ XDSET  set     set_n   vdd  vss  sg13g2_inv_8
 XCOL  wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + rwl bl blb ref_and ref_nor pre_n sa_pre_n set we we_n d ld_cmp ld_rd
 + and nor rdata vdd vss column
+* wiring of the other 15 columns on the rows and control nets
 XWA   wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ rwl tbl pre_n sa_pre_n set we we_n ld_cmp ld_rd vss array_wires
++ rwl pre_n sa_pre_n set we we_n ld_cmp ld_rd vss column_share n=15
 
 * control drivers, as in the macro
 XDPRE  pre_n     seq_pre_n     vdd  vss  sg13g2_buf_4

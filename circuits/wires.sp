@@ -1,45 +1,41 @@
 *------------------------------------------------------------------------------
-* wires.sp  estimated wire loads of the schematic macro
+* wires.sp  wiring of the columns left out of a block bench
 *------------------------------------------------------------------------------
-* Lumped capacitance to ground for wires not yet drawn, from a 2.5 um cell
-* pitch along the column and a 4 um column pitch along the rows. Metal2
-* lines between VSS shields are taken at 0.2 fF/um, other signals at
-* 0.15 fF/um. A drawn block replaces these with its extracted wiring.
+* A bench that holds fewer than the macro's 16 columns adds the wiring of
+* the columns it leaves out with one column_share of n columns. Each figure
+* is the drawn column's own wiring of that net, summed over every capacitor
+* of its extraction (note 'Line load and width of the drawn column',
+* section 7.2, light column). The devices of the columns left out are
+* loaded by each bench itself. The macro holds all 16 extracted columns and
+* uses none of this.
 
-* bitline, complement and the two references, 16 cells plus periphery
-.subckt column_wires bl blb ref_and ref_nor vss
-CBL   bl       vss  9f
-CBLB  blb      vss  9f
-CRA   ref_and  vss  9f
-CRN   ref_nor  vss  9f
-.ends column_wires
-
-* wordlines and the signals that run along all 16 columns
-.subckt array_wires wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ rwl tbl pre_n sa_pre_n set we we_n ld_cmp ld_rd vss
-CW0   wl0       vss  10f
-CW1   wl1       vss  10f
-CW2   wl2       vss  10f
-CW3   wl3       vss  10f
-CW4   wl4       vss  10f
-CW5   wl5       vss  10f
-CW6   wl6       vss  10f
-CW7   wl7       vss  10f
-CW8   wl8       vss  10f
-CW9   wl9       vss  10f
-CW10  wl10      vss  10f
-CW11  wl11      vss  10f
-CW12  wl12      vss  10f
-CW13  wl13      vss  10f
-CW14  wl14      vss  10f
-CW15  wl15      vss  10f
-CRWL  rwl       vss  10f
-CTBL  tbl       vss  9f
-CPRE  pre_n     vss  10f
-CSAP  sa_pre_n  vss  10f
-CSET  set       vss  10f
-CWE   we        vss  10f
-CWEN  we_n      vss  10f
-CLDC  ld_cmp    vss  10f
-CLDR  ld_rd     vss  10f
-.ends array_wires
+.subckt column_share wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ rwl pre_n sa_pre_n set we we_n ld_cmp ld_rd vss n=1
+* wordlines: 2.9 to 3.4 fF per column, the mean taken
+CW0   wl0       vss  {n*3.2e-15}
+CW1   wl1       vss  {n*3.2e-15}
+CW2   wl2       vss  {n*3.2e-15}
+CW3   wl3       vss  {n*3.2e-15}
+CW4   wl4       vss  {n*3.2e-15}
+CW5   wl5       vss  {n*3.2e-15}
+CW6   wl6       vss  {n*3.2e-15}
+CW7   wl7       vss  {n*3.2e-15}
+CW8   wl8       vss  {n*3.2e-15}
+CW9   wl9       vss  {n*3.2e-15}
+CW10  wl10      vss  {n*3.2e-15}
+CW11  wl11      vss  {n*3.2e-15}
+CW12  wl12      vss  {n*3.2e-15}
+CW13  wl13      vss  {n*3.2e-15}
+CW14  wl14      vss  {n*3.2e-15}
+CW15  wl15      vss  {n*3.2e-15}
+* the reference row, in the column (the timing column's share is in its own extraction)
+CRWL  rwl       vss  {n*2.6e-15}
+* control nets, each as drawn across one column
+CPRE  pre_n     vss  {n*6.3e-15}
+CSAP  sa_pre_n  vss  {n*6.2e-15}
+CSET  set       vss  {n*2.9e-15}
+CWE   we        vss  {n*3.0e-15}
+CWEN  we_n      vss  {n*3.1e-15}
+CLDC  ld_cmp    vss  {n*9.3e-15}
+CLDR  ld_rd     vss  {n*5.2e-15}
+.ends column_share

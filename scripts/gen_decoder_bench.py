@@ -99,11 +99,12 @@ def deck(cases):
 
     width = ACCESS_W_UM * ACCESS_GATES
     area = f"as={width * 0.34:.3f}p  ad={width * 0.34:.3f}p  ps={2 * (width + 0.34):.2f}u  pd={2 * (width + 0.34):.2f}u"
-    lines.append("* row loads: 32 access gates as one device of the same length, and the row wire")
+    lines.append("* row loads: 32 access gates as one device of the same length")
     for name in [f"wl{r}" for r in range(ROWS)] + ["rwl"]:
         lines.append(f"XG_{name:<5} vss  {name:<5} vss  vss  sg13_lv_nmos  w={width:.2f}u  l={ACCESS_L_UM:.2f}u  {area}")
-    lines += [f"XWA   {wordlines}",
-              "+ rwl vss vss vss vss vss vss vss vss vss array_wires", ""]
+    lines += ["* wiring of the 16 drawn columns on each row; the control nets are not in this bench",
+              f"XWA   {wordlines}",
+              "+ rwl vss vss vss vss vss vss vss vss column_share n=16", ""]
 
     names = [f"a{bit}" for bit in reversed(range(WIDTH))] + [f"b{bit}" for bit in reversed(range(WIDTH))]
     names += ["cmp", "sense", "wl_en", "stop_n"]
