@@ -316,7 +316,7 @@ The changes made for the third review's findings alter the timing column, the am
      - lesser
      - A read and compute mix to be run beside it.
      - a mixed-programme copy of the low-power bench
-     - Not run yet.
+     - 3.67 uA at typ with a read and a compute in turn (the operation code changes at every operation), against 3.87 uA for computes alone, so the bench's programme is the worse case. Run once with `signoff sim signoff/logram.toml lp_current --corner typ` on a copy whose generator alternates the two kinds; the copy is not kept.
    * - V7
      - Open points without a figure: SA_PRE_N on sg13g2_buf_1 against SET at slow, WE against PRE_N on the same edge, an open replica path at slow and fs, and reset in the middle of an operation.
      - lesser
