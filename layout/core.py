@@ -41,8 +41,10 @@ STUB        = 200   # Metal2 riser width
 STUB_GAP    = 410   # riser centre to riser centre within a device
 DEVICE_GAP  = 500   # riser centre to riser centre between devices
 PAD         = 720   # length of a stacked via's pads, for the 0.144 um2 of M2.d to M4.d
+SQUARE      = 380   # side of a square Metal3 pad, for the same area
 TRACK       = 200   # Metal3 track width
 TRACK_PITCH = 440
+WIDE_PITCH  = 640
 TRACK_GAP   = 520   # riser to riser across a break in a track row
 LINE        = 200   # Metal4 column line width
 SPUR        = 200   # Metal4 width of a net shared by stripes
@@ -231,6 +233,127 @@ def draw_mos(canvas, device, x):
     return feet
 
 
+def terminals(device):
+    if "gates" in device:
+        return {net for net in device["nodes"] if net} | {net for _, net in device["gates"]}
+    return {device["d"], device["g"], device["s"]}
+
+
+def frame_of(device):
+    """Frame of a single device or of a chain; risers and their nets left to right."""
+    if "gates" not in device:
+        frame = mos_frame(device["w"], device["l"])
+        return dict(frame, nets=(device["s"], device["g"], device["d"]))
+    gates, nodes = device["gates"], device["nodes"]
+    top = max(device["w"], CUT + 2 * ACTIV_CUT)
+    edge = CUT_GATE + CUT + ACTIV_CUT
+    centres = [gates[0][0] // 2]
+    for k in range(1, len(gates)):
+        longest = max(gates[k - 1][0], gates[k][0])
+        pitch = max(2 * STUB_GAP, longest + 2 * CUT_GATE + CUT) if nodes[k] else max(DEVICE_GAP, longest + 180)
+        centres.append(centres[-1] + (pitch + 4) // 5 * 5)
+    starts = [centre - l // 2 for centre, (l, _) in zip(centres, gates)]
+    ends = [start + l for start, (l, _) in zip(starts, gates)]
+    left_cut, right_cut = starts[0] - CUT_GATE - CUT // 2, ends[-1] + CUT_GATE + CUT // 2
+    left, right = min(left_cut, centres[0] - STUB_GAP), max(right_cut, centres[-1] + STUB_GAP)
+    risers, nets, cuts = [left], [nodes[0]], [(left_cut, left, nodes[0])]
+    for k, (centre, (_, gate)) in enumerate(zip(centres, gates)):
+        if k and nodes[k]:
+            middle = (centres[k - 1] + centre) // 2
+            risers.append(middle)
+            nets.append(nodes[k])
+            cuts.append((middle, middle, nodes[k]))
+        risers.append(centre)
+        nets.append(gate)
+    risers.append(right)
+    nets.append(nodes[-1])
+    cuts.append((right_cut, right, nodes[-1]))
+    return {"top": top, "risers": tuple(risers), "nets": tuple(nets), "cuts": cuts, "centres": centres,
+            "starts": starts, "ends": ends, "x0": min(left - VIA // 2 - ENDCAP, starts[0] - edge),
+            "x1": max(right + VIA // 2 + ENDCAP, ends[-1] + edge), "gate_y": top + 385}
+
+
+def draw_chain(canvas, device, x):
+    """Gates in a row on one diffusion; a node shared by two gates and nothing else
+    has no contact. Returns the risers as draw_mos does."""
+    frame = frame_of(device)
+    top, w = frame["top"], device["w"]
+    edge = CUT_GATE + CUT + ACTIV_CUT
+    starts, ends = frame["starts"], frame["ends"]
+
+    # diffusion, widened at the contacts under narrow gates
+    if w >= CUT + 2 * ACTIV_CUT:
+        canvas.box(ACTIV, x + starts[0] - edge, 0, x + ends[-1] + edge, w)
+    else:
+        canvas.box(ACTIV, x + starts[0] - 80, 0, x + ends[-1] + 80, w)
+        canvas.box(ACTIV, x + starts[0] - edge, 0, x + starts[0] - 80, top)
+        canvas.box(ACTIV, x + ends[-1] + 80, 0, x + ends[-1] + edge, top)
+        for k in range(1, len(starts)):
+            if device["nodes"][k]:
+                canvas.box(ACTIV, x + ends[k - 1] + 80, 0, x + starts[k] - 80, top)
+
+    # gates and their contacts
+    feet = []
+    for start, end, centre, (l, net) in zip(starts, ends, frame["centres"], device["gates"]):
+        canvas.box(GATPOLY, x + start, -POLY_CAP, x + end, top + 235)
+        half = max(l, 300) // 2
+        canvas.box(GATPOLY, x + centre - half, top + 235, x + centre + half, top + 535)
+        canvas.square(CONT, x + centre, frame["gate_y"], CUT)
+        canvas.square(METAL1, x + centre, frame["gate_y"], 320)
+        canvas.square(VIA1, x + centre, frame["gate_y"], VIA)
+        feet.append((x + centre, frame["gate_y"] - VIA // 2 - ENDCAP, net))
+
+    # contacted nodes
+    count = max(1, (top - 2 * ACTIV_CUT + 180) // (CUT + 180))
+    span = count * CUT + (count - 1) * 180
+    first = (top - span) // 2 // 5 * 5
+    foot = first + CUT // 2
+    for cut_x, riser_x, net in frame["cuts"]:
+        for k in range(count):
+            canvas.square(CONT, x + cut_x, first + CUT // 2 + k * (CUT + 180), CUT)
+        low = min(first - ENDCAP, foot - VIA // 2 - ENDCAP) - 100
+        high = max(first + span + ENDCAP, foot + VIA // 2 + ENDCAP)
+        canvas.box(METAL1, x + min(cut_x - CUT // 2 - ENDCAP, riser_x - VIA // 2 - ENDCAP), low,
+                   x + max(cut_x + CUT // 2 + ENDCAP, riser_x + VIA // 2 + ENDCAP), high)
+        canvas.square(VIA1, x + riser_x, foot, VIA)
+        feet.append((x + riser_x, foot - VIA // 2 - ENDCAP, net))
+    return feet
+
+
+def chains(devices, everything, ports):
+    """Pairs of equal-width devices of a group drawn on one diffusion: two in series
+    whose shared node goes nowhere else lose that node's contact, two on the same
+    supply share its contact."""
+    uses = {}
+    for device in everything:
+        for terminal in "dgs":
+            uses.setdefault(device[terminal], []).append(terminal)
+    inner = {net for net, where in uses.items() if len(where) == 2 and "g" not in where and net not in ports}
+    single = [d for d in devices if "line" not in d and not re.search(r"_f\d+|_dummy", d["name"]) and d["w"] <= FINGER]
+    merged, taken = [], set()
+    for shared_kind in ("inner", "supply"):
+        for a in single:
+            for b in single:
+                if a is b or id(a) in taken or id(b) in taken or a["kind"] != b["kind"] or a["w"] != b["w"]:
+                    continue
+                shared = ({a["s"], a["d"]} & {b["s"], b["d"]})
+                shared = {net for net in shared if (net in inner) == (shared_kind == "inner")
+                          and (shared_kind == "inner" or net in ("vss", "vdd"))}
+                if not shared:
+                    continue
+                net = shared.pop()
+                if len(({a["s"], a["d"], b["s"], b["d"]} - {net}) & set(QUIET)) > 1:
+                    continue
+                outer_a = a["s"] if a["d"] == net else a["d"]
+                outer_b = b["s"] if b["d"] == net else b["d"]
+                merged.append({"name": a["name"] + "+" + b["name"], "kind": a["kind"], "w": a["w"],
+                               "gates": [(a["l"], a["g"]), (b["l"], b["g"])],
+                               "nodes": [outer_a, None if shared_kind == "inner" else net, outer_b],
+                               "s": outer_a, "d": outer_b, "g": a["g"]})
+                taken |= {id(a), id(b)}
+    return [d for d in devices if id(d) not in taken] + merged
+
+
 def draw_tap(canvas, kind, x, net):
     """A substrate tie (P+) or well tie (N+) centred on x; returns its riser."""
     canvas.box(ACTIV, x - TAP // 2, 0, x + TAP // 2, TAP)
@@ -300,14 +423,45 @@ def fold(device):
     return split(device, -(-device["w"] // FINGER)) if device["w"] > FINGER else [device]
 
 
-def place_rows(devices, lines):
+def turned(device):
+    if "gates" in device:
+        return dict(device, gates=device["gates"][::-1], nodes=device["nodes"][::-1], s=device["d"], d=device["s"])
+    return dict(device, s=device["d"], d=device["s"])
+
+
+def arrange(head, devices, below=()):
+    """Devices after head in an order that keeps each net's devices together: each next
+    device shares the most signal nets with those placed last, or, when a row below is
+    given, the devices follow the mean place of their nets there."""
+    signals = lambda device: terminals(device) - {"vss", "vdd"}
+    if below:
+        where = {}
+        for index, device in enumerate(below):
+            for net in signals(device):
+                where.setdefault(net, []).append(index)
+        def place(device):
+            spots = [spot for net in signals(device) for spot in where.get(net, [])]
+            return sum(spots) / len(spots) if spots else len(below)
+        return head + sorted(devices, key=place)
+    order, left = list(head), list(devices)
+    while left:
+        recent = set().union(*[signals(device) for device in order[-2:]]) if order else set()
+        best = max(left, key=lambda device: (len(signals(device) & recent), -left.index(device)))
+        order.append(best)
+        left.remove(best)
+    return order
+
+
+def place_rows(devices, lines, defer=True):
     """Rows of items that fit the block: access devices under their lines, then the NMOS
     and the PMOS group, each opened by its tie. A device that does not fit opens a row."""
     access = [d for d in devices if "line" in d]
     free = [finger for d in devices if "line" not in d for finger in fold(d)]
-    quiet = [d for d in free if {d["d"], d["g"], d["s"]} & set(QUIET) or d["name"].endswith("_dummy")]
-    free = quiet + [d for d in free if d not in quiet]
-    order = [d for d in free if d["kind"] == "n"] + [d for d in free if d["kind"] == "p"]
+    quiet = [d for d in free if terminals(d) & set(QUIET) or d["name"].endswith("_dummy")]
+    quiet.sort(key=lambda d: min([lines[net] for net in terminals(d) if net in lines] or [0]))
+    rest = [d for d in free if d not in quiet]
+    order = arrange([d for d in quiet if d["kind"] == "n"], [d for d in rest if d["kind"] == "n"])
+    order += arrange([d for d in quiet if d["kind"] == "p"], [d for d in rest if d["kind"] == "p"], order)
     rows = []
 
     def open_row(items, cursor):
@@ -316,6 +470,11 @@ def place_rows(devices, lines):
     def put(row, device):
         cursor, riser, tie, kind = row["cursor"], row["riser"], row["tie"], row["kind"]
         added = []
+        if defer and kind is None and len(rows) == 1 and terminals(device) & set(lines):
+            # The tie of a row that starts on the lines is placed last, in a gap, so
+            # that the first device can still reach the leftmost line.
+            row["pending"] = "ptap" if device["kind"] == "n" else "ntap"
+            kind, tie = device["kind"], cursor
         if device["kind"] != kind or (kind == "n" and cursor - tie > TAP_EVERY):
             if kind is not None and device["kind"] != kind:
                 cursor += 1000
@@ -324,19 +483,24 @@ def place_rows(devices, lines):
             added.append({"tie": name, "x": centre})
             riser = tie = centre
             cursor = centre + TAP // 2 + (300 if name == "ptap" else 400)
-        frame = mos_frame(device["w"], device["l"])
-        x = max(cursor + 250 - frame["x0"], riser + DEVICE_GAP - frame["risers"][0])
-        x = (x + 4) // 5 * 5
         # A drain or source on a sensed line is moved right until its riser stands
-        # under the line, where it is stacked onto it and needs no track.
-        for terminal, offset in (("d", frame["risers"][2]), ("s", frame["risers"][0])):
-            if device[terminal] in lines and lines[device[terminal]] - offset >= x:
-                x = lines[device[terminal]] - offset
-                break
+        # under the line, where it is stacked onto it and needs no track. The device
+        # is turned round if that lands it sooner.
+        choices = []
+        for variant in (device, turned(device)):
+            frame = frame_of(variant)
+            least = max(cursor + 250 - frame["x0"], riser + DEVICE_GAP - frame["risers"][0])
+            least = (least + 4) // 5 * 5
+            choices.append((10**9, least, variant, frame))
+            for net, offset in ((frame["nets"][-1], frame["risers"][-1]), (frame["nets"][0], frame["risers"][0])):
+                if net in lines and lines[net] - offset >= least:
+                    choices.append((lines[net] - offset, lines[net] - offset, variant, frame))
+        landing = [choice for choice in choices if choice[0] < 10**9]
+        _, x, device, frame = min(landing or choices[:1], key=lambda choice: choice[1])
         if x + frame["x1"] > WIDTH - WELL_MARGIN - SIDE:
             return False
         added.append({"device": device, "x": x, "frame": frame})
-        row.update(items=row["items"] + added, cursor=x + frame["x1"], riser=x + frame["risers"][2],
+        row.update(items=row["items"] + added, cursor=x + frame["x1"], riser=x + frame["risers"][-1],
                    tie=tie, kind=device["kind"])
         return True
 
@@ -346,7 +510,26 @@ def place_rows(devices, lines):
         if not put(rows[-1], device):
             open_row([], SIDE)
             assert put(rows[-1], device), f"{device['name']}: wider than the block"
+    for row in rows:
+        if row.get("pending"):
+            spot = tie_spot(row["items"])
+            if spot is None:
+                return place_rows(devices, lines, defer=False)
+            row["items"].append({"tie": row["pending"], "x": spot})
     return [row["items"] for row in rows if row["items"]]
+
+
+def tie_spot(items):
+    """Centre of the leftmost gap in a row that takes a tie."""
+    devices = sorted((item["x"] + item["frame"]["x0"], item["x"] + item["frame"]["x1"],
+                      [item["x"] + offset for offset in item["frame"]["risers"]]) for item in items if "device" in item)
+    risers = [x for _, _, places in devices for x in places]
+    edges = [(-10**9, SIDE - 200)] + [(x0, x1) for x0, x1, _ in devices] + [(WIDTH - WELL_MARGIN - SIDE + 250, 10**9)]
+    for (_, left), (right, _) in zip(edges, edges[1:]):
+        for centre in range(left + 250 + 280, right - 250 - 280 + 1, 10):
+            if all(abs(centre - x) >= DEVICE_GAP for x in risers):
+                return centre
+    return None
 
 
 def nets_of(items):
@@ -354,36 +537,42 @@ def nets_of(items):
     for item in items:
         device = item.get("device") or item.get("access")
         if device:
-            nets |= {device["d"], device["g"], device["s"]}
+            nets |= terminals(device)
         else:
             nets.add("vss" if item["tie"] == "ptap" else "vdd")
     return nets
 
 
-def pack_tracks(spans, quiet=(), lowest=None):
-    """Track row of each net, first fit by left end, at or above its lowest row. Quiet
-    nets (the sensed lines) get rows of their own with an empty row between them, to
-    keep their coupling low."""
-    lowest = lowest or {}
-    rows, ends = {}, []
-    for net in [net for net in quiet if net in spans]:
-        rows[net] = len(ends)
-        ends += [10**9, 10**9]
-    for net, (low, high) in sorted(spans.items(), key=lambda item: item[1]):
-        if net in rows:
-            continue
-        for row, end in enumerate(ends):
-            if row >= lowest.get(net, 0) and low > end + TRACK_GAP:
-                rows[net], ends[row] = row, high
+def pack_tracks(spans, blocked, pitch=TRACK_PITCH):
+    """Track y of each net, first fit by left end from the row's foot, clear of the
+    stacked pads. A quiet net (a sensed line) keeps the track places on either side
+    of its own empty along its length, to keep its coupling low."""
+    placed = []   # (y, low, high, quiet)
+    track_y = {}
+    quiet = [net for net in QUIET if net in spans]
+    for net in quiet + sorted((net for net in spans if net not in quiet), key=lambda net: (spans[net] == (0, WIDTH), spans[net])):
+        low, high = spans[net]
+        x0, x1 = low - VIA // 2 - ENDCAP, high + VIA // 2 + ENDCAP
+        y = TRACK // 2
+        while True:
+            lift = []
+            for other, start, end, hush in placed:
+                reach = 2 * TRACK_PITCH if hush or net in quiet else pitch
+                margin = 600 if hush or net in quiet else TRACK_GAP
+                if start <= high + margin and low <= end + margin and abs(other - y) < reach:
+                    lift.append(other + reach)
+            for (px0, py0, px1, py1), _ in blocked:
+                if px0 < x1 + 210 and x0 < px1 + 210 and py0 < y + TRACK // 2 + 210 and y - TRACK // 2 < py1 + 210:
+                    lift.append(py1 + 210 + TRACK // 2)
+            if not lift:
                 break
-        else:
-            ends += [-10**9] * (lowest.get(net, 0) - len(ends))
-            rows[net] = len(ends)
-            ends.append(high)
-    return rows, len(ends)
+            y = max(y + 10, min(lift) // 10 * 10 + 10 if min(lift) % 10 else min(lift))
+        placed.append((y, low, high, net in quiet))
+        track_y[net] = y
+    return track_y
 
 
-def draw_stripe(canvas, items, base, here, lines_here, across):
+def draw_stripe(canvas, items, base, here, lines_here, across, pitch=TRACK_PITCH):
     """Draws one row at y = base under its tracks. here holds the Metal4 verticals that
     pass the row, lines_here those of the column lines, which risers may land on.
     Returns the row's top and the y of each track."""
@@ -396,7 +585,8 @@ def draw_stripe(canvas, items, base, here, lines_here, across):
             device = item["access"]
             risers += draw_access(local, device, device["line"], device["source_to"], device["gate_to"])
         else:
-            risers += draw_mos(local, item["device"], item["x"])
+            draw = draw_chain if "gates" in item["device"] else draw_mos
+            risers += draw(local, item["device"], item["x"])
 
     # wells and implant over the PMOS group
     pmos = [item for item in items if "device" in item and item["device"]["kind"] == "p"]
@@ -405,18 +595,19 @@ def draw_stripe(canvas, items, base, here, lines_here, across):
         left = min(item["x"] + item["frame"]["x0"] for item in pmos)
         right = max(item["x"] + item["frame"]["x1"] for item in pmos)
         height = max(item["frame"]["top"] for item in pmos)
-        local.box(PSD, left - PSD_MARGIN + 100, -PSD_MARGIN, right + PSD_MARGIN - 100, height + PSD_MARGIN)
+        for side, after in ((left, tie["x"]), (tie["x"], right)):
+            group = [item for item in pmos if side <= item["x"] <= after]
+            if group:
+                local.box(PSD, min(item["x"] + item["frame"]["x0"] for item in group) - PSD_MARGIN + 100, -PSD_MARGIN,
+                          max(item["x"] + item["frame"]["x1"] for item in group) + PSD_MARGIN - 100, height + PSD_MARGIN)
+        left, right = min(left, tie["x"] - TAP // 2), max(right, tie["x"] + TAP // 2)
         # A well that ends within NW.b of a side is run to it, so that it merges with
         # the well of the column beside.
-        well_left, well_right = tie["x"] - TAP // 2 - WELL_MARGIN, right + WELL_MARGIN
+        well_left, well_right = left - WELL_MARGIN, right + WELL_MARGIN
         well_left = 0 if well_left < WELL_SPACE else well_left
         well_right = WIDTH if well_right > WIDTH - WELL_SPACE else well_right
         local.box(NWELL, well_left, -WELL_MARGIN, well_right, height + WELL_MARGIN)
         assert right - tie["x"] < 18000, "PMOS group too long for one well tie"
-
-    # Tracks may pass over the upright access devices, but not over their stacked drains.
-    floor = max([TAP] + [item["frame"]["gate_y"] for item in items if "device" in item]
-                + [500 for item in items if "access" in item]) + 450
 
     # risers on a column line of their own net are stacked onto it
     risers = sorted(set(risers))
@@ -425,13 +616,9 @@ def draw_stripe(canvas, items, base, here, lines_here, across):
     stacks = {}
     for x, foot, net in landed:
         stacks.setdefault((x, net), []).append(foot + VIA // 2 + ENDCAP)
-    for (x, net), places in stacks.items():
-        for y in places:
-            local.stack(x, y, down=y - VIA // 2 - ENDCAP + PAD + 210 > floor)
-        if len(places) > 1:
-            for layer in (METAL2, METAL3):
-                local.box(layer, x - STUB // 2, min(places), x + STUB // 2, max(places))
+    blocked = stack_all(local, stacks)
 
+    # tracks over the devices, wherever no stacked pad is in the way
     spans, full = {}, set()
     for x, _, net in risers:
         low, high = spans.get(net, (min(here.get(net, [x])), max(here.get(net, [x]))))
@@ -441,17 +628,15 @@ def draw_stripe(canvas, items, base, here, lines_here, across):
         if net in across:
             spans[net] = (0, WIDTH)
             full.add(net)
-    # A riser whose foot stands above the first tracks (the source of an upright
-    # access device) needs a track above its via.
-    lowest = {}
-    for x, foot, net in risers:
-        lowest[net] = max(lowest.get(net, 0), -(-(foot + VIA + 2 * ENDCAP + 200 - floor - TRACK // 2) // TRACK_PITCH))
-    rows, count = pack_tracks(spans, QUIET, lowest)
-    track_y = {net: floor + TRACK_PITCH * row + TRACK // 2 for net, row in rows.items()}
+    track_y = pack_tracks(spans, blocked, pitch)
+    reach = []
     for x, foot, net in risers:
         y = track_y[net]
-        local.box(METAL2, x - STUB // 2, foot, x + STUB // 2, max(y + VIA // 2 + ENDCAP, foot + PAD))
+        low = min(foot, y - VIA // 2 - ENDCAP)
+        high = max(foot + VIA + 2 * ENDCAP, y + VIA // 2 + ENDCAP, low + PAD)
+        local.box(METAL2, x - STUB // 2, low, x + STUB // 2, high)
         local.square(VIA2, x, y, VIA)
+        reach.append(high)
     for net, (low, high) in spans.items():
         y = track_y[net]
         if net in full:
@@ -461,12 +646,49 @@ def draw_stripe(canvas, items, base, here, lines_here, across):
         for x in here.get(net, []):
             local.square(VIA3, x, y, VIA)
 
+    # The next row starts STRIPE_GAP above the top. Gate contacts and diffusion need
+    # 300 nm more, and a well must clear the next row's well by NW.b.
+    extent = [TAP + 100] + [access_top(item["access"]) for item in items if "access" in item]
+    extent += [item["frame"]["top"] + 545 for item in items if "device" in item]
+    top = max(extent) + 300
+    if pmos:
+        top = max(top, height + 2 * WELL_MARGIN + WELL_SPACE - STRIPE_GAP)
+    # N+ diffusion clears a well of the next row by NW.d
+    active = [TAP] + [access_top(item["access"]) for item in items if "access" in item]
+    active += [item["frame"]["top"] for item in items if "device" in item]
+    top = max(top, max(active) + WELL_MARGIN + 320 - STRIPE_GAP)
+    top = max([top] + reach + [y + TRACK // 2 + 140 for y in track_y.values()])
+    top = (top + 4) // 5 * 5
+
     # move up to base
     for polygon in local.cell.polygons:
         polygon.translate(0, base / 1000)
         canvas.cell.add(polygon)
-    top = base + floor + TRACK_PITCH * count
-    return top, {net: base + y for net, y in track_y.items()}, {net: spans[net][0] for net in spans}
+    return base + top, {net: base + y for net, y in track_y.items()}, {net: spans[net][0] for net in spans}
+
+
+def stack_all(canvas, stacks):
+    """Via stacks onto the column lines. The Metal3 pad lies across, under the tracks'
+    direction, unless another stack stands too near; returns the pads as blocked areas."""
+    blocked = []
+    spots = [(x, y) for (x, _), places in stacks.items() for y in places]
+    for (x, net), places in stacks.items():
+        for layer in (METAL2,):
+            canvas.box(layer, x - STUB // 2, min(places) - VIA // 2 - ENDCAP, x + STUB // 2, max(max(places) + VIA // 2 + ENDCAP, min(places) + PAD - VIA // 2 - ENDCAP))
+        for y in places:
+            canvas.square(VIA2, x, y, VIA)
+            canvas.square(VIA3, x, y, VIA)
+            crowded = [1 for sx, sy in spots if sx != x and abs(sx - x) < PAD + 210 and abs(sy - y) < TRACK + 210]
+            if crowded:
+                pad = (x - STUB // 2, y - VIA // 2 - ENDCAP, x + STUB // 2, y + PAD - VIA // 2 - ENDCAP)
+            else:
+                pad = (x - SQUARE // 2, y - SQUARE // 2, x + SQUARE // 2, y + SQUARE // 2)
+            canvas.box(METAL3, *pad)
+            blocked.append((pad, net))
+        if len(places) > 1:
+            canvas.box(METAL3, x - STUB // 2, min(places), x + STUB // 2, max(places))
+            blocked.append(((x - STUB // 2, min(places), x + STUB // 2, max(places)), net))
+    return blocked
 
 
 #------------------------------------------------------------------------------
@@ -474,26 +696,45 @@ def draw_stripe(canvas, items, base, here, lines_here, across):
 #------------------------------------------------------------------------------
 
 
-def allocate(reach, fixed):
+def allocate(reach, fixed, centres):
     """Metal4 slot of each net that more than one row uses, given its first and last row.
-    A slot keeps clear of the column lines present over the same rows."""
-    candidates = list(range(550, WIDTH - WELL_MARGIN - SIDE + 1, SLOT_PITCH))
-    taken = []    # (x, first, last)
+    A slot keeps clear of the column lines present over the same rows, and stands as
+    near the net's risers and as far from other verticals as it can."""
+    candidates = range(550, WIDTH - WELL_MARGIN - SIDE + 1, 50)
+    taken = []    # (x, first, last, width)
     slots = {}
-    for net, (first, last) in sorted(reach.items(), key=lambda item: (item[1], item[0])):
+    for net, (first, last) in sorted(reach.items(), key=lambda item: (item[1][0] - item[1][1], item[0])):
+        costs = []
         for x in candidates:
-            blocked = [1 for place, low, high in fixed + taken
-                       if abs(place - x) < SLOT_PITCH - 50 and low <= last and first <= high]
-            if not blocked:
-                slots[net] = x
-                taken.append((x, first, last))
-                break
-        else:
+            near = [abs(place - x) - (width - SPUR) // 2 for place, low, high, width in fixed + taken
+                    if low <= last and first <= high]
+            if all(gap >= SLOT_PITCH - 30 for gap in near):
+                crowd = sum(1 for gap in near if gap < 2 * SLOT_PITCH)
+                costs.append((abs(x - centres[net]) + 1500 * crowd, x))
+        if not costs:
             sys.exit(f"no Metal4 slot left for {net} over rows {first} to {last}")
+        slots[net] = min(costs)[1]
+        taken.append((slots[net], first, last, SPUR))
     return slots
 
 
-def draw_block(name, ports, groups, lines, across=(), floors=None, line_low=None, least_top=0):
+def riser_places(items):
+    places = {}
+    for item in items:
+        if "tie" in item:
+            places.setdefault("vss" if item["tie"] == "ptap" else "vdd", []).append(item["x"])
+        elif "access" in item:
+            device = item["access"]
+            for net, x in ((device["d"], device["line"]), (device["s"], device["source_to"]), (device["g"], device["gate_to"])):
+                places.setdefault(net, []).append(x)
+        else:
+            device = item["device"]
+            for net, offset in zip(item["frame"]["nets"], item["frame"]["risers"]):
+                places.setdefault(net, []).append(item["x"] + offset)
+    return places
+
+
+def draw_block(name, ports, groups, lines, across=(), floors=None, line_low=None, least_top=0, wide_group=0):
     """Stacks the groups of devices, each in one or more rows, from y = 0 up. lines holds
     the column lines (net, x, kind): a rail runs the whole height, a sensed line or a
     shield from the first row that uses a sensed line (or from line_low) up. The nets in
@@ -501,13 +742,17 @@ def draw_block(name, ports, groups, lines, across=(), floors=None, line_low=None
     gives the lowest base of some groups, least_top the lowest top of the block."""
     floors = floors or {}
     sensed_x = {net: x for net, x, _ in lines if net in QUIET}
-    placed = [place_rows(group, sensed_x) for group in groups]
+    everything = [device for group in groups for device in group]
+    placed = [place_rows(chains(group, everything, ports), sensed_x) for group in groups]
     stripes = [items for group in placed for items in group]
     starts = [sum(len(group) for group in placed[:k]) for k in range(len(placed))]
     users = {}
     for index, items in enumerate(stripes):
         for net in nets_of(items):
             users.setdefault(net, set()).add(index)
+
+    # A control net runs from side to side in the first row that uses it; the other
+    # rows reach it over a Metal4 spur.
 
     # Column lines. The sensed lines and their shields all start at the first row that
     # uses any of them, so that every line runs as long as the others.
@@ -516,7 +761,17 @@ def draw_block(name, ports, groups, lines, across=(), floors=None, line_low=None
     fixed = [(net, x, 0 if kind == "rail" else sensed, kind) for net, x, kind in lines]
     line_nets = {net for net, _, _ in lines}
     shared = {net: (min(where), max(where)) for net, where in users.items() if len(where) > 1 and net not in line_nets}
-    slots = allocate(shared, [(x, first, last) for _, x, first, _ in fixed])
+    places = {}
+    for items in stripes:
+        for net, xs in riser_places(items).items():
+            places.setdefault(net, []).extend(xs)
+    centres = {net: sorted(xs)[len(xs) // 2] for net, xs in places.items()}
+    # A line drawn wider for balance is widened only from wide_group up, clear of the
+    # periphery's spurs.
+    wide = starts[wide_group]
+    bounds = [(x, first, wide - 1, LINE) for net, x, first, _ in fixed if first < wide]
+    bounds += [(x, max(first, wide), last, LINE_WIDTHS.get(net, LINE)) for net, x, first, _ in fixed]
+    slots = allocate(shared, bounds, centres)
 
     def present(index, only_lines=False):
         here = {}
@@ -536,7 +791,11 @@ def draw_block(name, ports, groups, lines, across=(), floors=None, line_low=None
         base = max(base, floors.get(group, 0))
         group_bases.append(base)
         for index in range(start, start + len(placed[group])):
-            top, track_y, left = draw_stripe(canvas, stripes[index], base, present(index), present(index, True), across)
+            whole = {net for net in across if net in users and min(users[net]) == index}
+            # Rows under the lines are kept short; below them, tracks are spread to cut
+            # their coupling.
+            pitch = TRACK_PITCH if index >= sensed else WIDE_PITCH
+            top, track_y, left = draw_stripe(canvas, stripes[index], base, present(index), present(index, True), whole, pitch)
             spans.append((base, top))
             track_rows.append(track_y)
             for net, y in track_y.items():
@@ -548,10 +807,12 @@ def draw_block(name, ports, groups, lines, across=(), floors=None, line_low=None
     height = max(spans[-1][1] + 300, least_top)
     ends = {}
     for net, x, first, kind in fixed:
-        low = -500 if kind == "rail" else min(spans[first][0], line_low or spans[first][0])
+        low = -500 if kind == "rail" else min(spans[first][0] - 100, line_low or spans[first][0] - 100)
         high = height
         width = LINE_WIDTHS.get(net, LINE)
-        canvas.box(METAL4, x - width // 2, low, x + width // 2, high)
+        middle = max(low, group_bases[wide_group] - STRIPE_GAP // 2)
+        canvas.box(METAL4, x - LINE // 2, low, x + LINE // 2, middle)
+        canvas.box(METAL4, x - width // 2, middle, x + width // 2, high)
         ends[net] = high - 200
         if net in QUIET:
             canvas.line_low = low
@@ -585,17 +846,17 @@ PAIR_FINGERS = 2
 # from a VSS shield on either side; the outer shields are rails.
 COLUMN_LINES = [
     ("vss",     300,  "rail"),
-    ("ref_and", 1100, "line"),
-    ("vss",     1900, "line"),
-    ("bl",      2700, "line"),
-    ("vss",     3500, "line"),
-    ("blb",     4300, "line"),
-    ("vss",     5100, "line"),
-    ("ref_nor", 5900, "line"),
-    ("vss",     6700, "rail"),
-    ("vdd",     7300, "rail"),
+    ("ref_and", 1300, "line"),
+    ("vss",     2300, "line"),
+    ("bl",      3300, "line"),
+    ("vss",     4300, "line"),
+    ("blb",     5300, "line"),
+    ("vss",     6300, "line"),
+    ("ref_nor", 7300, "line"),
+    ("vss",     8300, "rail"),
+    ("vdd",     8900, "rail"),
 ]
-LINE_WIDTHS = {"bl": 290, "blb": 260, "ref_and": 240}
+LINE_WIDTHS = {"bl": 550, "ref_and": 730, "ref_nor": 520, "tbl": 520}
 # The timing column's tracks keep clear of its left side, where the column's
 # control tracks end.
 TIMING_LINES = [
@@ -661,22 +922,26 @@ def column(subckts):
             rows.append(rows.pop(-2))
     # The reference lines' driver junctions are drawn as the write driver's own
     # output stacks, in rows of their own beside it.
-    driver = [pick(devices, "xwd_xbnd", "xwd_xbne", "xwd_xcne", "xwd_xcnd", "xwd_xinn"),
-              pick(devices, "xla_xwnd", "xla_xwne", "xln_xwne", "xln_xwnd"),
-              pick(devices, "xwd_xbpd", "xwd_xbpe", "xwd_xcpe", "xwd_xcpd", "xwd_xinp"),
-              pick(devices, "xla_xwpd", "xla_xwpe", "xln_xwpe", "xln_xwpd")]
-    # Rows that use no sensed line go below the first that does.
+    driver = [pick(devices, "xwd_xbnd", "xwd_xbne", "xwd_xcne", "xwd_xcnd", "xwd_xinn",
+                   "xla_xwnd", "xla_xwne", "xln_xwne", "xln_xwnd"),
+              pick(devices, "xwd_xbpd", "xwd_xbpe", "xwd_xcpe", "xwd_xcpd", "xwd_xinp",
+                   "xla_xwpd", "xla_xwpe", "xln_xwpe", "xln_xwpd")]
+    # Rows that use no sensed line go below the first that does. The amplifiers'
+    # cores stand next to their input pairs and their detectors next to the latches,
+    # so that only the two outputs of each core run between the groups.
     nor_pairs, nor_rest = sense_amp_groups(devices, "xsan")
     and_pairs, and_rest = sense_amp_groups(devices, "xsaa")
     pairs = [row for both in zip(nor_pairs, and_pairs) for row in both]
-    groups = [pick(devices, "xqr"), pick(devices, "xqn"), pick(devices, "xqa"), nor_rest, and_rest,
+    detectors = [device for device in nor_rest + and_rest if device["name"].split("_")[1].startswith("xd")]
+    cores = [device for device in nor_rest + and_rest if device not in detectors]
+    groups = [pick(devices, "xqr"), pick(devices, "xqa"), pick(devices, "xqn"), detectors, cores,
               *pairs, *driver, pick(devices, "xpc"),
               [access(pick(devices, "xra_xa")[0], x["ref_and"], x["ref_and"] - 500, x["ref_and"] + 500),
                access(pick(devices, "xrn_xa")[0], x["ref_nor"], x["ref_nor"] + 500, x["ref_nor"] - 500),
                pick(devices, "xra_xpd")[0], pick(devices, "xrn_xpd")[0]]] + rows
     groups = leftovers(devices, groups) + groups
-    block = draw_block("column", ports, groups, COLUMN_LINES, ACROSS)
     array = len(groups) - len(rows)
+    block = draw_block("column", ports, groups, COLUMN_LINES, ACROSS, wide_group=array)
     block.row_pitch = (block.height - block.group_bases[array]) / 16
     block.access_bases = [block.group_bases[array + k] for k in (0, 2, 3, 5)]
     return block
