@@ -46,12 +46,12 @@ The blocks are listed below, one subcircuit to a file under circuits/.
 | replica_path, replica_control, timing | replica_path.sp, replica_control.sp, timing.sp | timing bitline with no dummy load, four replica paths, gated detector, STOP latch |
 | backstop | backstop.sp | three minimum-width inverters at the access device's length from RWL_EN, and a NOR with RWL_EN |
 | wl_driver, row_decoder | wl_driver.sp, row_decoder.sp | NAND predecode and decode for ports A and B, dual-row enable by CMP, wordline drivers whose small input NOR takes STOP |
-| logram | logram.sp | the macro: sequencer, control drivers, decoder, timing column, 16 columns and estimated wires |
+| logram | logram.sp | the macro: sequencer, control drivers, decoder, timing column and 16 columns |
 | sequencer | rtl/sequencer.sv | OP and MODE capture, count, outputs, clock gate |
 
-Wire loads that are not drawn yet are estimated in circuits/wires.sp, beside the blocks they load. The row decoder and the top level are regular, so scripts/gen_netlists.py types them out; the other subcircuits are hand-written.
+A block bench that holds fewer than the 16 columns adds the drawn column's own wiring of the columns it leaves out (circuits/wires.sp, from the column's extraction). The row decoder and the top level are regular, so scripts/gen_netlists.py types them out; the other subcircuits are hand-written.
 
-The column and the timing column are drawn by layout/core.py, which reads the device sizes from the same files and writes build/gds/column.gds and build/gds/timing.gds (`make layout`, part of the build). Both blocks are 11.6 um wide, with the periphery stacked under the array in rows of that width. Every access device of a cell, a reference load or a replica path is drawn upright under its own Metal4 line (BL, BLB, REF_AND, REF_NOR or TBL) with its drain stacked onto the line, every line has a VSS shield 0.8 um to either side, and the devices of each row reach their Metal3 tracks through Metal2 risers. The control nets and wordlines cross the column from side to side on Metal3, so the columns of the array join them by abutment. signoff/logram_core.toml holds both blocks to the kit's DRC deck and to LVS against the schematic, and runs the write bench on their extracted netlists. scripts/check_rules.py then measures LU.b and the wide-metal spacing rules on the GDS. Views of both blocks, cut into slices set side by side, are in doc/column.png and doc/timing.png (`make pictures`). The array benches still simulate the schematic column with estimated wires, because the drawn periphery's wiring is too heavy for the low-power current (section 7).
+The column and the timing column are drawn by layout/core.py, which reads the device sizes from the same files and writes build/gds/column.gds and build/gds/timing.gds (`make layout`, part of the build). Both blocks are 11.6 um wide, with the periphery stacked under the array in rows of that width. Every access device of a cell, a reference load or a replica path is drawn upright under its own Metal4 line (BL, BLB, REF_AND, REF_NOR or TBL) with its drain stacked onto the line, every line has a VSS shield 1.0 um to either side, and the devices of each row reach their Metal3 tracks through Metal2 risers. The control nets and wordlines cross the column from side to side on Metal3, so the columns of the array join them by abutment. signoff/logram_core.toml holds both blocks to the kit's DRC deck and to LVS against the schematic, and runs the write bench on their extracted netlists. scripts/check_rules.py then measures LU.b and the wide-metal spacing rules on the GDS. Views of both blocks, cut into slices set side by side, are in doc/column.png and doc/timing.png (`make pictures`). Every bench that places the column or the timing column simulates its extracted netlist, the macro benches included, so the array's figures carry the drawn wiring.
 
 ## 2 Results
 

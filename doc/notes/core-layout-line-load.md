@@ -88,7 +88,7 @@ The lines are not the main cause. Summed per net from the extracted column, the 
 | latch set_n, reset_n, qb | 11.8 to 13.6 |
 | LD_CMP in one column | 20.2 |
 
-Every net that serves more than one device row runs on a Metal4 spur down the periphery, so an amplifier's tail or output crosses several rows of other nets. The periphery must be drawn with each amplifier and each latch in one compact group, local wires on Metal1 and Metal2, before the drawn column can replace the schematic in the array benches. Until then the array benches stay on the schematic, and the drawn blocks are signed off on the write bench alone (signoff/logram_core.toml).
+Every net that serves more than one device row runs on a Metal4 spur down the periphery, so an amplifier's tail or output crosses several rows of other nets. The periphery must be drawn with each amplifier and each latch in one compact group, local wires on Metal1 and Metal2. Section 7 does so, and section 8 puts the result in the array benches.
 
 ## 7 The light column
 
@@ -162,3 +162,22 @@ The planted shield fault now moves the shield between BL and BLB 720 nm towards 
 The amplifier and latch nets still carry 3.5 to 10 fF, against 2 to 4 fF wanted, and the lines 25.5 fF against 15 fF. Most of what is left on a latch or an amplifier net is the spur and the second track that join its NMOS and PMOS rows, and the coupling of tracks that run side by side over the width of a row. A latch drawn with its PMOS row turned over above its NMOS row, so that both share one set of tracks, was tried and dropped, since the Metal2 risers of two facing rows stand at nearly the same places and cross each other's paths for almost every shared net. That arrangement needs the risers of one of the two rows on another layer.
 
 The bitlines are crossed by the cells' q and qb tracks on their way to the pull-downs, which stand to the right of REF_NOR, and BLB and REF_NOR carry 2 to 4 fF more than BL and REF_AND for it. The lighter lines are widened to match, so every line carries the heaviest one's wiring. The reference path's pull-downs no longer fit beside its access devices and take a row of their own under the lines (1.7 um).
+
+## 8 The light column in the array
+
+Both drawn blocks now replace their schematics in every bench of signoff/logram.toml that places them, and the top level carries no estimated wire. A bench with fewer than 16 columns adds the columns it leaves out through circuits/wires.sp, whose figures per column are those of section 7.2 (wordlines 3.2 fF, RWL 2.6, PRE_N 6.3, SA_PRE_N 6.2, SET 2.9, WE 3.0, WE_N 3.1, LD_CMP 9.3, LD_RD 5.2): 16 columns in the decoder bench, 15 in the write bench and 14 in the disturb bench. Each figure below is from `signoff sim signoff/logram.toml BENCH --corner CORNER` on the light column, compared with the schematic figures of the CI run named in the README.
+
+| Figure | Schematic, typ | Extracted, typ |
+|---|---|---|
+| macro: wrong bits | 0 | 0 |
+| one-cell drop at SET, compute and read (mV) | 381, 393 | 379, 379 |
+| separation at SET, pulled and unpulled line, compute (mV) | 176, 242 | 184, 192 |
+| separation at SET, pulled and unpulled line, read (mV) | | 183, 197 |
+| lowest one-cell line after SET, compute (mV) | 420 | 488 |
+| write_far (ns) | 0.336 | 0.688 |
+| disturb: victim's high node, least of 30 samples (mV) | | 1050 |
+| disturb: wordline fall after SET, 30 samples (ps) | | 162 to 172 |
+| standby at fast (uA) | 1.395 | 1.390 |
+| lp_current (uA) | 3.87 | 6.18 |
+
+The unpulled line's separation falls by 50 mV and now sits near half the one-cell drop, as the reference's ratio of 0.50 gives; the schematic's larger figure has not been traced. The low-power current is the row that the drawn wiring breaks; the note 'Low-power current above the limit' gives its split and the attempts made on it.

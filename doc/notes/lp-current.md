@@ -37,4 +37,32 @@ By window, an operation now takes 1.59 pC at its first edge and precharge, 1.59 
 
 ## Fix
 
-The row is met on the schematic at 3.87 uA. The plan's 3.0 uA budget and the stretch row's 2 uA are not: the sequencer, the decoder and the control buffers are furthest above their budgets, and the stretch row stays printed as missed. The drawn column is not yet in this bench, and its periphery's wiring would more than double the figure (note 'Line capacitance of the first drawn column', section 6).
+The row is met on the schematic at 3.87 uA. The plan's 3.0 uA budget and the stretch row's 2 uA are not: the sequencer, the decoder and the control buffers are furthest above their budgets, and the stretch row stays printed as missed. The drawn column was not yet in this bench; it is now, and the section below gives its figure.
+
+## The drawn column in the array
+
+### Failure
+
+With the extracted column and timing column in every bench that places them, the low-power current bench reads 6.18 uA at typ, against 3.87 uA on the schematic with estimated wires. By window an operation takes 2.58 pC at its first edge and precharge, 2.67 pC in the wordline phase, 0.64 pC at the closing edge and 0.28 pC idle (`signoff sim signoff/logram.toml lp_current --corner typ`, the figures the bench prints).
+
+### Cause
+
+A copy of the bench's deck, with the sixteen columns and the timing column each on a supply of their own and run to the end of the second operation, split one operation's 5.93 pC (idle left out) as follows: columns 3.25 pC (2.04 at the first edge and precharge, 0.95 in the wordline phase, 0.26 at the close), timing column 0.28 pC, and the rest of the macro on the main supply 2.40 pC (sequencer, decoder and wordline drivers, and the control drivers, which now carry the drawn control wiring). The schematic's column groups (amplifiers, line precharge, latches, cells) took 1.64 pC, so the drawn column adds 1.6 pC and its control nets about 0.3 pC more on the main supply.
+
+The copy also saved every net of column 0. Summing each extracted capacitor's charge over its rising voltage, the lines take the most: the two-cell line 30 fC, the reference lines 16 and 14 fC, and the unpulled line 11 fC. Every line, pulled or not, falls a further 230 to 360 mV after SET: on the unpulled line, which no cell pulls, this is the input pair's kickback alone, 271 mV, which the next precharge pays back on all four lines. The amplifier nets follow (detector outputs 2 to 15 fC, amplifier outputs 7 to 14 fC, x nodes 8 to 9 fC and tails 7 fC each), then LD_CMP 14 fC, SA_PRE_N 11 fC and PRE_N 9 fC. Each figure counts a coupling capacitor on both of its nets, so the sum (306 fC) is above the column's whole measured charge, devices included (203 fC), and serves only to rank the nets.
+
+### Attempts on the drawn column
+
+Each attempt was run with the low-power current bench at typ on the extracted blocks.
+
+| Attempt | Change | lp_current |
+|---|---|---|
+| 1 | narrow column, amplifier and latch nets on Metal4 spurs (note 'Line load and width of the drawn column', section 6) | 8.72 uA |
+| 2 | light column: compact rows, latches in two rows, square pads, shields 1.0 um from the lines (same note, section 7) | 6.18 uA |
+| 3 | light column with the amplifiers' input pair 1.5/0.35 um in place of 2.0/0.35 um, to cut the kickback | 6.11 uA |
+
+Attempt 3 took 0.07 pC off the start window and raised the offset sigma at typ from 9.31 to 10.35 mV (`signoff sim signoff/logram.toml offset --corner typ`, 30 samples), so the charge it saves is about a hundredth of the gap for a tenth more offset. It was not kept, and the pair stays 2.0/0.35 um.
+
+### State
+
+The row stays missed at 6.18 uA and is on the pending list. What is left of the gap to 4 uA (2.2 pC an operation) is spread over the lines (about 1.1 pC, of which the kickback is half), the amplifier and latch wiring (about 1 pC) and the control wiring (about 0.3 pC), so no single size closes it. The kickback charge is the input pair's channel charge, which only a smaller pair cuts, against the offset. The next steps are a lighter line (the lines carry 25.5 fF of wiring against 15 fF wanted) and amplifiers and latches drawn with their NMOS and PMOS rows on one set of tracks (same note, section 7.3).
