@@ -39,3 +39,8 @@ def test_cell_of_a_failed_run_says_so():
 def test_cell_with_a_missing_figure_says_so():
     text = crossings.cell("disturb", ["flips", "drop_mv"], 0, "", {"flips": 0.0}, {"no_flip": ("met", 0)})
     assert text == "figure not printed: drop_mv"
+
+
+def test_netlists_name_the_drawn_blocks():
+    text = crossings.netlists()
+    assert "column" in text and "timing" in text and "extracted" in text
