@@ -19,7 +19,7 @@ XPY   y    z      vdd  vdd  sg13_lv_pmos  w=3.00u  l=0.13u  as=1.020p  ad=1.020p
 XNY   y    z      vss  vss  sg13_lv_nmos  w=1.00u  l=0.13u  as=0.340p  ad=0.340p  ps=2.68u  pd=2.68u
 
 * output stage
-XPW   wl   y      vdd  vdd  sg13_lv_pmos  w=3.00u  l=0.20u  as=1.020p  ad=1.020p  ps=6.68u  pd=6.68u  $ long, off between operations
+XPW   wl   y      vdd  vdd  sg13_lv_pmos  w=4.50u  l=0.20u  as=1.530p  ad=1.530p  ps=9.68u  pd=9.68u  $ long, off between operations; wide for the drawn row wiring at ss, 1.08 V, 70 C
 XNW   wl   y      vss  vss  sg13_lv_nmos  w=3.00u  l=0.13u  as=1.020p  ad=1.020p  ps=6.68u  pd=6.68u  $ fall of 32 access gates
 
 .ends wl_driver
