@@ -286,7 +286,7 @@ The changes made for the third review's findings alter the timing column, the am
      - serious
      - A second cut of the sequencer and the decoder; the drawn periphery's wiring kept out of the array until it is compact.
      - lp_current at typ on the schematic; the same bench with the extracted blocks
-     - Schematic: 3.87 uA before the second cut. Extracted blocks: 8.72 uA, so the drawn blocks stay out of the array benches (note 'Line capacitance of the first drawn column', section 6).
+     - Schematic: 3.87 uA before the second cut. Extracted blocks: 8.72 uA on the first drawn column (note 'Line capacitance of the first drawn column', section 6), 6.18 uA on the light column and 6.23 uA in the CI run named in the README, after the wordline driver's wider output PMOS. Missed and listed; the three attempts are in the note 'Low-power current above the limit'.
    * - V2
      - With every other group on budget the standby total is 1,514 nA, and the new wordline driver adds two unstacked off devices per row.
      - serious
@@ -298,19 +298,19 @@ The changes made for the third review's findings alter the timing column, the am
      - lesser
      - TBL drawn over the same span as the bitlines, with the same shields.
      - macro bench with the extracted blocks
-     - One run at typ: drop 444 mV (compute) and 432 mV (read), 0 wrong bits. Other corners not run with the extracted blocks; listed with the layout.
+     - Five corners with the extracted blocks in the CI run named in the README: one-cell drop at SET 354 (fast) to 429 mV (slow) in a compute and 357 to 428 mV in a read, inside the 290 to 450 mV band, and 0 wrong bits at every corner.
    * - V4
      - The wordlines fall 123 to 224 ps after SET, above the 150 ps budget.
      - lesser
      - A faster end of the wordline for the second cut of the decoder.
      - disturb bench at slow and fs, with the fall of each stage measured in a copy
-     - Open: the disturb bench, now with the decoder's whole STOP_N load, prints ``wl_fall_ps`` of 115 (fast) to 238 ps (slow). Output stages of 6 to 8 um gave 146 to 164 ps in the lighter bench for about 0.05 pC an operation and a slower rise, so the sizes stay; listed as wordline_fall.
+     - Open: the disturb bench, with the decoder's whole STOP_N load and the extracted blocks, gives a worst ``wl_fall_ps`` of 135 (fast) to 277 ps (slow) in the CI run named in the README (115 to 238 ps on the schematic). Output stages of 6 to 8 um gave 146 to 164 ps in the lighter bench for about 0.05 pC an operation and a slower rise, so the sizes stay; listed as wordline_fall.
    * - V5
      - The offset at fast (11.4 mV) leaves less than the plan's 6-sigma floor at a 290 mV drop.
      - lesser
      - The floor is judged on the measured separation, not the 0.42 ratio.
      - disturb bench with 30 samples at fast
-     - Least separation 126 mV over 30 samples at fast in the CI run named in the README, with 11.4 mV of that corner's offset sigma inside the 6-sigma floor. The crossings give at least 140 mV without mismatch.
+     - Least separation 148 mV over 30 samples at fast on the extracted blocks in the CI run named in the README, against 68 mV for six of that corner's 11.4 mV offset sigma. The crossings table (extracted blocks, commit 6b7f04e) gives at least 144 mV without mismatch.
    * - V6
      - The low-power bench runs computes only, which is the best case for the held operation code.
      - lesser

@@ -7,10 +7,16 @@
 Each row of the configuration gets its limit, the least, typical and greatest
 value over the corners (over every sample for a mismatch row), the netlist the
 value came from, and its state. A row with no value is printed as not measured.
+
+The run labels a value by the netlist of the bench as a whole, so a bench that
+places an extracted block among schematic ones reads 'schematic'. The netlist
+column therefore also names each block whose extracted subcircuit the bench's
+own cells.spice in the run folder holds (Magic heads it '* NAME, extracted by').
 """
 import argparse
 import csv
 import pathlib
+import re
 import sys
 import tomllib
 
@@ -44,7 +50,15 @@ def met(row, value):
     return row.get("min", value) <= value <= row.get("max", value)
 
 
-def table(spec_rows, values):
+def extracted_blocks(run, bench):
+    """Blocks whose extracted subcircuit the bench's runs simulated, in order."""
+    names = set()
+    for cells in (run / "spec" / bench).glob("*/cells.spice"):
+        names.update(re.findall(r"^\* (\S+), extracted by ", cells.read_text(), re.M))
+    return sorted(names)
+
+
+def table(spec_rows, values, run=None):
     lines = ["| Row | Limit | Least | Typical | Greatest | Unit | Netlist | State |",
              "|---|---|---|---|---|---|---|---|"]
     for row in spec_rows:
@@ -59,6 +73,9 @@ def table(spec_rows, values):
         if row.get("stretch"):
             state += " (stretch)"
         netlist = sorted({n for _, _, n in got})
+        drawn = extracted_blocks(run, row["figure"].split(".")[0]) if run else []
+        if drawn:
+            netlist = [f"{', '.join(netlist)} with extracted {' and '.join(drawn)}"]
         typ_text = f"{typical[0]:.4g}" if len(typical) == 1 else ""
         lines.append(f"| {name} | {limit(row)} | {min(numbers):.4g} | {typ_text} | {max(numbers):.4g} "
                      f"| {row.get('unit', '')} | {', '.join(netlist)} | {state} |")
@@ -88,7 +105,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     if not args.values.exists():
         fail(f"no {args.values}; run signoff first")
-    print(table(rows(args.config), read_values(args.values)))
+    run = args.values.resolve().parent.parent
+    print(table(rows(args.config), read_values(args.values), run))
 
 
 if __name__ == "__main__":

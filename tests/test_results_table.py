@@ -80,3 +80,22 @@ def test_missing_file_fails(tmp_path):
     result = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path / "none.csv"),
                              "--config", str(tmp_path / "config.toml")], capture_output=True, text=True)
     assert result.returncode != 0
+
+
+def test_extracted_blocks_of_a_bench_are_named(tmp_path):
+    # values.csv sits in the run's spec folder, beside each bench's run folders
+    spec = tmp_path / "spec"
+    (spec / "bench" / "typ").mkdir(parents=True)
+    (spec / "bench" / "typ" / "cells.spice").write_text(
+        "* timing, extracted by Magic\n.subckt timing a b\n.ends\n"
+        "* column, extracted by Magic\n.subckt column a b\n.ends\n")
+    (spec / "agreement" / "typ").mkdir(parents=True)
+    (spec / "agreement" / "typ" / "cells.spice").write_text("* column schematic\n")
+    (tmp_path / "config.toml").write_text(CONFIG)
+    (spec / "values.csv").write_text("row,where,value,unit,netlist\ndelay,typ,1.0,ns,schematic\n"
+                                     "model,typ,3.0,%,schematic\n")
+    result = subprocess.run([sys.executable, str(SCRIPT), str(spec / "values.csv"),
+                             "--config", str(tmp_path / "config.toml")], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert "| schematic with extracted column and timing | met |" in line(result.stdout, "delay")
+    assert "| schematic | met |" in line(result.stdout, "model")

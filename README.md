@@ -55,44 +55,46 @@ The column and the timing column are drawn by layout/core.py, which reads the de
 
 ## 2 Results
 
-The table below holds every row of the two sign-off configurations as the CI run of 2026-12-24 measured them (`bash .ci/run` on a clean clone of commit 05c14bb, 1,352 s on 8 cores; `signoff run signoff/logram.toml`, verdict SIGNOFF OPEN, and `signoff run signoff/logram_core.toml`, verdict SIGNOFF PASS). Least, typical and greatest are taken over the row's corners, and over its 30 fixed-seed samples at each corner for the mismatch rows (sense_offset gives the sigma at each corner). The rows of signoff/logram.toml come from the schematic with estimated wire loads, and core_write from the extracted column and timing column. Its rows of signoff/logram.toml are printed by scripts/results_table.py from that run's spec/values.csv (`make results`), and the core_write row is taken from the core run's own spec/values.csv.
+The table below holds every row of the two sign-off configurations as the CI run of 2026-12-25 measured them (`bash .ci/run` on a clean clone of commit b74bdf5, 1,456 s on 8 cores; `signoff run signoff/logram.toml`, verdict SIGNOFF OPEN, and `signoff run signoff/logram_core.toml`, verdict SIGNOFF PASS). Least, typical and greatest are taken over the row's corners, and over its 30 fixed-seed samples at each corner for the mismatch rows (sense_offset gives the sigma at each corner). Every bench that places the column or the timing column simulates their extracted netlists, with the decoder, wordline drivers and the synthesised sequencer from their netlists; the run labels such a bench 'schematic', so the Netlist column also names the extracted blocks that the bench's own netlist in the run folder holds. The offset bench simulates the amplifier alone, from its schematic; 'configured' marks the ratio bench, which simulates the cell's and the reference path's schematics that the configuration includes, and the reset test, which is a command; core_write is the write bench in signoff/logram_core.toml on the extracted column and timing column. The rows of signoff/logram.toml are printed by scripts/results_table.py from that run's spec/values.csv (`make results`), and the core_write row is taken from the core run's own spec/values.csv.
 
 | Row | Limit | Least | Typical | Greatest | Unit | Netlist | State |
 |---|---|---|---|---|---|---|---|
-| function_typ | at most 0 | 0 | 0 | 0 | bits | schematic | met |
-| function | at most 0 | 0 | 0 | 0 | bits | schematic | met |
-| compute_20ns | at most 0 | 0 | 0 | 0 | bits | schematic | met |
-| write_far | at most 2 | 0.2908 | 0.3364 | 0.4528 | ns | schematic | met |
+| function_typ | at most 0 | 0 | 0 | 0 | bits | schematic with extracted column and timing | met |
+| function | at most 0 | 0 | 0 | 0 | bits | schematic with extracted column and timing | met |
+| compute_20ns | at most 0 | 0 | 0 | 0 | bits | schematic with extracted column and timing | met |
+| write_far | at most 2 | 0.5595 | 0.6746 | 0.9622 | ns | schematic with extracted column and timing | met |
 | sense_offset | at most 15 | 7.767 | 9.306 | 11.42 | mV | schematic | met |
-| no_flip | at most 0 | 0 |  | 0 | cells | schematic | met |
-| lp_current | at most 4 | 3.872 | 3.872 | 3.872 | uA | schematic | met |
-| standby | at most 1.5 | 1.395 |  | 1.395 | uA | schematic | met |
+| no_flip | at most 0 | 0 |  | 0 | cells | schematic with extracted column and timing | met |
+| lp_current | at most 4 | 6.233 | 6.233 | 6.233 | uA | schematic with extracted column and timing | missed |
+| standby | at most 1.5 | 1.4 |  | 1.4 | uA | schematic with extracted column and timing | met |
 | model_agreement | at most 15 | | | | % | | not measured |
-| compute_15ns | at most 0 | 0 | 0 | 0 | bits | schematic | met (stretch) |
-| lp_current_2ua | at most 2 | 3.872 | 3.872 | 3.872 | uA | schematic | missed (stretch) |
+| compute_15ns | at most 0 | 0 | 0 | 0 | bits | schematic with extracted column and timing | met (stretch) |
+| lp_current_2ua | at most 2 | 6.233 | 6.233 | 6.233 | uA | schematic with extracted column and timing | missed (stretch) |
 | sequencer_bench | at most 0 | | | | checks | | not measured |
 | sequencer_reset | at most 0 | 0 | 0 | 0 | outputs | configured | met |
 | flow_routed | at most 0 | | | | markers | | not measured |
 | flow_setup | at least 0 | | | | ns | | not measured |
 | flow_hold | at least 0 | | | | ns | | not measured |
 | decoder_map | at most 0 | 0 | 0 | 0 | lines | schematic | met |
-| write_stop_clear | at most 0 | 0 | 0 | 0 | events | schematic | met |
-| reference_ratio | at least 0.45, at most 0.55 | 0.4778 | 0.5019 | 0.5218 |  | schematic | met |
-| core_write | at most 2 | 0.6227 | 0.7337 | 1.023 | ns | extracted | met |
+| write_stop_clear | at most 0 | 0 | 0 | 0 | events | schematic with extracted column and timing | met |
+| reference_ratio | at least 0.45, at most 0.55 | 0.4778 | 0.5019 | 0.5218 |  | configured | met |
+| core_write | at most 2 | 0.5648 | 0.6829 | 0.9743 | ns | extracted column and timing | met |
 
-The last three rows of signoff/logram.toml are the project's own: the decoder map, STOP staying clear in a write, and the reference ratio. The unmet and unmeasured rows are on the pending list (section 7). Other figures of the same run are given below: the macro bench's at its five corners without mismatch (a fast compute of rows 14 and 15, and a fast read of row 14), and the disturb bench's worst sample at each of its four corners, as a range over those corners.
+The last three rows of signoff/logram.toml are the project's own: the decoder map, STOP staying clear in a write, and the reference ratio. The unmet and unmeasured rows are on the pending list (section 7). Other figures of the same run are given below, read from the benches' logs in the run folder: the macro bench's at its five corners without mismatch (a fast compute of rows 14 and 15, and a fast read of row 14), and the disturb bench's worst sample at each of its four corners, as a range over those corners.
 
 | Figure | Least | Typical | Greatest | Unit | Bench |
 |---|---|---|---|---|---|
-| one-cell drop at SET, compute | 346 | 381 | 404 | mV | macro |
-| one-cell drop at SET, read | 363 | 393 | 421 | mV | macro |
-| separation of a line pulled by one cell from its reference at SET, compute | 150 | 176 | 200 | mV | macro |
-| separation of an unpulled line from its reference at SET, compute | 223 | 242 | 263 | mV | macro |
-| lowest one-cell line after SET, compute | 332 | 420 | 500 | mV | macro |
-| separation at SET, worst of 30 samples | 126 | | 168 | mV | disturb |
-| victim cell's high node, worst of 30 samples | 967 | | 1210 | mV | disturb |
-| backstop behind the detector, worst of 30 samples | 793 | | 816 | ps | disturb |
-| wordline fall after SET, worst of 30 samples | 118 | | 246 | ps | disturb |
+| one-cell drop at SET, compute | 354 | 396 | 429 | mV | macro |
+| one-cell drop at SET, read | 357 | 396 | 428 | mV | macro |
+| separation of a line pulled by one cell from its reference at SET, compute | 164 | 194 | 221 | mV | macro |
+| separation of a line pulled by one cell from its reference at SET, read | 166 | 193 | 219 | mV | macro |
+| separation of an unpulled line from its reference at SET, compute | 178 | 197 | 212 | mV | macro |
+| separation of an unpulled line from its reference at SET, read | 181 | 202 | 218 | mV | macro |
+| lowest one-cell line after SET, compute | 382 | 465 | 573 | mV | macro |
+| separation at SET, worst of 30 samples | 148 | | 198 | mV | disturb |
+| victim cell's high node, worst of 30 samples | 935 | | 1158 | mV | disturb |
+| backstop behind the detector, worst of 30 samples | 1556 | | 2127 | ps | disturb |
+| wordline fall after SET, worst of 30 samples | 135 | | 277 | ps | disturb |
 
 ## 3 Use
 

@@ -165,19 +165,19 @@ The bitlines are crossed by the cells' q and qb tracks on their way to the pull-
 
 ## 8 The light column in the array
 
-Both drawn blocks now replace their schematics in every bench of signoff/logram.toml that places them, and the top level carries no estimated wire. A bench with fewer than 16 columns adds the columns it leaves out through circuits/wires.sp, whose figures per column are those of section 7.2 (wordlines 3.2 fF, RWL 2.6, PRE_N 6.3, SA_PRE_N 6.2, SET 2.9, WE 3.0, WE_N 3.1, LD_CMP 9.3, LD_RD 5.2): 16 columns in the decoder bench, 15 in the write bench and 14 in the disturb bench. Each figure below is from `signoff sim signoff/logram.toml BENCH --corner CORNER` on the light column, compared with the schematic figures of the CI run named in the README.
+Both drawn blocks now replace their schematics in every bench of signoff/logram.toml that places them, and the top level carries no estimated wire. A bench with fewer than 16 columns adds the columns it leaves out through circuits/wires.sp, whose figures per column are those of section 7.2 (wordlines 3.2 fF, RWL 2.6, PRE_N 6.3, SA_PRE_N 6.2, SET 2.9, WE 3.0, WE_N 3.1, LD_CMP 9.3, LD_RD 5.2): 16 columns in the decoder bench, 15 in the write bench and 14 in the disturb bench. The middle columns below compare the schematic figures of the CI run of 05c14bb with `signoff sim signoff/logram.toml BENCH --corner CORNER` on the light column, before the wordline driver's output PMOS went to 4.5 um (note 'Wordlines rise late at slow and hot with the drawn row wiring'); the last column is the CI run of b74bdf5 on a clean clone, after that change.
 
-| Figure | Schematic, typ | Extracted, typ |
-|---|---|---|
-| macro: wrong bits | 0 | 0 |
-| one-cell drop at SET, compute and read (mV) | 381, 393 | 379, 379 |
-| separation at SET, pulled and unpulled line, compute (mV) | 176, 242 | 184, 192 |
-| separation at SET, pulled and unpulled line, read (mV) | | 183, 197 |
-| lowest one-cell line after SET, compute (mV) | 420 | 488 |
-| write_far (ns) | 0.336 | 0.688 |
-| disturb: victim's high node, least of 30 samples (mV) | | 1050 |
-| disturb: wordline fall after SET, 30 samples (ps) | | 162 to 172 |
-| standby at fast (uA) | 1.395 | 1.390 |
-| lp_current (uA) | 3.87 | 6.18 |
+| Figure | Schematic, typ | Extracted, typ | Extracted, typ, CI run of b74bdf5 |
+|---|---|---|---|
+| macro: wrong bits | 0 | 0 | 0 |
+| one-cell drop at SET, compute and read (mV) | 381, 393 | 379, 379 | 396, 396 |
+| separation at SET, pulled and unpulled line, compute (mV) | 176, 242 | 184, 192 | 194, 197 |
+| separation at SET, pulled and unpulled line, read (mV) | | 183, 197 | 193, 202 |
+| lowest one-cell line after SET, compute (mV) | 420 | 488 | 465 |
+| write_far (ns) | 0.336 | 0.688 | 0.675 |
+| disturb: victim's high node, least of 30 samples (mV) | | 1050 | not run at typ |
+| disturb: wordline fall after SET, 30 samples (ps) | | 162 to 172 | not run at typ |
+| standby at fast (uA) | 1.395 | 1.390 | 1.400 |
+| lp_current (uA) | 3.87 | 6.18 | 6.23 |
 
 The unpulled line's separation falls by 50 mV and now sits near half the one-cell drop, as the reference's ratio of 0.50 gives; the schematic's larger figure has not been traced. The low-power current is the row that the drawn wiring breaks; the note 'Low-power current above the limit' gives its split and the attempts made on it.
