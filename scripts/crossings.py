@@ -13,7 +13,9 @@ import pathlib
 import re
 import subprocess
 import sys
-import tomllib
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+from gen_benches import drawn_cells  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CONFIG = "signoff/logram.toml"
@@ -41,8 +43,7 @@ ROW = re.compile(r"^row (\w+), (met|missed)[^:]*: ([-+0-9.eE]+)")
 
 def netlists():
     """What the configuration simulates: the drawn blocks' extraction where a cell has a layout."""
-    config = tomllib.loads((ROOT / CONFIG).read_text())
-    drawn = [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
+    drawn = sorted(drawn_cells())
     if not drawn:
         return "on the schematic"
     return "with " + " and ".join(drawn) + " taken from their extracted layout and the rest from the schematic"
