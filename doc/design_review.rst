@@ -7,7 +7,7 @@ Design review
 1 Findings of the first review
 ------------------------------
 
-The plan was reviewed before any design work by reading and arithmetic. The table below keeps each finding with its failing case, its severity, the fix, the test or run that covers it, and its result in the first whole-macro runs (``signoff sim`` on one bench at a time, and the CI run named in the README). Figures marked nominal come from runs without mismatch.
+The plan was reviewed before any design work by reading and arithmetic. The table below keeps each finding with its failing case, its severity, the fix, the test or run that covers it, and its result now. 'The CI run' below is the clean-clone run of commit b74bdf5 that the README names, with the extracted column and timing column in every bench that places them; other figures name their run. Figures marked nominal come from runs without mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -24,7 +24,7 @@ The plan was reviewed before any design work by reading and arithmetic. The tabl
      - serious
      - The timing bitline carries a bitline's junctions (one line_load and one precharge device). The planned extra load (1.6 C_BL) was left out, because the delay from the detector to SET already adds more than the planned drop.
      - macro bench (``drop_mv``, ``sep_low_mv``, ``sep_high_mv``), disturb bench (``drop_mv``, ``separation_mv``) at every corner
-     - The timing bitline now carries no dummy junctions (T1). In the CI run named in the README the macro bench's drop is 346 to 404 mV (compute) and 363 to 421 mV (read) over the five corners, inside the 290 to 450 mV budget.
+     - The timing bitline now carries no dummy junctions (T1). In the CI run the macro bench's nominal drop is 354 to 429 mV (compute) and 357 to 428 mV (read) over the five corners, inside the 290 to 450 mV budget; with mismatch the disturb bench's drop reaches 471 mV at slow (listed as drop_at_set).
    * - R2
      - A reference path of twice the access length carries 0.55 to 0.72 of a cell's current.
      - serious
@@ -36,7 +36,7 @@ The plan was reviewed before any design work by reading and arithmetic. The tabl
      - serious
      - Separation of at least 6 combined sigma (about 120 mV); one-cell drop 240 to 450 mV.
      - disturb bench, 30 samples at four corners, prints ``separation_mv``
-     - At least 126 mV over 30 samples at each of slow, fast, sf and fs in the CI run named in the README (fast is the least).
+     - At least 148 mV over 30 samples at each of slow, fast, sf and fs in the CI run (fast is the least).
    * - R4
      - A shared reference takes two SET kicks and both AND and NOR can read 1 on a mixed pair.
      - serious
@@ -48,13 +48,13 @@ The plan was reviewed before any design work by reading and arithmetic. The tabl
      - serious
      - VSS shields between adjacent lines in the drawn column.
      - extracted column in the macro bench
-     - The drawn column has a VSS shield 0.8 um from each line on Metal4. One macro run at typ with the extracted blocks read 0 wrong bits and separations of 235 and 196 mV; the drawn column is not yet in the array benches (listed as layout).
+     - The drawn column has a VSS shield 1.0 um from each line on Metal4, and every array bench simulates it extracted. In the CI run the macro bench read 0 wrong bits at five corners, with nominal separations of 164 to 221 mV (pulled line) and 178 to 212 mV (unpulled line) in a compute.
    * - R6
      - Input registers and flop leakage put the sequencer over its power and standby budgets.
      - serious
      - Addresses and write data are held by the host and not registered; 8 flops and one clock gate.
      - lp_current and standby benches on the synthesised sequencer
-     - Met in the CI run named in the README: 3.87 uA and 1.395 uA (sections 3 and 4).
+     - Standby met in the CI run, 1.400 uA at fast. Low-power current missed there at 6.23 uA on the extracted blocks (3.87 uA on the schematic, where the sequencer took 0.91 pC against its 0.60 pC budget); listed, see V1.
    * - R7
      - A read after a compute overwrites NOR, and a compute overwrites RDATA.
      - serious
@@ -66,19 +66,19 @@ The plan was reviewed before any design work by reading and arithmetic. The tabl
      - serious
      - The STOP detector is a clocked inverter gated by RWL_EN.
      - standby bench, floating lines started at mid-rail, 50 us
-     - The detector draws no static current; the standby total is 1.395 uA at fast, met.
+     - The detector draws no static current; the standby total is 1.400 uA at fast in the CI run, met.
    * - R9
      - With an open replica path the wordlines stay up for a count and SET never fires.
      - serious
      - Backstop delay chain of four delay cells from RWL_EN; replica paths are stacks with tied gates.
      - disturb bench prints ``backstop_margin_ps`` at every corner and sample
-     - At least 793 ps behind the detector over 30 samples at each of four corners in the CI run named in the README, with the long-channel backstop (T5).
+     - At least 1,556 ps behind the detector over 30 samples at each of four corners in the CI run, with the long-channel backstop (T5).
    * - R10
      - Without KLU the benches take about 106 minutes of CI.
      - serious
      - KLU, preloaded cells and latches, a maximum step given to every long transient.
      - CI wall time and the CPU time of each bench
-     - The clean-clone CI run named in the README took 22.5 minutes on 8 cores and about 111 minutes of simulation, summed from its run folders: macro 52 (five corners), disturb 32 (120 samples), offset 11 (90 samples), low-power current 9.5, decoder 4.3, write 1.4, standby 0.9. The drawn core's configuration took 26 s.
+     - The CI run took 24.3 minutes (1,456 s) on 8 cores and about 119 minutes of simulation, summed over its ngspice runs from each deck's writing to its log's last write (each run one thread): macro 54 (five corners), disturb 38 (120 samples), low-power current 10.4, offset 9.3 (90 samples), decoder 4.7, write 1.1, standby 1.1. The drawn core's configuration took 37 s of checks.
    * - R11
      - The stretch computes counted in the function figure would let a stretch row fail binding rows.
      - serious
@@ -90,19 +90,19 @@ The plan was reviewed before any design work by reading and arithmetic. The tabl
      - serious
      - Locked with the layout.
      - lock check of every run
-     - The project holds signoff/logram_core.limits.toml; the lock check passes in both configurations.
+     - The project holds signoff/logram_core.limits.toml; ``signoff lock`` passes in the working tree. In a clean clone the lock check of both configurations is not applicable, because the locked files lie outside the clone.
    * - L1
      - The floor on the lowest bitline belongs to the victim of a mixed pair.
      - lesser
      - The disturb bench prints the victim's lowest high node.
      - disturb bench ``victim_min_mv``
-     - At least 967 mV over 30 samples at each of four corners in the CI run named in the README; no cell flipped.
+     - At least 934 mV over 30 samples at each of four corners in the CI run; no cell flipped.
    * - L2
      - The write budget equalled the specification's limit.
      - lesser
      - 1.5 ns at slow and sf on the schematic; WE rises only after PRE_N.
      - write bench, row ``write_far``
-     - 0.28 to 0.45 ns over the five corners.
+     - 0.56 to 0.96 ns over the five corners in the CI run, on the extracted column (0.28 to 0.45 ns on the schematic).
    * - L3
      - The precharge must restore 1.32 V at fast.
      - lesser
@@ -126,7 +126,7 @@ The second review worked four cases through the plan. Each is listed with what w
    * - 1
      - The backstop, started by WL_EN, ends a write wordline after about 0.7 ns, before the far cell is written.
      - The backstop starts from RWL_EN, which stays low in writes, so STOP can't be set during a write. The write bench contains the timing column and its STOP.
-     - write bench prints ``stop_sets`` (row ``write_stop_clear``) and ``delay_ns``: 0 and 0.33 ns at typ.
+     - write bench prints ``stop_sets`` (row ``write_stop_clear``) and ``delay_ns``: 0 and 0.67 ns at typ in the CI run, on the extracted column.
    * - 2
      - A decoder fault such as swapped B address bits passes every bench that addresses rows 14 and 15 only.
      - A transistor bench of the row decoder alone steps all 16 addresses on each port with CMP low and high and compares all 16 wordlines and RWL.
@@ -169,7 +169,7 @@ The following budgets of the plan were missed in the first whole-macro runs.
 4 Findings of the third review
 ------------------------------
 
-The first whole-macro landing was read and run on a clean clone, and its low-power and standby decks were split by block group. The findings below were taken in order. Figures are from ``signoff sim`` runs of one bench at one corner on the schematic with estimated wire loads, unless the cover names the CI run.
+The first whole-macro landing was read and run on a clean clone, and its low-power and standby decks were split by block group. The findings below were taken in order. Figures are from ``signoff sim`` runs of one bench at one corner on the schematic with estimated wire loads, unless the result names the CI run of section 1 or another run.
 
 .. list-table::
    :header-rows: 1
@@ -186,43 +186,43 @@ The first whole-macro landing was read and run on a clean clone, and its low-pow
      - serious
      - The timing bitline carries no dummy junctions and RWL no dummy gates, so the replica crosses 200 ps earlier (note 'One-cell drop at SET above its budget').
      - macro bench prints the drop for a compute and a read; disturb bench at five corners and the crossings
-     - Macro at typ: 381 mV (compute), 393 mV (read). Disturb: 333 to 405 mV over the five corners, 312 to 380 mV at the crossings.
+     - Schematic, macro at typ: 381 mV (compute), 393 mV (read). Extracted, CI run: macro 354 to 429 mV (compute) and 357 to 428 mV (read) at five corners; disturb 341 to 471 mV over 30 samples at four corners; the crossings table (commit 6b7f04e) 333 to 405 mV.
    * - T2
      - SET's kickback pulls every line 400 to 580 mV further, below ground, and the amplifiers' precharge pays it back.
      - serious
      - Input pair 2.0/0.35 um in place of 4.0/0.35 um, smaller internal precharge devices.
      - offset row at three corners; macro bench ``bl_min_mv``
-     - Kickback 214 to 222 mV at typ. Offset sigma 7.8 to 11.4 mV. Lowest one-cell line 420 mV at typ, none below ground.
+     - Schematic: kickback 214 to 222 mV at typ, lowest one-cell line 420 mV at typ. Extracted: kickback 271 mV on an unpulled line at typ (note 'Low-power current above the limit'); lowest one-cell line 382 (slow) to 573 mV (fast) in the CI run's macro bench and at least 316 mV in its disturb samples, none below ground. Offset sigma 7.8 to 11.4 mV.
    * - T3
      - STOP drives 5.6 um of gate in each of 17 drivers, 0.32 pC an operation.
      - serious
      - STOP acts on a small NOR at the driver's input (2.7 um a row), behind which two inverters drive the wordline; local STOP inverters are sg13g2_inv_2.
      - lp_current; disturb bench's victim margin
-     - Decoder group 0.86 pC (1.02 before). Victim's high node at least 1,020 mV at five corners.
+     - Schematic: decoder group 0.86 pC (1.02 before). Victim's high node at least 934 mV over 30 samples at four corners in the CI run.
    * - T4
      - The sequencer takes 1.03 pC an operation.
      - serious
      - The one-hot operation flip-flops became a two-bit code held between operations (7 flip-flops).
      - lp_current
-     - 0.91 pC against the 0.60 pC budget; open (section 5, V1).
+     - 0.91 pC on the schematic against the 0.60 pC budget; open (section 5, V1).
    * - T5
      - The backstop's four delay cells toggle every operation, 0.16 pC.
      - lesser
      - Three minimum-width inverters at the access length, about 31 fC an operation.
      - disturb bench ``backstop_margin_ps``
-     - 811 to 870 ps behind the detector over the five corners, 650 ps at ff, 1.32 V, 0 C.
+     - At least 1,556 ps behind the detector over 30 samples at four corners in the CI run; 1,284 ps at ff, 1.32 V, 0 C in the crossings table (commit 6b7f04e).
    * - T6
      - Standby at fast is set by the access devices, the decoder, the latches and the sequencer: 1.80 uA.
      - serious
      - Longer PMOS devices wherever a device only holds a level (latches, precharge, output stages), lighter latches and drivers, no dummy loads on TBL.
      - standby row at fast
-     - 1.395 uA, met.
+     - 1.400 uA in the CI run, met.
    * - T7
      - A kind analog configuration fails for any listed block without a layout.
      - serious
      - signoff/logram_core.toml lists only the column and the timing column, each with its own leaf files; the write bench includes the wordline driver, precharge and write driver.
      - ``signoff run signoff/logram_core.toml`` in CI
-     - Signed off in the CI run named in the README.
+     - Signed off in the CI run (SIGNOFF PASS).
    * - T8
      - A held OP repeats the operation, which the README did not say.
      - lesser
@@ -234,13 +234,13 @@ The first whole-macro landing was read and run on a clean clone, and its low-pow
      - serious
      - Drop budgeted at 290 to 450 mV at every corner, reads included; wordlines fall within 0.15 ns of SET.
      - macro and disturb benches
-     - Drop in its band everywhere it was run. Wordline fall after SET is 123 to 224 ps, above 0.15 ns (V4).
+     - Nominal drop in its band at five corners in the CI run (354 to 429 mV); with mismatch the slow samples reach 471 mV (drop_at_set, listed). Wordline fall after SET 135 to 277 ps in the CI run, above 0.15 ns (V4, listed).
    * - T10
      - The decoder's budget was below its own wordlines, and moving STOP onto WLG adds 0.16 ns of fall.
      - serious
      - Budget 0.60 pC; STOP stays local and the fall got faster.
      - lp_current; disturb victim margin
-     - 0.86 pC; open with T4.
+     - 0.86 pC on the schematic; open with T4.
    * - T11
      - The amplifier budget left nothing for the internal precharge.
      - serious
@@ -252,13 +252,13 @@ The first whole-macro landing was read and run on a clean clone, and its low-pow
      - serious
      - Cells budgeted at 550 nA; the other groups cut.
      - standby row at fast
-     - Met, 1.395 uA.
+     - Met, 1.400 uA in the CI run.
    * - T13
      - The sequencer's function needs at least 0.48 pC.
      - serious
      - Budget 0.60 pC; the stretch row needs a change of architecture.
      - lp_current
-     - 0.91 pC; the stretch row is recorded in the note 'Low-power current above the limit'.
+     - 0.91 pC on the schematic; the stretch row is missed at 6.23 uA in the CI run and recorded in the note 'Low-power current above the limit'.
    * - T-L
      - Generated decks did not say so; the synthesis script named the kit's path; MODE's source had two points at 0; two detector pairs on one amplifier; 12 RWL dummy gates.
      - lesser
@@ -286,7 +286,7 @@ The changes made for the third review's findings alter the timing column, the am
      - serious
      - A second cut of the sequencer and the decoder; the drawn periphery's wiring kept out of the array until it is compact.
      - lp_current at typ on the schematic; the same bench with the extracted blocks
-     - Schematic: 3.87 uA before the second cut. Extracted blocks: 8.72 uA on the first drawn column (note 'Line capacitance of the first drawn column', section 6), 6.18 uA on the light column and 6.23 uA in the CI run named in the README, after the wordline driver's wider output PMOS. Missed and listed; the three attempts are in the note 'Low-power current above the limit'.
+     - Schematic: 3.87 uA before the second cut. Extracted blocks: 8.72 uA on the first drawn column (note 'Line capacitance of the first drawn column', section 6), 6.18 uA on the light column and 6.23 uA in the CI run, after the wordline driver's wider output PMOS. Missed and listed; the three attempts are in the note 'Low-power current above the limit'.
    * - V2
      - With every other group on budget the standby total is 1,514 nA, and the new wordline driver adds two unstacked off devices per row.
      - serious
@@ -298,19 +298,19 @@ The changes made for the third review's findings alter the timing column, the am
      - lesser
      - TBL drawn over the same span as the bitlines, with the same shields.
      - macro bench with the extracted blocks
-     - Five corners with the extracted blocks in the CI run named in the README: one-cell drop at SET 354 (fast) to 429 mV (slow) in a compute and 357 to 428 mV in a read, inside the 290 to 450 mV band, and 0 wrong bits at every corner.
+     - Five corners with the extracted blocks in the CI run: one-cell drop at SET 354 (fast) to 429 mV (slow) in a compute and 357 to 428 mV in a read, inside the 290 to 450 mV band, and 0 wrong bits at every corner.
    * - V4
      - The wordlines fall 123 to 224 ps after SET, above the 150 ps budget.
      - lesser
      - A faster end of the wordline for the second cut of the decoder.
      - disturb bench at slow and fs, with the fall of each stage measured in a copy
-     - Open: the disturb bench, with the decoder's whole STOP_N load and the extracted blocks, gives a worst ``wl_fall_ps`` of 135 (fast) to 277 ps (slow) in the CI run named in the README (115 to 238 ps on the schematic). Output stages of 6 to 8 um gave 146 to 164 ps in the lighter bench for about 0.05 pC an operation and a slower rise, so the sizes stay; listed as wordline_fall.
+     - Open: the disturb bench, with the decoder's whole STOP_N load and the extracted blocks, gives a worst ``wl_fall_ps`` of 135 (fast) to 277 ps (slow) in the CI run (115 to 238 ps on the schematic). Output stages of 6 to 8 um gave 146 to 164 ps in the lighter bench for about 0.05 pC an operation and a slower rise, so the sizes stay; listed as wordline_fall.
    * - V5
      - The offset at fast (11.4 mV) leaves less than the plan's 6-sigma floor at a 290 mV drop.
      - lesser
      - The floor is judged on the measured separation, not the 0.42 ratio.
      - disturb bench with 30 samples at fast
-     - Least separation 148 mV over 30 samples at fast on the extracted blocks in the CI run named in the README, against 68 mV for six of that corner's 11.4 mV offset sigma. The crossings table (extracted blocks, commit 6b7f04e) gives at least 144 mV without mismatch.
+     - Least separation 148 mV over 30 samples at fast on the extracted blocks in the CI run, against 68 mV for six of that corner's 11.4 mV offset sigma. The crossings table (extracted blocks, commit 6b7f04e) gives at least 144 mV without mismatch.
    * - V6
      - The low-power bench runs computes only, which is the best case for the held operation code.
      - lesser
@@ -322,4 +322,4 @@ The changes made for the third review's findings alter the timing column, the am
      - lesser
      - None yet.
      - the macro bench at slow and sf (function, every corner), the sequencer's self-checking bench
-     - Function rows met at five corners in the CI run named in the README; the other points are not run yet.
+     - Function rows met at five corners in the CI run; the other points are not run yet.

@@ -40,4 +40,4 @@ Not fixed. Sizing costs about 0.05 pC an operation for 30 ps at slow and cannot 
 
 The disturb bench first loaded STOP_N with two of the decoder's five local STOP inverters, which made the fall look 35 to 50 ps earlier than in the macro. It now carries all five, each with its four drivers, and prints the fall after SET as ``wl_fall_ps``: 157 ps at typ, 238 ps at slow, 115 ps at fast, 196 ps at sf and 136 ps at fs, without mismatch (`signoff sim signoff/logram.toml disturb --corner CORNER --samples 0`). With that load the victim's high node is at least 996 mV at slow and the lowest one-cell line 294 mV.
 
-With the extracted column and timing column in the disturb bench and the wordline driver's output PMOS at 4.5 um, the CI run of b74bdf5 on a clean clone gave a worst ``wl_fall_ps`` over 30 samples of 135 ps at fast, 156 ps at fs, 231 ps at sf and 277 ps at slow. That is 39 ps later at slow than the schematic figure above. The run does not split the change between the drawn wiring of STOP and the rows and the wider output PMOS, whose gate its stage now drives; no copy was run to separate them. The victim's high node stayed at least 935 mV and no cell flipped.
+With the extracted column and timing column in the disturb bench and the wordline driver's output PMOS at 4.5 um, the CI run of b74bdf5 on a clean clone gave a worst ``wl_fall_ps`` over 30 samples of 135 ps at fast, 156 ps at fs, 231 ps at sf and 277 ps at slow. That is 39 ps later at slow than the schematic figure above. The run does not split the change between the drawn wiring of STOP and the rows and the wider output PMOS, whose gate its stage now drives; no copy was run to separate them. The victim's high node stayed at least 934 mV and no cell flipped.
