@@ -36,7 +36,7 @@ XTIM  0 0 pre_n tbl stop stop_n set_n vdd 0 timing
 
 .control
 save v(vdd) v(pre_n) v(bl) v(blb) v(ref_and) v(ref_nor) v(tbl)
-tran 5p 3000p
+tran 5p 4000p
 meas tran vsup find v(vdd) at=100p
 let half = vsup/2
 let upper = vsup - 0.02

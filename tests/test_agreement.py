@@ -1,0 +1,221 @@
+#------------------------------------------------------------------------------
+# test_agreement.py  tests of the agreement bench's measurements
+#------------------------------------------------------------------------------
+
+import importlib.util
+import math
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+spec = importlib.util.spec_from_file_location("agreement", ROOT / "scripts" / "agreement.py")
+agreement = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(agreement)
+
+COMPUTE = agreement.deck_names("compute")
+
+
+#------------------------------------------------------------------------------
+# Figures from a log
+#------------------------------------------------------------------------------
+
+def test_figures_read_from_the_compute_log():
+    figures = agreement.read_figures((CASES / "agreement_compute.txt").read_text(), COMPUTE)
+    assert figures["bl1_v"] == 0.789598
+    assert figures["set_s"] == pytest.approx(1.60826e-9)
+    assert len(figures) == len(COMPUTE)
+
+
+def test_measure_lines_of_ngspice_are_not_taken_as_figures():
+    figures = agreement.read_figures((CASES / "agreement_compute.txt").read_text(), COMPUTE)
+    assert "bl0" not in figures and "t_set" not in figures
+
+
+def test_garbled_figure_fails():
+    with pytest.raises(agreement.MeasurementError, match="ra2_v"):
+        agreement.read_figures((CASES / "agreement_compute_garbled.txt").read_text(), COMPUTE)
+
+
+def test_missing_figure_fails():
+    with pytest.raises(agreement.MeasurementError, match="rn3_v"):
+        agreement.read_figures((CASES / "agreement_compute_missing.txt").read_text(), COMPUTE)
+
+
+def test_figure_printed_twice_fails():
+    with pytest.raises(agreement.MeasurementError, match="twice"):
+        agreement.read_figures("set_s = 1e-9\nset_s = 2e-9\n", {"set_s"})
+
+
+def test_non_finite_figure_fails():
+    with pytest.raises(agreement.MeasurementError):
+        agreement.read_figures("set_s = nan\n", {"set_s"})
+
+
+def test_failed_measure_in_the_log_fails():
+    with pytest.raises(agreement.MeasurementError):
+        agreement.check_log((CASES / "agreement_failed_measure.txt").read_text())
+
+
+def test_clean_log_passes():
+    agreement.check_log((CASES / "agreement_compute.txt").read_text())
+
+
+#------------------------------------------------------------------------------
+# Separations and error
+#------------------------------------------------------------------------------
+
+def test_separations_of_the_compute_log():
+    figures = agreement.read_figures((CASES / "agreement_compute.txt").read_text(), COMPUTE)
+    one, unpulled = agreement.separations(figures)
+    # one-cell lines: column 1 BLB (993.655 - 799.127), least of four
+    assert one == pytest.approx(194.528, abs=1e-3)
+    # unpulled lines: column 0 BL (1210.77 - 1008.63), least of two
+    assert unpulled == pytest.approx(202.14, abs=1e-3)
+
+
+def voltages(one_line, other_line):
+    """Columns 1 and 2 pull one cell on each line; the rest sit at 1.2 V."""
+    values = {f"{net}{column}_v": 1.2 for net in ("bl", "blb", "ra", "rn") for column in range(4)}
+    for column in range(4):
+        values[f"ra{column}_v"] = values[f"rn{column}_v"] = 1.0
+    values["bl1_v"], values["bl2_v"] = one_line, other_line
+    values["blb1_v"] = values["blb2_v"] = 0.7
+    values["bl3_v"] = values["blb0_v"] = 0.4
+    return values
+
+
+def test_least_one_cell_separation_in_both_orders():
+    assert agreement.separations(voltages(0.85, 0.80))[0] == pytest.approx(150.0)
+    assert agreement.separations(voltages(0.80, 0.85))[0] == pytest.approx(150.0)
+
+
+def test_least_unpulled_separation_in_both_orders():
+    first = voltages(0.8, 0.8)
+    first["bl0_v"], first["blb3_v"] = 1.15, 1.25
+    second = voltages(0.8, 0.8)
+    second["bl0_v"], second["blb3_v"] = 1.25, 1.15
+    assert agreement.separations(first)[1] == pytest.approx(150.0)
+    assert agreement.separations(second)[1] == pytest.approx(150.0)
+
+
+def test_separation_sign_is_reference_minus_one_cell_line():
+    one, unpulled = agreement.separations(voltages(0.8, 0.8))
+    assert one == pytest.approx(200.0) and unpulled == pytest.approx(200.0)
+
+
+def test_missing_voltage_fails():
+    values = voltages(0.8, 0.8)
+    del values["rn2_v"]
+    with pytest.raises(agreement.MeasurementError):
+        agreement.separations(values)
+
+
+def test_pattern_without_one_cell_line_fails():
+    with pytest.raises(agreement.MeasurementError):
+        agreement.separations(voltages(0.8, 0.8), pairs=[(1, 1), (1, 1), (0, 0), (0, 0)])
+
+
+def test_error_is_the_worst_relative_error_in_both_orders():
+    transistors = {"one": 200.0, "unpulled": 100.0}
+    assert agreement.error_pct({"one": 210.0, "unpulled": 80.0}, transistors) == pytest.approx(20.0)
+    assert agreement.error_pct({"one": 160.0, "unpulled": 105.0}, transistors) == pytest.approx(20.0)
+
+
+def test_error_against_a_negative_separation_fails():
+    with pytest.raises(agreement.MeasurementError):
+        agreement.error_pct({"one": 10.0, "unpulled": 10.0}, {"one": -5.0, "unpulled": 100.0})
+
+
+#------------------------------------------------------------------------------
+# Line equations and block figures
+#------------------------------------------------------------------------------
+
+def test_power_fit_recovers_current_and_exponent():
+    levels = [1.2 - 0.1 * level for level in range(7)]
+    currents = [30e-6 * (level / 1.2) ** 0.2 for level in levels]
+    current, exponent = agreement.fit_power(levels, currents, 1.2)
+    assert current == pytest.approx(30e-6)
+    assert exponent == pytest.approx(0.2)
+
+
+def test_power_fit_of_a_rising_current_has_negative_exponent():
+    levels = [1.2, 1.0, 0.8]
+    _, exponent = agreement.fit_power(levels, [1.0, 1.1, 1.2], 1.2)
+    assert exponent < 0
+
+
+def test_power_fit_rejects_a_sign_error():
+    with pytest.raises(agreement.MeasurementError):
+        agreement.fit_power([1.2, 1.1], [-30e-6, -29e-6], 1.2)
+
+
+def test_linear_fall_time():
+    assert agreement.time_to_reach(1.2, 0.7, 1e-3, 0.0, 1.2) == pytest.approx(500.0)
+
+
+def test_exponential_fall_time():
+    assert agreement.time_to_reach(1.2, 0.6, 1e-3, 1.0, 1.2) == pytest.approx(1200 * math.log(2))
+
+
+def test_fall_time_agrees_with_its_integral():
+    # dV/dt = -k (V/VDD)^0.3 stepped in 0.01 ps
+    vdd, slew, exponent, volts, time = 1.2, 2e-3, 0.3, 1.2, 0.0
+    while volts > 0.5:
+        volts -= 0.01 * slew * (volts / vdd) ** exponent
+        time += 0.01
+    assert agreement.time_to_reach(vdd, 0.5, slew, exponent, vdd) == pytest.approx(time, rel=1e-3)
+
+
+def test_capacitance_from_fall_time():
+    assert agreement.capacitance_ff(20e-6, 1e-10, 8.5e-10, 0.5) == pytest.approx(30.0)
+
+
+def test_capacitance_with_swapped_edges_fails():
+    with pytest.raises(agreement.MeasurementError):
+        agreement.capacitance_ff(20e-6, 8.5e-10, 1e-10, 0.5)
+
+
+def test_restore_constant():
+    # 0.6 V short of 1.2 V, back within 12 mV after 1 ns: ln(50) time constants
+    assert agreement.restore_constant_ps(1e-9, 2e-9, 0.6, 1.2) == pytest.approx(1000 / math.log(50))
+
+
+def test_restore_not_seen_fails():
+    with pytest.raises(agreement.MeasurementError):
+        agreement.restore_constant_ps(2e-9, 1e-9, 0.6, 1.2)
+
+
+#------------------------------------------------------------------------------
+# The model's parameter file
+#------------------------------------------------------------------------------
+
+def run_model(tmp_path, parameter_file):
+    sources = [ROOT / line.strip() for line in (ROOT / "model" / "files.f").read_text().splitlines() if line.strip()]
+    binary = tmp_path / "model"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), "-s", "agreement_tb", *map(str, sources),
+                    str(ROOT / "rtl" / "sequencer.sv"), str(agreement.TESTBENCH)], check=True)
+    return subprocess.run(["vvp", "-n", str(binary), f"+parameters={parameter_file}"],
+                          capture_output=True, text=True)
+
+
+def test_model_runs_on_a_full_parameter_file(tmp_path):
+    result = run_model(tmp_path, CASES / "model_parameters_good.txt")
+    figures = agreement.read_figures(result.stdout, {"separation_one_mv", "separation_unpulled_mv", "model_errors"})
+    assert result.returncode == 0
+    assert figures["model_errors"] == 0
+    assert 50 < figures["separation_one_mv"] < 400
+
+
+@pytest.mark.parametrize("case", ["missing", "unknown", "garbled"])
+def test_model_stops_on_a_bad_parameter_file(tmp_path, case):
+    result = run_model(tmp_path, CASES / f"model_parameters_{case}.txt")
+    assert result.returncode != 0
+    assert "end of sequence" not in result.stdout
+
+
+def test_model_stops_on_an_unreadable_parameter_file(tmp_path):
+    result = run_model(tmp_path, tmp_path / "absent.txt")
+    assert result.returncode != 0
