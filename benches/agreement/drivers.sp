@@ -3,12 +3,12 @@
 *------------------------------------------------------------------------------
 * Element lines pasted into the timing and compute decks, so that both see
 * the same drivers. Precharge ends and the wordlines start at 0.5 ns, as at
-* a fast-mode count edge; the enables are held to 3.5 ns for the backstop.
+* a fast-mode count edge; the enables are held to 4.5 ns for the backstop.
 
 * bench supply and sources through 100 ohm into kit buffers
 VDDB     vddb   0  {vdd}
 VS_pre   s_pre  0  pwl(0 0 500p 0 550p {vdd})
-VS_wl    s_wl   0  pwl(0 0 500p 0 550p {vdd} 3500p {vdd} 3550p 0)
+VS_wl    s_wl   0  pwl(0 0 500p 0 550p {vdd} 4500p {vdd} 4550p 0)
 RS_pre   s_pre  g_pre  100
 RS_wl    s_wl   g_wl   100
 XB_pre   q_pre  g_pre  vddb  0  sg13g2_buf_1

@@ -91,7 +91,7 @@ XTS   0  vdd  vdd  tbl_s  stop_s  stop_s_n  set_s_n  vdd  0  timing
 
 .control
 save v(vdd) v(q_wl) v(q_rwl) v(wl14) v(rwl) v(tbl) v(set) v(stop) v(xtim.bk) v(tbl_s) v(xts.xrc_det)
-tran 2p 3600p
+tran 2p 4600p
 meas tran vsup find v(vdd) at=100p
 let half = vsup/2
 
