@@ -105,7 +105,7 @@ module logram_model (
 
   always_comb
     for (int row = 0; row < 16; row++)
-      row_request[row] = wl_en & ~stop & ((addr_a == row) | (cmp & (addr_b == row)));
+      row_request[row] = wl_en & ~stop & ((addr_a == 4'(row)) | (cmp & (addr_b == 4'(row))));
 
   assign rwl_request = rwl_en & ~stop;
 

@@ -47,35 +47,36 @@ module model_parameters (
   //----------------------------------------------------------------------------
 
   initial begin
-    names[0]  = "vdd_v";                 values[0]  = 1.20;      // typical corner
-    names[1]  = "cell_current_ua";       values[1]  = 32.5;      // sizing read table at typ
-    names[2]  = "cell_exponent";         values[2]  = 0.0;
-    names[3]  = "reference_ratio";       values[3]  = 0.5019;    // ratio bench at typ, CI run of b74bdf5
-    names[4]  = "reference_exponent";    values[4]  = 0.0;
-    names[5]  = "replica_current_ua";    values[5]  = 32.5;      // sizing read table at typ
-    names[6]  = "replica_exponent";      values[6]  = 0.0;
-    names[7]  = "bl_cap_ff";             values[7]  = 30.0;
-    names[8]  = "blb_cap_ff";            values[8]  = 30.0;
-    names[9]  = "reference_cap_ff";      values[9]  = 30.0;
-    names[10] = "timing_cap_ff";         values[10] = 48.0;
-    names[11] = "precharge_ps";          values[11] = 250.0;
-    names[12] = "detector_threshold_v";  values[12] = 0.78;
-    names[13] = "set_delay_ps";          values[13] = 100.0;
-    names[14] = "stop_delay_ps";         values[14] = 100.0;
-    names[15] = "wordline_fall_ps";      values[15] = 250.0;
-    names[16] = "wordline_rise_ps";      values[16] = 150.0;
-    names[17] = "replica_rise_ps";       values[17] = 150.0;
-    names[18] = "backstop_ps";           values[18] = 1800.0;
-    names[19] = "write_ps";              values[19] = 674.6;     // write bench at typ, CI run of b74bdf5
-    names[20] = "sense_sigma_mv";        values[20] = 9.306;     // offset bench at typ, CI run of b74bdf5
-    names[21] = "sense_seed";            values[21] = 1.0;
-    names[22] = "resolve_ps";            values[22] = 200.0;
-    names[23] = "read_fast_pc";          values[23] = 5.0;
-    names[24] = "write_fast_pc";         values[24] = 5.0;
-    names[25] = "compute_fast_pc";       values[25] = 5.0;
-    names[26] = "read_low_power_pc";     values[26] = 5.0;
-    names[27] = "write_low_power_pc";    values[27] = 5.0;
-    names[28] = "compute_low_power_pc";  values[28] = 5.0;
+    // Measured by the agreement bench at typ unless noted
+    names[0]  = "vdd_v";                values[0]  = 1.2;
+    names[1]  = "cell_current_ua";      values[1]  = 32.8509;
+    names[2]  = "cell_exponent";        values[2]  = 0.142877;
+    names[3]  = "reference_ratio";      values[3]  = 0.49889;
+    names[4]  = "reference_exponent";   values[4]  = 0.139388;
+    names[5]  = "replica_current_ua";   values[5]  = 32.5427;
+    names[6]  = "replica_exponent";     values[6]  = 0.133904;
+    names[7]  = "bl_cap_ff";            values[7]  = 30.5072;
+    names[8]  = "blb_cap_ff";           values[8]  = 30.9259;
+    names[9]  = "reference_cap_ff";     values[9]  = 31.952;
+    names[10] = "timing_cap_ff";        values[10] = 28.5526;
+    names[11] = "precharge_ps";         values[11] = 234.757;
+    names[12] = "detector_threshold_v"; values[12] = 0.48504;
+    names[13] = "set_delay_ps";         values[13] = 280.67;
+    names[14] = "stop_delay_ps";        values[14] = 354.57;
+    names[15] = "wordline_fall_ps";     values[15] = 450.59;
+    names[16] = "wordline_rise_ps";     values[16] = 586.745;
+    names[17] = "replica_rise_ps";      values[17] = 558.835;
+    names[18] = "backstop_ps";          values[18] = 2582.03;
+    names[19] = "write_ps";             values[19] = 484.98;
+    names[20] = "sense_sigma_mv";       values[20] = 9.306;             // offset bench at typ, CI run of b74bdf5
+    names[21] = "sense_seed";           values[21] = 1.0;
+    names[22] = "resolve_ps";           values[22] = 200.0;             // SET to output latch, within the plan's 1 ns
+    names[23] = "read_fast_pc";         values[23] = 2.90082;
+    names[24] = "write_fast_pc";        values[24] = 1.54416;
+    names[25] = "compute_fast_pc";      values[25] = 3.65928;
+    names[26] = "read_low_power_pc";    values[26] = 2.90082;           // fast-mode figure repeated
+    names[27] = "write_low_power_pc";   values[27] = 1.54416;           // fast-mode figure repeated
+    names[28] = "compute_low_power_pc"; values[28] = 3.65928;           // fast-mode figure repeated
 
     load();
     publish();
