@@ -93,7 +93,7 @@ XWS  0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl14 wl15 rwl pre_n pre_n set 0 vdd ld_cmp 0 0
 
 .control
 save v(vdd) v(set) v(bl0) v(blb0) v(ra0) v(rn0) v(bl1) v(blb1) v(ra1) v(rn1) v(bl2) v(blb2) v(ra2) v(rn2) v(bl3) v(blb3) v(ra3) v(rn3)
-tran 5p 2000p
+tran 5p 2800p
 meas tran vsup find v(vdd) at=100p
 let half = vsup/2
 
