@@ -107,7 +107,9 @@ module logram_model (
     for (int row = 0; row < 16; row++)
       row_request[row] = wl_en & ~stop & ((addr_a == 4'(row)) | (cmp & (addr_b == 4'(row))));
 
-  assign rwl_request = rwl_en & ~stop;
+  // RWL is selected by SENSE and started by WL_EN, as in the decoder, so it
+  // rises with the data rows. RWL_EN only gates the detector and backstop.
+  assign rwl_request = wl_en & sense & ~stop;
 
   initial begin
     wordline = 16'h0000;

@@ -18,8 +18,8 @@ TESTBENCH = DECKS / "agreement_tb.sv"
 LEVELS = 7                 # line steps of the currents deck, 100 mV apart
 LEVEL_STEP_V = 0.1
 LINE_TEST_A = 20e-6        # current drawn from each line in the lines deck
-LINE_SWING_V = 0.5
-TIMING_LOW = 0.4           # TBL's lower level in the lines deck, share of VDD
+LINE_WINDOW_S = 800e-12    # between the two samples of a line's fall
+TIMING_WINDOW_S = 1100e-12
 COLUMNS = 16
 
 # Column pairs held in the compute deck, rows 14 and 15
@@ -104,10 +104,11 @@ def time_to_reach(start_v, target_v, slew_v_ps, exponent, vdd):
     return (u ** (1 - exponent) - target ** (1 - exponent)) / ((1 - exponent) * rate)
 
 
-def capacitance_ff(current_a, upper_s, lower_s, swing_v):
-    if lower_s <= upper_s or swing_v <= 0:
-        raise MeasurementError("line did not fall through its swing")
-    return 1e15 * current_a * (lower_s - upper_s) / swing_v
+def capacitance_ff(current_a, window_s, first_v, second_v):
+    """Charge drawn over the fall between two samples of the line."""
+    if second_v >= first_v or window_s <= 0:
+        raise MeasurementError("line did not fall between its samples")
+    return 1e15 * current_a * window_s / (first_v - second_v)
 
 
 def restore_constant_ps(precharge_s, restored_s, low_v, vdd):
@@ -175,22 +176,22 @@ def parameters(currents, lines, timing, charge):
     reference_a, reference_exponent = path("reference")
     replica_a, replica_exponent = path("timing", 0.25)
 
-    def line_cap(name, swing):
-        return capacitance_ff(LINE_TEST_A, lines[f"{name}_upper_s"], lines[f"{name}_lower_s"], swing)
+    def line_cap(name, window_s=LINE_WINDOW_S):
+        return capacitance_ff(LINE_TEST_A, window_s, lines[f"{name}_first_v"], lines[f"{name}_second_v"])
 
-    timing_swing = vdd - 0.02 - TIMING_LOW * vdd
-    bl_cap = line_cap("bl", LINE_SWING_V)
-    blb_cap = line_cap("blb", LINE_SWING_V)
-    reference_cap = 0.5 * (line_cap("ref_and", LINE_SWING_V) + line_cap("ref_nor", LINE_SWING_V))
-    timing_cap = line_cap("tbl", timing_swing)
+    bl_cap = line_cap("bl")
+    blb_cap = line_cap("blb")
+    reference_cap = 0.5 * (line_cap("ref_and") + line_cap("ref_nor"))
+    timing_cap = line_cap("tbl", TIMING_WINDOW_S)
     precharge = max(restore_constant_ps(lines["precharge_s"], lines[f"{name}_restored_s"],
                                         lines[f"{name}_low_v"], vdd)
                     for name in ("bl", "blb", "ref_and", "ref_nor", "tbl"))
 
-    # The wordlines' own edge delays the cells' current well past their 50%
+    # The wordlines' own edge delays the paths' current well past their 50%
     # point. The lag is taken where the replica's crossing is known, as the
     # crossing less the time the measured paths need, and applied to every
-    # wordline, since RWL and the data rows have the same drivers.
+    # wordline, since RWL and the data rows have the same drivers. Both are
+    # timed from WL_EN, which starts RWL as it does the data rows.
     threshold = timing["threshold_v"]
     replica_slew = 4 * 1e-3 * 1e6 * replica_a / timing_cap
     ideal_ps = time_to_reach(vdd, threshold, replica_slew, replica_exponent, vdd)
@@ -222,7 +223,7 @@ def parameters(currents, lines, timing, charge):
         "stop_delay_ps": 1e12 * (timing["stop_s"] - crossing),
         "wordline_fall_ps": 1e12 * (timing["wordline_fall_s"] - crossing),
         "wordline_rise_ps": 1e12 * (timing["wordline_s"] - timing["wl_en_s"]) + lag_ps,
-        "replica_rise_ps": 1e12 * (timing["replica_wordline_s"] - timing["rwl_en_s"]) + lag_ps,
+        "replica_rise_ps": 1e12 * (timing["replica_wordline_s"] - timing["wl_en_s"]) + lag_ps,
         "backstop_ps": 1e12 * (timing["backstop_s"] - timing["rwl_en_s"]),
         "write_ps": write_ps,
         "sense_sigma_mv": SENSE_SIGMA_MV,
@@ -265,7 +266,7 @@ def deck_names(name):
     elif name == "lines":
         names |= {"precharge_s"}
         names |= {f"{line}_{figure}" for line in ("bl", "blb", "ref_and", "ref_nor", "tbl")
-                  for figure in ("upper_s", "lower_s", "low_v", "restored_s")}
+                  for figure in ("first_v", "second_v", "low_v", "restored_s")}
     elif name == "timing":
         names |= {"threshold_v", "wl_en_s", "rwl_en_s", "wordline_s", "replica_wordline_s", "crossing_s",
                   "set_s", "stop_s", "wordline_fall_s", "backstop_s"}

@@ -169,13 +169,14 @@ def test_fall_time_agrees_with_its_integral():
     assert agreement.time_to_reach(vdd, 0.5, slew, exponent, vdd) == pytest.approx(time, rel=1e-3)
 
 
-def test_capacitance_from_fall_time():
-    assert agreement.capacitance_ff(20e-6, 1e-10, 8.5e-10, 0.5) == pytest.approx(30.0)
+def test_capacitance_from_fall():
+    # 20 uA for 800 ps is 16 fC, over a 0.5 V fall
+    assert agreement.capacitance_ff(20e-6, 8e-10, 1.15, 0.65) == pytest.approx(32.0)
 
 
-def test_capacitance_with_swapped_edges_fails():
+def test_capacitance_with_swapped_samples_fails():
     with pytest.raises(agreement.MeasurementError):
-        agreement.capacitance_ff(20e-6, 8.5e-10, 1e-10, 0.5)
+        agreement.capacitance_ff(20e-6, 8e-10, 0.65, 1.15)
 
 
 def test_restore_constant():
