@@ -35,6 +35,7 @@ module logram_model (
   real sense_sigma_mv, sense_seed, resolve_ps;
   real read_fast_pc, write_fast_pc, compute_fast_pc;
   real read_low_power_pc, write_low_power_pc, compute_low_power_pc;
+  real reference_rise_ps;
 
   model_parameters params (
     .vdd_v (vdd_v), .cell_current_ua (cell_current_ua), .cell_exponent (cell_exponent),
@@ -49,7 +50,7 @@ module logram_model (
     .sense_seed (sense_seed), .resolve_ps (resolve_ps),
     .read_fast_pc (read_fast_pc), .write_fast_pc (write_fast_pc), .compute_fast_pc (compute_fast_pc),
     .read_low_power_pc (read_low_power_pc), .write_low_power_pc (write_low_power_pc),
-    .compute_low_power_pc (compute_low_power_pc)
+    .compute_low_power_pc (compute_low_power_pc), .reference_rise_ps (reference_rise_ps)
   );
 
   //----------------------------------------------------------------------------
@@ -126,13 +127,23 @@ module logram_model (
         wordline[row] <= #(wordline_rise_ps) 1'b0;
   end
 
+  // RWL is taken twice, since the replica paths and the half paths start to
+  // draw current at different points of its edge.
+  logic reference_wordline;
+
+  initial reference_wordline = 1'b0;
+
   always @(rwl_request)
-    if (rwl_request !== 1'b0)
-      rwl <= #(replica_rise_ps) rwl_request;
-    else if (stop === 1'b1)
-      rwl <= #(stop_to_fall_ps) 1'b0;
-    else
-      rwl <= #(replica_rise_ps) 1'b0;
+    if (rwl_request !== 1'b0) begin
+      rwl                <= #(replica_rise_ps) rwl_request;
+      reference_wordline <= #(reference_rise_ps) rwl_request;
+    end else if (stop === 1'b1) begin
+      rwl                <= #(stop_to_fall_ps) 1'b0;
+      reference_wordline <= #(stop_to_fall_ps) 1'b0;
+    end else begin
+      rwl                <= #(replica_rise_ps) 1'b0;
+      reference_wordline <= #(reference_rise_ps) 1'b0;
+    end
 
   //----------------------------------------------------------------------------
   // Columns
@@ -146,7 +157,7 @@ module logram_model (
 
   for (genvar bit_index = 0; bit_index < 16; bit_index++) begin : columns
     column #(.INDEX(bit_index)) col (
-      .wordline (wordline), .rwl (rwl), .pre_n (pre_n), .sa_pre_n (sa_pre_n), .set (set),
+      .wordline (wordline), .rwl (reference_wordline), .pre_n (pre_n), .sa_pre_n (sa_pre_n), .set (set),
       .we (we), .d (wdata[bit_index]), .ld_cmp (ld_cmp), .ld_rd (ld_rd),
       .vdd (vdd_v), .cell_current_ua (cell_current_ua), .cell_exponent (cell_exponent),
       .reference_ratio (reference_ratio), .reference_exponent (reference_exponent),

@@ -33,10 +33,11 @@ module model_parameters (
   output real compute_fast_pc,
   output real read_low_power_pc,
   output real write_low_power_pc,
-  output real compute_low_power_pc
+  output real compute_low_power_pc,
+  output real reference_rise_ps
 );
 
-  localparam int COUNT = 29;
+  localparam int COUNT = 30;
 
   string names  [COUNT];
   real   values [COUNT];
@@ -77,6 +78,7 @@ module model_parameters (
     names[26] = "read_low_power_pc";    values[26] = 2.90082;           // fast-mode figure repeated
     names[27] = "write_low_power_pc";   values[27] = 1.54416;           // fast-mode figure repeated
     names[28] = "compute_low_power_pc"; values[28] = 3.65928;           // fast-mode figure repeated
+    names[29] = "reference_rise_ps";    values[29] = 587.808;
 
     load();
     publish();
@@ -175,6 +177,7 @@ module model_parameters (
     read_low_power_pc    = values[26];
     write_low_power_pc   = values[27];
     compute_low_power_pc = values[28];
+    reference_rise_ps    = values[29];
   endtask
 
 endmodule

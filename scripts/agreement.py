@@ -20,6 +20,8 @@ LEVEL_STEP_V = 0.1
 LINE_TEST_A = 20e-6        # current drawn from each line in the lines deck
 LINE_WINDOW_S = 800e-12    # between the two samples of a line's fall
 TIMING_WINDOW_S = 1100e-12
+BITLINE_DROP_V = 0.25      # falls timed in the read deck
+REFERENCE_DROP_V = 0.125
 COLUMNS = 16
 
 # Column pairs held in the compute deck, rows 14 and 15
@@ -165,7 +167,7 @@ def error_pct(model, transistors):
 # Parameters from the block decks
 #------------------------------------------------------------------------------
 
-def parameters(currents, lines, timing, charge):
+def parameters(currents, lines, timing, read, charge):
     vdd = currents["supply_v"]
     levels = [vdd - LEVEL_STEP_V * level for level in range(LEVELS)]
 
@@ -188,15 +190,26 @@ def parameters(currents, lines, timing, charge):
                     for name in ("bl", "blb", "ref_and", "ref_nor", "tbl"))
 
     # The wordlines' own edge delays the paths' current well past their 50%
-    # point. The lag is taken where the replica's crossing is known, as the
-    # crossing less the time the measured paths need, and applied to every
-    # wordline, since RWL and the data rows have the same drivers. Both are
-    # timed from WL_EN, which starts RWL as it does the data rows.
+    # point. The replica's start is its crossing less the time its measured
+    # current needs to bring TBL to the threshold, timed from WL_EN, which
+    # starts RWL as it does the data rows.
     threshold = timing["threshold_v"]
     replica_slew = 4 * 1e-3 * 1e6 * replica_a / timing_cap
     ideal_ps = time_to_reach(vdd, threshold, replica_slew, replica_exponent, vdd)
     lag_ps = 1e12 * (timing["crossing_s"] - timing["replica_wordline_s"]) - ideal_ps
     crossing = timing["crossing_s"]
+
+    # The cells and half paths start later on the same edge than the replica
+    # does. Each start is its line's fall in the read deck, less the time its
+    # own measured current needs for that fall.
+    def start_ps(line, current_a, exponent, cap_ff, drop_v):
+        slew = 1e-3 * 1e6 * current_a / cap_ff
+        return 1e12 * (read[f"{line}_s"] - read["wl_en_s"]) - time_to_reach(vdd, vdd - drop_v, slew, exponent, vdd)
+
+    wordline_rise_ps = 0.5 * (start_ps("bl", cell_a, cell_exponent, bl_cap, BITLINE_DROP_V)
+                              + start_ps("blb", cell_a, cell_exponent, blb_cap, BITLINE_DROP_V))
+    reference_rise_ps = 0.5 * (start_ps("ref_and", reference_a, reference_exponent, reference_cap, REFERENCE_DROP_V)
+                               + start_ps("ref_nor", reference_a, reference_exponent, reference_cap, REFERENCE_DROP_V))
 
     write_ps = 1e12 * (charge["write_cell_s"] - charge["write_wordline_s"])
     if write_ps <= 0:
@@ -222,7 +235,7 @@ def parameters(currents, lines, timing, charge):
         "set_delay_ps": 1e12 * (timing["set_s"] - crossing),
         "stop_delay_ps": 1e12 * (timing["stop_s"] - crossing),
         "wordline_fall_ps": 1e12 * (timing["wordline_fall_s"] - crossing),
-        "wordline_rise_ps": 1e12 * (timing["wordline_s"] - timing["wl_en_s"]) + lag_ps,
+        "wordline_rise_ps": wordline_rise_ps,
         "replica_rise_ps": 1e12 * (timing["replica_wordline_s"] - timing["wl_en_s"]) + lag_ps,
         "backstop_ps": 1e12 * (timing["backstop_s"] - timing["rwl_en_s"]),
         "write_ps": write_ps,
@@ -235,6 +248,7 @@ def parameters(currents, lines, timing, charge):
         "read_low_power_pc": charge_pc("read"),
         "write_low_power_pc": charge_pc("write"),
         "compute_low_power_pc": charge_pc("compute"),
+        "reference_rise_ps": reference_rise_ps,
     }
     for name, value in values.items():
         if not math.isfinite(value):
@@ -270,6 +284,8 @@ def deck_names(name):
     elif name == "timing":
         names |= {"threshold_v", "wl_en_s", "rwl_en_s", "wordline_s", "replica_wordline_s", "crossing_s",
                   "set_s", "stop_s", "wordline_fall_s", "backstop_s"}
+    elif name == "read":
+        names |= {"wl_en_s", "bl_s", "blb_s", "ref_and_s", "ref_nor_s"}
     elif name == "charge":
         names |= {"write_wordline_s", "write_cell_s"}
         names |= {f"{kind}_{part}_c" for kind in ("write", "compute", "read") for part in ("column", "rest")}
@@ -328,8 +344,9 @@ def main():
 
     try:
         figures = {name: run_deck(name, work, header, netlist)
-                   for name in ("currents", "lines", "timing", "charge", "compute")}
-        values = parameters(figures["currents"], figures["lines"], figures["timing"], figures["charge"])
+                   for name in ("currents", "lines", "timing", "read", "charge", "compute")}
+        values = parameters(figures["currents"], figures["lines"], figures["timing"], figures["read"],
+                            figures["charge"])
         model = run_model(values, work)
         one, unpulled = separations(figures["compute"])
     except MeasurementError as error:

@@ -1,0 +1,95 @@
+# Logram behavioural model
+
+The model is a real-number SystemVerilog description of the macro that runs in Icarus Verilog with the sequencer's RTL or its gate netlist. Every line of the array is a floating capacitance that the cells, the half-strength reference paths or the replica paths discharge in real time, so a sequencer that shortens a phase makes the model fail as the transistors would. Its parameters are measured on the drawn column and timing column by the agreement bench at each corner.
+
+## 1 Equations
+
+A selected cell, reference path or replica path draws I = I0 (V/VDD)^a from its line, where I0 is its read current into a line at VDD and a is fitted over the line's swing. A line of capacitance C pulled by n paths then follows dV/dt = -n (I0/C) (V/VDD)^a, which the model integrates in closed form between events. A reference line uses I0 times the reference ratio. The precharge restores a line as V = VDD - (VDD - V0) exp(-t/tau).
+
+The wordlines and RWL start to draw current a fixed delay after WL_EN rises. The timing bitline (TBL) falls under four replica paths, and the detector fires when it reaches its threshold. SET follows that crossing by the SET delay, STOP by the STOP delay, and the wordlines fall by the wordline fall delay. The backstop sets both if the detector has not fired a fixed time after RWL_EN. At SET each amplifier compares its line with its reference plus its own offset, a fixed-seed Gaussian draw of the measured sigma.
+
+## 2 Modules
+
+The model has one module per block, each in its own file. The file list for a compiler is model/files.f.
+
+| Module | Function |
+|---|---|
+| line_equations | discharge, crossing time and precharge of a floating line (package) |
+| model_parameters | built-in typical values, or a parameter file named by +parameters |
+| bitline | line voltage under its pulls, precharge and write drive; samples at SET and at the end of precharge |
+| reference_line | line discharged by the half-strength path |
+| timing_column | TBL, detector crossing, SET, STOP latch and backstop |
+| sense_amp | decision at SET with its offset, result a resolve time later |
+| precharge | precharge enable, and the check that every line was restored |
+| write_driver | line drive, and the cell write when WE and the wordline overlap for the write time |
+| out_latch | result latch, loaded while its load signal is high |
+| column | 16 cells, BL, BLB, two reference lines, two amplifiers, three latches |
+| energy | charge of each operation by kind and mode, times VDD |
+| logram_model | top level: sequencer (instance seq), decoder and wordline delays, timing column, 16 columns |
+
+The top level has the ports below. The control wires of the sequencer keep their port names (pre_n, sa_pre_n, wl_en, rwl_en, we, cmp, sense, ld_cmp, ld_rd), and the amplifiers' SET and the STOP latch are the wires set and stop.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk, rst_n, mode, op[1:0], addr_a[3:0], addr_b[3:0], wdata[15:0] | input | as the macro's ports |
+| and_out[15:0], nor_out[15:0], rdata[15:0], ready | output | as the macro's ports |
+| separation_one_mv | output | least separation at the last SET of a line pulled by one cell from its reference (reference minus line) |
+| separation_unpulled_mv | output | the same for unpulled lines (line minus reference) |
+| energy_pj | output | supply energy since reset |
+
+A separation keeps its last value when a SET senses no line of its kind (a compute of all-ones rows has no one-cell line).
+
+## 3 Failures the model shows
+
+An operation that the transistors would get wrong gives unknown (X) result bits, which a testbench sees as failures. The cases are listed below.
+
+| Case | Result |
+|---|---|
+| a line more than 1% of VDD short of the rail when the precharge ends | both results of that column unknown at the next SET |
+| a cell pulling its line while the precharge is on | the line is invalid until the next precharge ends |
+| a write whose WE and wordline overlap for less than the write time | the cell becomes unknown if the data differs |
+| SET after the load signal has fallen, or no SET | the latch shows unknown when its load window closes |
+| a read or compute of a cell never written | the column's results unknown |
+
+## 4 Parameters
+
+A parameter file holds one "name value" line for each parameter below, and lines starting with # are comments. A file that cannot be read, a name given twice, an unknown name, a line without a value or a missing name stops the simulation with $fatal. Without +parameters the model uses its built-in values, measured by the agreement bench at typ.
+
+| Name | Unit | Meaning | Deck |
+|---|---|---|---|
+| vdd_v | V | supply | all |
+| cell_current_ua, cell_exponent | uA | far cell's read current at VDD, and a | currents |
+| reference_ratio, reference_exponent | | half path's current over the cell's at VDD, and a | currents |
+| replica_current_ua, replica_exponent | uA | one replica path's current at VDD, and a | currents |
+| bl_cap_ff, blb_cap_ff, reference_cap_ff, timing_cap_ff | fF | line capacitance, one line falling at a time | lines |
+| precharge_ps | ps | precharge time constant, slowest line | lines |
+| detector_threshold_v | V | TBL level at which the detector's output crosses VDD/2, slow ramp | timing |
+| set_delay_ps, stop_delay_ps, wordline_fall_ps | ps | from the TBL crossing to SET, STOP and the wordlines' fall | timing |
+| wordline_rise_ps, replica_rise_ps | ps | from WL_EN to the paths' effective start | timing |
+| backstop_ps | ps | from RWL_EN to the backstop | timing |
+| write_ps | ps | far-cell write, wordline at 50% to the cell node at VDD/2 | charge |
+| read_fast_pc, write_fast_pc, compute_fast_pc | pC | charge of an operation | charge |
+| read_low_power_pc, write_low_power_pc, compute_low_power_pc | pC | the same in low-power mode | charge (fast-mode figure) |
+| sense_sigma_mv, sense_seed | mV | amplifier offset sigma and the seed of the draws | offset bench (not the agreement bench) |
+| resolve_ps | ps | SET to the amplifier's result | model value |
+
+The effective start of the paths lies well after the wordlines' 50% point, because the long access devices draw little current until the wordline is near the rail. It is taken from the timing deck as the replica's crossing less the time that the measured replica current needs to bring TBL to the threshold, and it is applied to RWL and the data rows alike.
+
+The charge of an operation is 16 times the drawn column's charge plus that of the timing column, the wordline drivers and the control drivers with the loads of 16 columns. The row decoder and the sequencer are left out. The low-power figures repeat the fast-mode ones, so the leakage of lines that float for a microsecond between operations is not counted.
+
+## 5 Use
+
+The model compiles with the sequencer's RTL, or with its gate netlist and the kit's cell models, in Icarus Verilog 13:
+
+```
+iverilog -g2012 -o model.vvp -f model/files.f rtl/sequencer.sv TESTBENCH.sv
+vvp -n model.vvp +parameters=FILE
+```
+
+The agreement bench (`signoff sim signoff/logram.toml agreement --corner C`) writes the parameter file of its corner into its run folder as model_parameters.txt.
+
+## 6 Agreement with the drawn column
+
+The agreement bench compares the model's separations at SET with a fast compute of rows 14 and 15 on four extracted columns holding the pairs 11, 10, 01 and 00, with the extracted timing column, the wordline drivers and the loads of the other twelve columns. The separation error is the larger relative error of the one-cell and unpulled separations, and the specification holds it to 15%.
+
+The model does not include the charge that the wordline and precharge edges couple into the lines, or the kick of the amplifiers' input pairs at SET, which acts on a line and its reference alike. It predicts separations above the transistors' at every corner (note 'Model separation above the drawn column's').
