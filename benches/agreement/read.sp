@@ -93,7 +93,7 @@ XWS  0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl14 wl15 rwl pre_n pre_n set 0 vdd ld_cmp 0 0
 
 .control
 save v(vdd) v(q_wl) v(bl) v(blb) v(ref_and) v(ref_nor)
-tran 5p 1800p
+tran 5p 3000p
 meas tran vsup find v(vdd) at=100p
 let half = vsup/2
 let bitline_level = vsup - 0.25

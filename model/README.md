@@ -6,7 +6,7 @@ The model is a real-number SystemVerilog description of the macro that runs in I
 
 A selected cell, reference path or replica path draws I = I0 (V/VDD)^a from its line, where I0 is its read current into a line at VDD and a is fitted over the line's swing. A line of capacitance C pulled by n paths then follows dV/dt = -n (I0/C) (V/VDD)^a, which the model integrates in closed form between events. A reference line uses I0 times the reference ratio. The precharge restores a line as V = VDD - (VDD - V0) exp(-t/tau).
 
-The wordlines and RWL start to draw current a fixed delay after WL_EN rises. The timing bitline (TBL) falls under four replica paths, and the detector fires when it reaches its threshold. SET follows that crossing by the SET delay, STOP by the STOP delay, and the wordlines fall by the wordline fall delay. The backstop sets both if the detector has not fired a fixed time after RWL_EN. At SET each amplifier compares its line with its reference plus its own offset, a fixed-seed Gaussian draw of the measured sigma.
+The data wordlines, the replica paths and the half paths each start to draw current a fixed delay after WL_EN rises. The timing bitline (TBL) falls under four replica paths, and the detector fires when it reaches its threshold. SET follows that crossing by the SET delay, STOP by the STOP delay, and the wordlines fall by the wordline fall delay. The backstop sets both if the detector has not fired a fixed time after RWL_EN. At SET each amplifier compares its line with its reference plus its own offset, a fixed-seed Gaussian draw of the measured sigma.
 
 ## 2 Modules
 
@@ -61,11 +61,12 @@ A parameter file holds one "name value" line for each parameter below, and lines
 | cell_current_ua, cell_exponent | uA | far cell's read current at VDD, and a | currents |
 | reference_ratio, reference_exponent | | half path's current over the cell's at VDD, and a | currents |
 | replica_current_ua, replica_exponent | uA | one replica path's current at VDD, and a | currents |
-| bl_cap_ff, blb_cap_ff, reference_cap_ff, timing_cap_ff | fF | line capacitance, one line falling at a time | lines |
+| bl_cap_ff, blb_cap_ff, reference_cap_ff, timing_cap_ff | fF | line capacitance, one line falling at a time, so the coupling to the other lines counts | lines |
 | precharge_ps | ps | precharge time constant, slowest line | lines |
 | detector_threshold_v | V | TBL level at which the detector's output crosses VDD/2, slow ramp | timing |
 | set_delay_ps, stop_delay_ps, wordline_fall_ps | ps | from the TBL crossing to SET, STOP and the wordlines' fall | timing |
-| wordline_rise_ps, replica_rise_ps | ps | from WL_EN to the paths' effective start | timing |
+| replica_rise_ps | ps | from WL_EN to the replica paths' effective start | timing |
+| wordline_rise_ps, reference_rise_ps | ps | from WL_EN to the cells' and half paths' effective start | read |
 | backstop_ps | ps | from RWL_EN to the backstop | timing |
 | write_ps | ps | far-cell write, wordline at 50% to the cell node at VDD/2 | charge |
 | read_fast_pc, write_fast_pc, compute_fast_pc | pC | charge of an operation | charge |
@@ -73,7 +74,7 @@ A parameter file holds one "name value" line for each parameter below, and lines
 | sense_sigma_mv, sense_seed | mV | amplifier offset sigma and the seed of the draws | offset bench (not the agreement bench) |
 | resolve_ps | ps | SET to the amplifier's result | model value |
 
-The effective start of the paths lies well after the wordlines' 50% point, because the long access devices draw little current until the wordline is near the rail. It is taken from the timing deck as the replica's crossing less the time that the measured replica current needs to bring TBL to the threshold, and it is applied to RWL and the data rows alike.
+The effective start of a path lies well after its wordline's 50% point, because the long access devices draw little current until the wordline is near the rail. The replica's start is taken from the timing deck as the TBL crossing less the time that the measured replica current needs to bring TBL to the threshold. The cells' and half paths' starts are taken the same way from a read of the drawn column with its wordline drivers and no SET (the read deck), as the time at which BL and BLB have fallen 250 mV and the reference lines 125 mV, less the time their measured currents need for that fall. The half paths start about 25 ps later than the replica at typ, and the cells about as much, which the plain current ratio does not show.
 
 The charge of an operation is 16 times the drawn column's charge plus that of the timing column, the wordline drivers and the control drivers with the loads of 16 columns. The row decoder and the sequencer are left out. The low-power figures repeat the fast-mode ones, so the leakage of lines that float for a microsecond between operations is not counted.
 
@@ -92,4 +93,4 @@ The agreement bench (`signoff sim signoff/logram.toml agreement --corner C`) wri
 
 The agreement bench compares the model's separations at SET with a fast compute of rows 14 and 15 on four extracted columns holding the pairs 11, 10, 01 and 00, with the extracted timing column, the wordline drivers and the loads of the other twelve columns. The separation error is the larger relative error of the one-cell and unpulled separations, and the specification holds it to 15%.
 
-The model does not include the charge that the wordline and precharge edges couple into the lines, or the kick of the amplifiers' input pairs at SET, which acts on a line and its reference alike. It predicts separations above the transistors' at every corner (note 'Model separation above the drawn column's').
+The model does not include the charge that the wordline and precharge edges couple into the lines (about +10 mV on an unpulled line at SET at typ), the difference between the BL and BLB sides of a cell, or the kick of the amplifiers' input pairs, which has moved the lines by less than 3 mV at SET's 50% point. The development of the start times is kept in the note 'Model separation above the drawn column's'.

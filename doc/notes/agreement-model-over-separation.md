@@ -2,12 +2,12 @@
 
 ## Failure
 
-The first agreement runs put the model's separation at SET 5 to 12% above the extracted column's at every corner (typ: 205.5 against 194.5 mV on one-cell lines, 225.5 against 202.1 mV on unpulled lines). An attempt to take each path's current onset and the wordlines' coupling from a deck with held lines made it worse (24.5% at typ) and was dropped.
+The first agreement runs put the model's separation at SET 6 to 12% above the extracted column's at every corner (typ: 205.5 against 194.5 mV on one-cell lines, 225.5 against 202.1 mV on unpulled lines). Two corrections made it worse before the cause was found. Starting RWL from RWL_EN instead of WL_EN had hidden part of the error, and with RWL started from WL_EN, as the decoder does, the fast corner reached 17.4%. Onsets taken from the charge into lines held at VDD made typ 24.5%, because that charge also held what the PRE_N and SA_PRE_N edges couple into every line. The kick of the input pairs at SET was measured in a separate deck and found to move the lines by less than 3 mV at SET's 50% point, so it is not the cause.
 
 ## Cause
 
-The model starts every path at one effective time, taken from the replica's crossing in the timing deck. The half paths start later than the cells and the replica under the same wordline edge, so the reference lines fall less in the transistors than the measured ratio predicts. The held-line deck also counted the charge that PRE_N and SA_PRE_N couple into every line, which falls within the same few hundred picoseconds as the wordline edge and cannot be told apart there.
+The model started the cells and the half paths at the replica's effective start, taken from the TBL crossing. On the same wordline edge they start about 25 ps later than the replica at typ, so the model let every line fall for too long before SET. The line capacitance was also measured with all lines falling together, which leaves out about 2.4 fF (8%) of coupling between lines.
 
 ## Fix
 
-None yet. The model meets the specification's 15% at the corners run so far with about 3% in hand. A separate onset for the half paths, measured with the precharge released well before the wordlines rise, is the next step.
+The agreement bench takes the cells' and half paths' starts from a read of the drawn column with its wordline drivers and no SET, and the line capacitance with one line falling at a time. The error at typ fell from 11.6% to 4.3%. Couplings of the wordline and precharge edges into the lines are not modelled (about +10 mV on an unpulled line at SET at typ).
