@@ -56,17 +56,17 @@ module model_parameters (
     names[4]  = "reference_exponent";   values[4]  = 0.139388;
     names[5]  = "replica_current_ua";   values[5]  = 32.5427;
     names[6]  = "replica_exponent";     values[6]  = 0.133904;
-    names[7]  = "bl_cap_ff";            values[7]  = 30.5072;
-    names[8]  = "blb_cap_ff";           values[8]  = 30.9259;
-    names[9]  = "reference_cap_ff";     values[9]  = 31.952;
-    names[10] = "timing_cap_ff";        values[10] = 28.5526;
-    names[11] = "precharge_ps";         values[11] = 234.757;
+    names[7]  = "bl_cap_ff";            values[7]  = 32.8446;
+    names[8]  = "blb_cap_ff";           values[8]  = 33.034;
+    names[9]  = "reference_cap_ff";     values[9]  = 33.4415;
+    names[10] = "timing_cap_ff";        values[10] = 28.6195;
+    names[11] = "precharge_ps";         values[11] = 217.025;
     names[12] = "detector_threshold_v"; values[12] = 0.48504;
     names[13] = "set_delay_ps";         values[13] = 280.67;
     names[14] = "stop_delay_ps";        values[14] = 354.57;
     names[15] = "wordline_fall_ps";     values[15] = 450.59;
-    names[16] = "wordline_rise_ps";     values[16] = 586.745;
-    names[17] = "replica_rise_ps";      values[17] = 558.835;
+    names[16] = "wordline_rise_ps";     values[16] = 613.882;
+    names[17] = "replica_rise_ps";      values[17] = 587.808;
     names[18] = "backstop_ps";          values[18] = 2582.03;
     names[19] = "write_ps";             values[19] = 484.98;
     names[20] = "sense_sigma_mv";       values[20] = 9.306;             // offset bench at typ, CI run of b74bdf5
@@ -78,7 +78,7 @@ module model_parameters (
     names[26] = "read_low_power_pc";    values[26] = 2.90082;           // fast-mode figure repeated
     names[27] = "write_low_power_pc";   values[27] = 1.54416;           // fast-mode figure repeated
     names[28] = "compute_low_power_pc"; values[28] = 3.65928;           // fast-mode figure repeated
-    names[29] = "reference_rise_ps";    values[29] = 587.808;
+    names[29] = "reference_rise_ps";    values[29] = 613.219;
 
     load();
     publish();

@@ -93,4 +93,16 @@ The agreement bench (`signoff sim signoff/logram.toml agreement --corner C`) wri
 
 The agreement bench compares the model's separations at SET with a fast compute of rows 14 and 15 on four extracted columns holding the pairs 11, 10, 01 and 00, with the extracted timing column, the wordline drivers and the loads of the other twelve columns. The separation error is the larger relative error of the one-cell and unpulled separations, and the specification holds it to 15%.
 
+The table below gives the figures of the agreement bench at each corner, run with `signoff sim signoff/logram.toml agreement --corner C` on commit 7fbe541, whose decks and model are those of this description. Separations are in mV, and CPU is that of the whole bench at one corner on one core.
+
+| Corner | One-cell, model | One-cell, extracted | Unpulled, model | Unpulled, extracted | Error (%) | CPU (s) |
+|---|---|---|---|---|---|---|
+| typ | 202.8 | 194.5 | 203.7 | 202.1 | 4.25 | 81 |
+| slow | 227.0 | 219.7 | 206.7 | 200.4 | 3.29 | 76 |
+| fast | 172.8 | 163.9 | 191.7 | 195.8 | 5.47 | 63 |
+| sf | 192.0 | 186.6 | 181.7 | 180.0 | 2.86 | 82 |
+| fs | 203.5 | 191.8 | 218.2 | 217.2 | 6.12 | 86 |
+
+The planted reference-path fault (the half path drawn at the cell's full width) moves the measured ratio at typ from 0.499 to 0.988. The model then predicts 1.0 mV of one-cell separation and 410.6 mV of unpulled separation, against 14.0 and 391.2 mV on the extracted column, and its compute gives three wrong words out of three.
+
 The model does not include the charge that the wordline and precharge edges couple into the lines (about +10 mV on an unpulled line at SET at typ), the difference between the BL and BLB sides of a cell, or the kick of the amplifiers' input pairs, which has moved the lines by less than 3 mV at SET's 50% point. The development of the start times is kept in the note 'Model separation above the drawn column's'.
