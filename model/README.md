@@ -103,6 +103,6 @@ The table below gives the figures of the agreement bench at each corner, run wit
 | sf | 192.0 | 186.6 | 181.7 | 180.0 | 2.86 | 82 |
 | fs | 203.5 | 191.8 | 218.2 | 217.2 | 6.12 | 86 |
 
-The planted reference-path fault (the half path drawn at the cell's full width) moves the measured ratio at typ from 0.499 to 0.988. The model then predicts 1.0 mV of one-cell separation and 410.6 mV of unpulled separation, against 14.0 and 391.2 mV on the extracted column, and its compute gives three wrong words out of three.
+The planted reference-path fault (the half path drawn at the cell's full width), applied to a copy of commit a3bd151 with the layout redrawn, moves the measured ratio at typ from 0.499 to 0.988, and the ratio bench reads 1.00 there. The model then predicts 1.0 mV of one-cell separation and 410.6 mV of unpulled separation, against 14.0 and 391.2 mV on the extracted column, and its compute gives three wrong words out of three.
 
 The model does not include the charge that the wordline and precharge edges couple into the lines (about +10 mV on an unpulled line at SET at typ), the difference between the BL and BLB sides of a cell, or the kick of the amplifiers' input pairs, which has moved the lines by less than 3 mV at SET's 50% point. The development of the start times is kept in the note 'Model separation above the drawn column's'.
