@@ -55,6 +55,8 @@ echo "rtl_failures = $(value failures "$work/bench_rtl.txt")"
 echo "gate_failures = $(value failures "$work/bench_gates.txt")"
 echo "failures = $(( $(value failures "$work/bench_rtl.txt") + $(value failures "$work/bench_gates.txt") ))"
 echo "checks = $(( $(value checks "$work/bench_rtl.txt") + $(value checks "$work/bench_gates.txt") ))"
-echo "operations = $(( $(value operations "$work/bench_rtl.txt") + $(value operations "$work/bench_gates.txt") ))"
+for name in operations reads writes computes held_pairs resets mode_changes; do
+  echo "$name = $(( $(value $name "$work/bench_rtl.txt") + $(value $name "$work/bench_gates.txt") ))"
+done
 echo "edge_failures = $(( $(value edge_failures "$work/reset_rtl.txt") + $(value edge_failures "$work/reset_gates.txt") ))"
 echo "unknown_outputs = $(( $(value unknown_outputs "$work/reset_rtl.txt") + $(value unknown_outputs "$work/reset_gates.txt") ))"
