@@ -9,14 +9,16 @@ KLAYOUT_PYTHON  ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 CONFIG          := signoff/logram.toml
 SEQUENCER_DIR   := build/sequencer
 SEQUENCER_PORTS := clk rst_n mode op1 op0 pre_n sa_pre_n wl_en rwl_en we cmp sense ld_cmp ld_rd ready
+FLOW_DIR        := build/flow
+FLOW_RESULTS    := $(FLOW_DIR)/results/ihp-sg13g2/sequencer/base
 BENCH           ?= macro
 CORNER          ?= typ
 
-.PHONY: all build sequencer netlists benches sizing layout pictures test sim check results crossings clean
+.PHONY: all build sequencer flow netlists benches sizing layout pictures test sim check results crossings clean
 
 all: build
 
-build: sequencer netlists benches sizing layout
+build: sequencer flow netlists benches sizing layout
 
 #------------------------------------------------------------------------------
 # Sequencer
@@ -31,6 +33,24 @@ $(SEQUENCER_DIR)/sequencer.v: rtl/sequencer.sv scripts/synth_sequencer.tcl signo
 $(SEQUENCER_DIR)/sequencer.sp: $(SEQUENCER_DIR)/sequencer.v scripts/verilog_to_spice.py
 	$(PYTHON) scripts/verilog_to_spice.py $< --top sequencer \
 	  --library $(STDCELL)/spice/sg13g2_stdcell.spice \
+	  --ports $(SEQUENCER_PORTS) -o $@
+
+# The routed netlist of the stock OpenROAD flow, with its wire capacitance,
+# feeds the low-power and standby benches. The stock flow does not notice a
+# changed configuration, so every run starts from an empty folder.
+flow: $(FLOW_DIR)/sequencer_routed.sp $(FLOW_DIR)/sequencer_routed.v
+
+$(FLOW_RESULTS)/6_final.spef: rtl/sequencer.sv $(wildcard flow/*) scripts/flow.sh signoff/logram.toml
+	rm -rf $(FLOW_DIR)
+	bash scripts/flow.sh
+
+# routed gates without fill, for the Icarus reset test
+$(FLOW_DIR)/sequencer_routed.v: $(FLOW_RESULTS)/6_final.spef
+	cp $(FLOW_RESULTS)/6_final.v $@
+
+$(FLOW_DIR)/sequencer_routed.sp: $(FLOW_RESULTS)/6_final.spef scripts/verilog_to_spice.py
+	$(PYTHON) scripts/verilog_to_spice.py $(FLOW_RESULTS)/6_final.v --top sequencer \
+	  --spef $< --library $(STDCELL)/spice/sg13g2_stdcell.spice \
 	  --ports $(SEQUENCER_PORTS) -o $@
 
 #------------------------------------------------------------------------------

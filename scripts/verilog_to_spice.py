@@ -365,10 +365,68 @@ def describe(bit):
 
 
 #------------------------------------------------------------------------------
+# SPEF reader
+#------------------------------------------------------------------------------
+
+CAP_UNITS = {"FF": 1e-15, "PF": 1e-12, "NF": 1e-9, "UF": 1e-6}
+
+
+def spef_name(name):
+    """A SPEF name without its escapes (count\\[0\\] to count[0])."""
+    return re.sub(r"\\(.)", r"\1", name)
+
+
+def read_spef(path):
+    """Total capacitance of each net in farads, by net name."""
+    unit = None
+    names = {}
+    caps = {}
+    in_name_map = False
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0]
+        if keyword == "*C_UNIT":
+            if len(words) != 3 or words[2].upper() not in CAP_UNITS:
+                raise NetlistError(f"{path} line {number}: unknown capacitance unit")
+            unit = float(words[1]) * CAP_UNITS[words[2].upper()]
+        elif keyword == "*NAME_MAP":
+            in_name_map = True
+        elif in_name_map and re.fullmatch(r"\*\d+", keyword):
+            if len(words) != 2:
+                raise NetlistError(f"{path} line {number}: garbled name map entry")
+            names[keyword] = words[1]
+        elif keyword == "*D_NET":
+            in_name_map = False
+            if unit is None:
+                raise NetlistError(f"{path} line {number}: *D_NET before *C_UNIT")
+            if len(words) != 3:
+                raise NetlistError(f"{path} line {number}: garbled *D_NET")
+            name = spef_name(names.get(words[1], words[1]))
+            if name.startswith("*"):
+                raise NetlistError(f"{path} line {number}: {words[1]} is not in the name map")
+            try:
+                value = float(words[2]) * unit
+            except ValueError:
+                raise NetlistError(f"{path} line {number}: capacitance '{words[2]}' is not a number") from None
+            if value < 0:
+                raise NetlistError(f"{path} line {number}: negative capacitance on {name}")
+            if name in caps:
+                raise NetlistError(f"{path} line {number}: net {name} given twice")
+            caps[name] = value
+        elif keyword.startswith("*") and not keyword[1:2].isdigit():
+            in_name_map = False
+    if not caps:
+        raise NetlistError(f"{path}: no *D_NET found")
+    return caps
+
+
+#------------------------------------------------------------------------------
 # SPICE writer
 #------------------------------------------------------------------------------
 
-def convert(verilog, library, ports, top=None, source_label=None):
+def convert(verilog, library, ports, top=None, source_label=None, spef=None):
     """Return the subcircuit text and a dict of counts."""
     cells = read_library(library)
     module = read_verilog(verilog)
@@ -459,6 +517,28 @@ def convert(verilog, library, ports, top=None, source_label=None):
         if node(bit) not in reached:
             raise NetlistError(f"port {name} is not connected to any cell")
 
+    # Each net's total capacitance from the SPEF becomes one capacitor to
+    # ground, coupling included, because the neighbours are mostly quiet.
+    if spef:
+        nodes = {}
+        for signal in module.widths:
+            for bit in module.bits(signal):
+                nodes[spice_name(bit[1])] = node(bit)
+        wire_caps = {}
+        for net, value in read_spef(spef).items():
+            if spice_name(net) not in nodes:
+                raise NetlistError(f"SPEF net {net} is not in the netlist")
+            target = nodes[spice_name(net)]
+            if target not in SUPPLIES.values():
+                wire_caps[target] = wire_caps.get(target, 0.0) + value
+        lines.append("")
+        lines.append("* wire capacitance")
+        width = max((len(target) for target in wire_caps), default=0)
+        for target, value in sorted(wire_caps.items()):
+            if value > 0:
+                lines.append(f"{'Cw_' + target:<{width + 3}}  {target:<{width}}  vss  {value * 1e15:.4g}f")
+        counts["wire_cap_ff"] = round(sum(wire_caps.values()) * 1e15, 2)
+
     name = module.name
     header = [
         "*" + "-" * 78,
@@ -467,6 +547,8 @@ def convert(verilog, library, ports, top=None, source_label=None):
     ]
     if source_label:
         header.append(f"* Written by verilog_to_spice.py from {source_label}.")
+    if spef:
+        header.append(f"* Wire capacitance from {Path(spef).name}, lumped to ground on each net.")
     subckt = [f".subckt {name} " + " ".join(p.lower() for p in ports) + " vdd vss"]
     text = "\n".join(header + [""] + subckt + lines + [f".ends {name}", ""])
     return text, counts
@@ -478,12 +560,13 @@ def main(argv=None):
     parser.add_argument("--library", required=True, help="the kit's standard-cell SPICE library")
     parser.add_argument("--ports", required=True, nargs="+", help="signal ports in order; vdd and vss follow")
     parser.add_argument("--top", help="expected module name")
+    parser.add_argument("--spef", help="parasitics of the routed netlist, lumped to ground")
     parser.add_argument("-o", "--output", required=True)
     args = parser.parse_args(argv)
 
     try:
         text, counts = convert(args.verilog, args.library, args.ports, args.top,
-                               Path(args.verilog).name)
+                               Path(args.verilog).name, args.spef)
     except (NetlistError, OSError) as error:
         print(f"verilog_to_spice: {args.verilog}: {error}", file=sys.stderr)
         return 1

@@ -3,6 +3,7 @@
 #------------------------------------------------------------------------------
 
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -105,3 +106,77 @@ def test_unlisted_port_fails(tmp_path):
 def test_missing_netlist_fails(tmp_path):
     result, _ = run("netlist_absent.v", SMALL_PORTS, tmp_path)
     assert result.returncode != 0
+
+
+#------------------------------------------------------------------------------
+# Wire capacitance from SPEF
+#------------------------------------------------------------------------------
+
+def write_spef(tmp_path, text):
+    path = tmp_path / "case.spef"
+    path.write_text(text)
+    return path
+
+
+def test_spef_totals_in_farads():
+    caps = converter.read_spef(CASES / "spef_small.spef")
+    assert caps["in[0]"] == pytest.approx(2.5e-15)
+    assert caps["gate.mid"] == pytest.approx(3.0e-15)
+    assert caps["clk"] == pytest.approx(10e-15)
+    assert len(caps) == 5
+
+
+def test_spef_unit_scales_values(tmp_path):
+    text = (CASES / "spef_small.spef").read_text().replace("*C_UNIT 1 PF", "*C_UNIT 1 FF")
+    caps = converter.read_spef(write_spef(tmp_path, text))
+    assert caps["in[0]"] == pytest.approx(2.5e-18)
+
+
+def test_routed_netlist_gets_one_capacitor_per_net(tmp_path):
+    output = tmp_path / "out.sp"
+    result = subprocess.run(
+        [sys.executable, str(SCRIPT), str(CASES / "netlist_small.v"), "--library", str(LIBRARY),
+         "--spef", str(CASES / "spef_small.spef"), "--ports", *SMALL_PORTS, "-o", str(output)],
+        capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    capacitors = [line.split() for line in output.read_text().splitlines() if line.startswith("Cw_")]
+    values = {node: value for _, node, ground, value in capacitors if ground == "vss"}
+    # gate.mid is joined to held by an assign, so its capacitance lands there
+    assert values == {"_0_": "0.4f", "clk": "10f", "held": "3f", "in0": "2.5f", "in1": "1.2f"}
+    assert "wire_cap_ff = 17.1" in result.stdout.splitlines()
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("*D_NET *4 0.0030", "*D_NET *4 O.0030", "not a number"),
+    ("*D_NET *4 0.0030", "*D_NET *9 0.0030", "not in the name map"),
+    ("*D_NET *4 0.0030", "*D_NET *4 -0.0030", "negative"),
+    ("*C_UNIT 1 PF", "*C_UNIT 1 XF", "unknown capacitance unit"),
+    ("*C_UNIT 1 PF", "", "before *C_UNIT"),
+    ("*D_NET *7 0.0100", "*D_NET *1 0.0100", "given twice"),
+])
+def test_garbled_spef_fails(old, new, message, tmp_path):
+    text = (CASES / "spef_small.spef").read_text()
+    assert old in text
+    with pytest.raises(converter.NetlistError, match=re.escape(message)):
+        converter.read_spef(write_spef(tmp_path, text.replace(old, new)))
+
+
+def test_spef_without_nets_fails(tmp_path):
+    with pytest.raises(converter.NetlistError, match="no \\*D_NET"):
+        converter.read_spef(write_spef(tmp_path, "*SPEF \"ieee 1481-1999\"\n*C_UNIT 1 PF\n"))
+
+
+def test_spef_net_missing_from_netlist_fails(tmp_path):
+    text = (CASES / "spef_small.spef").read_text().replace("*7 clk", "*7 clock")
+    with pytest.raises(converter.NetlistError, match="SPEF net clock is not in the netlist"):
+        converter.convert(CASES / "netlist_small.v", LIBRARY, SMALL_PORTS, spef=write_spef(tmp_path, text))
+
+
+def test_missing_spef_fails(tmp_path):
+    output = tmp_path / "out.sp"
+    result = subprocess.run(
+        [sys.executable, str(SCRIPT), str(CASES / "netlist_small.v"), "--library", str(LIBRARY),
+         "--spef", str(tmp_path / "absent.spef"), "--ports", *SMALL_PORTS, "-o", str(output)],
+        capture_output=True, text=True)
+    assert result.returncode != 0
+    assert not output.exists()
