@@ -76,6 +76,12 @@ export CTS_CLUSTER_SIZE       = 8
 export CTS_BUF_DISTANCE       = 100
 export CTS_BUF_LIST           = sg13g2_buf_1
 
+# The tree builder balances its leaves with dummy inverters that only add
+# clock load. They are left out, which needs the whole argument list.
+export CTS_ARGS               = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load \
+                                -distance_between_buffers $(CTS_BUF_DISTANCE) \
+                                -sink_clustering_size $(CTS_CLUSTER_SIZE) -buf_list $(CTS_BUF_LIST)
+
 # The margins cover the flow bench's 5% derate, about 0.25 ns of setup at
 # the 5 ns period.
 export SETUP_SLACK_MARGIN     = 0.3
