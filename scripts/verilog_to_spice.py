@@ -388,7 +388,7 @@ def read_spef(path):
             continue
         keyword = words[0]
         if keyword == "*C_UNIT":
-            if len(words) != 3 or words[2].upper() not in CAP_UNITS:
+            if len(words) != 3 or words[2].upper() not in CAP_UNITS or not re.fullmatch(r"[\d.]+", words[1]):
                 raise NetlistError(f"{path} line {number}: unknown capacitance unit")
             unit = float(words[1]) * CAP_UNITS[words[2].upper()]
         elif keyword == "*NAME_MAP":
@@ -531,6 +531,10 @@ def convert(verilog, library, ports, top=None, source_label=None, spef=None):
             target = nodes[spice_name(net)]
             if target not in SUPPLIES.values():
                 wire_caps[target] = wire_caps.get(target, 0.0) + value
+        # A net that reaches a cell but has no parasitics means a cut or stale SPEF.
+        missing = sorted(reached - set(wire_caps) - set(SUPPLIES.values()))
+        if missing:
+            raise NetlistError(f"no SPEF capacitance for {len(missing)} nets: {' '.join(missing[:5])}")
         lines.append("")
         lines.append("* wire capacitance")
         width = max((len(target) for target in wire_caps), default=0)

@@ -123,7 +123,7 @@ def test_spef_totals_in_farads():
     assert caps["in[0]"] == pytest.approx(2.5e-15)
     assert caps["gate.mid"] == pytest.approx(3.0e-15)
     assert caps["clk"] == pytest.approx(10e-15)
-    assert len(caps) == 5
+    assert len(caps) == 8
 
 
 def test_spef_unit_scales_values(tmp_path):
@@ -142,8 +142,9 @@ def test_routed_netlist_gets_one_capacitor_per_net(tmp_path):
     capacitors = [line.split() for line in output.read_text().splitlines() if line.startswith("Cw_")]
     values = {node: value for _, node, ground, value in capacitors if ground == "vss"}
     # gate.mid is joined to held by an assign, so its capacitance lands there
-    assert values == {"_0_": "0.4f", "clk": "10f", "held": "3f", "in0": "2.5f", "in1": "1.2f"}
-    assert "wire_cap_ff = 17.1" in result.stdout.splitlines()
+    assert values == {"_0_": "0.4f", "clk": "10f", "held": "3f", "in0": "2.5f", "in1": "1.2f",
+                      "out": "2.1f", "out_n": "0.6f", "rst_n": "4.8f"}
+    assert "wire_cap_ff = 24.6" in result.stdout.splitlines()
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -159,6 +160,12 @@ def test_garbled_spef_fails(old, new, message, tmp_path):
     assert old in text
     with pytest.raises(converter.NetlistError, match=re.escape(message)):
         converter.read_spef(write_spef(tmp_path, text.replace(old, new)))
+
+
+def test_spef_missing_a_net_fails(tmp_path):
+    text = (CASES / "spef_small.spef").read_text().replace("*D_NET *3 0.0004\n*END\n", "")
+    with pytest.raises(converter.NetlistError, match="no SPEF capacitance for 1 nets: _0_"):
+        converter.convert(CASES / "netlist_small.v", LIBRARY, SMALL_PORTS, spef=write_spef(tmp_path, text))
 
 
 def test_spef_without_nets_fails(tmp_path):
