@@ -6,7 +6,7 @@ Three of the stock flow's defaults stopped the sequencer or broke its netlist. T
 
 ## Cause
 
-The platform's grid places TopMetal1 and TopMetal2 straps at a 75.6 um pitch with a 13.6 um offset, which does not fit a core about 40 um wide. The tree builder cannot take two clocks defined on one port. Timing-driven global placement starts by removing every buffer of synthesis, including the one that synthesis inserts to give SA_PRE_N a driver apart from PRE_N.
+The platform's grid places TopMetal1 and TopMetal2 straps at a 75.6 um pitch with a 13.6 um offset, which does not fit the sequencer's core of about 50 um. The tree builder cannot take two clocks defined on one port. Timing-driven global placement starts by removing every buffer of synthesis, including the one that synthesis inserts to give SA_PRE_N a driver apart from PRE_N.
 
 ## Fix
 
