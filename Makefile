@@ -88,10 +88,10 @@ pictures: layout
 # Tests, one bench, and the whole sign-off
 #------------------------------------------------------------------------------
 
-test: sequencer
+test: sequencer flow
 	$(PYTHON) -m pytest -q tests
 	bash tests/sequencer_reset.sh | tee build/reset_rtl.txt
-	bash tests/sequencer_reset.sh $(SEQUENCER_DIR)/sequencer.v | tee build/reset_gates.txt
+	bash tests/sequencer_reset.sh $(FLOW_DIR)/sequencer_routed.v | tee build/reset_gates.txt
 	grep -q '^unknown_outputs = 0$$' build/reset_rtl.txt
 	grep -q '^edge_failures = 0$$' build/reset_rtl.txt
 	grep -q '^unknown_outputs = 0$$' build/reset_gates.txt
