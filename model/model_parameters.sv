@@ -68,16 +68,16 @@ module model_parameters (
     names[16] = "wordline_rise_ps";     values[16] = 613.882;
     names[17] = "replica_rise_ps";      values[17] = 587.808;
     names[18] = "backstop_ps";          values[18] = 2582.03;
-    names[19] = "write_ps";             values[19] = 484.98;
+    names[19] = "write_ps";             values[19] = 700.9;
     names[20] = "sense_sigma_mv";       values[20] = 9.306;             // offset bench at typ, CI run of b74bdf5
     names[21] = "sense_seed";           values[21] = 1.0;
     names[22] = "resolve_ps";           values[22] = 200.0;             // SET to output latch, within the plan's 1 ns
-    names[23] = "read_fast_pc";         values[23] = 2.90082;
-    names[24] = "write_fast_pc";        values[24] = 1.54416;
-    names[25] = "compute_fast_pc";      values[25] = 3.65928;
-    names[26] = "read_low_power_pc";    values[26] = 2.90082;           // fast-mode figure repeated
-    names[27] = "write_low_power_pc";   values[27] = 1.54416;           // fast-mode figure repeated
-    names[28] = "compute_low_power_pc"; values[28] = 3.65928;           // fast-mode figure repeated
+    names[23] = "read_fast_pc";         values[23] = 5.55198;
+    names[24] = "write_fast_pc";        values[24] = 2.96316;
+    names[25] = "compute_fast_pc";      values[25] = 6.29081;
+    names[26] = "read_low_power_pc";    values[26] = 5.43411;
+    names[27] = "write_low_power_pc";   values[27] = 3.00564;
+    names[28] = "compute_low_power_pc"; values[28] = 6.20522;
     names[29] = "reference_rise_ps";    values[29] = 613.219;
 
     load();

@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "agreement"
 MODEL_FILES = ROOT / "model" / "files.f"
 TESTBENCH = DECKS / "agreement_tb.sv"
+LP_CURRENT = ROOT / "benches" / "lp_current.sp"
 
 LEVELS = 7                 # line steps of the currents deck, 100 mV apart
 LEVEL_STEP_V = 0.1
@@ -23,9 +24,22 @@ TIMING_WINDOW_S = 1100e-12
 BITLINE_DROP_V = 0.25      # falls timed in the read deck
 REFERENCE_DROP_V = 0.125
 COLUMNS = 16
+DRAWN_COLUMNS = 4          # in the charge deck, each counted four times
 
 # Column pairs held in the compute deck, rows 14 and 15
 PAIRS = [(1, 1), (1, 0), (0, 1), (0, 0)]
+
+# Charge deck: operations, block groups and the results each must leave,
+# columns 0 to 3
+KINDS = ("read", "write", "compute")
+MODES = ("fast", "low_power")
+GROUPS = ("column", "timing", "decoder", "sequencer", "drivers")
+RESULTS = {
+    ("read", "fast"): {"rd": (1, 0, 1, 0)},
+    ("read", "low_power"): {"rd": (1, 1, 0, 0)},
+    ("compute", "fast"): {"and": (0, 1, 0, 0), "nor": (0, 0, 0, 1)},
+    ("compute", "low_power"): {"and": (1, 0, 0, 0), "nor": (0, 0, 0, 1)},
+}
 
 # Not measured by this bench; the model's own typical values
 SENSE_SIGMA_MV = 9.306
@@ -122,6 +136,54 @@ def restore_constant_ps(precharge_s, restored_s, low_v, vdd):
 
 
 #------------------------------------------------------------------------------
+# Charge of an operation
+#------------------------------------------------------------------------------
+
+def charge_split(charge, kind, mode):
+    """Charge drawn by each block group over one slot, in pC. The drawn
+    columns stand for all 16."""
+    split = {}
+    for group in GROUPS:
+        try:
+            coulombs = -charge[f"{kind}_{mode}_{group}_c"]
+        except KeyError as missing:
+            raise MeasurementError(f"no charge {missing}") from None
+        if group == "column":
+            coulombs *= COLUMNS / DRAWN_COLUMNS
+        split[group] = 1e12 * coulombs
+    if sum(split.values()) <= 0:
+        raise MeasurementError(f"{kind} in {mode} mode drew no charge")
+    return split
+
+
+def check_results(charge, vdd):
+    """Every result of the charge deck's reads and computes, as expected."""
+    for (kind, mode), words in RESULTS.items():
+        for output, bits in words.items():
+            for column, bit in enumerate(bits):
+                name = f"{kind}_{mode}_{output}{column}_v"
+                try:
+                    level = charge[name] / vdd
+                except KeyError:
+                    raise MeasurementError(f"no result {name}") from None
+                if (bit and level < 0.8) or (not bit and level > 0.2):
+                    raise MeasurementError(f"{name} is {charge[name]:.3g} V, expected {bit}")
+
+
+def sequencer_netlist(text, root=ROOT):
+    """The sequencer netlist that the low-power current bench includes, so
+    that both benches hold the same one."""
+    found = []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and "sequencer" in Path(words[1]).name:
+            found.append(Path(words[1].replace("$ROOT", str(root))))
+    if len(found) != 1:
+        raise MeasurementError(f"low-power current bench includes {len(found)} sequencer netlists, not one")
+    return found[0]
+
+
+#------------------------------------------------------------------------------
 # Separations
 #------------------------------------------------------------------------------
 
@@ -215,8 +277,10 @@ def parameters(currents, lines, timing, read, charge):
     if write_ps <= 0:
         raise MeasurementError("far-cell write not seen")
 
-    def charge_pc(kind):
-        return -1e12 * (COLUMNS * charge[f"{kind}_column_c"] + charge[f"{kind}_rest_c"])
+    check_results(charge, vdd)
+
+    def charge_pc(kind, mode):
+        return sum(charge_split(charge, kind, mode).values())
 
     values = {
         "vdd_v": vdd,
@@ -242,12 +306,12 @@ def parameters(currents, lines, timing, read, charge):
         "sense_sigma_mv": SENSE_SIGMA_MV,
         "sense_seed": SENSE_SEED,
         "resolve_ps": RESOLVE_PS,
-        "read_fast_pc": charge_pc("read"),
-        "write_fast_pc": charge_pc("write"),
-        "compute_fast_pc": charge_pc("compute"),
-        "read_low_power_pc": charge_pc("read"),
-        "write_low_power_pc": charge_pc("write"),
-        "compute_low_power_pc": charge_pc("compute"),
+        "read_fast_pc": charge_pc("read", "fast"),
+        "write_fast_pc": charge_pc("write", "fast"),
+        "compute_fast_pc": charge_pc("compute", "fast"),
+        "read_low_power_pc": charge_pc("read", "low_power"),
+        "write_low_power_pc": charge_pc("write", "low_power"),
+        "compute_low_power_pc": charge_pc("compute", "low_power"),
         "reference_rise_ps": reference_rise_ps,
     }
     for name, value in values.items():
@@ -263,8 +327,7 @@ def parameters(currents, lines, timing, read, charge):
 def write_parameters(values, path):
     lines = ["# model parameters from the agreement block decks at corner "
              + os.environ.get("SIGNOFF_CORNER", "unknown"),
-             "# sense_sigma_mv, sense_seed and resolve_ps are the model's own typical values,",
-             "# and the low-power charges repeat the fast-mode ones"]
+             "# sense_sigma_mv, sense_seed and resolve_ps are the model's own typical values"]
     lines += [f"{name} {value:.6g}" for name, value in values.items()]
     path.write_text("\n".join(lines) + "\n")
 
@@ -288,16 +351,19 @@ def deck_names(name):
         names |= {"wl_en_s", "bl_s", "blb_s", "ref_and_s", "ref_nor_s"}
     elif name == "charge":
         names |= {"write_wordline_s", "write_cell_s"}
-        names |= {f"{kind}_{part}_c" for kind in ("write", "compute", "read") for part in ("column", "rest")}
+        names |= {f"{kind}_{mode}_{group}_c" for kind in KINDS for mode in MODES for group in GROUPS}
+        names |= {f"{kind}_{mode}_{output}{column}_v" for (kind, mode), words in RESULTS.items()
+                  for output, bits in words.items() for column in range(len(bits))}
     elif name == "compute":
         names |= {"set_s"}
         names |= {f"{line}{column}_v" for line in ("bl", "blb", "ra", "rn") for column in range(len(PAIRS))}
     return names
 
 
-def run_deck(name, work, header, netlist):
+def run_deck(name, work, header, netlist, sequencer):
     text = (DECKS / f"{name}.sp").read_text()
     text = text.replace("@HEADER@", str(header)).replace("@NETLIST@", str(netlist)).replace("@ROOT@", str(ROOT))
+    text = text.replace("@SEQUENCER@", str(sequencer))
     deck = work / f"agreement_{name}.sp"
     log = work / f"agreement_{name}.log"
     deck.write_text(text)
@@ -330,7 +396,9 @@ def run_model(values, work):
     (work / "agreement_model.log").write_text(output)
     if result.returncode != 0 or "end of sequence" not in output:
         raise MeasurementError("model run did not finish")
-    return read_figures(output, {"separation_one_mv", "separation_unpulled_mv", "model_errors"})
+    return read_figures(output, {"separation_one_mv", "separation_unpulled_mv", "model_errors",
+                                 "lp_current_model_ua"}
+                        | {f"energy_{kind}_{mode}_pj" for kind in KINDS for mode in MODES})
 
 
 def main():
@@ -343,7 +411,13 @@ def main():
         return 1
 
     try:
-        figures = {name: run_deck(name, work, header, netlist)
+        try:
+            sequencer = sequencer_netlist(LP_CURRENT.read_text())
+        except OSError as error:
+            raise MeasurementError(f"low-power current bench: {error}") from None
+        if not sequencer.is_file():
+            raise MeasurementError(f"no sequencer netlist {sequencer}")
+        figures = {name: run_deck(name, work, header, netlist, sequencer)
                    for name in ("currents", "lines", "timing", "read", "charge", "compute")}
         values = parameters(figures["currents"], figures["lines"], figures["timing"], figures["read"],
                             figures["charge"])
@@ -363,6 +437,10 @@ def main():
     print(f"transistor_unpulled_mv = {unpulled:.4g}")
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
+    for kind in KINDS:
+        for mode in MODES:
+            print(f"energy_{kind}_{mode}_pj = {model[f'energy_{kind}_{mode}_pj']:.4g}")
+    print(f"lp_current_model_ua = {model['lp_current_model_ua']:.4g}")
 
     try:
         error = error_pct(predicted, transistors)

@@ -190,6 +190,87 @@ def test_restore_not_seen_fails():
 
 
 #------------------------------------------------------------------------------
+# Charge of an operation
+#------------------------------------------------------------------------------
+
+CHARGE = agreement.deck_names("charge")
+
+
+def charge_figures(name="agreement_charge.txt"):
+    return agreement.read_figures((CASES / name).read_text(), CHARGE)
+
+
+def test_charge_of_a_low_power_compute():
+    split = agreement.charge_split(charge_figures(), "compute", "low_power")
+    # four drawn columns at 0.814641 pC, counted four times each
+    assert split["column"] == pytest.approx(4 * 0.814641)
+    assert split["sequencer"] == pytest.approx(0.967979)
+    assert sum(split.values()) == pytest.approx(6.20522, abs=1e-4)
+
+
+def test_each_kind_and_mode_has_its_own_charge():
+    figures = charge_figures()
+    write = sum(agreement.charge_split(figures, "write", "fast").values())
+    read = sum(agreement.charge_split(figures, "read", "fast").values())
+    assert write == pytest.approx(2.96316, abs=1e-4)
+    assert read == pytest.approx(5.55198, abs=1e-4)
+
+
+def test_charge_returned_to_the_supply_fails():
+    figures = {name: -value if name.endswith("_c") else value for name, value in charge_figures().items()}
+    with pytest.raises(agreement.MeasurementError, match="no charge"):
+        agreement.charge_split(figures, "read", "fast")
+
+
+def test_missing_group_charge_fails():
+    figures = charge_figures()
+    del figures["write_low_power_timing_c"]
+    with pytest.raises(agreement.MeasurementError, match="write_low_power_timing_c"):
+        agreement.charge_split(figures, "write", "low_power")
+
+
+def test_garbled_charge_log_fails():
+    with pytest.raises(agreement.MeasurementError, match="compute_fast_decoder_c"):
+        charge_figures("agreement_charge_garbled.txt")
+
+
+def test_missing_result_in_the_charge_log_fails():
+    with pytest.raises(agreement.MeasurementError, match="read_low_power_rd2_v"):
+        charge_figures("agreement_charge_missing.txt")
+
+
+def test_results_of_the_charge_log_pass():
+    agreement.check_results(charge_figures(), 1.2)
+
+
+@pytest.mark.parametrize("name, level", [("compute_fast_and1_v", 0.0), ("read_low_power_rd3_v", 1.2),
+                                         ("compute_low_power_nor3_v", 0.6)])
+def test_wrong_or_undecided_result_fails(name, level):
+    figures = charge_figures()
+    figures[name] = level
+    with pytest.raises(agreement.MeasurementError, match=name):
+        agreement.check_results(figures, 1.2)
+
+
+def test_sequencer_netlist_of_the_low_power_bench():
+    text = ".include $ROOT/circuits/column.sp\n.include $ROOT/build/flow/sequencer_routed.sp\n"
+    path = agreement.sequencer_netlist(text, Path("/project"))
+    assert path == Path("/project/build/flow/sequencer_routed.sp")
+
+
+@pytest.mark.parametrize("text", [".include $ROOT/circuits/column.sp\n",
+                                  ".include $ROOT/build/sequencer/sequencer.sp\n.include $ROOT/build/a/sequencer.sp\n"])
+def test_no_or_two_sequencer_netlists_fail(text):
+    with pytest.raises(agreement.MeasurementError, match="sequencer"):
+        agreement.sequencer_netlist(text)
+
+
+def test_low_power_bench_names_a_sequencer_netlist():
+    path = agreement.sequencer_netlist(agreement.LP_CURRENT.read_text())
+    assert path.suffix == ".sp" and path.is_relative_to(ROOT)
+
+
+#------------------------------------------------------------------------------
 # The model's parameter file
 #------------------------------------------------------------------------------
 
@@ -208,6 +289,18 @@ def test_model_runs_on_a_full_parameter_file(tmp_path):
     assert result.returncode == 0
     assert figures["model_errors"] == 0
     assert 50 < figures["separation_one_mv"] < 400
+
+
+def test_model_energy_of_each_kind_and_mode(tmp_path):
+    result = run_model(tmp_path, CASES / "model_parameters_good.txt")
+    names = {f"energy_{kind}_{mode}_pj" for kind in agreement.KINDS for mode in agreement.MODES}
+    figures = agreement.read_figures(result.stdout, names | {"lp_current_model_ua"})
+    charges = {"read_fast": 5.55198, "write_fast": 2.96316, "compute_fast": 6.29081,
+               "read_low_power": 5.43411, "write_low_power": 3.00564, "compute_low_power": 6.20522}
+    for name, charge_pc in charges.items():
+        assert figures[f"energy_{name}_pj"] == pytest.approx(1.2 * charge_pc, abs=1e-3)
+    # one low-power compute in every microsecond
+    assert figures["lp_current_model_ua"] == pytest.approx(6.20522, abs=1e-3)
 
 
 @pytest.mark.parametrize("case", ["missing", "unknown", "garbled"])

@@ -1,174 +1,352 @@
-agreement charge: write, compute and read on the drawn column
+agreement charge: whole-macro charge of each operation in both modes
 
 *------------------------------------------------------------------------------
-* charge.sp  supply charge of each operation and far-cell write time
+* charge.sp  charge of each operation, sequencer to columns
 *------------------------------------------------------------------------------
 
 .include @HEADER@
 .include @NETLIST@
-.include @ROOT@/circuits/wires.sp
-.include @ROOT@/benches/agreement/loads.sp
+.include @ROOT@/circuits/row_decoder.sp
+.include @SEQUENCER@
 
-* The column has its own supply, so its charge can be counted 16 times.
-VDD    vdd   0  {vdd}
-VDDC   vddc  0  {vdd}
-VDDB   vddb  0  {vdd}
+* supplies, one for each block group and one for the bench
+VDD   vdd   0  {vdd}
+VDDS  vdds  0  {vdd}
+VDDR  vddr  0  {vdd}
+VDDT  vddt  0  {vdd}
+VDDC  vddc  0  {vdd}
+VDDB  vddb  0  {vdd}
 
-* a write of 0 into row 15 at 0 ns, a compute of rows 14 and 15 at 2.5 ns,
-* a read of row 14 at 5 ns; precharge 0.5 ns, wordlines 1.5 ns. Each
-* operation is charged from its wordlines to the end of the next precharge,
-* which restores what it drew from the lines.
-VS_pre  s_pre  0  pwl(0 0 500p 0 550p {vdd} 2500p {vdd} 2550p 0 3000p 0 3050p {vdd} 5000p {vdd} 5050p 0
-+ 5500p 0 5550p {vdd} 7500p {vdd} 7550p 0 8000p 0 8050p {vdd})
-VS_wl   s_wl   0  pwl(0 0 500p 0 550p {vdd} 2000p {vdd} 2050p 0 3000p 0 3050p {vdd} 4500p {vdd} 4550p 0
-+ 5500p 0 5550p {vdd} 7000p {vdd} 7050p 0)
-VS_rwl  s_rwl  0  pwl(0 0 3000p 0 3050p {vdd} 4500p {vdd} 4550p 0 5500p 0 5550p {vdd} 7000p {vdd} 7050p 0)
-VS_we   s_we   0  pwl(0 0 550p 0 600p {vdd} 2000p {vdd} 2050p 0)
-VS_lc   s_lc   0  pwl(0 0 3000p 0 3050p {vdd} 4500p {vdd} 4550p 0)
-VS_lr   s_lr   0  pwl(0 0 5500p 0 5550p {vdd} 7000p {vdd} 7050p 0)
-VS_s14  s_s14  0  pwl(0 0 2500p 0 2550p {vdd})
-VS_s15  s_s15  0  pwl(0 {vdd} 5000p {vdd} 5050p 0)
-RS_pre  s_pre  g_pre  100
-RS_wl   s_wl   g_wl   100
-RS_rwl  s_rwl  g_rwl  100
-RS_we   s_we   g_we   100
-RS_lc   s_lc   g_lc   100
-RS_lr   s_lr   g_lr   100
-RS_s14  s_s14  g_s14  100
-RS_s15  s_s15  g_s15  100
-XB_pre  q_pre  g_pre  vddb  0  sg13g2_buf_1
-XB_wl   q_wl   g_wl   vddb  0  sg13g2_buf_1
-XB_rwl  q_rwl  g_rwl  vddb  0  sg13g2_buf_1
-XB_we   q_we   g_we   vddb  0  sg13g2_buf_1
-XB_lc   q_lc   g_lc   vddb  0  sg13g2_buf_1
-XB_lr   q_lr   g_lr   vddb  0  sg13g2_buf_1
-XB_s14  sel14  g_s14  vddb  0  sg13g2_buf_1
-XB_s15  sel15  g_s15  vddb  0  sg13g2_buf_1
+* inputs: sources through 100 ohm into kit buffers
+RS_clk    s_clk    g_clk    100
+XB_clk    clk      g_clk    vddb  0  sg13g2_buf_4
+RS_rst_n  s_rst_n  g_rst_n  100
+XB_rst_n  rst_n    g_rst_n  vddb  0  sg13g2_buf_1
+RS_mode   s_mode   g_mode   100
+XB_mode   mode     g_mode   vddb  0  sg13g2_buf_1
+RS_op1    s_op1    g_op1    100
+XB_op1    op1      g_op1    vddb  0  sg13g2_buf_1
+RS_op0    s_op0    g_op0    100
+XB_op0    op0      g_op0    vddb  0  sg13g2_buf_1
+RS_a3     s_a3     g_a3     100
+XB_a3     a3       g_a3     vddb  0  sg13g2_buf_1
+RS_a2     s_a2     g_a2     100
+XB_a2     a2       g_a2     vddb  0  sg13g2_buf_1
+RS_a1     s_a1     g_a1     100
+XB_a1     a1       g_a1     vddb  0  sg13g2_buf_1
+RS_a0     s_a0     g_a0     100
+XB_a0     a0       g_a0     vddb  0  sg13g2_buf_1
+RS_b3     s_b3     g_b3     100
+XB_b3     b3       g_b3     vddb  0  sg13g2_buf_1
+RS_b2     s_b2     g_b2     100
+XB_b2     b2       g_b2     vddb  0  sg13g2_buf_1
+RS_b1     s_b1     g_b1     100
+XB_b1     b1       g_b1     vddb  0  sg13g2_buf_1
+RS_b0     s_b0     g_b0     100
+XB_b0     b0       g_b0     vddb  0  sg13g2_buf_1
+RS_wd0    s_wd0    g_wd0    100
+XB_wd0    wd0      g_wd0    vddb  0  sg13g2_buf_1
+RS_wd1    s_wd1    g_wd1    100
+XB_wd1    wd1      g_wd1    vddb  0  sg13g2_buf_1
+RS_wd2    s_wd2    g_wd2    100
+XB_wd2    wd2      g_wd2    vddb  0  sg13g2_buf_1
+RS_wd3    s_wd3    g_wd3    100
+XB_wd3    wd3      g_wd3    vddb  0  sg13g2_buf_1
 
-* macro control drivers
-XDPRE  pre_n   q_pre  vdd  0  sg13g2_buf_4
-XDWE   we      q_we   vdd  0  sg13g2_buf_4
-XDWN   we_n    we     vdd  0  sg13g2_inv_4
-XDLC   ld_cmp  q_lc   vdd  0  sg13g2_buf_1
-XDLR   ld_rd   q_lr   vdd  0  sg13g2_buf_1
-XDSET  set     set_n  vdd  0  sg13g2_inv_8
+* sequencer
+XSEQ  clk rst_n mode op1 op0 seq_pre_n seq_sa_pre_n wl_en rwl_en seq_we cmp sense
++ seq_ld_cmp seq_ld_rd ready vdds 0 sequencer
+XL_ready  n_ready ready  vddb  0  sg13g2_inv_1
+CL_ready  ready    0      10f
 
-* wordline drivers of rows 14 and 15 and of the replica
-XST3   stop3   stop_n  vdd  0  sg13g2_inv_2
-XSTR   stop_r  stop_n  vdd  0  sg13g2_inv_1
-XWG    wlg     q_wl    vdd  0  sg13g2_buf_4
-XHI    hi      vdd     0       sg13g2_tiehi
-XWN14  wl14_n  wlg     sel14  vdd  0  sg13g2_nand2_1
-XWN15  wl15_n  wlg     sel15  vdd  0  sg13g2_nand2_1
-XRN    rwl_n   q_rwl   wlg    vdd  0  sg13g2_nand2_1
-XWD14  wl14_n  stop3   wl14   vdd  0  wl_driver
-XWD15  wl15_n  stop3   wl15   vdd  0  wl_driver
-XRD    rwl_n   stop_r  rwl    vdd  0  wl_driver
+* control drivers
+XDPRE  pre_n     seq_pre_n     vdd  0  sg13g2_buf_4
+XDSAP  sa_pre_n  seq_sa_pre_n  vdd  0  sg13g2_buf_1
+XDWE   we        seq_we        vdd  0  sg13g2_buf_1
+XDWEN  we_n      we            vdd  0  sg13g2_inv_2
+XDLC   ld_cmp    seq_ld_cmp    vdd  0  sg13g2_buf_1
+XDLR   ld_rd     seq_ld_rd     vdd  0  sg13g2_buf_1
+XDSET  set       set_n         vdd  0  sg13g2_inv_8
 
-* timing column
-XTIM   rwl  q_rwl  pre_n  tbl  stop  stop_n  set_n  vdd  0  timing
+* row decoder and timing column
+XDEC  a3 a2 a1 a0 b3 b2 b1 b0 cmp wl_en sense stop_n
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl vddr 0 row_decoder
+XTIM  rwl rwl_en pre_n tbl stop stop_n set_n vddt 0 timing
 
-* drawn column, every cell holding 1, writing 0
-XCOL   0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl14 wl15 rwl bl blb ref_and ref_nor pre_n pre_n set
-+ we we_n 0 ld_cmp ld_rd and nor rdata vddc 0 column
+* Every net that runs along the array reaches the four drawn columns
+* through a sense source, and a controlled source draws three times that
+* current from the driver, so each driver carries the load of 16 columns.
+VM_wl0       wl0       wl0_c       0
+VM_wl1       wl1       wl1_c       0
+VM_wl2       wl2       wl2_c       0
+VM_wl3       wl3       wl3_c       0
+VM_wl4       wl4       wl4_c       0
+VM_wl5       wl5       wl5_c       0
+VM_wl6       wl6       wl6_c       0
+VM_wl7       wl7       wl7_c       0
+VM_wl8       wl8       wl8_c       0
+VM_wl9       wl9       wl9_c       0
+VM_wl10      wl10      wl10_c      0
+VM_wl11      wl11      wl11_c      0
+VM_wl12      wl12      wl12_c      0
+VM_wl13      wl13      wl13_c      0
+VM_wl14      wl14      wl14_c      0
+VM_wl15      wl15      wl15_c      0
+VM_rwl       rwl       rwl_c       0
+VM_pre_n     pre_n     pre_n_c     0
+VM_sa_pre_n  sa_pre_n  sa_pre_n_c  0
+VM_set       set       set_c       0
+VM_we        we        we_c        0
+VM_we_n      we_n      we_n_c      0
+VM_ld_cmp    ld_cmp    ld_cmp_c    0
+VM_ld_rd     ld_rd     ld_rd_c     0
+FM_wl0       wl0       0           VM_wl0       3
+FM_wl1       wl1       0           VM_wl1       3
+FM_wl2       wl2       0           VM_wl2       3
+FM_wl3       wl3       0           VM_wl3       3
+FM_wl4       wl4       0           VM_wl4       3
+FM_wl5       wl5       0           VM_wl5       3
+FM_wl6       wl6       0           VM_wl6       3
+FM_wl7       wl7       0           VM_wl7       3
+FM_wl8       wl8       0           VM_wl8       3
+FM_wl9       wl9       0           VM_wl9       3
+FM_wl10      wl10      0           VM_wl10      3
+FM_wl11      wl11      0           VM_wl11      3
+FM_wl12      wl12      0           VM_wl12      3
+FM_wl13      wl13      0           VM_wl13      3
+FM_wl14      wl14      0           VM_wl14      3
+FM_wl15      wl15      0           VM_wl15      3
+FM_rwl       rwl       0           VM_rwl       3
+FM_pre_n     pre_n     0           VM_pre_n     3
+FM_sa_pre_n  sa_pre_n  0           VM_sa_pre_n  3
+FM_set       set       0           VM_set       3
+FM_we        we        0           VM_we        3
+FM_we_n      we_n      0           VM_we_n      3
+FM_ld_cmp    ld_cmp    0           VM_ld_cmp    3
+FM_ld_rd     ld_rd     0           VM_ld_rd     3
 
-* loads of the fifteen columns left out, and their wiring
-XG14_0   wl14  vdd  0  column_gates
-XG14_1   wl14  vdd  0  column_gates
-XG14_2   wl14  vdd  0  column_gates
-XG14_3   wl14  vdd  0  column_gates
-XG14_4   wl14  vdd  0  column_gates
-XG14_5   wl14  vdd  0  column_gates
-XG14_6   wl14  vdd  0  column_gates
-XG14_7   wl14  vdd  0  column_gates
-XG14_8   wl14  vdd  0  column_gates
-XG14_9   wl14  vdd  0  column_gates
-XG14_10  wl14  vdd  0  column_gates
-XG14_11  wl14  vdd  0  column_gates
-XG14_12  wl14  vdd  0  column_gates
-XG14_13  wl14  vdd  0  column_gates
-XG14_14  wl14  vdd  0  column_gates
-XG15_0   wl15  vdd  0  column_gates
-XG15_1   wl15  vdd  0  column_gates
-XG15_2   wl15  vdd  0  column_gates
-XG15_3   wl15  vdd  0  column_gates
-XG15_4   wl15  vdd  0  column_gates
-XG15_5   wl15  vdd  0  column_gates
-XG15_6   wl15  vdd  0  column_gates
-XG15_7   wl15  vdd  0  column_gates
-XG15_8   wl15  vdd  0  column_gates
-XG15_9   wl15  vdd  0  column_gates
-XG15_10  wl15  vdd  0  column_gates
-XG15_11  wl15  vdd  0  column_gates
-XG15_12  wl15  vdd  0  column_gates
-XG15_13  wl15  vdd  0  column_gates
-XG15_14  wl15  vdd  0  column_gates
-XGR_0   rwl   0  column_reference_gates
-XGR_1   rwl   0  column_reference_gates
-XGR_2   rwl   0  column_reference_gates
-XGR_3   rwl   0  column_reference_gates
-XGR_4   rwl   0  column_reference_gates
-XGR_5   rwl   0  column_reference_gates
-XGR_6   rwl   0  column_reference_gates
-XGR_7   rwl   0  column_reference_gates
-XGR_8   rwl   0  column_reference_gates
-XGR_9   rwl   0  column_reference_gates
-XGR_10  rwl   0  column_reference_gates
-XGR_11  rwl   0  column_reference_gates
-XGR_12  rwl   0  column_reference_gates
-XGR_13  rwl   0  column_reference_gates
-XGR_14  rwl   0  column_reference_gates
-XGS_0   set   0  column_tails
-XGS_1   set   0  column_tails
-XGS_2   set   0  column_tails
-XGS_3   set   0  column_tails
-XGS_4   set   0  column_tails
-XGS_5   set   0  column_tails
-XGS_6   set   0  column_tails
-XGS_7   set   0  column_tails
-XGS_8   set   0  column_tails
-XGS_9   set   0  column_tails
-XGS_10  set   0  column_tails
-XGS_11  set   0  column_tails
-XGS_12  set   0  column_tails
-XGS_13  set   0  column_tails
-XGS_14  set   0  column_tails
-XWS  0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl14 wl15 rwl pre_n pre_n set we we_n ld_cmp ld_rd 0
-+ column_share n=15
+* four drawn columns, counted four times each
+XCOL0  wl0_c wl1_c wl2_c wl3_c wl4_c wl5_c wl6_c wl7_c wl8_c wl9_c wl10_c wl11_c wl12_c wl13_c wl14_c wl15_c
++ rwl_c bl0 blb0 ref_and0 ref_nor0 pre_n_c sa_pre_n_c set_c we_c we_n_c wd0 ld_cmp_c ld_rd_c
++ and0 nor0 rd0 vddc 0 column
+XCOL1  wl0_c wl1_c wl2_c wl3_c wl4_c wl5_c wl6_c wl7_c wl8_c wl9_c wl10_c wl11_c wl12_c wl13_c wl14_c wl15_c
++ rwl_c bl1 blb1 ref_and1 ref_nor1 pre_n_c sa_pre_n_c set_c we_c we_n_c wd1 ld_cmp_c ld_rd_c
++ and1 nor1 rd1 vddc 0 column
+XCOL2  wl0_c wl1_c wl2_c wl3_c wl4_c wl5_c wl6_c wl7_c wl8_c wl9_c wl10_c wl11_c wl12_c wl13_c wl14_c wl15_c
++ rwl_c bl2 blb2 ref_and2 ref_nor2 pre_n_c sa_pre_n_c set_c we_c we_n_c wd2 ld_cmp_c ld_rd_c
++ and2 nor2 rd2 vddc 0 column
+XCOL3  wl0_c wl1_c wl2_c wl3_c wl4_c wl5_c wl6_c wl7_c wl8_c wl9_c wl10_c wl11_c wl12_c wl13_c wl14_c wl15_c
++ rwl_c bl3 blb3 ref_and3 ref_nor3 pre_n_c sa_pre_n_c set_c we_c we_n_c wd3 ld_cmp_c ld_rd_c
++ and3 nor3 rd3 vddc 0 column
 
-* preload
-.ic v(xcol.xc0_q)={vdd} v(xcol.xc1_q)={vdd} v(xcol.xc2_q)={vdd} v(xcol.xc3_q)={vdd} v(xcol.xc4_q)={vdd} v(xcol.xc5_q)={vdd} v(xcol.xc6_q)={vdd} v(xcol.xc7_q)={vdd}
-.ic v(xcol.xc8_q)={vdd} v(xcol.xc9_q)={vdd} v(xcol.xc10_q)={vdd} v(xcol.xc11_q)={vdd} v(xcol.xc12_q)={vdd} v(xcol.xc13_q)={vdd} v(xcol.xc14_q)={vdd} v(xcol.xc15_q)={vdd}
-.ic v(bl)={vdd} v(blb)={vdd} v(ref_and)={vdd} v(ref_nor)={vdd} v(tbl)={vdd}
-.ic v(and)=0 v(nor)=0 v(rdata)=0 v(stop)=0 v(stop_n)={vdd}
+* output loads: a kit inverter and 10 fF of wire each
+XL_and0   n_and0  and0   vddb  0  sg13g2_inv_1
+CL_and0   and0    0      10f
+XL_nor0   n_nor0  nor0   vddb  0  sg13g2_inv_1
+CL_nor0   nor0    0      10f
+XL_rd0    n_rd0   rd0    vddb  0  sg13g2_inv_1
+CL_rd0    rd0     0      10f
+XL_and1   n_and1  and1   vddb  0  sg13g2_inv_1
+CL_and1   and1    0      10f
+XL_nor1   n_nor1  nor1   vddb  0  sg13g2_inv_1
+CL_nor1   nor1    0      10f
+XL_rd1    n_rd1   rd1    vddb  0  sg13g2_inv_1
+CL_rd1    rd1     0      10f
+XL_and2   n_and2  and2   vddb  0  sg13g2_inv_1
+CL_and2   and2    0      10f
+XL_nor2   n_nor2  nor2   vddb  0  sg13g2_inv_1
+CL_nor2   nor2    0      10f
+XL_rd2    n_rd2   rd2    vddb  0  sg13g2_inv_1
+CL_rd2    rd2     0      10f
+XL_and3   n_and3  and3   vddb  0  sg13g2_inv_1
+CL_and3   and3    0      10f
+XL_nor3   n_nor3  nor3   vddb  0  sg13g2_inv_1
+CL_nor3   nor3    0      10f
+XL_rd3    n_rd3   rd3    vddb  0  sg13g2_inv_1
+CL_rd3    rd3     0      10f
+
+* stimulus: fast slots of 20 ns from 25 ns, low-power slots of 1 us from 250 ns
+VS_clk    s_clk    0  pwl(0 0 5n 0 5.05n {vdd} 7.5n {vdd} 7.55n 0 10n 0 10.05n {vdd} 12.5n {vdd} 12.55n 0 15n 0 15.05n {vdd} 17.5n {vdd} 17.55n 0 20n 0 20.05n {vdd} 22.5n {vdd} 22.55n 0 25n 0 25.05n {vdd} 27.5n {vdd} 27.55n 0 30n 0 30.05n {vdd} 32.5n {vdd} 32.55n 0 35n 0 35.05n {vdd} 37.5n {vdd} 37.55n 0 40n 0 40.05n {vdd} 42.5n {vdd} 42.55n 0 45n 0 45.05n {vdd} 47.5n {vdd} 47.55n 0 50n 0 50.05n {vdd} 52.5n {vdd} 52.55n 0 55n 0 55.05n {vdd} 57.5n {vdd} 57.55n 0 60n 0 60.05n {vdd} 62.5n {vdd} 62.55n 0 65n 0 65.05n {vdd} 67.5n {vdd} 67.55n 0 70n 0 70.05n {vdd} 72.5n {vdd} 72.55n 0 75n 0 75.05n {vdd} 77.5n {vdd} 77.55n 0 80n 0 80.05n {vdd} 82.5n {vdd} 82.55n 0 85n 0 85.05n {vdd} 87.5n {vdd} 87.55n 0 90n 0 90.05n {vdd} 92.5n {vdd} 92.55n 0 95n 0 95.05n {vdd} 97.5n {vdd} 97.55n 0 250n 0 250.05n {vdd} 375n {vdd} 375.05n 0 500n 0 500.05n {vdd} 625n {vdd} 625.05n 0 750n 0 750.05n {vdd} 875n {vdd} 875.05n 0 1000n 0 1000.05n {vdd} 1125n {vdd} 1125.05n 0 1250n 0 1250.05n {vdd} 1375n {vdd} 1375.05n 0 1500n 0 1500.05n {vdd} 1625n {vdd} 1625.05n 0 1750n 0 1750.05n {vdd} 1875n {vdd} 1875.05n 0 2000n 0 2000.05n {vdd} 2125n {vdd} 2125.05n 0 2250n 0 2250.05n {vdd} 2375n {vdd} 2375.05n 0 2500n 0 2500.05n {vdd} 2625n {vdd} 2625.05n 0 2750n 0 2750.05n {vdd} 2875n {vdd} 2875.05n 0 3000n 0 3000.05n {vdd} 3125n {vdd} 3125.05n 0 3250n 0 3250.05n {vdd} 3375n {vdd} 3375.05n 0)
+VS_rst_n  s_rst_n  0  pwl(0 0 12.5n 0 12.55n {vdd})
+VS_mode   s_mode   0  pwl(0 {vdd} 110n {vdd} 110.05n 0)
+VS_op1    s_op1    0  pwl(0 0 22.5n 0 22.55n {vdd} 27.5n {vdd} 27.55n 0 62.5n 0 62.55n {vdd} 67.5n {vdd} 67.55n 0 82.5n 0 82.55n {vdd} 87.5n {vdd} 87.55n 0 125n 0 125.05n {vdd} 375n {vdd} 375.05n 0 2125n 0 2125.05n {vdd} 2375n {vdd} 2375.05n 0 3125n 0 3125.05n {vdd} 3375n {vdd} 3375.05n 0)
+VS_op0    s_op0    0  pwl(0 0 42.5n 0 42.55n {vdd} 47.5n {vdd} 47.55n 0 62.5n 0 62.55n {vdd} 67.5n {vdd} 67.55n 0 82.5n 0 82.55n {vdd} 87.5n {vdd} 87.55n 0 1125n 0 1125.05n {vdd} 1375n {vdd} 1375.05n 0 2125n 0 2125.05n {vdd} 2375n {vdd} 2375.05n 0 3125n 0 3125.05n {vdd} 3375n {vdd} 3375.05n 0)
+VS_a3     s_a3     0  pwl(0 0 26n 0 26.05n {vdd} 46n {vdd} 46.05n 0 66n 0 66.05n {vdd} 86n {vdd} 86.05n 0 251n 0 251.05n {vdd} 3251n {vdd} 3251.05n 0)
+VS_a2     s_a2     0  pwl(0 0 26n 0 26.05n {vdd} 46n {vdd} 46.05n 0 66n 0 66.05n {vdd} 86n {vdd} 86.05n 0 251n 0 251.05n {vdd} 3251n {vdd} 3251.05n 0)
+VS_a1     s_a1     0  pwl(0 0 26n 0 26.05n {vdd} 1251n {vdd} 1251.05n 0 2251n 0 2251.05n {vdd})
+VS_a0     s_a0     0  pwl(0 0 26n 0 26.05n {vdd} 66n {vdd} 66.05n 0 86n 0 86.05n {vdd} 1251n {vdd} 1251.05n 0 3251n 0 3251.05n {vdd})
+VS_b3     s_b3     0  pwl(0 0 46n 0 46.05n {vdd} 251n {vdd} 251.05n 0 1251n 0 1251.05n {vdd})
+VS_b2     s_b2     0  pwl(0 0 66n 0 66.05n {vdd} 86n {vdd} 86.05n 0 2251n 0 2251.05n {vdd} 3251n {vdd} 3251.05n 0)
+VS_b1     s_b1     0  pwl(0 0 66n 0 66.05n {vdd} 86n {vdd} 86.05n 0 2251n 0 2251.05n {vdd} 3251n {vdd} 3251.05n 0)
+VS_b0     s_b0     0  pwl(0 0 46n 0 46.05n {vdd} 251n {vdd} 251.05n 0 1251n 0 1251.05n {vdd})
+VS_wd0    s_wd0    0  pwl(0 0 251n 0 251.05n {vdd})
+VS_wd1    s_wd1    0  pwl(0 0 26n 0 26.05n {vdd} 251n {vdd} 251.05n 0)
+VS_wd2    s_wd2    0  pwl(0 0 26n 0 26.05n {vdd})
+VS_wd3    s_wd3    0  pwl(0 0 1n 0)
+
+* array, lines and latches preloaded
+.ic v(xcol0.xc0_q)=0 v(xcol0.xc0_qb)={vdd} v(xcol0.xc1_q)=0 v(xcol0.xc1_qb)={vdd} v(xcol0.xc2_q)=0 v(xcol0.xc2_qb)={vdd} v(xcol0.xc3_q)={vdd} v(xcol0.xc3_qb)=0
+.ic v(xcol0.xc4_q)=0 v(xcol0.xc4_qb)={vdd} v(xcol0.xc5_q)=0 v(xcol0.xc5_qb)={vdd} v(xcol0.xc6_q)=0 v(xcol0.xc6_qb)={vdd} v(xcol0.xc7_q)=0 v(xcol0.xc7_qb)={vdd}
+.ic v(xcol0.xc8_q)=0 v(xcol0.xc8_qb)={vdd} v(xcol0.xc9_q)=0 v(xcol0.xc9_qb)={vdd} v(xcol0.xc10_q)=0 v(xcol0.xc10_qb)={vdd} v(xcol0.xc11_q)=0 v(xcol0.xc11_qb)={vdd}
+.ic v(xcol0.xc12_q)={vdd} v(xcol0.xc12_qb)=0 v(xcol0.xc13_q)=0 v(xcol0.xc13_qb)={vdd} v(xcol0.xc14_q)={vdd} v(xcol0.xc14_qb)=0 v(xcol0.xc15_q)={vdd} v(xcol0.xc15_qb)=0
+.ic v(bl0)={vdd} v(blb0)={vdd} v(ref_and0)={vdd} v(ref_nor0)={vdd}
+.ic v(and0)=0 v(xcol0.xqa_qb)={vdd} v(nor0)=0 v(xcol0.xqn_qb)={vdd} v(rd0)=0 v(xcol0.xqr_qb)={vdd}
+.ic v(xcol0.and_one_n)={vdd} v(xcol0.and_zero_n)={vdd} v(xcol0.nor_one_n)={vdd} v(xcol0.nor_zero_n)={vdd}
+.ic v(xcol1.xc0_q)=0 v(xcol1.xc0_qb)={vdd} v(xcol1.xc1_q)=0 v(xcol1.xc1_qb)={vdd} v(xcol1.xc2_q)=0 v(xcol1.xc2_qb)={vdd} v(xcol1.xc3_q)=0 v(xcol1.xc3_qb)={vdd}
+.ic v(xcol1.xc4_q)=0 v(xcol1.xc4_qb)={vdd} v(xcol1.xc5_q)=0 v(xcol1.xc5_qb)={vdd} v(xcol1.xc6_q)=0 v(xcol1.xc6_qb)={vdd} v(xcol1.xc7_q)=0 v(xcol1.xc7_qb)={vdd}
+.ic v(xcol1.xc8_q)=0 v(xcol1.xc8_qb)={vdd} v(xcol1.xc9_q)={vdd} v(xcol1.xc9_qb)=0 v(xcol1.xc10_q)=0 v(xcol1.xc10_qb)={vdd} v(xcol1.xc11_q)=0 v(xcol1.xc11_qb)={vdd}
+.ic v(xcol1.xc12_q)={vdd} v(xcol1.xc12_qb)=0 v(xcol1.xc13_q)=0 v(xcol1.xc13_qb)={vdd} v(xcol1.xc14_q)={vdd} v(xcol1.xc14_qb)=0 v(xcol1.xc15_q)=0 v(xcol1.xc15_qb)={vdd}
+.ic v(bl1)={vdd} v(blb1)={vdd} v(ref_and1)={vdd} v(ref_nor1)={vdd}
+.ic v(and1)=0 v(xcol1.xqa_qb)={vdd} v(nor1)=0 v(xcol1.xqn_qb)={vdd} v(rd1)=0 v(xcol1.xqr_qb)={vdd}
+.ic v(xcol1.and_one_n)={vdd} v(xcol1.and_zero_n)={vdd} v(xcol1.nor_one_n)={vdd} v(xcol1.nor_zero_n)={vdd}
+.ic v(xcol2.xc0_q)=0 v(xcol2.xc0_qb)={vdd} v(xcol2.xc1_q)=0 v(xcol2.xc1_qb)={vdd} v(xcol2.xc2_q)=0 v(xcol2.xc2_qb)={vdd} v(xcol2.xc3_q)={vdd} v(xcol2.xc3_qb)=0
+.ic v(xcol2.xc4_q)=0 v(xcol2.xc4_qb)={vdd} v(xcol2.xc5_q)=0 v(xcol2.xc5_qb)={vdd} v(xcol2.xc6_q)=0 v(xcol2.xc6_qb)={vdd} v(xcol2.xc7_q)=0 v(xcol2.xc7_qb)={vdd}
+.ic v(xcol2.xc8_q)=0 v(xcol2.xc8_qb)={vdd} v(xcol2.xc9_q)=0 v(xcol2.xc9_qb)={vdd} v(xcol2.xc10_q)=0 v(xcol2.xc10_qb)={vdd} v(xcol2.xc11_q)=0 v(xcol2.xc11_qb)={vdd}
+.ic v(xcol2.xc12_q)=0 v(xcol2.xc12_qb)={vdd} v(xcol2.xc13_q)=0 v(xcol2.xc13_qb)={vdd} v(xcol2.xc14_q)=0 v(xcol2.xc14_qb)={vdd} v(xcol2.xc15_q)={vdd} v(xcol2.xc15_qb)=0
+.ic v(bl2)={vdd} v(blb2)={vdd} v(ref_and2)={vdd} v(ref_nor2)={vdd}
+.ic v(and2)=0 v(xcol2.xqa_qb)={vdd} v(nor2)=0 v(xcol2.xqn_qb)={vdd} v(rd2)=0 v(xcol2.xqr_qb)={vdd}
+.ic v(xcol2.and_one_n)={vdd} v(xcol2.and_zero_n)={vdd} v(xcol2.nor_one_n)={vdd} v(xcol2.nor_zero_n)={vdd}
+.ic v(xcol3.xc0_q)=0 v(xcol3.xc0_qb)={vdd} v(xcol3.xc1_q)=0 v(xcol3.xc1_qb)={vdd} v(xcol3.xc2_q)=0 v(xcol3.xc2_qb)={vdd} v(xcol3.xc3_q)=0 v(xcol3.xc3_qb)={vdd}
+.ic v(xcol3.xc4_q)=0 v(xcol3.xc4_qb)={vdd} v(xcol3.xc5_q)=0 v(xcol3.xc5_qb)={vdd} v(xcol3.xc6_q)=0 v(xcol3.xc6_qb)={vdd} v(xcol3.xc7_q)=0 v(xcol3.xc7_qb)={vdd}
+.ic v(xcol3.xc8_q)=0 v(xcol3.xc8_qb)={vdd} v(xcol3.xc9_q)={vdd} v(xcol3.xc9_qb)=0 v(xcol3.xc10_q)=0 v(xcol3.xc10_qb)={vdd} v(xcol3.xc11_q)=0 v(xcol3.xc11_qb)={vdd}
+.ic v(xcol3.xc12_q)=0 v(xcol3.xc12_qb)={vdd} v(xcol3.xc13_q)=0 v(xcol3.xc13_qb)={vdd} v(xcol3.xc14_q)=0 v(xcol3.xc14_qb)={vdd} v(xcol3.xc15_q)=0 v(xcol3.xc15_qb)={vdd}
+.ic v(bl3)={vdd} v(blb3)={vdd} v(ref_and3)={vdd} v(ref_nor3)={vdd}
+.ic v(and3)=0 v(xcol3.xqa_qb)={vdd} v(nor3)=0 v(xcol3.xqn_qb)={vdd} v(rd3)=0 v(xcol3.xqr_qb)={vdd}
+.ic v(xcol3.and_one_n)={vdd} v(xcol3.and_zero_n)={vdd} v(xcol3.nor_one_n)={vdd} v(xcol3.nor_zero_n)={vdd}
+.ic v(tbl)={vdd} v(stop)=0 v(stop_n)={vdd}
+
+* Relative tolerance 1e-3 for this deck alone. Against 1e-4 at typ every
+* group's charge moved by less than 3% and the write time by 4 ps, and the
+* deck took 180 s of CPU in place of 404 s.
+.option reltol=1e-3
 
 .control
-save v(vdd) i(VDD) i(VDDC) v(wl15) v(xcol.xc15_q)
-tran 5p 8100p
-meas tran vsup find v(vdd) at=100p
+save v(vdd) i(VDD) i(VDDS) i(VDDR) i(VDDT) i(VDDC) v(wl15) v(xcol0.xc15_q) v(and0) v(nor0) v(rd0) v(and1) v(nor1) v(rd1) v(and2) v(nor2) v(rd2) v(and3) v(nor3) v(rd3)
+tran 10p 3380n 0 5n
+meas tran vsup find v(vdd) at=20n
 let half = vsup/2
 
-* far-cell write time
+* far-cell write time, fast write of row 15
 meas tran t_wl when v(wl15)=$&half rise=1
-meas tran t_cell when v(xcol.xc15_q)=$&half fall=1
-
-* supply charge of each operation, column and the rest apart
-meas tran write_column integ i(VDDC) from=500p to=3050p
-meas tran write_rest integ i(VDD) from=500p to=3050p
-meas tran compute_column integ i(VDDC) from=3050p to=5550p
-meas tran compute_rest integ i(VDD) from=3050p to=5550p
-meas tran read_column integ i(VDDC) from=5550p to=8050p
-meas tran read_rest integ i(VDD) from=5550p to=8050p
-
+meas tran t_cell when v(xcol0.xc15_q)=$&half fall=1
 echo "supply_v = $&vsup"
 echo "write_wordline_s = $&t_wl"
 echo "write_cell_s = $&t_cell"
-echo "write_column_c = $&write_column"
-echo "write_rest_c = $&write_rest"
-echo "compute_column_c = $&compute_column"
-echo "compute_rest_c = $&compute_rest"
-echo "read_column_c = $&read_column"
-echo "read_rest_c = $&read_rest"
+
+* results, sampled just before the next slot
+meas tran read_fast_rd0 find v(rd0) at=60.5n
+echo "read_fast_rd0_v = $&read_fast_rd0"
+meas tran read_fast_rd1 find v(rd1) at=60.5n
+echo "read_fast_rd1_v = $&read_fast_rd1"
+meas tran read_fast_rd2 find v(rd2) at=60.5n
+echo "read_fast_rd2_v = $&read_fast_rd2"
+meas tran read_fast_rd3 find v(rd3) at=60.5n
+echo "read_fast_rd3_v = $&read_fast_rd3"
+meas tran compute_fast_and0 find v(and0) at=80.5n
+echo "compute_fast_and0_v = $&compute_fast_and0"
+meas tran compute_fast_and1 find v(and1) at=80.5n
+echo "compute_fast_and1_v = $&compute_fast_and1"
+meas tran compute_fast_and2 find v(and2) at=80.5n
+echo "compute_fast_and2_v = $&compute_fast_and2"
+meas tran compute_fast_and3 find v(and3) at=80.5n
+echo "compute_fast_and3_v = $&compute_fast_and3"
+meas tran compute_fast_nor0 find v(nor0) at=80.5n
+echo "compute_fast_nor0_v = $&compute_fast_nor0"
+meas tran compute_fast_nor1 find v(nor1) at=80.5n
+echo "compute_fast_nor1_v = $&compute_fast_nor1"
+meas tran compute_fast_nor2 find v(nor2) at=80.5n
+echo "compute_fast_nor2_v = $&compute_fast_nor2"
+meas tran compute_fast_nor3 find v(nor3) at=80.5n
+echo "compute_fast_nor3_v = $&compute_fast_nor3"
+meas tran read_low_power_rd0 find v(rd0) at=2123n
+echo "read_low_power_rd0_v = $&read_low_power_rd0"
+meas tran read_low_power_rd1 find v(rd1) at=2123n
+echo "read_low_power_rd1_v = $&read_low_power_rd1"
+meas tran read_low_power_rd2 find v(rd2) at=2123n
+echo "read_low_power_rd2_v = $&read_low_power_rd2"
+meas tran read_low_power_rd3 find v(rd3) at=2123n
+echo "read_low_power_rd3_v = $&read_low_power_rd3"
+meas tran compute_low_power_and0 find v(and0) at=3123n
+echo "compute_low_power_and0_v = $&compute_low_power_and0"
+meas tran compute_low_power_and1 find v(and1) at=3123n
+echo "compute_low_power_and1_v = $&compute_low_power_and1"
+meas tran compute_low_power_and2 find v(and2) at=3123n
+echo "compute_low_power_and2_v = $&compute_low_power_and2"
+meas tran compute_low_power_and3 find v(and3) at=3123n
+echo "compute_low_power_and3_v = $&compute_low_power_and3"
+meas tran compute_low_power_nor0 find v(nor0) at=3123n
+echo "compute_low_power_nor0_v = $&compute_low_power_nor0"
+meas tran compute_low_power_nor1 find v(nor1) at=3123n
+echo "compute_low_power_nor1_v = $&compute_low_power_nor1"
+meas tran compute_low_power_nor2 find v(nor2) at=3123n
+echo "compute_low_power_nor2_v = $&compute_low_power_nor2"
+meas tran compute_low_power_nor3 find v(nor3) at=3123n
+echo "compute_low_power_nor3_v = $&compute_low_power_nor3"
+
+* Each block group is charged over one slot of each operation. The
+* periphery's slot opens just before the operation code arrives. The
+* columns' and the timing column's slot opens as the precharge ends, so
+* it closes after the next operation has restored what this one drew.
+meas tran write_fast_drivers integ i(VDD) from=21.5n to=41.5n
+echo "write_fast_drivers_c = $&write_fast_drivers"
+meas tran write_fast_sequencer integ i(VDDS) from=21.5n to=41.5n
+echo "write_fast_sequencer_c = $&write_fast_sequencer"
+meas tran write_fast_decoder integ i(VDDR) from=21.5n to=41.5n
+echo "write_fast_decoder_c = $&write_fast_decoder"
+meas tran write_fast_timing integ i(VDDT) from=29n to=49n
+echo "write_fast_timing_c = $&write_fast_timing"
+meas tran write_fast_column integ i(VDDC) from=29n to=49n
+echo "write_fast_column_c = $&write_fast_column"
+meas tran read_fast_drivers integ i(VDD) from=41.5n to=61.5n
+echo "read_fast_drivers_c = $&read_fast_drivers"
+meas tran read_fast_sequencer integ i(VDDS) from=41.5n to=61.5n
+echo "read_fast_sequencer_c = $&read_fast_sequencer"
+meas tran read_fast_decoder integ i(VDDR) from=41.5n to=61.5n
+echo "read_fast_decoder_c = $&read_fast_decoder"
+meas tran read_fast_timing integ i(VDDT) from=49n to=69n
+echo "read_fast_timing_c = $&read_fast_timing"
+meas tran read_fast_column integ i(VDDC) from=49n to=69n
+echo "read_fast_column_c = $&read_fast_column"
+meas tran compute_fast_drivers integ i(VDD) from=61.5n to=81.5n
+echo "compute_fast_drivers_c = $&compute_fast_drivers"
+meas tran compute_fast_sequencer integ i(VDDS) from=61.5n to=81.5n
+echo "compute_fast_sequencer_c = $&compute_fast_sequencer"
+meas tran compute_fast_decoder integ i(VDDR) from=61.5n to=81.5n
+echo "compute_fast_decoder_c = $&compute_fast_decoder"
+meas tran compute_fast_timing integ i(VDDT) from=69n to=89n
+echo "compute_fast_timing_c = $&compute_fast_timing"
+meas tran compute_fast_column integ i(VDDC) from=69n to=89n
+echo "compute_fast_column_c = $&compute_fast_column"
+meas tran write_low_power_drivers integ i(VDD) from=124n to=1124n
+echo "write_low_power_drivers_c = $&write_low_power_drivers"
+meas tran write_low_power_sequencer integ i(VDDS) from=124n to=1124n
+echo "write_low_power_sequencer_c = $&write_low_power_sequencer"
+meas tran write_low_power_decoder integ i(VDDR) from=124n to=1124n
+echo "write_low_power_decoder_c = $&write_low_power_decoder"
+meas tran write_low_power_timing integ i(VDDT) from=374n to=1374n
+echo "write_low_power_timing_c = $&write_low_power_timing"
+meas tran write_low_power_column integ i(VDDC) from=374n to=1374n
+echo "write_low_power_column_c = $&write_low_power_column"
+meas tran read_low_power_drivers integ i(VDD) from=1124n to=2124n
+echo "read_low_power_drivers_c = $&read_low_power_drivers"
+meas tran read_low_power_sequencer integ i(VDDS) from=1124n to=2124n
+echo "read_low_power_sequencer_c = $&read_low_power_sequencer"
+meas tran read_low_power_decoder integ i(VDDR) from=1124n to=2124n
+echo "read_low_power_decoder_c = $&read_low_power_decoder"
+meas tran read_low_power_timing integ i(VDDT) from=1374n to=2374n
+echo "read_low_power_timing_c = $&read_low_power_timing"
+meas tran read_low_power_column integ i(VDDC) from=1374n to=2374n
+echo "read_low_power_column_c = $&read_low_power_column"
+meas tran compute_low_power_drivers integ i(VDD) from=2124n to=3124n
+echo "compute_low_power_drivers_c = $&compute_low_power_drivers"
+meas tran compute_low_power_sequencer integ i(VDDS) from=2124n to=3124n
+echo "compute_low_power_sequencer_c = $&compute_low_power_sequencer"
+meas tran compute_low_power_decoder integ i(VDDR) from=2124n to=3124n
+echo "compute_low_power_decoder_c = $&compute_low_power_decoder"
+meas tran compute_low_power_timing integ i(VDDT) from=2374n to=3374n
+echo "compute_low_power_timing_c = $&compute_low_power_timing"
+meas tran compute_low_power_column integ i(VDDC) from=2374n to=3374n
+echo "compute_low_power_column_c = $&compute_low_power_column"
 .endc
 
 .end
