@@ -68,15 +68,17 @@ A parameter file holds one "name value" line for each parameter below, and lines
 | replica_rise_ps | ps | from WL_EN to the replica paths' effective start | timing |
 | wordline_rise_ps, reference_rise_ps | ps | from WL_EN to the cells' and half paths' effective start | read |
 | backstop_ps | ps | from RWL_EN to the backstop | timing |
-| write_ps | ps | far-cell write, wordline at 50% to the cell node at VDD/2 | charge |
-| read_fast_pc, write_fast_pc, compute_fast_pc | pC | charge of an operation | charge |
-| read_low_power_pc, write_low_power_pc, compute_low_power_pc | pC | the same in low-power mode | charge (fast-mode figure) |
+| write_ps | ps | far-cell write in fast mode, wordline at 50% to the cell node at VDD/2 | charge |
+| read_fast_pc, write_fast_pc, compute_fast_pc | pC | whole-macro charge of an operation in its 20 ns slot | charge |
+| read_low_power_pc, write_low_power_pc, compute_low_power_pc | pC | the same in low-power mode, 1 us slot | charge |
 | sense_sigma_mv, sense_seed | mV | amplifier offset sigma and the seed of the draws | offset bench (not the agreement bench) |
 | resolve_ps | ps | SET to the amplifier's result | model value |
 
 The effective start of a path lies well after its wordline's 50% point, because the long access devices draw little current until the wordline is near the rail. The replica's start is taken from the timing deck as the TBL crossing less the time that the measured replica current needs to bring TBL to the threshold. The cells' and half paths' starts are taken the same way from a read of the drawn column with its wordline drivers and no SET (the read deck), as the time at which BL and BLB have fallen 250 mV and the reference lines 125 mV, less the time their measured currents need for that fall. The half paths start about 25 ps later than the replica at typ, and the cells about as much, which the plain current ratio does not show.
 
-The charge of an operation is 16 times the drawn column's charge plus that of the timing column, the wordline drivers and the control drivers with the loads of 16 columns. The row decoder and the sequencer are left out. The low-power figures repeat the fast-mode ones, so the leakage of lines that float for a microsecond between operations is not counted.
+The charge deck holds the whole macro: the synthesised sequencer (the netlist that the low-power current bench includes), the control drivers of the top level, the row decoder with its wordline drivers, the drawn timing column and four drawn columns. Its inputs are driven as in the low-power current bench, from sources through 100 ohm into kit buffers on a supply of their own, and each result drives a kit inverter and 10 fF. Every net that runs along the array reaches the four columns through a zero-volt source, and a current-controlled source draws three times that current from the net, so each driver carries the load of 16 columns. The four columns share a supply whose charge is counted four times.
+
+The deck runs a write, a read and a compute in fast mode (5 ns counts, one operation per 20 ns slot) and then in low-power mode (250 ns counts, one operation per 1 us slot), with a compute after the three that only closes the last one's slot. Each block group is charged over one slot. The sequencer, the decoder and the control drivers are charged from just before the operation code arrives, and the columns and the timing column from the end of the precharge, so that their slot closes once the next operation has restored the lines. A low-power figure therefore includes the leakage of its whole microsecond, and the low-power compute charge divided by 1 us is the model's prediction of the low-power current bench. The columns hold the pairs 11, 10, 01 and 00 in the measured computes, each write flips two of the four bits, and two of the four read results change. The deck also checks every read and compute result.
 
 ## 5 Use
 
@@ -93,7 +95,7 @@ The agreement bench (`signoff sim signoff/logram.toml agreement --corner C`) wri
 
 The agreement bench compares the model's separations at SET with a fast compute of rows 14 and 15 on four extracted columns holding the pairs 11, 10, 01 and 00, with the extracted timing column, the wordline drivers and the loads of the other twelve columns. The separation error is the larger relative error of the one-cell and unpulled separations, and the specification holds it to 15%.
 
-The table below gives the figures of the agreement bench at each corner, run with `signoff sim signoff/logram.toml agreement --corner C` on commit 7fbe541, whose decks and model are those of this description. Separations are in mV, and CPU is that of the whole bench at one corner on one core.
+The table below gives the separations of the agreement bench at each corner, run with `signoff sim signoff/logram.toml agreement --corner C` on commit 7fbe541. Separations are in mV, and CPU is that of the whole bench at one corner on one core. The charge deck has changed since, and the separations do not depend on it: commit 0887963 gave the same errors at typ, slow and fast.
 
 | Corner | One-cell, model | One-cell, extracted | Unpulled, model | Unpulled, extracted | Error (%) | CPU (s) |
 |---|---|---|---|---|---|---|
@@ -106,3 +108,30 @@ The table below gives the figures of the agreement bench at each corner, run wit
 The planted reference-path fault (the half path drawn at the cell's full width), applied to a copy of commit a3bd151 with the layout redrawn, moves the measured ratio at typ from 0.499 to 0.988, and the ratio bench reads 1.00 there. The model then predicts 1.0 mV of one-cell separation and 410.6 mV of unpulled separation, against 14.0 and 391.2 mV on the extracted column, and its compute gives three wrong words out of three.
 
 The model does not include the charge that the wordline and precharge edges couple into the lines (about +10 mV on an unpulled line at SET at typ), the difference between the BL and BLB sides of a cell, or the kick of the amplifiers' input pairs, which has moved the lines by less than 3 mV at SET's 50% point. The development of the start times is kept in the note 'Model separation above the drawn column's'.
+
+## 7 Energy
+
+The energy of each operation is its charge from the charge deck times VDD, and the model adds it as the operation's wordline phase starts. The agreement bench prints the model's energy of each kind in each mode (energy_read_fast_pj and the five like it), measured as the rise of energy_pj over one operation, and the model's low-power current (lp_current_model_ua), the supply charge of low-power computes at one per microsecond divided by their time.
+
+The table below gives these figures, run with `signoff sim signoff/logram.toml agreement --corner C` on commit 0887963. Energies are in pJ, and CPU is that of the whole bench at one corner on one core. The sf and fs corners were not run on this commit.
+
+| Corner | VDD (V) | Read, fast | Write, fast | Compute, fast | Read, low power | Write, low power | Compute, low power | Low-power current (uA) | Write time (ps) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| typ | 1.20 | 6.66 | 3.56 | 7.55 | 6.52 | 3.61 | 7.45 | 6.21 | 701 | 229 |
+| slow | 1.08 | 5.26 | 2.84 | 5.99 | 5.08 | 2.73 | 5.81 | 5.38 | 1032 | 236 |
+| fast | 1.32 | 8.61 | 4.66 | 9.81 | 11.94 | 8.70 | 13.11 | 9.94 | 571 | 238 |
+
+At typ the predicted low-power current is 6.21 uA, against 6.23 uA read by the low-power current bench on the whole macro (CI run of b74bdf5). At fast the low-power charges lie 2.5 to 3.1 pC above the fast-mode ones, most of it in the columns, whose leakage over the idle microsecond is counted in the low-power slot.
+
+The far-cell write time is taken from the fast write in the charge deck, with WE driven by the macro's own sg13g2_buf_1 across 16 columns. It is 0.70 ns at typ, against 0.48 ns in the earlier deck, whose WE had a sg13g2_buf_4 and one column's load.
+
+The table below splits the charge of each operation at typ by block group, in pC. The decoder includes the wordline drivers, and the control drivers carry the load of all 16 columns on their nets.
+
+| Operation | Columns | Timing column | Row decoder | Sequencer | Control drivers | Total |
+|---|---|---|---|---|---|---|
+| Read, fast | 2.84 | 0.28 | 0.62 | 1.11 | 0.69 | 5.55 |
+| Read, low power | 2.86 | 0.28 | 0.64 | 0.96 | 0.70 | 5.43 |
+| Write, fast | 0.96 | 0.01 | 0.34 | 1.07 | 0.57 | 2.96 |
+| Write, low power | 1.02 | 0.01 | 0.48 | 0.92 | 0.57 | 3.01 |
+| Compute, fast | 3.17 | 0.28 | 0.93 | 1.12 | 0.78 | 6.29 |
+| Compute, low power | 3.26 | 0.28 | 0.91 | 0.97 | 0.79 | 6.21 |
