@@ -137,8 +137,8 @@ The second review worked four cases through the plan. Each is listed with what w
      - macro bench, rows ``function_typ`` and ``function``: 0 wrong bits at typ.
    * - 4
      - A host may change the address on the CLK edge that raises READY while the write wordline is still falling.
-     - ADDR_A, ADDR_B and WDATA must be held until the first rising CLK edge after READY rises (README, section 5). The next operation's wordline starts a count after that edge.
-     - The macro bench changes addresses and data 1 ns after the operation's first edge, inside the contract.
+     - ADDR_A, ADDR_B and WDATA must be held until the falling CLK edge after the edge that raises READY (datasheet, section 5.2). The next operation's wordline starts a count after its own first edge.
+     - The macro bench changes addresses and data 1 ns after the operation's first edge, before its wordlines rise. The sequencer's self-checking bench changes them on the falling edge after READY rises, and runs operations 3 counts apart with new addresses: 0 failures over 912 operations on the RTL and the routed gates in the CI run.
 
 3 Budgets found wrong
 ---------------------
@@ -226,9 +226,9 @@ The first whole-macro landing was read and run on a clean clone, and its low-pow
    * - T8
      - A held OP repeats the operation, which the README did not say.
      - lesser
-     - The README's Ports section says so.
-     - the sequencer's self-checking bench
-     - That bench is not built yet; listed.
+     - The datasheet's host rules (section 5.2) say so.
+     - the sequencer's self-checking bench, row ``sequencer_bench``
+     - The bench holds OP over two operations 80 times (RTL and routed gates together) and checks both results: 0 failures in the CI run.
    * - T9
      - A one-cell drop of 240 mV gives too little separation.
      - serious
@@ -320,6 +320,6 @@ The changes made for the third review's findings alter the timing column, the am
    * - V7
      - Open points without a figure: SA_PRE_N on sg13g2_buf_1 against SET at slow, WE against PRE_N on the same edge, an open replica path at slow and fs, and reset in the middle of an operation.
      - lesser
-     - None yet.
+     - SA_PRE_N keeps its own buffer; WE waits for PRE_N in the sequencer's output gate; reset ends an operation at once.
      - the macro bench at slow and sf (function, every corner), the sequencer's self-checking bench
-     - Function rows met at five corners in the CI run; the other points are not run yet.
+     - Function rows met at five corners in the CI run, which covers SA_PRE_N against SET on transistors. The sequencer's bench runs without gate delays, on the RTL and the routed gates: it found WE never high while PRE_N is low a picosecond after any edge, and 30 resets in the middle of an operation left no control output wrong (0 failures in the CI run). A reset's zero-width glitches on PRE_N in the gates, while the count bits fall in turn, are not judged there. The timing of WE against PRE_N in transistors and an open replica path at slow and fs are not run.

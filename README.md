@@ -2,34 +2,11 @@
 
 Logram is a 16-word by 16-bit SRAM macro for IHP SG13G2 that computes the bitwise AND and NOR of two stored words in one access. It serves as the address correlator of a sensor-node wake-up radio, where its figure of merit is the supply current in low-power mode at one million operations per second. Two rows are activated together on the same bitline pair: the true bitline stays high only where both cells hold 1 (AND), and the complement bitline stays high only where both hold 0 (NOR). Each line is compared with a reference line that a half-strength copy of the cell's read path discharges, so a line pulled by no cell reads high and a line pulled by one or two cells reads low. A plain read is the same access with one row.
 
-Every block uses sg13_lv devices on one supply of 1.08 to 1.32 V, from 0 to 70 C. The circuits are hand-written SPICE. The only logic is the sequencer, written in SystemVerilog, synthesised to sg13g2 standard cells and simulated as transistors with the rest of the macro.
+Every block uses sg13_lv devices on one supply of 1.08 to 1.32 V, from 0 to 70 C. The circuits are hand-written SPICE. The only logic is the sequencer, written in SystemVerilog, synthesised to sg13g2 standard cells and simulated as transistors with the rest of the macro. It is also placed and routed by the kit's stock OpenROAD flow, and the low-power and standby benches simulate that routed netlist with its wire capacitance. A real-number SystemVerilog model of the macro (model/) runs the same sequencer and predicts the separations at SET and the energy of each operation.
 
 ## 1 Design
 
-The block diagram below shows the macro. A timing bitline with four replica read paths stands in for the array: when it crosses its detector's threshold, the detector fires SET in the 32 sense amplifiers and sets the STOP latch, which ends the wordlines. A delay chain started by RWL_EN does both if the replica does not.
-
-```
-            ADDR_A ADDR_B WDATA       OP MODE RST_N CLK
-                 |     |    |           |   |    |    |
-                 |     |    |     +-----v---v----v----v-------------------+
-                 |     |    |     | sequencer: OP and MODE capture,       |
-                 |     |    |     | Johnson count, PRE_N SA_PRE_N WL_EN   |
-                 |     |    |     | RWL_EN WE CMP, clock gated when idle  |
-                 |     |    |     +--+--------------+--------------+------+
-   +-------------v-----v-+  |        |              |              |
-   | row decoders A, B,  |  +--------|--------------v---+     +----v-------+
-   | dual-row enable,    | WL[15:0]  | column 0 ... 15  |     | timing     |
-   | WL drivers, RWL     |=========> | BL BLB REF_AND   |     | column:    |
-   | driver loaded like  | RWL       | REF_NOR, cells,  |     | TBL with 4 |
-   | a row               |=========> | half paths, pre- |     | paths,     |
-   +---------^-----------+           | charge, write    |     | gated STOP |
-             |                       | driver, 2 sense  |     | detector,  |
-             |  STOP (ends WL, RWL)  | amps, 3 latches  |     | backstop   |
-             +-----------------------+------+-----------+     +----+-------+
-                                     SET    |                      |
-                                     <------+----------------------+
-                                 AND[15:0] NOR[15:0] RDATA[15:0]
-```
+The datasheet (doc/datasheet.rst) gives the block diagram, the pins, the operation in both modes and the electrical characteristics. A timing bitline with four replica read paths stands in for the array: when it crosses its detector's threshold, the detector fires SET in the 32 sense amplifiers and sets the STOP latch, which ends the wordlines. A delay chain started by RWL_EN does both if the replica does not.
 
 The blocks are listed below, one subcircuit to a file under circuits/.
 
@@ -48,6 +25,8 @@ The blocks are listed below, one subcircuit to a file under circuits/.
 | wl_driver, row_decoder | wl_driver.sp, row_decoder.sp | NAND predecode and decode for ports A and B, dual-row enable by CMP, wordline drivers whose small input NOR takes STOP |
 | logram | logram.sp | the macro: sequencer, control drivers, decoder, timing column and 16 columns |
 | sequencer | rtl/sequencer.sv | OP and MODE capture, count, outputs, clock gate |
+| flow | flow/, scripts/flow.sh | the sequencer through the kit's stock OpenROAD flow, both clocks, slow and fast corners |
+| model | model/ | real-number model of the macro, one module per block; its own description is model/README.md |
 
 A block bench that holds fewer than the 16 columns adds the drawn column's own wiring of the columns it leaves out (circuits/wires.sp, from the column's extraction). The row decoder and the top level are regular, so scripts/gen_netlists.py types them out; the other subcircuits are hand-written.
 
@@ -110,7 +89,7 @@ The whole check that CI runs (build, tests, `signoff run` on signoff/logram.toml
 bash .ci/run
 ```
 
-`.ci/run` installs the Python packages the tests use and calls `make check`, which is the project's test command. Other benches run the same way as the macro bench (BENCH is one of macro, write, offset, disturb, lp_current, standby, ratio, decoder, sequencer).
+`.ci/run` installs the Python packages the tests use and calls `make check`, which is the project's test command. Other benches run the same way as the macro bench (BENCH is one of macro, write, offset, disturb, lp_current, standby, ratio, decoder, agreement, sequencer, flow).
 
 The shortest bench of each block runs at the crossings of the supply and temperature ranges that the sign-off corners leave out (ss at 1.08 V and 70 C, ff at 1.08 V and 70 C, ff at 1.32 V and 0 C) with the command below, outside CI. It writes doc/crossings.rst, which holds the last run's table.
 
@@ -127,40 +106,17 @@ The project needs the tools below, all on PATH, and the IHP SG13G2 kit under $PD
 | signoff | the project's sign-off: runs every bench at its corners and holds each figure to its limit; only a last line of SIGNOFF PASS is signed off |
 | ngspice 45 with the kit's OSDI models | all transistor benches, with KLU |
 | Yosys with read_slang | synthesis of the sequencer to sg13g2 cells |
-| Icarus Verilog | the sequencer's reset test, on the RTL and on the gate netlist |
-| Python 3 with pytest, NumPy and gdstk | netlist and bench generators, sizing tables, the drawn core, tests |
+| Icarus Verilog | the sequencer's reset test and its bench around the model, on the RTL and on the routed gates |
+| OpenROAD-flow-scripts in $FLOW_HOME (default /opt/orfs/flow), OpenROAD with OpenSTA | place and route of the sequencer, and the flow bench's timing |
+| Python 3 with pytest, NumPy and gdstk | netlist and bench generators, sizing tables, the drawn core, the agreement bench, tests |
+| Matplotlib | the datasheet's plots (`make plots`, outside CI) |
 | KLayout's Python module ($PYTHON_EXE) | the project's rule checks and the layout views |
 | GNU Make, Git | build and drift checks of the generated netlists |
 
-## 5 Ports
+## 5 Ports and operation
 
-The macro's ports are listed below. OP and MODE are captured on the rising CLK edge that starts an operation. An OP held at a non-zero code starts the same operation again at every edge on which READY is high, so a compute held over eight fast counts runs three computes 15 ns apart. ADDR_A, ADDR_B and WDATA are not registered: the host must hold them from that edge until the first rising CLK edge after READY has risen. The edge that raises READY also ends the write wordline, and the wordline falls only after the decoder and driver delays, so an address changed on that edge could pulse a second row while the write drivers are on.
+The pins, the phases of an operation in each mode and the rules the host must keep are given in the datasheet, sections 4 and 5.
 
-| Port | Direction | Function |
-|---|---|---|
-| CLK | input | 200 MHz in fast mode, 4 MHz in low-power mode |
-| MODE | input | 1 selects fast mode, 0 low-power mode |
-| RST_N | input | active-low asynchronous reset; release it while OP is 00 |
-| OP[1:0] | input | 00 idle, 01 read, 10 write, 11 compute; taken only while READY is high |
-| ADDR_A[3:0], ADDR_B[3:0] | input | row addresses; read and write use ADDR_A |
-| WDATA[15:0] | input | write data |
-| AND[15:0], NOR[15:0] | output | results of the last compute, held through reads and writes |
-| RDATA[15:0] | output | data of the last read, held through computes and writes |
-| READY | output | high while a new operation can be taken |
-| VDD, VSS | supply | 1.08 to 1.32 V |
-
-## 6 Operation
-
-The sequencer steps a three-bit Johnson count, so each phase is the exclusive OR of two neighbouring bits and no decode can glitch. OP is held as a two-bit code from the edge that starts an operation to the edge that starts the next, so CMP and SENSE keep the last operation's levels between operations and stay still through a run of computes. The bitlines, reference lines and timing bitline are precharged and equalised only at the start of an operation and float afterwards and between operations. WE rises only after PRE_N has risen. SET is taken from the detector and the backstop, both gated by RWL_EN, so it never fires in a write and always falls before the next precharge. The phases of one operation are given below.
-
-| Step | Fast mode (5 ns count) | Low-power mode (250 ns count) |
-|---|---|---|
-| precharge (PRE_N, SA_PRE_N low) | count 0 | first half of count 0 |
-| wordlines (WL_EN, RWL_EN for reads and computes) | count 1, ended early by STOP | second half of count 0, ended early by STOP |
-| write wordline length | 1 count | half a count |
-| READY high, results held | from count 2 | from count 1 |
-| operations as tested | every 4 counts (20 ns), and two computes 3 counts apart (15 ns) | every 4 counts (1 MHz) |
-
-## 7 Open items
+## 6 Open items
 
 Every limit not yet met and every part not yet built is listed, with its reason and best figure, in signoff/pending, which CI prints after the sign-off. Design failures met so far, with their causes and fixes, are kept in doc/notes/, and the review of the plan in doc/design_review.rst.
