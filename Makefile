@@ -12,7 +12,7 @@ SEQUENCER_PORTS := clk rst_n mode op1 op0 pre_n sa_pre_n wl_en rwl_en we cmp sen
 BENCH           ?= macro
 CORNER          ?= typ
 
-.PHONY: all build sequencer netlists benches sizing layout pictures test sim check results crossings clean
+.PHONY: all build sequencer netlists benches sizing layout pictures plots noise test sim check results crossings clean
 
 all: build
 
@@ -63,6 +63,26 @@ layout:
 # Pictures for the datasheet, committed under doc/
 pictures: layout
 	$(KLAYOUT_PYTHON) layout/picture.py $(LAYOUT_GDS) --out doc
+
+# Plots for the datasheet, redrawn from a sign-off run folder and committed
+RUN  ?= build/signoff/logram
+NAME ?= run in $(RUN)
+
+plots:
+	$(PYTHON) scripts/plots.py --run $(RUN) --name "$(NAME)"
+
+# Sense amplifier noise at typ, outside CI. No KLU: it breaks .noise.
+NOISE_DIR := build/noise
+
+noise:
+	mkdir -p $(NOISE_DIR)
+	{ echo 'set num_threads=1'; echo 'set ng_nomodcheck'; \
+	  echo 'setcs sourcepath = ( $$sourcepath $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models )'; \
+	  for model in $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/*.osdi; do echo "osdi $$model"; done; \
+	} > $(NOISE_DIR)/.spiceinit
+	cd benches && SPICE_USERINIT_DIR=../$(NOISE_DIR) ngspice -b noise.sp > ../$(NOISE_DIR)/noise.txt 2>&1
+	grep -E '^[a-z0-9_]+ = ' $(NOISE_DIR)/noise.txt
+	grep -q '^noise_uv = [0-9]' $(NOISE_DIR)/noise.txt
 
 #------------------------------------------------------------------------------
 # Tests, one bench, and the whole sign-off

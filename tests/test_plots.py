@@ -1,0 +1,245 @@
+#------------------------------------------------------------------------------
+# test_plots.py  tests of the datasheet plots' extraction
+#------------------------------------------------------------------------------
+
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+spec = importlib.util.spec_from_file_location("plots", ROOT / "scripts" / "plots.py")
+plots = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(plots)
+
+TIME = np.linspace(0.0, 4e-9, 401)
+TRIANGLE = np.interp(TIME, [0, 1e-9, 2e-9, 3e-9, 4e-9], [0.0, 1.2, 0.0, 1.2, 0.0])
+
+
+def case(name):
+    return (CASES / name).read_text()
+
+
+#------------------------------------------------------------------------------
+# Logs and figures
+#------------------------------------------------------------------------------
+
+def test_figures_read_meas_and_echo_lines():
+    found = plots.figures(case("plots_sample_log.txt"))
+    assert found == {"tdec": "1.746195e-10", "offset_mv": "-7.25", "qhold": "2.096953e-06",
+                     "decision_ps": "174.62"}
+
+
+def test_figures_keep_the_last_value_and_skip_garbled_lines():
+    log = "delay_ns = 0.42\ndelay_ns = fast\n= 3\nstop_sets 0\ndelay_ns = 0.84\n"
+    assert plots.figures(log) == {"delay_ns": "0.84"}
+
+
+def test_equal_figures_compare_clean():
+    assert plots.compare_figures({"a": "1.5", "b": "2"}, {"a": "1.5", "b": "2"}) == []
+
+
+def test_changed_missing_and_extra_figures_are_reported_both_ways():
+    assert len(plots.compare_figures({"a": "1.5"}, {"a": "1.50001"})) == 1
+    assert len(plots.compare_figures({"a": "1.50001"}, {"a": "1.5"})) == 1
+    assert plots.compare_figures({"a": "1", "b": "2"}, {"a": "1"}) == ["b missing from the re-run"]
+    assert plots.compare_figures({"a": "1"}, {"a": "1", "b": "2"}) == ["b printed only by the re-run"]
+
+
+def test_tolerance_admits_small_differences_only():
+    assert plots.compare_figures({"a": "100"}, {"a": "100.4"}, tolerance=0.005) == []
+    assert len(plots.compare_figures({"a": "100"}, {"a": "99.4"}, tolerance=0.005)) == 1
+    assert len(plots.compare_figures({"a": "100"}, {"a": "200"}, tolerance=0.005)) == 1
+
+
+def test_a_log_without_figures_fails():
+    with pytest.raises(plots.PlotError):
+        plots.compare_figures({}, {"a": "1"})
+
+
+def test_offset_of_a_sample():
+    assert plots.offset_of_sample(case("plots_sample_log.txt")) == -7.25
+
+
+def test_offset_missing_or_unconverged_fails():
+    with pytest.raises(plots.PlotError):
+        plots.offset_of_sample("decision_ps = 174.62\n")
+    with pytest.raises(plots.PlotError):
+        plots.offset_of_sample("offset_mv = 1000\n")
+
+
+def test_sigma_is_the_sample_deviation():
+    assert plots.sigma([1.0, 3.0]) == pytest.approx(np.sqrt(2.0))
+    assert plots.sigma([3.0, 1.0, 2.0]) == pytest.approx(1.0)
+    with pytest.raises(plots.PlotError):
+        plots.sigma([4.0])
+
+
+def test_sigma_in_values_picks_the_corner():
+    path = CASES / "plots_values.csv"
+    assert plots.sigma_in_values(path, "typ") == pytest.approx(9.306144)
+    assert plots.sigma_in_values(path, "slow") == pytest.approx(7.767306)
+    with pytest.raises(plots.PlotError):
+        plots.sigma_in_values(path, "fast")
+
+
+#------------------------------------------------------------------------------
+# Waveforms
+#------------------------------------------------------------------------------
+
+def test_read_wrdata_columns():
+    wave = plots.read_wrdata(case("plots_wave.txt"), ["v(a)", "v(b)"])
+    assert list(wave["time"]) == [0.0, 1e-9, 2e-9]
+    assert list(wave["v(a)"]) == [0.0, 0.6, 1.2]
+    assert list(wave["v(b)"]) == [1.2, 0.6, 0.0]
+
+
+def test_read_wrdata_rejects_other_vectors_or_order():
+    with pytest.raises(plots.PlotError):
+        plots.read_wrdata(case("plots_wave.txt"), ["v(b)", "v(a)"])
+    with pytest.raises(plots.PlotError):
+        plots.read_wrdata(case("plots_wave.txt"), ["v(a)"])
+
+
+def test_read_wrdata_rejects_garbled_files():
+    for name in ("plots_wave_garbled.txt", "plots_wave_short_row.txt"):
+        with pytest.raises(plots.PlotError):
+            plots.read_wrdata(case(name), ["v(a)", "v(b)"])
+    with pytest.raises(plots.PlotError):
+        plots.read_wrdata("", ["v(a)"])
+    with pytest.raises(plots.PlotError):
+        plots.read_wrdata(" time v(a)\n 2e-9 0\n 1e-9 1\n", ["v(a)"])
+
+
+def test_crossing_interpolates_rise_and_fall():
+    wave = plots.read_wrdata(case("plots_wave.txt"), ["v(a)", "v(b)"])
+    assert plots.crossing(wave["time"], wave["v(a)"], 0.3) == pytest.approx(0.5e-9)
+    assert plots.crossing(wave["time"], wave["v(b)"], 0.3, rising=False) == pytest.approx(1.5e-9)
+
+
+def test_crossing_takes_the_first_edge_after_the_start():
+    assert plots.crossing(TIME, TRIANGLE, 0.6) == pytest.approx(0.5e-9)
+    assert plots.crossing(TIME, TRIANGLE, 0.6, rising=False) == pytest.approx(1.5e-9)
+    assert plots.crossing(TIME, TRIANGLE, 0.6, after=1e-9) == pytest.approx(2.5e-9)
+    assert plots.crossing(TIME, 1.2 - TRIANGLE, 0.6, rising=False) == pytest.approx(0.5e-9)
+    assert plots.crossing(TIME, 1.2 - TRIANGLE, 0.6) == pytest.approx(1.5e-9)
+
+
+def test_crossing_that_never_happens_fails():
+    with pytest.raises(plots.PlotError):
+        plots.crossing(TIME, TRIANGLE, 1.5)
+    with pytest.raises(plots.PlotError):
+        plots.crossing(TIME, TRIANGLE, 0.6, after=3.6e-9)
+
+
+def test_value_at_interpolates_and_stays_inside():
+    assert plots.value_at(TIME, TRIANGLE, 0.25e-9) == pytest.approx(0.3)
+    with pytest.raises(plots.PlotError):
+        plots.value_at(TIME, TRIANGLE, 5e-9)
+
+
+def test_integral_of_known_signals():
+    assert plots.integral(TIME, np.full_like(TIME, 2.0), 0.0, 3e-9) == pytest.approx(6e-9)
+    assert plots.integral(TIME, TRIANGLE, 0.0, 2e-9) == pytest.approx(1.2e-9)
+    assert plots.integral(TIME, TRIANGLE, 0.255e-9, 0.505e-9) == pytest.approx(
+        0.6e9 * (0.505e-9 ** 2 - 0.255e-9 ** 2), rel=1e-9)
+
+
+def test_integral_needs_an_ordered_window_inside_the_wave():
+    with pytest.raises(plots.PlotError):
+        plots.integral(TIME, TRIANGLE, 2e-9, 1e-9)
+    with pytest.raises(plots.PlotError):
+        plots.integral(TIME, TRIANGLE, 1e-9, 5e-9)
+
+
+#------------------------------------------------------------------------------
+# Deck edits and charge
+#------------------------------------------------------------------------------
+
+def test_add_wrdata_widens_save_and_writes_before_endc():
+    deck = plots.add_wrdata(case("plots_deck.sp"), ["i(vdd)", "i(vq_decoder)"], "wave.txt")
+    lines = deck.split("\n")
+    assert "save i(vdd) v(p_and0) i(vq_decoder)" in lines
+    assert lines[lines.index(".endc") - 1] == "wrdata wave.txt i(vdd) i(vq_decoder)"
+    assert "set wr_singlescale" in lines and "set wr_vecnames" in lines
+
+
+def test_add_wrdata_needs_one_control_section():
+    with pytest.raises(plots.PlotError):
+        plots.add_wrdata("* title\nV1 a 0 1\n.end\n", ["v(a)"], "wave.txt")
+    with pytest.raises(plots.PlotError):
+        plots.add_wrdata(".control\n.endc\n.control\n.endc\n", ["v(a)"], "wave.txt")
+
+
+def test_column_groups_by_nets():
+    assert plots.column_group(["xc3_qb", "xc3_q"]) == "cells"
+    assert plots.column_group(["and_zero_n", "sa_pre_n"]) == "amplifiers"
+    assert plots.column_group(["and_one", "xqa_set_n"]) == "latches"
+    assert plots.column_group(["xqa_set_n", "and_one"]) == "latches"
+    assert plots.column_group(["bl", "pre_n", "blb"]) == "lines"
+    with pytest.raises(plots.PlotError):
+        plots.column_group(["mystery"])
+
+
+def test_split_column_moves_every_vdd_element():
+    cells = plots.split_column(case("plots_cells.spice"))
+    lines = cells.split("\n")
+    assert lines[1].endswith("vdd vss vdd_latches vdd_amplifiers vdd_cells vdd_lines vdd_wiring")
+    assert lines[2].startswith("X0 and_zero_n sa_pre_n vdd_amplifiers vdd_amplifiers ")
+    assert lines[3].startswith("X1 vdd_cells xc11_qb xc11_q vdd_cells ")
+    assert lines[4].startswith("X2 vdd_latches and_one xqa_set_n vdd_latches ")
+    assert lines[5].startswith("X3 bl pre_n blb vdd_lines ")
+    assert lines[6].startswith("X4 vss xc5_qb xc5_q vss ")
+    assert lines[7] == "Cw6 and vdd_wiring 5.9213e-16"
+    assert " vdd " not in " ".join(lines[2:-1]) + " "
+
+
+def test_split_column_fails_on_unknown_elements():
+    with pytest.raises(plots.PlotError):
+        plots.split_column(case("plots_cells.spice").replace("Cw7 and vss", "R7 and vdd"))
+    with pytest.raises(plots.PlotError):
+        plots.split_column(case("plots_cells.spice").replace("and_zero_n sa_pre_n", "mystery other"))
+    with pytest.raises(plots.PlotError):
+        plots.split_column("* nothing\n")
+
+
+def test_split_macro_puts_each_group_on_its_rail():
+    deck = plots.split_macro(case("plots_deck.sp"))
+    lines = deck.split("\n")
+    rails = " ".join(f"vdd_{group}" for group in plots.GROUPS)
+    column_rails = " ".join(f"vdd_{rail}" for rail in plots.COLUMN_RAILS)
+    assert lines[3] == "XSEQ clk pre_n vdd_sequencer vss sequencer"
+    assert lines[4] == "XDPRE pre_n seq_pre_n vdd_drivers vss sg13g2_buf_4"
+    assert lines[5] == "XDEC a0 wl0 vdd_decoder vss row_decoder"
+    assert lines[6] == "XTIM wl0 pre_n vdd_timing vss timing"
+    assert lines[7] == f"XCOL0 wl0 pre_n and0 vdd vss {column_rails} column"
+    assert lines[2].endswith(f"vdd vss {rails}")
+    assert f"XMAC p_clk p_a0 p_and0 vdd 0 {rails} logram" in lines
+    assert lines[lines.index("VDD   vdd   0  {vdd}") + 1] == "VQ_sequencer  vdd  vdd_sequencer  0"
+
+
+def test_split_macro_fails_on_an_unknown_instance():
+    with pytest.raises(plots.PlotError):
+        plots.split_macro(case("plots_deck.sp").replace("XTIM ", "XNEW "))
+    with pytest.raises(plots.PlotError):
+        plots.split_macro(case("plots_deck.sp").replace("XMAC ", "XTOP "))
+
+
+def test_charge_window_reads_the_deck():
+    assert plots.charge_window(case("plots_deck.sp")) == pytest.approx((1.75e-6, 3.75e-6))
+    with pytest.raises(plots.PlotError):
+        plots.charge_window("meas tran charge avg i(vdd) from=1n to=2n\n")
+
+
+def test_charges_per_operation():
+    time = np.linspace(0.0, 4e-6, 4001)
+    wave = {"time": time,
+            "i(vq_sequencer)": np.full_like(time, 1e-6),
+            "i(vq_decoder)": np.where(time < 2.75e-6, 3e-6, 0.0),
+            "i(vdd)": -np.full_like(time, 2.5e-6)}
+    table = plots.charges(wave, 1.75e-6, 3.75e-6, ["sequencer", "decoder"])
+    assert table["sequencer"] == pytest.approx(1.0)
+    assert table["decoder"] == pytest.approx(1.5, rel=1e-3)
+    assert table["total"] == pytest.approx(2.5)
