@@ -68,8 +68,9 @@ pictures: layout
 RUN  ?= build/signoff/logram
 NAME ?= run in $(RUN)
 
+# Columns stay whole, since split inside them the operating point takes 10 minutes
 plots:
-	$(PYTHON) scripts/plots.py --run $(RUN) --name "$(NAME)"
+	$(PYTHON) scripts/plots.py --run $(RUN) --name "$(NAME)" --whole-columns
 
 # Sense amplifier noise at typ, outside CI. No KLU: it breaks .noise.
 NOISE_DIR := build/noise

@@ -64,6 +64,7 @@ COLUMN_GROUPS = [
 COLUMN_RAILS = [name for name, _ in COLUMN_GROUPS] + ["wiring"]
 
 LABELS = {
+    "columns":    "16 columns",
     "sequencer":  "sequencer",
     "drivers":    "control drivers",
     "decoder":    "decoder and wordline drivers",
@@ -74,7 +75,7 @@ LABELS = {
     "cells":      "columns: bit cells",
     "wiring":     "columns: wiring to VDD",
 }
-GROUPS = ["sequencer", "drivers", "decoder", "timing"] + COLUMN_RAILS
+TOP_RAILS = ["sequencer", "drivers", "decoder", "timing"]
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?)(\s|$)")
 
@@ -283,11 +284,16 @@ def split_column(cells):
     return "\n".join(lines)
 
 
-def split_macro(deck):
+def groups(split_columns):
+    return TOP_RAILS + (COLUMN_RAILS if split_columns else ["columns"])
+
+
+def split_macro(deck, split_columns=True):
     """The macro with each block group on its own rail, and an ammeter
-    VQ_<group> from vdd to each rail at the top level."""
+    VQ_<group> from vdd to each rail at the top level. The columns keep vdd
+    and take the column rails as extra ports, or go whole on one rail."""
     lines = deck.split("\n")
-    rails = [f"vdd_{group}" for group in GROUPS]
+    rails = [f"vdd_{group}" for group in groups(split_columns)]
     try:
         first = next(i for i, line in enumerate(lines) if re.match(r"\.subckt\s+logram\s", line, re.I))
         last = next(i for i in range(first, len(lines)) if re.match(r"\.ends", lines[i], re.I))
@@ -304,7 +310,7 @@ def split_macro(deck):
             raise PlotError(f"no block group for {words[0]}")
         if words.count("vdd") != 1:
             raise PlotError(f"{words[0]} does not name vdd exactly once")
-        if group == "columns":
+        if group == "columns" and split_columns:
             words[-1:-1] = [f"vdd_{rail}" for rail in COLUMN_RAILS]
         else:
             words[words.index("vdd")] = f"vdd_{group}"
@@ -316,7 +322,7 @@ def split_macro(deck):
         raise PlotError("deck has no single XMAC and VDD")
     words = lines[macro[0]].split()
     lines[macro[0]] = " ".join(words[:-1] + rails + words[-1:])
-    ammeters = [f"VQ_{group}  vdd  vdd_{group}  0" for group in GROUPS]
+    ammeters = [f"VQ_{group}  vdd  vdd_{group}  0" for group in groups(split_columns)]
     return "\n".join(lines[:supply[0] + 1] + ammeters + lines[supply[0] + 1:])
 
 
@@ -347,27 +353,38 @@ class Simulation:
 
     running = []
 
-    def __init__(self, run, name, scratch, vectors, tolerance=0.0, edit=None):
+    def __init__(self, run, name, scratch, vectors, tolerance=0.0, edit=None, reuse=False):
         self.source = run / "spec" / name
         self.folder = scratch / name.replace("/", "_")
         self.name, self.vectors, self.tolerance = name, vectors, tolerance
         for path in (self.source / "run.sp", self.source / "cells.spice", self.source / "run.log"):
             if not path.is_file():
                 raise PlotError(f"{path} is missing")
-        if self.folder.exists():
-            shutil.rmtree(self.folder)
-        self.folder.mkdir(parents=True)
         deck = (self.source / "run.sp").read_text()
         cells = (self.source / "cells.spice").read_text()
         if edit:
             deck, cells = edit(deck, cells)
         self.deck = add_wrdata(deck, vectors, "wave.txt")
-        (self.folder / "run.sp").write_text(self.deck)
-        (self.folder / "cells.spice").write_text(cells)
         self.environment = os.environ | {"SPICE_USERINIT_DIR": str(run / "spice"), "OMP_NUM_THREADS": "1"}
         self.process = None
 
+        # A finished re-run of exactly this deck is taken as it is, and its
+        # figures are still checked against the run's log.
+        parts = ("run.sp", "cells.spice", "run.log", "wave.txt")
+        self.reused = (reuse and all((self.folder / part).is_file() for part in parts)
+                       and (self.folder / "run.sp").read_text() == self.deck
+                       and (self.folder / "cells.spice").read_text() == cells)
+        if self.reused:
+            return
+        if self.folder.exists():
+            shutil.rmtree(self.folder)
+        self.folder.mkdir(parents=True)
+        (self.folder / "run.sp").write_text(self.deck)
+        (self.folder / "cells.spice").write_text(cells)
+
     def start(self):
+        if self.reused:
+            return self
         with open(self.folder / "run.log", "w") as log:
             self.process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=self.folder, env=self.environment,
                                             stdout=log, stderr=subprocess.STDOUT)
@@ -377,13 +394,17 @@ class Simulation:
     def finish(self):
         """Waits for ngspice, checks its figures against the run's log, and
         returns the waveforms and the CPU seconds the run took."""
-        _, status, usage = os.wait4(self.process.pid, 0)
-        self.process.returncode = os.waitstatus_to_exitcode(status)
-        Simulation.running.remove(self.process)
-        self.cpu = usage.ru_utime + usage.ru_stime
+        if not self.reused:
+            _, status, usage = os.wait4(self.process.pid, 0)
+            Simulation.running.remove(self.process)
+            if os.waitstatus_to_exitcode(status) != 0:
+                raise PlotError(f"ngspice stopped with {os.waitstatus_to_exitcode(status)} on {self.name}")
+            (self.folder / "cpu.txt").write_text(f"{usage.ru_utime + usage.ru_stime:.1f}\n")
+        cpu = self.folder / "cpu.txt"
+        self.cpu = f"{float(cpu.read_text()):.0f} s CPU" if cpu.is_file() else "CPU time not recorded"
+        if self.reused:
+            self.cpu = "reused, " + self.cpu
         log = (self.folder / "run.log").read_text()
-        if self.process.returncode != 0:
-            raise PlotError(f"ngspice stopped with {self.process.returncode} on {self.name}")
         problems = compare_figures(figures((self.source / "run.log").read_text()), figures(log), self.tolerance)
         if problems:
             raise PlotError(f"re-run of {self.name} differs from the run: " + "; ".join(problems))
@@ -396,6 +417,10 @@ class Simulation:
 
 def split_edit(deck, cells):
     return split_macro(deck), split_column(cells)
+
+
+def whole_column_edit(deck, cells):
+    return split_macro(deck, split_columns=False), cells
 
 
 def check_close(name, own, printed):
@@ -418,9 +443,9 @@ def axes(title):
     return figure, axis
 
 
-def save(figure, path):
+def save(figure, path, run_name):
     figure.tight_layout()
-    figure.savefig(path, dpi=DPI)
+    figure.savefig(path, dpi=DPI, metadata={"Software": "generated by scripts/plots.py", "Source": run_name})
     figure.clf()
     size = path.stat().st_size
     print(f"{path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}: {size / 1024:.0f} kB")
@@ -456,7 +481,7 @@ def plot_compute(wave, figures_printed, run_name, out):
     axis.set_xlabel("time (ns)", fontsize=8)
     axis.set_ylabel("voltage (V)", fontsize=8)
     axis.legend(fontsize=7, loc="lower left", ncol=2)
-    save(figure, out / "compute_at_set.png")
+    save(figure, out / "compute_at_set.png", run_name)
     return t_set, separations
 
 
@@ -482,7 +507,7 @@ def plot_write(waves, corners, run_name, out):
     axis.set_xlabel("time (ns)", fontsize=8)
     axis.set_ylabel("voltage (V)", fontsize=8)
     axis.legend(fontsize=7, loc="center left", ncol=2)
-    save(figure, out / "write_far.png")
+    save(figure, out / "write_far.png", run_name)
     return delays
 
 
@@ -501,22 +526,22 @@ def plot_offsets(offsets, sigmas, run_name, out):
     axis.set_xlim(-0.5, len(offsets) - 0.2)
     axis.set_xlabel("corner", fontsize=8)
     axis.set_ylabel("offset (mV)", fontsize=8)
-    save(figure, out / "offset_samples.png")
+    save(figure, out / "offset_samples.png", run_name)
 
 
-def plot_charges(table, run_name, out):
+def plot_charges(table, names, run_name, out):
     figure, axis = axes(f"Charge per operation by block group, typ, low-power mode at 1 MHz\n"
                         f"lp_current bench with the supply split, {run_name}")
-    names = [LABELS[group] for group in GROUPS][::-1]
-    values = [table[group] for group in GROUPS][::-1]
-    bars = axis.barh(names, values, color="C0", height=0.6)
+    labels = [LABELS[group] for group in names][::-1]
+    values = [table[group] for group in names][::-1]
+    bars = axis.barh(labels, values, color="C0", height=0.6)
     for bar, value in zip(bars, values):
         axis.text(max(value, 0) + 0.03, bar.get_y() + bar.get_height() / 2, f"{value:.3f}",
                   va="center", fontsize=7)
     axis.set_xlabel(f"charge per operation (pC), total {table['total']:.3f} pC", fontsize=8)
     axis.set_xlim(min(0, min(values)) - 0.05, 1.15 * max(values) + 0.2)
     axis.tick_params(axis="y", labelsize=7)
-    save(figure, out / "charge_by_block.png")
+    save(figure, out / "charge_by_block.png", run_name)
 
 
 #------------------------------------------------------------------------------
@@ -529,13 +554,17 @@ def main():
     parser.add_argument("--name", required=True, help="the run's name, printed in each title")
     parser.add_argument("--scratch", type=pathlib.Path, default=ROOT / "build/plots")
     parser.add_argument("--out", type=pathlib.Path, default=ROOT / "doc")
+    parser.add_argument("--reuse", action="store_true", help="take finished re-runs of identical decks")
+    parser.add_argument("--whole-columns", action="store_true", help="keep each column on one supply rail")
     args = parser.parse_args()
     run = args.run.resolve()
+    names = groups(not args.whole_columns)
 
     # long run first, in the background
     charge_run = Simulation(run, CHARGE_RUN, args.scratch,
-                            ["i(vdd)"] + [f"i(vq_{group})" for group in GROUPS],
-                            tolerance=SPLIT_TOLERANCE, edit=split_edit).start()
+                            ["i(vdd)"] + [f"i(vq_{group})" for group in names],
+                            tolerance=SPLIT_TOLERANCE, edit=whole_column_edit if args.whole_columns else split_edit,
+                            reuse=args.reuse).start()
 
     # offsets, from the logs
     offsets, sigmas = {}, {}
@@ -552,19 +581,19 @@ def main():
         print(f"offset at {corner}: {len(offsets[corner])} samples, sigma {sigmas[corner]:.2f} mV")
 
     # compute at SET
-    simulation = Simulation(run, COMPUTE_RUN, args.scratch, COMPUTE_VECTORS).start()
+    simulation = Simulation(run, COMPUTE_RUN, args.scratch, COMPUTE_VECTORS, reuse=args.reuse).start()
     wave = simulation.finish()
     t_set, separations = plot_compute(wave, simulation.figures, args.name, args.out)
     print(f"{COMPUTE_RUN}: SET at {1e9 * t_set:.3f} ns, separation BL {1000 * separations['BL']:.1f} mV, "
-          f"BLB {1000 * separations['BLB']:.1f} mV, {simulation.cpu:.0f} s CPU")
+          f"BLB {1000 * separations['BLB']:.1f} mV, {simulation.cpu}")
 
     # far-cell write
     waves, corners = [], []
     for name in WRITE_RUNS:
-        simulation = Simulation(run, name, args.scratch, WRITE_VECTORS).start()
+        simulation = Simulation(run, name, args.scratch, WRITE_VECTORS, reuse=args.reuse).start()
         waves.append((simulation.finish(), simulation.figures))
         corners.append(name.split("/")[1])
-        print(f"{name}: {simulation.cpu:.0f} s CPU")
+        print(f"{name}: {simulation.cpu}")
     delays = plot_write(waves, corners, args.name, args.out)
     for corner, delay in delays.items():
         print(f"write delay at {corner}: {1e9 * delay:.3f} ns")
@@ -572,19 +601,19 @@ def main():
     # charge by block group
     wave = charge_run.finish()
     start, stop = charge_window(charge_run.deck)
-    table = charges(wave, start, stop, GROUPS)
+    table = charges(wave, start, stop, names)
     check_close("supply current", 1e6 * table["total"] * 1e-12 / OPERATION,
                 float(charge_run.figures["idd_ua"]))
-    parts = sum(table[group] for group in GROUPS)
-    print(f"{CHARGE_RUN}: {charge_run.cpu:.0f} s CPU")
+    parts = sum(table[group] for group in names)
+    print(f"{CHARGE_RUN}: {charge_run.cpu}")
     print(f"{'block group':44s} {'pC/op':>8s} {'share':>7s}")
-    for group in GROUPS:
+    for group in names:
         print(f"{LABELS[group]:44s} {table[group]:8.3f} {100 * table[group] / table['total']:6.1f}%")
     print(f"{'sum of the parts':44s} {parts:8.3f}")
     print(f"{'total from VDD':44s} {table['total']:8.3f}")
     if abs(parts - table["total"]) > SUM_TOLERANCE * abs(table["total"]):
         raise PlotError(f"parts sum to {parts:.4f} pC against {table['total']:.4f} pC")
-    plot_charges(table, args.name, args.out)
+    plot_charges(table, names, args.name, args.out)
 
 
 if __name__ == "__main__":

@@ -208,7 +208,7 @@ def test_split_column_fails_on_unknown_elements():
 def test_split_macro_puts_each_group_on_its_rail():
     deck = plots.split_macro(case("plots_deck.sp"))
     lines = deck.split("\n")
-    rails = " ".join(f"vdd_{group}" for group in plots.GROUPS)
+    rails = " ".join(f"vdd_{group}" for group in plots.groups(True))
     column_rails = " ".join(f"vdd_{rail}" for rail in plots.COLUMN_RAILS)
     assert lines[3] == "XSEQ clk pre_n vdd_sequencer vss sequencer"
     assert lines[4] == "XDPRE pre_n seq_pre_n vdd_drivers vss sg13g2_buf_4"
@@ -218,6 +218,15 @@ def test_split_macro_puts_each_group_on_its_rail():
     assert lines[2].endswith(f"vdd vss {rails}")
     assert f"XMAC p_clk p_a0 p_and0 vdd 0 {rails} logram" in lines
     assert lines[lines.index("VDD   vdd   0  {vdd}") + 1] == "VQ_sequencer  vdd  vdd_sequencer  0"
+
+
+def test_split_macro_can_keep_each_column_whole():
+    deck = plots.split_macro(case("plots_deck.sp"), split_columns=False)
+    lines = deck.split("\n")
+    assert lines[7] == "XCOL0 wl0 pre_n and0 vdd_columns vss column"
+    assert lines[2].endswith("vdd vss vdd_sequencer vdd_drivers vdd_decoder vdd_timing vdd_columns")
+    assert "VQ_columns  vdd  vdd_columns  0" in lines
+    assert not any(line.startswith("VQ_cells") for line in lines)
 
 
 def test_split_macro_fails_on_an_unknown_instance():
