@@ -2,7 +2,7 @@
 
 ## Failure
 
-The charge plot is drawn from a copy of the low-power current deck at typ in which every block group has its own rail, fed from VDD through a zero-volt ammeter. With the 16 columns also split inside (lines and precharge, amplifiers, latches, cells, wiring capacitance), dynamic gmin stepping failed at the operating point, with singular-matrix warnings at xmac.sense, and ngspice went on through true gmin and source stepping. The operating point alone took about 10 minutes of one core, and the whole run took more than 55 minutes against 10 minutes for the deck as CI ran it.
+The charge plot is drawn from a copy of the low-power current deck at typ in which every block group has its own rail, fed from VDD through a zero-volt ammeter. With the 16 columns also split inside (lines and precharge, amplifiers, latches, cells, wiring capacitance), dynamic gmin stepping failed at the operating point, with singular-matrix warnings at xmac.sense, and ngspice went on through true gmin and source stepping. The operating point alone took about 10 minutes of one core, and the run was stopped unfinished after 95 minutes, against 10 minutes for the deck as CI ran it.
 
 ## Cause
 
@@ -10,4 +10,4 @@ Inside the extracted column every device and coupling capacitor on vdd was moved
 
 ## Fix
 
-scripts/plots.py keeps the columns whole when given `--whole-columns`. Both copies are held to the figures that the run printed, within 0.5%, and the parts must sum to VDD's charge within 2%.
+scripts/plots.py keeps the columns whole when given `--whole-columns`, as `make plots` does. That copy took 950 s of CPU and printed the run's figures to within 0.02%, so the columns' charge is given as one group. Both copies are held to the figures that the run printed, within 0.5%, and the parts must sum to VDD's charge within 2%.
