@@ -7,7 +7,7 @@ Design review
 1 Findings of the first review
 ------------------------------
 
-The plan was reviewed before any design work by reading and arithmetic. The table below keeps each finding with its failing case, its severity, the fix, the test or run that covers it, and its result now. 'The CI run' below is the clean-clone run of commit b74bdf5 that the README names, with the extracted column and timing column in every bench that places them; other figures name their run. Figures marked nominal come from runs without mismatch.
+The plan was reviewed before any design work by reading and arithmetic. The table below keeps each finding with its failing case, its severity, the fix, the test or run that covers it, and its result now. 'The CI run' below is the clean-clone run of commit 6a510be that the README names, with the extracted column and timing column in every bench that places them; other figures name their run. Figures marked nominal come from runs without mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -24,7 +24,7 @@ The plan was reviewed before any design work by reading and arithmetic. The tabl
      - serious
      - The timing bitline carries a bitline's junctions (one line_load and one precharge device). The planned extra load (1.6 C_BL) was left out, because the delay from the detector to SET already adds more than the planned drop.
      - macro bench (``drop_mv``, ``sep_low_mv``, ``sep_high_mv``), disturb bench (``drop_mv``, ``separation_mv``) at every corner
-     - The timing bitline now carries no dummy junctions (T1). In the CI run the macro bench's nominal drop is 354 to 429 mV (compute) and 357 to 428 mV (read) over the five corners, inside the 290 to 450 mV budget; with mismatch the disturb bench's drop reaches 471 mV at slow (listed as drop_at_set).
+     - The timing bitline now carries no dummy junctions (T1). In the CI run the macro bench's nominal drop is 354 to 429 mV (compute) and 357 to 428 mV (read) over the five corners, inside the 290 to 450 mV budget; with mismatch the disturb bench's drop reaches 471 mV at slow, recorded in section 3.
    * - R2
      - A reference path of twice the access length carries 0.55 to 0.72 of a cell's current.
      - serious
@@ -54,7 +54,7 @@ The plan was reviewed before any design work by reading and arithmetic. The tabl
      - serious
      - Addresses and write data are held by the host and not registered; 8 flops and one clock gate.
      - lp_current and standby benches on the synthesised sequencer
-     - Standby met in the CI run, 1.400 uA at fast. Low-power current missed there at 6.23 uA on the extracted blocks (3.87 uA on the schematic, where the sequencer took 0.91 pC against its 0.60 pC budget); listed, see V1.
+     - Standby met in the CI run, 1.420 uA at fast with the routed sequencer. Low-power current missed there at 6.38 uA on the extracted blocks with the routed sequencer (6.23 uA with the synthesised one in the CI run of b74bdf5) (3.87 uA on the schematic, where the sequencer took 0.91 pC against its 0.60 pC budget); listed, see V1.
    * - R7
      - A read after a compute overwrites NOR, and a compute overwrites RDATA.
      - serious
@@ -66,7 +66,7 @@ The plan was reviewed before any design work by reading and arithmetic. The tabl
      - serious
      - The STOP detector is a clocked inverter gated by RWL_EN.
      - standby bench, floating lines started at mid-rail, 50 us
-     - The detector draws no static current; the standby total is 1.400 uA at fast in the CI run, met.
+     - The detector draws no static current; the standby total is 1.420 uA at fast in the CI run, met.
    * - R9
      - With an open replica path the wordlines stay up for a count and SET never fires.
      - serious
@@ -78,7 +78,7 @@ The plan was reviewed before any design work by reading and arithmetic. The tabl
      - serious
      - KLU, preloaded cells and latches, a maximum step given to every long transient.
      - CI wall time and the CPU time of each bench
-     - The CI run took 24.3 minutes (1,456 s) on 8 cores and about 119 minutes of simulation, summed over its ngspice runs from each deck's writing to its log's last write (each run one thread): macro 54 (five corners), disturb 38 (120 samples), low-power current 10.4, offset 9.3 (90 samples), decoder 4.7, write 1.1, standby 1.1. The drawn core's configuration took 37 s of checks.
+     - The CI run took 27.0 minutes (1,621 s) on 8 cores and about 147 minutes of simulation, summed over its ngspice runs from each deck's writing to its log's last write and over its command benches (each run one thread): macro 56 (five corners), disturb 40 (120 samples), agreement 22 (five corners), low-power current 11.4, offset 10.3 (90 samples), decoder 4.6, standby 1.6, write 1.0; the sequencer and flow benches took seconds, and the flow itself 36 s of the build. The drawn core's configuration took 38 s of checks.
    * - R11
      - The stretch computes counted in the function figure would let a stretch row fail binding rows.
      - serious
@@ -143,7 +143,7 @@ The second review worked four cases through the plan. Each is listed with what w
 3 Budgets found wrong
 ---------------------
 
-The following budgets of the plan were missed in the first whole-macro runs.
+The following budgets of the plan were missed in the whole-macro runs. Each is given with its measured figure.
 
 .. list-table::
    :header-rows: 1
@@ -165,6 +165,14 @@ The following budgets of the plan were missed in the first whole-macro runs.
      - 1.1 uA
      - 1.80 uA
      - long-channel NMOS leak more than short ones in this kit (0.3/1.2 um access about 2 nA at fast), and the output latches and wordline drivers use minimum-length PMOS.
+   * - wordlines' fall after SET
+     - 150 ps
+     - 135 (fast), 156 (fs), 231 (sf) and 277 ps (slow), worst of 30 samples in the disturb bench on the extracted blocks, CI run of section 1
+     - The decoder's whole STOP_N load and the drawn row wiring (note 'Wordlines fall late after SET'). The rows that the budget protects hold: no cell flipped, the victim's high node stays at least 934 mV and the separation at SET at least 148 mV in the same samples, so the sizes stay.
+   * - one-cell drop at SET with mismatch
+     - 290 to 450 mV
+     - 409 to 471 mV over 30 samples at slow in the disturb bench (nominal 354 to 429 mV at five corners in the macro bench), CI run of section 1
+     - The budget was set on nominal runs, and mismatch moves the replica's crossing. The lowest line stays at least 316 mV and no row fails on it.
 
 4 Findings of the third review
 ------------------------------
@@ -216,7 +224,7 @@ The first whole-macro landing was read and run on a clean clone, and its low-pow
      - serious
      - Longer PMOS devices wherever a device only holds a level (latches, precharge, output stages), lighter latches and drivers, no dummy loads on TBL.
      - standby row at fast
-     - 1.400 uA in the CI run, met.
+     - 1.420 uA in the CI run, met.
    * - T7
      - A kind analog configuration fails for any listed block without a layout.
      - serious
@@ -234,7 +242,7 @@ The first whole-macro landing was read and run on a clean clone, and its low-pow
      - serious
      - Drop budgeted at 290 to 450 mV at every corner, reads included; wordlines fall within 0.15 ns of SET.
      - macro and disturb benches
-     - Nominal drop in its band at five corners in the CI run (354 to 429 mV); with mismatch the slow samples reach 471 mV (drop_at_set, listed). Wordline fall after SET 135 to 277 ps in the CI run, above 0.15 ns (V4, listed).
+     - Nominal drop in its band at five corners in the CI run (354 to 429 mV); with mismatch the slow samples reach 471 mV. Wordline fall after SET 135 to 277 ps in the CI run, above 0.15 ns (V4). Both budgets are recorded in section 3 with the rows that hold.
    * - T10
      - The decoder's budget was below its own wordlines, and moving STOP onto WLG adds 0.16 ns of fall.
      - serious
@@ -252,13 +260,13 @@ The first whole-macro landing was read and run on a clean clone, and its low-pow
      - serious
      - Cells budgeted at 550 nA; the other groups cut.
      - standby row at fast
-     - Met, 1.400 uA in the CI run.
+     - Met, 1.420 uA in the CI run.
    * - T13
      - The sequencer's function needs at least 0.48 pC.
      - serious
      - Budget 0.60 pC; the stretch row needs a change of architecture.
      - lp_current
-     - 0.91 pC on the schematic; the stretch row is missed at 6.23 uA in the CI run and recorded in the note 'Low-power current above the limit'.
+     - 0.91 pC on the schematic; the stretch row is missed at 6.38 uA in the CI run and recorded in the note 'Low-power current above the limit'.
    * - T-L
      - Generated decks did not say so; the synthesis script named the kit's path; MODE's source had two points at 0; two detector pairs on one amplifier; 12 RWL dummy gates.
      - lesser
@@ -304,7 +312,7 @@ The changes made for the third review's findings alter the timing column, the am
      - lesser
      - A faster end of the wordline for the second cut of the decoder.
      - disturb bench at slow and fs, with the fall of each stage measured in a copy
-     - Open: the disturb bench, with the decoder's whole STOP_N load and the extracted blocks, gives a worst ``wl_fall_ps`` of 135 (fast) to 277 ps (slow) in the CI run (115 to 238 ps on the schematic). Output stages of 6 to 8 um gave 146 to 164 ps in the lighter bench for about 0.05 pC an operation and a slower rise, so the sizes stay; listed as wordline_fall.
+     - Open: the disturb bench, with the decoder's whole STOP_N load and the extracted blocks, gives a worst ``wl_fall_ps`` of 135 (fast) to 277 ps (slow) in the CI run (115 to 238 ps on the schematic). Output stages of 6 to 8 um gave 146 to 164 ps in the lighter bench for about 0.05 pC an operation and a slower rise, so the sizes stay. The budget is recorded as measured in section 3.
    * - V5
      - The offset at fast (11.4 mV) leaves less than the plan's 6-sigma floor at a 290 mV drop.
      - lesser
@@ -323,3 +331,49 @@ The changes made for the third review's findings alter the timing column, the am
      - SA_PRE_N keeps its own buffer; WE waits for PRE_N in the sequencer's output gate; reset ends an operation at once.
      - the macro bench at slow and sf (function, every corner), the sequencer's self-checking bench
      - Function rows met at five corners in the CI run, which covers SA_PRE_N against SET on transistors. The sequencer's bench runs without gate delays, on the RTL and the routed gates: it found WE never high while PRE_N is low a picosecond after any edge, and 30 resets in the middle of an operation left no control output wrong (0 failures in the CI run). A reset's zero-width glitches on PRE_N in the gates, while the count bits fall in turn, are not judged there. The timing of WE against PRE_N in transistors and an open replica path at slow and fs are not run.
+
+6 Findings of the model, the sequencer's bench and the flow
+------------------------------------------------------------
+
+The behavioural model, the sequencer's self-checking bench and the stock flow changed no block's topology, the timing scheme or the sequencer's counts, so no further review of the plan was held. The faults that their first runs showed are listed below with their cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 17 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+     - Result now
+   * - M1
+     - The first routed sequencer missed setup by 22 ps at the slow corner, on paths from the falling-edge flop HALF to the outputs under the 200 MHz clock (note 'Half-cycle paths from HALF failed setup in the flow').
+     - serious
+     - HALF stays low in fast mode, so its paths are declared false under the 200 MHz clock only and stay timed under the 4 MHz clock. The datasheet's host rules require the 4 MHz clock before a low-power operation is taken.
+     - flow bench, rows ``flow_setup`` and ``flow_hold``; the sequencer's bench switches the clock before each change of mode
+     - Setup slack 1.41 ns and hold slack 0.18 ns, worst of the slow and fast corners with the 5% derate, in the CI run; 0 routing and antenna markers.
+   * - M2
+     - The stock flow's first routed sequencer (56 cells, a sg13g2_buf_4 clock tree) put standby at 1.491 uA at fast, 9 nA inside the limit (note 'Routed sequencer raised the standby and low-power current').
+     - serious
+     - Area mapping, a sg13g2_buf_1 clock tree and no dummy load: 47 cells and 105 fF of wire.
+     - standby row at fast; lp_current at typ, both on the routed netlist
+     - Standby 1.420 uA, met; lp_current 6.384 uA, missed as before (6.233 uA with the synthesised netlist).
+   * - M3
+     - The model's first separations at SET were above the drawn column's, because the cells and half paths start later than the replica paths (note 'Model separation above the drawn column's').
+     - serious
+     - The start of each kind of path is measured in a read of the drawn column, and the line capacitance one line at a time.
+     - agreement bench, row ``model_agreement`` at five corners
+     - 2.9 to 6.1% in the runs of the model's description; see the README's results table for the CI run.
+   * - M4
+     - The model's first energy left out the row decoder, the sequencer and fifteen columns' load on the control drivers, and repeated the fast-mode figures in low-power mode (note 'Model energy below the macro's').
+     - serious
+     - The charge deck holds the sequencer, the decoder with its wordline drivers, the control drivers with the load of 16 columns, the timing column and four drawn columns, in both modes with their own slots.
+     - agreement bench figures ``energy_*_pj`` and ``lp_current_model_ua`` at five corners
+     - Predicted low-power current 6.36 uA at typ on the routed sequencer, against 6.38 uA on transistors.
+   * - M5
+     - A reset in the middle of an operation glitches PRE_N for zero time in the gate netlist while the count bits fall in turn, and an unknown cell makes the model's compute result unknown even against a 0.
+     - lesser
+     - The bench judges a control's level a picosecond after an event, and leaves compute bits with an unknown cell unjudged.
+     - the sequencer's self-checking bench
+     - 0 failures over 30 resets on the RTL and the routed gates in the CI run.

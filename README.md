@@ -34,7 +34,7 @@ The column and the timing column are drawn by layout/core.py, which reads the de
 
 ## 2 Results
 
-The table below holds every row of the two sign-off configurations as the CI run of 2026-12-25 measured them (`bash .ci/run` on a clean clone of commit b74bdf5, 1,456 s on 8 cores; `signoff run signoff/logram.toml`, verdict SIGNOFF OPEN, and `signoff run signoff/logram_core.toml`, verdict SIGNOFF PASS). Least, typical and greatest are taken over the row's corners, and over its 30 fixed-seed samples at each corner for the mismatch rows (sense_offset gives the sigma at each corner). Every bench that places the column or the timing column simulates their extracted netlists, with the decoder, wordline drivers and the synthesised sequencer from their netlists; the run labels such a bench 'schematic', so the Netlist column also names the extracted blocks that the bench's own netlist in the run folder holds. The offset bench simulates the amplifier alone, from its schematic; 'configured' marks the ratio bench, which simulates the cell's and the reference path's schematics that the configuration includes, and the reset test, which is a command; core_write is the write bench in signoff/logram_core.toml on the extracted column and timing column. The rows of signoff/logram.toml are printed by scripts/results_table.py from that run's spec/values.csv (`make results`), and the core_write row is taken from the core run's own spec/values.csv.
+The table below holds every row of the two sign-off configurations as the CI run of 2026-12-25 measured them (`bash .ci/run` on a clean clone of commit 6a510be, 1,621 s on 8 cores; `signoff run signoff/logram.toml`, verdict SIGNOFF OPEN with lp_current the one open row, and `signoff run signoff/logram_core.toml`, verdict SIGNOFF PASS). The datasheet (doc/datasheet.rst) gives the electrical characteristics from the same run. Least, typical and greatest are taken over the row's corners, and over its 30 fixed-seed samples at each corner for the mismatch rows (sense_offset gives the sigma at each corner). Every bench that places the column or the timing column simulates their extracted netlists, with the decoder, wordline drivers and the sequencer from their netlists (the routed sequencer with its wire capacitance in lp_current and standby, the synthesised one elsewhere); the run labels such a bench 'schematic', so the Netlist column also names the extracted blocks that the bench's own netlist in the run folder holds. model_agreement compares the behavioural model with the extracted blocks. The offset bench simulates the amplifier alone, from its schematic; 'configured' marks the ratio bench, which simulates the cell's and the reference path's schematics that the configuration includes, and the command benches of the sequencer (its bench around the model and the reset test, on the RTL and the routed gates) and of the flow; core_write is the write bench in signoff/logram_core.toml on the extracted column and timing column. The rows of signoff/logram.toml are printed by scripts/results_table.py from that run's spec/values.csv (`make results`), and the core_write row is taken from the core run's own spec/values.csv.
 
 | Row | Limit | Least | Typical | Greatest | Unit | Netlist | State |
 |---|---|---|---|---|---|---|---|
@@ -44,22 +44,22 @@ The table below holds every row of the two sign-off configurations as the CI run
 | write_far | at most 2 | 0.5595 | 0.6746 | 0.9622 | ns | schematic with extracted column and timing | met |
 | sense_offset | at most 15 | 7.767 | 9.306 | 11.42 | mV | schematic | met |
 | no_flip | at most 0 | 0 |  | 0 | cells | schematic with extracted column and timing | met |
-| lp_current | at most 4 | 6.233 | 6.233 | 6.233 | uA | schematic with extracted column and timing | missed |
-| standby | at most 1.5 | 1.4 |  | 1.4 | uA | schematic with extracted column and timing | met |
-| model_agreement | at most 15 | | | | % | | not measured |
+| lp_current | at most 4 | 6.384 | 6.384 | 6.384 | uA | schematic with extracted column and timing | missed |
+| standby | at most 1.5 | 1.42 |  | 1.42 | uA | schematic with extracted column and timing | met |
+| model_agreement | at most 15 | 2.861 | 4.253 | 6.119 | % | schematic with extracted column and timing | met |
 | compute_15ns | at most 0 | 0 | 0 | 0 | bits | schematic with extracted column and timing | met (stretch) |
-| lp_current_2ua | at most 2 | 6.233 | 6.233 | 6.233 | uA | schematic with extracted column and timing | missed (stretch) |
-| sequencer_bench | at most 0 | | | | checks | | not measured |
+| lp_current_2ua | at most 2 | 6.384 | 6.384 | 6.384 | uA | schematic with extracted column and timing | missed (stretch) |
+| sequencer_bench | at most 0 | 0 | 0 | 0 | checks | configured | met |
 | sequencer_reset | at most 0 | 0 | 0 | 0 | outputs | configured | met |
-| flow_routed | at most 0 | | | | markers | | not measured |
-| flow_setup | at least 0 | | | | ns | | not measured |
-| flow_hold | at least 0 | | | | ns | | not measured |
+| flow_routed | at most 0 | 0 | 0 | 0 | markers | configured | met |
+| flow_setup | at least 0 | 1.413 | 1.413 | 1.413 | ns | configured | met |
+| flow_hold | at least 0 | 0.1848 | 0.1848 | 0.1848 | ns | configured | met |
 | decoder_map | at most 0 | 0 | 0 | 0 | lines | schematic | met |
 | write_stop_clear | at most 0 | 0 | 0 | 0 | events | schematic with extracted column and timing | met |
 | reference_ratio | at least 0.45, at most 0.55 | 0.4778 | 0.5019 | 0.5218 |  | configured | met |
 | core_write | at most 2 | 0.5648 | 0.6829 | 0.9743 | ns | extracted column and timing | met |
 
-The last three rows of signoff/logram.toml are the project's own: the decoder map, STOP staying clear in a write, and the reference ratio. The unmet and unmeasured rows are on the pending list (section 7). Other figures of the same run are given below, read from the benches' logs in the run folder: the macro bench's at its five corners without mismatch (a fast compute of rows 14 and 15, and a fast read of row 14), and the disturb bench's worst sample at each of its four corners, as a range over those corners.
+The last three rows of signoff/logram.toml are the project's own: the decoder map, STOP staying clear in a write, and the reference ratio. The one unmet row, lp_current, is on the pending list (section 6) with its three recorded attempts. Other figures of the same run are given below, read from the benches' logs in the run folder: the macro bench's at its five corners without mismatch (a fast compute of rows 14 and 15, and a fast read of row 14), and the disturb bench's worst sample at each of its four corners, as a range over those corners.
 
 | Figure | Least | Typical | Greatest | Unit | Bench |
 |---|---|---|---|---|---|
@@ -96,6 +96,14 @@ The shortest bench of each block runs at the crossings of the supply and tempera
 ```
 make crossings
 ```
+
+The datasheet's plots are drawn again from a sign-off run folder with the command below, outside CI; it runs that run's own decks again (about 17 minutes of one core, most of it the low-power deck with its supply split by block group). The sense amplifier's noise estimate is `make noise`.
+
+```
+make plots RUN=build/signoff/logram NAME="CI run of COMMIT"
+```
+
+The behavioural model runs with the sequencer's RTL in Icarus Verilog; its use and parameters are described in model/README.md.
 
 ## 4 Tools
 

@@ -65,4 +65,4 @@ Attempt 3 took 0.07 pC off the start window and raised the offset sigma at typ f
 
 ### State
 
-The row stays missed and is on the pending list. After the wordline driver's output PMOS went to 4.5 um for the drawn row wiring (note 'Wordlines rise late at slow and hot with the drawn row wiring'), the CI run of b74bdf5 on a clean clone read 6.23 uA at typ, with windows of 2.60, 2.70, 0.64 and 0.28 pC; against 6.18 uA before it, 0.05 pC more an operation. What is left of the gap to 4 uA (2.2 pC an operation) is spread over the lines (about 1.1 pC, of which the kickback is half), the amplifier and latch wiring (about 1 pC) and the control wiring (about 0.3 pC), so no single size closes it. The kickback charge is the input pair's channel charge, which only a smaller pair cuts, against the offset. The next steps are a lighter line (the lines carry 25.5 fF of wiring against 15 fF wanted) and amplifiers and latches drawn with their NMOS and PMOS rows on one set of tracks (same note, section 7.3).
+The row stays missed and is on the pending list. After the wordline driver's output PMOS went to 4.5 um for the drawn row wiring (note 'Wordlines rise late at slow and hot with the drawn row wiring'), the CI run of b74bdf5 on a clean clone read 6.23 uA at typ, with windows of 2.60, 2.70, 0.64 and 0.28 pC; against 6.18 uA before it, 0.05 pC more an operation. What is left of the gap to 4 uA (2.2 pC an operation) is spread over the lines (about 1.1 pC, of which the kickback is half), the amplifier and latch wiring (about 1 pC) and the control wiring (about 0.3 pC), so no single size closes it. The kickback charge is the input pair's channel charge, which only a smaller pair cuts, against the offset. The next steps are a lighter line (the lines carry 25.5 fF of wiring against 15 fF wanted) and amplifiers and latches drawn with their NMOS and PMOS rows on one set of tracks (same note, section 7.3). With the routed sequencer and its 105 fF of wire in place of the synthesised netlist, the CI run of 6a510be read 6.38 uA (note 'Routed sequencer raised the standby and low-power current'). The split of that run's deck by block group is drawn in the datasheet, section 7.
