@@ -21,11 +21,11 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import verilog_to_spice as converter  # noqa: E402
 
 
-def run(case, ports, tmp_path):
+def run(case, ports, tmp_path, extra=()):
     output = tmp_path / "out.sp"
     result = subprocess.run(
         [sys.executable, str(SCRIPT), str(CASES / case), "--library", str(LIBRARY),
-         "--ports", *ports, "-o", str(output)],
+         *extra, "--ports", *ports, "-o", str(output)],
         capture_output=True, text=True)
     return result, output
 
@@ -133,11 +133,7 @@ def test_spef_unit_scales_values(tmp_path):
 
 
 def test_routed_netlist_gets_one_capacitor_per_net(tmp_path):
-    output = tmp_path / "out.sp"
-    result = subprocess.run(
-        [sys.executable, str(SCRIPT), str(CASES / "netlist_small.v"), "--library", str(LIBRARY),
-         "--spef", str(CASES / "spef_small.spef"), "--ports", *SMALL_PORTS, "-o", str(output)],
-        capture_output=True, text=True)
+    result, output = run("netlist_small.v", SMALL_PORTS, tmp_path, ["--spef", str(CASES / "spef_small.spef")])
     assert result.returncode == 0, result.stderr
     capacitors = [line.split() for line in output.read_text().splitlines() if line.startswith("Cw_")]
     values = {node: value for _, node, ground, value in capacitors if ground == "vss"}
@@ -180,10 +176,6 @@ def test_spef_net_missing_from_netlist_fails(tmp_path):
 
 
 def test_missing_spef_fails(tmp_path):
-    output = tmp_path / "out.sp"
-    result = subprocess.run(
-        [sys.executable, str(SCRIPT), str(CASES / "netlist_small.v"), "--library", str(LIBRARY),
-         "--spef", str(tmp_path / "absent.spef"), "--ports", *SMALL_PORTS, "-o", str(output)],
-        capture_output=True, text=True)
+    result, output = run("netlist_small.v", SMALL_PORTS, tmp_path, ["--spef", str(tmp_path / "absent.spef")])
     assert result.returncode != 0
     assert not output.exists()
