@@ -18,6 +18,22 @@ TIME = np.linspace(0.0, 4e-9, 401)
 TRIANGLE = np.interp(TIME, [0, 1e-9, 2e-9, 3e-9, 4e-9], [0.0, 1.2, 0.0, 1.2, 0.0])
 
 
+# wrdata output of two vectors, whole, with a garbled number, and cut short
+WAVE = """ time              v(a)              v(b)             
+ 0.0000000000e+00  0.0000000000e+00  1.2000000000e+00 
+ 1.0000000000e-09  6.0000000000e-01  6.0000000000e-01 
+ 2.0000000000e-09  1.2000000000e+00  0.0000000000e+00 
+"""
+WAVE_GARBLED = """ time              v(a)              v(b)             
+ 0.0000000000e+00  0.0000000000e+00  1.2000000000e+00 
+ 1.0000000000e-09  6.00000000#0e-01  6.0000000000e-01 
+"""
+WAVE_SHORT_ROW = """ time              v(a)              v(b)             
+ 0.0000000000e+00  0.0000000000e+00  1.2000000000e+00 
+ 1.0000000000e-09  6.0000000000e-01 
+"""
+
+
 def case(name):
     return (CASES / name).read_text()
 
@@ -90,7 +106,7 @@ def test_sigma_in_values_picks_the_corner():
 #------------------------------------------------------------------------------
 
 def test_read_wrdata_columns():
-    wave = plots.read_wrdata(case("plots_wave.txt"), ["v(a)", "v(b)"])
+    wave = plots.read_wrdata(WAVE, ["v(a)", "v(b)"])
     assert list(wave["time"]) == [0.0, 1e-9, 2e-9]
     assert list(wave["v(a)"]) == [0.0, 0.6, 1.2]
     assert list(wave["v(b)"]) == [1.2, 0.6, 0.0]
@@ -98,15 +114,15 @@ def test_read_wrdata_columns():
 
 def test_read_wrdata_rejects_other_vectors_or_order():
     with pytest.raises(plots.PlotError):
-        plots.read_wrdata(case("plots_wave.txt"), ["v(b)", "v(a)"])
+        plots.read_wrdata(WAVE, ["v(b)", "v(a)"])
     with pytest.raises(plots.PlotError):
-        plots.read_wrdata(case("plots_wave.txt"), ["v(a)"])
+        plots.read_wrdata(WAVE, ["v(a)"])
 
 
 def test_read_wrdata_rejects_garbled_files():
-    for name in ("plots_wave_garbled.txt", "plots_wave_short_row.txt"):
+    for text in (WAVE_GARBLED, WAVE_SHORT_ROW):
         with pytest.raises(plots.PlotError):
-            plots.read_wrdata(case(name), ["v(a)", "v(b)"])
+            plots.read_wrdata(text, ["v(a)", "v(b)"])
     with pytest.raises(plots.PlotError):
         plots.read_wrdata("", ["v(a)"])
     with pytest.raises(plots.PlotError):
@@ -114,7 +130,7 @@ def test_read_wrdata_rejects_garbled_files():
 
 
 def test_crossing_interpolates_rise_and_fall():
-    wave = plots.read_wrdata(case("plots_wave.txt"), ["v(a)", "v(b)"])
+    wave = plots.read_wrdata(WAVE, ["v(a)", "v(b)"])
     assert plots.crossing(wave["time"], wave["v(a)"], 0.3) == pytest.approx(0.5e-9)
     assert plots.crossing(wave["time"], wave["v(b)"], 0.3, rising=False) == pytest.approx(1.5e-9)
 

@@ -112,14 +112,75 @@ def test_missing_netlist_fails(tmp_path):
 # Wire capacitance from SPEF
 #------------------------------------------------------------------------------
 
+# A small SPEF for the converter, typed here in the router's format
+SPEF_SMALL = """*SPEF "ieee 1481-1999"
+*DESIGN "small"
+*DIVIDER /
+*DELIMITER :
+*BUS_DELIMITER []
+*T_UNIT 1 NS
+*C_UNIT 1 PF
+*R_UNIT 1 OHM
+
+*NAME_MAP
+*1 in[1]
+*2 in[0]
+*3 _0_
+*4 gate\\.mid
+*5 out
+*6 out_n
+*7 clk
+*8 rst_n
+
+*PORTS
+in[1] I
+in[0] I
+
+*D_NET *1 0.0012
+*CONN
+*P in[1] I
+*I *8:A_N I *D sg13g2_nand2b_1
+*CAP
+1 *1 0.0012
+*RES
+1 *1 *8:A_N 12.5
+*END
+
+*D_NET *2 0.0025
+*CONN
+*P in[0] I
+*CAP
+1 *2 0.0025
+*END
+
+*D_NET *3 0.0004
+*END
+
+*D_NET *4 0.0030
+*END
+
+*D_NET *7 0.0100
+*END
+
+*D_NET *5 0.0021
+*END
+
+*D_NET *6 0.0006
+*END
+
+*D_NET *8 0.0048
+*END
+"""
+
+
 def write_spef(tmp_path, text):
     path = tmp_path / "case.spef"
     path.write_text(text)
     return path
 
 
-def test_spef_totals_in_farads():
-    caps = converter.read_spef(CASES / "spef_small.spef")
+def test_spef_totals_in_farads(tmp_path):
+    caps = converter.read_spef(write_spef(tmp_path, SPEF_SMALL))
     assert caps["in[0]"] == pytest.approx(2.5e-15)
     assert caps["gate.mid"] == pytest.approx(3.0e-15)
     assert caps["clk"] == pytest.approx(10e-15)
@@ -127,13 +188,13 @@ def test_spef_totals_in_farads():
 
 
 def test_spef_unit_scales_values(tmp_path):
-    text = (CASES / "spef_small.spef").read_text().replace("*C_UNIT 1 PF", "*C_UNIT 1 FF")
+    text = SPEF_SMALL.replace("*C_UNIT 1 PF", "*C_UNIT 1 FF")
     caps = converter.read_spef(write_spef(tmp_path, text))
     assert caps["in[0]"] == pytest.approx(2.5e-18)
 
 
 def test_routed_netlist_gets_one_capacitor_per_net(tmp_path):
-    result, output = run("netlist_small.v", SMALL_PORTS, tmp_path, ["--spef", str(CASES / "spef_small.spef")])
+    result, output = run("netlist_small.v", SMALL_PORTS, tmp_path, ["--spef", str(write_spef(tmp_path, SPEF_SMALL))])
     assert result.returncode == 0, result.stderr
     capacitors = [line.split() for line in output.read_text().splitlines() if line.startswith("Cw_")]
     values = {node: value for _, node, ground, value in capacitors if ground == "vss"}
@@ -152,14 +213,14 @@ def test_routed_netlist_gets_one_capacitor_per_net(tmp_path):
     ("*D_NET *7 0.0100", "*D_NET *1 0.0100", "given twice"),
 ])
 def test_garbled_spef_fails(old, new, message, tmp_path):
-    text = (CASES / "spef_small.spef").read_text()
+    text = SPEF_SMALL
     assert old in text
     with pytest.raises(converter.NetlistError, match=re.escape(message)):
         converter.read_spef(write_spef(tmp_path, text.replace(old, new)))
 
 
 def test_spef_missing_a_net_fails(tmp_path):
-    text = (CASES / "spef_small.spef").read_text().replace("*D_NET *3 0.0004\n*END\n", "")
+    text = SPEF_SMALL.replace("*D_NET *3 0.0004\n*END\n", "")
     with pytest.raises(converter.NetlistError, match="no SPEF capacitance for 1 nets: _0_"):
         converter.convert(CASES / "netlist_small.v", LIBRARY, SMALL_PORTS, spef=write_spef(tmp_path, text))
 
@@ -170,7 +231,7 @@ def test_spef_without_nets_fails(tmp_path):
 
 
 def test_spef_net_missing_from_netlist_fails(tmp_path):
-    text = (CASES / "spef_small.spef").read_text().replace("*7 clk", "*7 clock")
+    text = SPEF_SMALL.replace("*7 clk", "*7 clock")
     with pytest.raises(converter.NetlistError, match="SPEF net clock is not in the netlist"):
         converter.convert(CASES / "netlist_small.v", LIBRARY, SMALL_PORTS, spef=write_spef(tmp_path, text))
 
