@@ -5,16 +5,18 @@
 
 import math
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import printed_figures  # noqa: E402
+from gen_benches import SEQUENCER_NETLISTS  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "agreement"
 MODEL_FILES = ROOT / "model" / "files.f"
 TESTBENCH = DECKS / "agreement_tb.sv"
-LP_CURRENT = ROOT / "benches" / "lp_current.sp"
 
 LEVELS = 7                 # line steps of the currents deck, 100 mV apart
 LEVEL_STEP_V = 0.1
@@ -23,8 +25,6 @@ LINE_WINDOW_S = 800e-12    # between the two samples of a line's fall
 TIMING_WINDOW_S = 1100e-12
 BITLINE_DROP_V = 0.25      # falls timed in the read deck
 REFERENCE_DROP_V = 0.125
-COLUMNS = 16
-DRAWN_COLUMNS = 4          # in the charge deck, each counted four times
 
 # Column pairs held in the compute deck, rows 14 and 15
 PAIRS = [(1, 1), (1, 0), (0, 1), (0, 0)]
@@ -55,30 +55,8 @@ class MeasurementError(Exception):
 # Reading figures
 #------------------------------------------------------------------------------
 
-FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)\s*$")
-
-
 def read_figures(text, names):
-    """Each name printed exactly once as 'name = number', finite."""
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line.strip())
-        if not match or match.group(1) not in names:
-            continue
-        name, value = match.groups()
-        if name in found:
-            raise MeasurementError(f"{name} printed twice")
-        try:
-            number = float(value)
-        except ValueError:
-            raise MeasurementError(f"{name} is not a number: {value}") from None
-        if not math.isfinite(number):
-            raise MeasurementError(f"{name} is not finite: {value}")
-        found[name] = number
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise MeasurementError("missing: " + ", ".join(missing))
-    return found
+    return printed_figures.read_figures(text, names, MeasurementError)
 
 
 def check_log(text):
@@ -140,16 +118,13 @@ def restore_constant_ps(precharge_s, restored_s, low_v, vdd):
 #------------------------------------------------------------------------------
 
 def charge_split(charge, kind, mode):
-    """Charge drawn by each block group over one slot, in pC. The drawn
-    columns stand for all 16."""
+    """Charge drawn by each block group over one slot, in pC."""
     split = {}
     for group in GROUPS:
         try:
             coulombs = -charge[f"{kind}_{mode}_{group}_c"]
         except KeyError as missing:
             raise MeasurementError(f"no charge {missing}") from None
-        if group == "column":
-            coulombs *= COLUMNS / DRAWN_COLUMNS
         split[group] = 1e12 * coulombs
     if sum(split.values()) <= 0:
         raise MeasurementError(f"{kind} in {mode} mode drew no charge")
@@ -168,19 +143,6 @@ def check_results(charge, vdd):
                     raise MeasurementError(f"no result {name}") from None
                 if (bit and level < 0.8) or (not bit and level > 0.2):
                     raise MeasurementError(f"{name} is {charge[name]:.3g} V, expected {bit}")
-
-
-def sequencer_netlist(text, root=ROOT):
-    """The sequencer netlist that the low-power current bench includes, so
-    that both benches hold the same one."""
-    found = []
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) == 2 and words[0].lower() == ".include" and "sequencer" in Path(words[1]).name:
-            found.append(Path(words[1].replace("$ROOT", str(root))))
-    if len(found) != 1:
-        raise MeasurementError(f"low-power current bench includes {len(found)} sequencer netlists, not one")
-    return found[0]
 
 
 #------------------------------------------------------------------------------
@@ -411,10 +373,8 @@ def main():
         return 1
 
     try:
-        try:
-            sequencer = sequencer_netlist(LP_CURRENT.read_text())
-        except OSError as error:
-            raise MeasurementError(f"low-power current bench: {error}") from None
+        # the low-power current bench's own sequencer netlist
+        sequencer = ROOT / SEQUENCER_NETLISTS["lp_current"]
         if not sequencer.is_file():
             raise MeasurementError(f"no sequencer netlist {sequencer}")
         figures = {name: run_deck(name, work, header, netlist, sequencer)

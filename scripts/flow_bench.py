@@ -4,12 +4,13 @@
 #------------------------------------------------------------------------------
 
 import argparse
-import math
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import printed_figures  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 RESULTS = "build/flow/results/ihp-sg13g2/sequencer/base"
@@ -21,7 +22,6 @@ LIBERTY = {
 CORNER_FIGURES = ("clocks", "setup_slack_ns", "hold_slack_ns", "antenna_nets", "drc_markers", "routed",
                   "area_um2")
 CLOCKS = 2
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
 class FlowError(Exception):
@@ -48,24 +48,7 @@ def count_drc_markers(text):
 
 
 def read_figures(text, names):
-    """Values of the 'name = value' lines, every named figure required."""
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line.strip())
-        if match and match.group(1) in names:
-            if match.group(1) in figures:
-                raise FlowError(f"{match.group(1)} printed twice")
-            try:
-                value = float(match.group(2))
-            except ValueError:
-                raise FlowError(f"{match.group(1)} is not a number: {match.group(2)}") from None
-            if not math.isfinite(value) or abs(value) > 1e6:
-                raise FlowError(f"{match.group(1)} = {match.group(2)} is no measured value")
-            figures[match.group(1)] = value
-    missing = [name for name in names if name not in figures]
-    if missing:
-        raise FlowError(f"missing figures: {' '.join(missing)}")
-    return figures
+    return printed_figures.read_figures(text, names, FlowError)
 
 
 def worst(corners, name, largest=False):

@@ -202,8 +202,8 @@ def charge_figures(name="agreement_charge.txt"):
 
 def test_charge_of_a_low_power_compute():
     split = agreement.charge_split(charge_figures(), "compute", "low_power")
-    # four drawn columns at 0.814641 pC, counted four times each
-    assert split["column"] == pytest.approx(4 * 0.814641)
+    # sixteen drawn columns on one supply
+    assert split["column"] == pytest.approx(3.25856)
     assert split["sequencer"] == pytest.approx(0.967979)
     assert sum(split.values()) == pytest.approx(6.20522, abs=1e-4)
 
@@ -252,22 +252,9 @@ def test_wrong_or_undecided_result_fails(name, level):
         agreement.check_results(figures, 1.2)
 
 
-def test_sequencer_netlist_of_the_low_power_bench():
-    text = ".include $ROOT/circuits/column.sp\n.include $ROOT/build/flow/sequencer_routed.sp\n"
-    path = agreement.sequencer_netlist(text, Path("/project"))
-    assert path == Path("/project/build/flow/sequencer_routed.sp")
-
-
-@pytest.mark.parametrize("text", [".include $ROOT/circuits/column.sp\n",
-                                  ".include $ROOT/build/sequencer/sequencer.sp\n.include $ROOT/build/a/sequencer.sp\n"])
-def test_no_or_two_sequencer_netlists_fail(text):
-    with pytest.raises(agreement.MeasurementError, match="sequencer"):
-        agreement.sequencer_netlist(text)
-
-
-def test_low_power_bench_names_a_sequencer_netlist():
-    path = agreement.sequencer_netlist(agreement.LP_CURRENT.read_text())
-    assert path.suffix == ".sp" and path.is_relative_to(ROOT)
+def test_low_power_bench_includes_the_agreement_sequencer():
+    bench = (ROOT / "benches" / "lp_current.sp").read_text()
+    assert f"$ROOT/{agreement.SEQUENCER_NETLISTS['lp_current']}" in bench
 
 
 #------------------------------------------------------------------------------
