@@ -73,97 +73,153 @@ XDEC  a3 a2 a1 a0 b3 b2 b1 b0 cmp wl_en sense stop_n
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl vddr 0 row_decoder
 XTIM  rwl rwl_en pre_n tbl stop stop_n set_n vddt 0 timing
 
-* Every net that runs along the array reaches the four drawn columns
-* through a sense source, and a controlled source draws three times that
-* current from the driver, so each driver carries the load of 16 columns.
-VM_wl0       wl0       wl0_c       0
-VM_wl1       wl1       wl1_c       0
-VM_wl2       wl2       wl2_c       0
-VM_wl3       wl3       wl3_c       0
-VM_wl4       wl4       wl4_c       0
-VM_wl5       wl5       wl5_c       0
-VM_wl6       wl6       wl6_c       0
-VM_wl7       wl7       wl7_c       0
-VM_wl8       wl8       wl8_c       0
-VM_wl9       wl9       wl9_c       0
-VM_wl10      wl10      wl10_c      0
-VM_wl11      wl11      wl11_c      0
-VM_wl12      wl12      wl12_c      0
-VM_wl13      wl13      wl13_c      0
-VM_wl14      wl14      wl14_c      0
-VM_wl15      wl15      wl15_c      0
-VM_rwl       rwl       rwl_c       0
-VM_pre_n     pre_n     pre_n_c     0
-VM_sa_pre_n  sa_pre_n  sa_pre_n_c  0
-VM_set       set       set_c       0
-VM_we        we        we_c        0
-VM_we_n      we_n      we_n_c      0
-VM_ld_cmp    ld_cmp    ld_cmp_c    0
-VM_ld_rd     ld_rd     ld_rd_c     0
-FM_wl0       wl0       0           VM_wl0       3
-FM_wl1       wl1       0           VM_wl1       3
-FM_wl2       wl2       0           VM_wl2       3
-FM_wl3       wl3       0           VM_wl3       3
-FM_wl4       wl4       0           VM_wl4       3
-FM_wl5       wl5       0           VM_wl5       3
-FM_wl6       wl6       0           VM_wl6       3
-FM_wl7       wl7       0           VM_wl7       3
-FM_wl8       wl8       0           VM_wl8       3
-FM_wl9       wl9       0           VM_wl9       3
-FM_wl10      wl10      0           VM_wl10      3
-FM_wl11      wl11      0           VM_wl11      3
-FM_wl12      wl12      0           VM_wl12      3
-FM_wl13      wl13      0           VM_wl13      3
-FM_wl14      wl14      0           VM_wl14      3
-FM_wl15      wl15      0           VM_wl15      3
-FM_rwl       rwl       0           VM_rwl       3
-FM_pre_n     pre_n     0           VM_pre_n     3
-FM_sa_pre_n  sa_pre_n  0           VM_sa_pre_n  3
-FM_set       set       0           VM_set       3
-FM_we        we        0           VM_we        3
-FM_we_n      we_n      0           VM_we_n      3
-FM_ld_cmp    ld_cmp    0           VM_ld_cmp    3
-FM_ld_rd     ld_rd     0           VM_ld_rd     3
-
-* four drawn columns, counted four times each
-XCOL0  wl0_c wl1_c wl2_c wl3_c wl4_c wl5_c wl6_c wl7_c wl8_c wl9_c wl10_c wl11_c wl12_c wl13_c wl14_c wl15_c
-+ rwl_c bl0 blb0 ref_and0 ref_nor0 pre_n_c sa_pre_n_c set_c we_c we_n_c wd0 ld_cmp_c ld_rd_c
+* sixteen drawn columns; column c holds the pair and data of column c % 4
+XCOL0  wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ rwl bl0 blb0 ref_and0 ref_nor0 pre_n sa_pre_n set we we_n wd0 ld_cmp ld_rd
 + and0 nor0 rd0 vddc 0 column
-XCOL1  wl0_c wl1_c wl2_c wl3_c wl4_c wl5_c wl6_c wl7_c wl8_c wl9_c wl10_c wl11_c wl12_c wl13_c wl14_c wl15_c
-+ rwl_c bl1 blb1 ref_and1 ref_nor1 pre_n_c sa_pre_n_c set_c we_c we_n_c wd1 ld_cmp_c ld_rd_c
+XCOL1  wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ rwl bl1 blb1 ref_and1 ref_nor1 pre_n sa_pre_n set we we_n wd1 ld_cmp ld_rd
 + and1 nor1 rd1 vddc 0 column
-XCOL2  wl0_c wl1_c wl2_c wl3_c wl4_c wl5_c wl6_c wl7_c wl8_c wl9_c wl10_c wl11_c wl12_c wl13_c wl14_c wl15_c
-+ rwl_c bl2 blb2 ref_and2 ref_nor2 pre_n_c sa_pre_n_c set_c we_c we_n_c wd2 ld_cmp_c ld_rd_c
+XCOL2  wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ rwl bl2 blb2 ref_and2 ref_nor2 pre_n sa_pre_n set we we_n wd2 ld_cmp ld_rd
 + and2 nor2 rd2 vddc 0 column
-XCOL3  wl0_c wl1_c wl2_c wl3_c wl4_c wl5_c wl6_c wl7_c wl8_c wl9_c wl10_c wl11_c wl12_c wl13_c wl14_c wl15_c
-+ rwl_c bl3 blb3 ref_and3 ref_nor3 pre_n_c sa_pre_n_c set_c we_c we_n_c wd3 ld_cmp_c ld_rd_c
+XCOL3  wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ rwl bl3 blb3 ref_and3 ref_nor3 pre_n sa_pre_n set we we_n wd3 ld_cmp ld_rd
 + and3 nor3 rd3 vddc 0 column
+XCOL4  wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ rwl bl4 blb4 ref_and4 ref_nor4 pre_n sa_pre_n set we we_n wd0 ld_cmp ld_rd
++ and4 nor4 rd4 vddc 0 column
+XCOL5  wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ rwl bl5 blb5 ref_and5 ref_nor5 pre_n sa_pre_n set we we_n wd1 ld_cmp ld_rd
++ and5 nor5 rd5 vddc 0 column
+XCOL6  wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ rwl bl6 blb6 ref_and6 ref_nor6 pre_n sa_pre_n set we we_n wd2 ld_cmp ld_rd
++ and6 nor6 rd6 vddc 0 column
+XCOL7  wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ rwl bl7 blb7 ref_and7 ref_nor7 pre_n sa_pre_n set we we_n wd3 ld_cmp ld_rd
++ and7 nor7 rd7 vddc 0 column
+XCOL8  wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ rwl bl8 blb8 ref_and8 ref_nor8 pre_n sa_pre_n set we we_n wd0 ld_cmp ld_rd
++ and8 nor8 rd8 vddc 0 column
+XCOL9  wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ rwl bl9 blb9 ref_and9 ref_nor9 pre_n sa_pre_n set we we_n wd1 ld_cmp ld_rd
++ and9 nor9 rd9 vddc 0 column
+XCOL10 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ rwl bl10 blb10 ref_and10 ref_nor10 pre_n sa_pre_n set we we_n wd2 ld_cmp ld_rd
++ and10 nor10 rd10 vddc 0 column
+XCOL11 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ rwl bl11 blb11 ref_and11 ref_nor11 pre_n sa_pre_n set we we_n wd3 ld_cmp ld_rd
++ and11 nor11 rd11 vddc 0 column
+XCOL12 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ rwl bl12 blb12 ref_and12 ref_nor12 pre_n sa_pre_n set we we_n wd0 ld_cmp ld_rd
++ and12 nor12 rd12 vddc 0 column
+XCOL13 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ rwl bl13 blb13 ref_and13 ref_nor13 pre_n sa_pre_n set we we_n wd1 ld_cmp ld_rd
++ and13 nor13 rd13 vddc 0 column
+XCOL14 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ rwl bl14 blb14 ref_and14 ref_nor14 pre_n sa_pre_n set we we_n wd2 ld_cmp ld_rd
++ and14 nor14 rd14 vddc 0 column
+XCOL15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ rwl bl15 blb15 ref_and15 ref_nor15 pre_n sa_pre_n set we we_n wd3 ld_cmp ld_rd
++ and15 nor15 rd15 vddc 0 column
 
 * output loads: a kit inverter and 10 fF of wire each
-XL_and0   n_and0  and0   vddb  0  sg13g2_inv_1
-CL_and0   and0    0      10f
-XL_nor0   n_nor0  nor0   vddb  0  sg13g2_inv_1
-CL_nor0   nor0    0      10f
-XL_rd0    n_rd0   rd0    vddb  0  sg13g2_inv_1
-CL_rd0    rd0     0      10f
-XL_and1   n_and1  and1   vddb  0  sg13g2_inv_1
-CL_and1   and1    0      10f
-XL_nor1   n_nor1  nor1   vddb  0  sg13g2_inv_1
-CL_nor1   nor1    0      10f
-XL_rd1    n_rd1   rd1    vddb  0  sg13g2_inv_1
-CL_rd1    rd1     0      10f
-XL_and2   n_and2  and2   vddb  0  sg13g2_inv_1
-CL_and2   and2    0      10f
-XL_nor2   n_nor2  nor2   vddb  0  sg13g2_inv_1
-CL_nor2   nor2    0      10f
-XL_rd2    n_rd2   rd2    vddb  0  sg13g2_inv_1
-CL_rd2    rd2     0      10f
-XL_and3   n_and3  and3   vddb  0  sg13g2_inv_1
-CL_and3   and3    0      10f
-XL_nor3   n_nor3  nor3   vddb  0  sg13g2_inv_1
-CL_nor3   nor3    0      10f
-XL_rd3    n_rd3   rd3    vddb  0  sg13g2_inv_1
-CL_rd3    rd3     0      10f
+XL_and0   n_and0   and0   vddb  0  sg13g2_inv_1
+CL_and0   and0   0      10f
+XL_nor0   n_nor0   nor0   vddb  0  sg13g2_inv_1
+CL_nor0   nor0   0      10f
+XL_rd0   n_rd0   rd0   vddb  0  sg13g2_inv_1
+CL_rd0   rd0   0      10f
+XL_and1   n_and1   and1   vddb  0  sg13g2_inv_1
+CL_and1   and1   0      10f
+XL_nor1   n_nor1   nor1   vddb  0  sg13g2_inv_1
+CL_nor1   nor1   0      10f
+XL_rd1   n_rd1   rd1   vddb  0  sg13g2_inv_1
+CL_rd1   rd1   0      10f
+XL_and2   n_and2   and2   vddb  0  sg13g2_inv_1
+CL_and2   and2   0      10f
+XL_nor2   n_nor2   nor2   vddb  0  sg13g2_inv_1
+CL_nor2   nor2   0      10f
+XL_rd2   n_rd2   rd2   vddb  0  sg13g2_inv_1
+CL_rd2   rd2   0      10f
+XL_and3   n_and3   and3   vddb  0  sg13g2_inv_1
+CL_and3   and3   0      10f
+XL_nor3   n_nor3   nor3   vddb  0  sg13g2_inv_1
+CL_nor3   nor3   0      10f
+XL_rd3   n_rd3   rd3   vddb  0  sg13g2_inv_1
+CL_rd3   rd3   0      10f
+XL_and4   n_and4   and4   vddb  0  sg13g2_inv_1
+CL_and4   and4   0      10f
+XL_nor4   n_nor4   nor4   vddb  0  sg13g2_inv_1
+CL_nor4   nor4   0      10f
+XL_rd4   n_rd4   rd4   vddb  0  sg13g2_inv_1
+CL_rd4   rd4   0      10f
+XL_and5   n_and5   and5   vddb  0  sg13g2_inv_1
+CL_and5   and5   0      10f
+XL_nor5   n_nor5   nor5   vddb  0  sg13g2_inv_1
+CL_nor5   nor5   0      10f
+XL_rd5   n_rd5   rd5   vddb  0  sg13g2_inv_1
+CL_rd5   rd5   0      10f
+XL_and6   n_and6   and6   vddb  0  sg13g2_inv_1
+CL_and6   and6   0      10f
+XL_nor6   n_nor6   nor6   vddb  0  sg13g2_inv_1
+CL_nor6   nor6   0      10f
+XL_rd6   n_rd6   rd6   vddb  0  sg13g2_inv_1
+CL_rd6   rd6   0      10f
+XL_and7   n_and7   and7   vddb  0  sg13g2_inv_1
+CL_and7   and7   0      10f
+XL_nor7   n_nor7   nor7   vddb  0  sg13g2_inv_1
+CL_nor7   nor7   0      10f
+XL_rd7   n_rd7   rd7   vddb  0  sg13g2_inv_1
+CL_rd7   rd7   0      10f
+XL_and8   n_and8   and8   vddb  0  sg13g2_inv_1
+CL_and8   and8   0      10f
+XL_nor8   n_nor8   nor8   vddb  0  sg13g2_inv_1
+CL_nor8   nor8   0      10f
+XL_rd8   n_rd8   rd8   vddb  0  sg13g2_inv_1
+CL_rd8   rd8   0      10f
+XL_and9   n_and9   and9   vddb  0  sg13g2_inv_1
+CL_and9   and9   0      10f
+XL_nor9   n_nor9   nor9   vddb  0  sg13g2_inv_1
+CL_nor9   nor9   0      10f
+XL_rd9   n_rd9   rd9   vddb  0  sg13g2_inv_1
+CL_rd9   rd9   0      10f
+XL_and10  n_and10  and10  vddb  0  sg13g2_inv_1
+CL_and10  and10  0      10f
+XL_nor10  n_nor10  nor10  vddb  0  sg13g2_inv_1
+CL_nor10  nor10  0      10f
+XL_rd10  n_rd10  rd10  vddb  0  sg13g2_inv_1
+CL_rd10  rd10  0      10f
+XL_and11  n_and11  and11  vddb  0  sg13g2_inv_1
+CL_and11  and11  0      10f
+XL_nor11  n_nor11  nor11  vddb  0  sg13g2_inv_1
+CL_nor11  nor11  0      10f
+XL_rd11  n_rd11  rd11  vddb  0  sg13g2_inv_1
+CL_rd11  rd11  0      10f
+XL_and12  n_and12  and12  vddb  0  sg13g2_inv_1
+CL_and12  and12  0      10f
+XL_nor12  n_nor12  nor12  vddb  0  sg13g2_inv_1
+CL_nor12  nor12  0      10f
+XL_rd12  n_rd12  rd12  vddb  0  sg13g2_inv_1
+CL_rd12  rd12  0      10f
+XL_and13  n_and13  and13  vddb  0  sg13g2_inv_1
+CL_and13  and13  0      10f
+XL_nor13  n_nor13  nor13  vddb  0  sg13g2_inv_1
+CL_nor13  nor13  0      10f
+XL_rd13  n_rd13  rd13  vddb  0  sg13g2_inv_1
+CL_rd13  rd13  0      10f
+XL_and14  n_and14  and14  vddb  0  sg13g2_inv_1
+CL_and14  and14  0      10f
+XL_nor14  n_nor14  nor14  vddb  0  sg13g2_inv_1
+CL_nor14  nor14  0      10f
+XL_rd14  n_rd14  rd14  vddb  0  sg13g2_inv_1
+CL_rd14  rd14  0      10f
+XL_and15  n_and15  and15  vddb  0  sg13g2_inv_1
+CL_and15  and15  0      10f
+XL_nor15  n_nor15  nor15  vddb  0  sg13g2_inv_1
+CL_nor15  nor15  0      10f
+XL_rd15  n_rd15  rd15  vddb  0  sg13g2_inv_1
+CL_rd15  rd15  0      10f
 
 * stimulus: fast slots of 20 ns from 25 ns, low-power slots of 1 us from 250 ns
 VS_clk    s_clk    0  pwl(0 0 5n 0 5.05n {vdd} 7.5n {vdd} 7.55n 0 10n 0 10.05n {vdd} 12.5n {vdd} 12.55n 0 15n 0 15.05n {vdd} 17.5n {vdd} 17.55n 0 20n 0 20.05n {vdd} 22.5n {vdd} 22.55n 0 25n 0 25.05n {vdd} 27.5n {vdd} 27.55n 0 30n 0 30.05n {vdd} 32.5n {vdd} 32.55n 0 35n 0 35.05n {vdd} 37.5n {vdd} 37.55n 0 40n 0 40.05n {vdd} 42.5n {vdd} 42.55n 0 45n 0 45.05n {vdd} 47.5n {vdd} 47.55n 0 50n 0 50.05n {vdd} 52.5n {vdd} 52.55n 0 55n 0 55.05n {vdd} 57.5n {vdd} 57.55n 0 60n 0 60.05n {vdd} 62.5n {vdd} 62.55n 0 65n 0 65.05n {vdd} 67.5n {vdd} 67.55n 0 70n 0 70.05n {vdd} 72.5n {vdd} 72.55n 0 75n 0 75.05n {vdd} 77.5n {vdd} 77.55n 0 80n 0 80.05n {vdd} 82.5n {vdd} 82.55n 0 85n 0 85.05n {vdd} 87.5n {vdd} 87.55n 0 90n 0 90.05n {vdd} 92.5n {vdd} 92.55n 0 95n 0 95.05n {vdd} 97.5n {vdd} 97.55n 0 250n 0 250.05n {vdd} 375n {vdd} 375.05n 0 500n 0 500.05n {vdd} 625n {vdd} 625.05n 0 750n 0 750.05n {vdd} 875n {vdd} 875.05n 0 1000n 0 1000.05n {vdd} 1125n {vdd} 1125.05n 0 1250n 0 1250.05n {vdd} 1375n {vdd} 1375.05n 0 1500n 0 1500.05n {vdd} 1625n {vdd} 1625.05n 0 1750n 0 1750.05n {vdd} 1875n {vdd} 1875.05n 0 2000n 0 2000.05n {vdd} 2125n {vdd} 2125.05n 0 2250n 0 2250.05n {vdd} 2375n {vdd} 2375.05n 0 2500n 0 2500.05n {vdd} 2625n {vdd} 2625.05n 0 2750n 0 2750.05n {vdd} 2875n {vdd} 2875.05n 0 3000n 0 3000.05n {vdd} 3125n {vdd} 3125.05n 0 3250n 0 3250.05n {vdd} 3375n {vdd} 3375.05n 0)
@@ -184,7 +240,7 @@ VS_wd1    s_wd1    0  pwl(0 0 26n 0 26.05n {vdd} 251n {vdd} 251.05n 0)
 VS_wd2    s_wd2    0  pwl(0 0 26n 0 26.05n {vdd})
 VS_wd3    s_wd3    0  pwl(0 0 1n 0)
 
-* array, lines and latches preloaded
+* array, lines and latches preloaded; columns 4 to 15 repeat columns 0 to 3
 .ic v(xcol0.xc0_q)=0 v(xcol0.xc0_qb)={vdd} v(xcol0.xc1_q)=0 v(xcol0.xc1_qb)={vdd} v(xcol0.xc2_q)=0 v(xcol0.xc2_qb)={vdd} v(xcol0.xc3_q)={vdd} v(xcol0.xc3_qb)=0
 .ic v(xcol0.xc4_q)=0 v(xcol0.xc4_qb)={vdd} v(xcol0.xc5_q)=0 v(xcol0.xc5_qb)={vdd} v(xcol0.xc6_q)=0 v(xcol0.xc6_qb)={vdd} v(xcol0.xc7_q)=0 v(xcol0.xc7_qb)={vdd}
 .ic v(xcol0.xc8_q)=0 v(xcol0.xc8_qb)={vdd} v(xcol0.xc9_q)=0 v(xcol0.xc9_qb)={vdd} v(xcol0.xc10_q)=0 v(xcol0.xc10_qb)={vdd} v(xcol0.xc11_q)=0 v(xcol0.xc11_qb)={vdd}
@@ -213,6 +269,90 @@ VS_wd3    s_wd3    0  pwl(0 0 1n 0)
 .ic v(bl3)={vdd} v(blb3)={vdd} v(ref_and3)={vdd} v(ref_nor3)={vdd}
 .ic v(and3)=0 v(xcol3.xqa_qb)={vdd} v(nor3)=0 v(xcol3.xqn_qb)={vdd} v(rd3)=0 v(xcol3.xqr_qb)={vdd}
 .ic v(xcol3.and_one_n)={vdd} v(xcol3.and_zero_n)={vdd} v(xcol3.nor_one_n)={vdd} v(xcol3.nor_zero_n)={vdd}
+.ic v(xcol4.xc0_q)=0 v(xcol4.xc0_qb)={vdd} v(xcol4.xc1_q)=0 v(xcol4.xc1_qb)={vdd} v(xcol4.xc2_q)=0 v(xcol4.xc2_qb)={vdd} v(xcol4.xc3_q)={vdd} v(xcol4.xc3_qb)=0
+.ic v(xcol4.xc4_q)=0 v(xcol4.xc4_qb)={vdd} v(xcol4.xc5_q)=0 v(xcol4.xc5_qb)={vdd} v(xcol4.xc6_q)=0 v(xcol4.xc6_qb)={vdd} v(xcol4.xc7_q)=0 v(xcol4.xc7_qb)={vdd}
+.ic v(xcol4.xc8_q)=0 v(xcol4.xc8_qb)={vdd} v(xcol4.xc9_q)=0 v(xcol4.xc9_qb)={vdd} v(xcol4.xc10_q)=0 v(xcol4.xc10_qb)={vdd} v(xcol4.xc11_q)=0 v(xcol4.xc11_qb)={vdd}
+.ic v(xcol4.xc12_q)={vdd} v(xcol4.xc12_qb)=0 v(xcol4.xc13_q)=0 v(xcol4.xc13_qb)={vdd} v(xcol4.xc14_q)={vdd} v(xcol4.xc14_qb)=0 v(xcol4.xc15_q)={vdd} v(xcol4.xc15_qb)=0
+.ic v(bl4)={vdd} v(blb4)={vdd} v(ref_and4)={vdd} v(ref_nor4)={vdd}
+.ic v(and4)=0 v(xcol4.xqa_qb)={vdd} v(nor4)=0 v(xcol4.xqn_qb)={vdd} v(rd4)=0 v(xcol4.xqr_qb)={vdd}
+.ic v(xcol4.and_one_n)={vdd} v(xcol4.and_zero_n)={vdd} v(xcol4.nor_one_n)={vdd} v(xcol4.nor_zero_n)={vdd}
+.ic v(xcol5.xc0_q)=0 v(xcol5.xc0_qb)={vdd} v(xcol5.xc1_q)=0 v(xcol5.xc1_qb)={vdd} v(xcol5.xc2_q)=0 v(xcol5.xc2_qb)={vdd} v(xcol5.xc3_q)=0 v(xcol5.xc3_qb)={vdd}
+.ic v(xcol5.xc4_q)=0 v(xcol5.xc4_qb)={vdd} v(xcol5.xc5_q)=0 v(xcol5.xc5_qb)={vdd} v(xcol5.xc6_q)=0 v(xcol5.xc6_qb)={vdd} v(xcol5.xc7_q)=0 v(xcol5.xc7_qb)={vdd}
+.ic v(xcol5.xc8_q)=0 v(xcol5.xc8_qb)={vdd} v(xcol5.xc9_q)={vdd} v(xcol5.xc9_qb)=0 v(xcol5.xc10_q)=0 v(xcol5.xc10_qb)={vdd} v(xcol5.xc11_q)=0 v(xcol5.xc11_qb)={vdd}
+.ic v(xcol5.xc12_q)={vdd} v(xcol5.xc12_qb)=0 v(xcol5.xc13_q)=0 v(xcol5.xc13_qb)={vdd} v(xcol5.xc14_q)={vdd} v(xcol5.xc14_qb)=0 v(xcol5.xc15_q)=0 v(xcol5.xc15_qb)={vdd}
+.ic v(bl5)={vdd} v(blb5)={vdd} v(ref_and5)={vdd} v(ref_nor5)={vdd}
+.ic v(and5)=0 v(xcol5.xqa_qb)={vdd} v(nor5)=0 v(xcol5.xqn_qb)={vdd} v(rd5)=0 v(xcol5.xqr_qb)={vdd}
+.ic v(xcol5.and_one_n)={vdd} v(xcol5.and_zero_n)={vdd} v(xcol5.nor_one_n)={vdd} v(xcol5.nor_zero_n)={vdd}
+.ic v(xcol6.xc0_q)=0 v(xcol6.xc0_qb)={vdd} v(xcol6.xc1_q)=0 v(xcol6.xc1_qb)={vdd} v(xcol6.xc2_q)=0 v(xcol6.xc2_qb)={vdd} v(xcol6.xc3_q)={vdd} v(xcol6.xc3_qb)=0
+.ic v(xcol6.xc4_q)=0 v(xcol6.xc4_qb)={vdd} v(xcol6.xc5_q)=0 v(xcol6.xc5_qb)={vdd} v(xcol6.xc6_q)=0 v(xcol6.xc6_qb)={vdd} v(xcol6.xc7_q)=0 v(xcol6.xc7_qb)={vdd}
+.ic v(xcol6.xc8_q)=0 v(xcol6.xc8_qb)={vdd} v(xcol6.xc9_q)=0 v(xcol6.xc9_qb)={vdd} v(xcol6.xc10_q)=0 v(xcol6.xc10_qb)={vdd} v(xcol6.xc11_q)=0 v(xcol6.xc11_qb)={vdd}
+.ic v(xcol6.xc12_q)=0 v(xcol6.xc12_qb)={vdd} v(xcol6.xc13_q)=0 v(xcol6.xc13_qb)={vdd} v(xcol6.xc14_q)=0 v(xcol6.xc14_qb)={vdd} v(xcol6.xc15_q)={vdd} v(xcol6.xc15_qb)=0
+.ic v(bl6)={vdd} v(blb6)={vdd} v(ref_and6)={vdd} v(ref_nor6)={vdd}
+.ic v(and6)=0 v(xcol6.xqa_qb)={vdd} v(nor6)=0 v(xcol6.xqn_qb)={vdd} v(rd6)=0 v(xcol6.xqr_qb)={vdd}
+.ic v(xcol6.and_one_n)={vdd} v(xcol6.and_zero_n)={vdd} v(xcol6.nor_one_n)={vdd} v(xcol6.nor_zero_n)={vdd}
+.ic v(xcol7.xc0_q)=0 v(xcol7.xc0_qb)={vdd} v(xcol7.xc1_q)=0 v(xcol7.xc1_qb)={vdd} v(xcol7.xc2_q)=0 v(xcol7.xc2_qb)={vdd} v(xcol7.xc3_q)=0 v(xcol7.xc3_qb)={vdd}
+.ic v(xcol7.xc4_q)=0 v(xcol7.xc4_qb)={vdd} v(xcol7.xc5_q)=0 v(xcol7.xc5_qb)={vdd} v(xcol7.xc6_q)=0 v(xcol7.xc6_qb)={vdd} v(xcol7.xc7_q)=0 v(xcol7.xc7_qb)={vdd}
+.ic v(xcol7.xc8_q)=0 v(xcol7.xc8_qb)={vdd} v(xcol7.xc9_q)={vdd} v(xcol7.xc9_qb)=0 v(xcol7.xc10_q)=0 v(xcol7.xc10_qb)={vdd} v(xcol7.xc11_q)=0 v(xcol7.xc11_qb)={vdd}
+.ic v(xcol7.xc12_q)=0 v(xcol7.xc12_qb)={vdd} v(xcol7.xc13_q)=0 v(xcol7.xc13_qb)={vdd} v(xcol7.xc14_q)=0 v(xcol7.xc14_qb)={vdd} v(xcol7.xc15_q)=0 v(xcol7.xc15_qb)={vdd}
+.ic v(bl7)={vdd} v(blb7)={vdd} v(ref_and7)={vdd} v(ref_nor7)={vdd}
+.ic v(and7)=0 v(xcol7.xqa_qb)={vdd} v(nor7)=0 v(xcol7.xqn_qb)={vdd} v(rd7)=0 v(xcol7.xqr_qb)={vdd}
+.ic v(xcol7.and_one_n)={vdd} v(xcol7.and_zero_n)={vdd} v(xcol7.nor_one_n)={vdd} v(xcol7.nor_zero_n)={vdd}
+.ic v(xcol8.xc0_q)=0 v(xcol8.xc0_qb)={vdd} v(xcol8.xc1_q)=0 v(xcol8.xc1_qb)={vdd} v(xcol8.xc2_q)=0 v(xcol8.xc2_qb)={vdd} v(xcol8.xc3_q)={vdd} v(xcol8.xc3_qb)=0
+.ic v(xcol8.xc4_q)=0 v(xcol8.xc4_qb)={vdd} v(xcol8.xc5_q)=0 v(xcol8.xc5_qb)={vdd} v(xcol8.xc6_q)=0 v(xcol8.xc6_qb)={vdd} v(xcol8.xc7_q)=0 v(xcol8.xc7_qb)={vdd}
+.ic v(xcol8.xc8_q)=0 v(xcol8.xc8_qb)={vdd} v(xcol8.xc9_q)=0 v(xcol8.xc9_qb)={vdd} v(xcol8.xc10_q)=0 v(xcol8.xc10_qb)={vdd} v(xcol8.xc11_q)=0 v(xcol8.xc11_qb)={vdd}
+.ic v(xcol8.xc12_q)={vdd} v(xcol8.xc12_qb)=0 v(xcol8.xc13_q)=0 v(xcol8.xc13_qb)={vdd} v(xcol8.xc14_q)={vdd} v(xcol8.xc14_qb)=0 v(xcol8.xc15_q)={vdd} v(xcol8.xc15_qb)=0
+.ic v(bl8)={vdd} v(blb8)={vdd} v(ref_and8)={vdd} v(ref_nor8)={vdd}
+.ic v(and8)=0 v(xcol8.xqa_qb)={vdd} v(nor8)=0 v(xcol8.xqn_qb)={vdd} v(rd8)=0 v(xcol8.xqr_qb)={vdd}
+.ic v(xcol8.and_one_n)={vdd} v(xcol8.and_zero_n)={vdd} v(xcol8.nor_one_n)={vdd} v(xcol8.nor_zero_n)={vdd}
+.ic v(xcol9.xc0_q)=0 v(xcol9.xc0_qb)={vdd} v(xcol9.xc1_q)=0 v(xcol9.xc1_qb)={vdd} v(xcol9.xc2_q)=0 v(xcol9.xc2_qb)={vdd} v(xcol9.xc3_q)=0 v(xcol9.xc3_qb)={vdd}
+.ic v(xcol9.xc4_q)=0 v(xcol9.xc4_qb)={vdd} v(xcol9.xc5_q)=0 v(xcol9.xc5_qb)={vdd} v(xcol9.xc6_q)=0 v(xcol9.xc6_qb)={vdd} v(xcol9.xc7_q)=0 v(xcol9.xc7_qb)={vdd}
+.ic v(xcol9.xc8_q)=0 v(xcol9.xc8_qb)={vdd} v(xcol9.xc9_q)={vdd} v(xcol9.xc9_qb)=0 v(xcol9.xc10_q)=0 v(xcol9.xc10_qb)={vdd} v(xcol9.xc11_q)=0 v(xcol9.xc11_qb)={vdd}
+.ic v(xcol9.xc12_q)={vdd} v(xcol9.xc12_qb)=0 v(xcol9.xc13_q)=0 v(xcol9.xc13_qb)={vdd} v(xcol9.xc14_q)={vdd} v(xcol9.xc14_qb)=0 v(xcol9.xc15_q)=0 v(xcol9.xc15_qb)={vdd}
+.ic v(bl9)={vdd} v(blb9)={vdd} v(ref_and9)={vdd} v(ref_nor9)={vdd}
+.ic v(and9)=0 v(xcol9.xqa_qb)={vdd} v(nor9)=0 v(xcol9.xqn_qb)={vdd} v(rd9)=0 v(xcol9.xqr_qb)={vdd}
+.ic v(xcol9.and_one_n)={vdd} v(xcol9.and_zero_n)={vdd} v(xcol9.nor_one_n)={vdd} v(xcol9.nor_zero_n)={vdd}
+.ic v(xcol10.xc0_q)=0 v(xcol10.xc0_qb)={vdd} v(xcol10.xc1_q)=0 v(xcol10.xc1_qb)={vdd} v(xcol10.xc2_q)=0 v(xcol10.xc2_qb)={vdd} v(xcol10.xc3_q)={vdd} v(xcol10.xc3_qb)=0
+.ic v(xcol10.xc4_q)=0 v(xcol10.xc4_qb)={vdd} v(xcol10.xc5_q)=0 v(xcol10.xc5_qb)={vdd} v(xcol10.xc6_q)=0 v(xcol10.xc6_qb)={vdd} v(xcol10.xc7_q)=0 v(xcol10.xc7_qb)={vdd}
+.ic v(xcol10.xc8_q)=0 v(xcol10.xc8_qb)={vdd} v(xcol10.xc9_q)=0 v(xcol10.xc9_qb)={vdd} v(xcol10.xc10_q)=0 v(xcol10.xc10_qb)={vdd} v(xcol10.xc11_q)=0 v(xcol10.xc11_qb)={vdd}
+.ic v(xcol10.xc12_q)=0 v(xcol10.xc12_qb)={vdd} v(xcol10.xc13_q)=0 v(xcol10.xc13_qb)={vdd} v(xcol10.xc14_q)=0 v(xcol10.xc14_qb)={vdd} v(xcol10.xc15_q)={vdd} v(xcol10.xc15_qb)=0
+.ic v(bl10)={vdd} v(blb10)={vdd} v(ref_and10)={vdd} v(ref_nor10)={vdd}
+.ic v(and10)=0 v(xcol10.xqa_qb)={vdd} v(nor10)=0 v(xcol10.xqn_qb)={vdd} v(rd10)=0 v(xcol10.xqr_qb)={vdd}
+.ic v(xcol10.and_one_n)={vdd} v(xcol10.and_zero_n)={vdd} v(xcol10.nor_one_n)={vdd} v(xcol10.nor_zero_n)={vdd}
+.ic v(xcol11.xc0_q)=0 v(xcol11.xc0_qb)={vdd} v(xcol11.xc1_q)=0 v(xcol11.xc1_qb)={vdd} v(xcol11.xc2_q)=0 v(xcol11.xc2_qb)={vdd} v(xcol11.xc3_q)=0 v(xcol11.xc3_qb)={vdd}
+.ic v(xcol11.xc4_q)=0 v(xcol11.xc4_qb)={vdd} v(xcol11.xc5_q)=0 v(xcol11.xc5_qb)={vdd} v(xcol11.xc6_q)=0 v(xcol11.xc6_qb)={vdd} v(xcol11.xc7_q)=0 v(xcol11.xc7_qb)={vdd}
+.ic v(xcol11.xc8_q)=0 v(xcol11.xc8_qb)={vdd} v(xcol11.xc9_q)={vdd} v(xcol11.xc9_qb)=0 v(xcol11.xc10_q)=0 v(xcol11.xc10_qb)={vdd} v(xcol11.xc11_q)=0 v(xcol11.xc11_qb)={vdd}
+.ic v(xcol11.xc12_q)=0 v(xcol11.xc12_qb)={vdd} v(xcol11.xc13_q)=0 v(xcol11.xc13_qb)={vdd} v(xcol11.xc14_q)=0 v(xcol11.xc14_qb)={vdd} v(xcol11.xc15_q)=0 v(xcol11.xc15_qb)={vdd}
+.ic v(bl11)={vdd} v(blb11)={vdd} v(ref_and11)={vdd} v(ref_nor11)={vdd}
+.ic v(and11)=0 v(xcol11.xqa_qb)={vdd} v(nor11)=0 v(xcol11.xqn_qb)={vdd} v(rd11)=0 v(xcol11.xqr_qb)={vdd}
+.ic v(xcol11.and_one_n)={vdd} v(xcol11.and_zero_n)={vdd} v(xcol11.nor_one_n)={vdd} v(xcol11.nor_zero_n)={vdd}
+.ic v(xcol12.xc0_q)=0 v(xcol12.xc0_qb)={vdd} v(xcol12.xc1_q)=0 v(xcol12.xc1_qb)={vdd} v(xcol12.xc2_q)=0 v(xcol12.xc2_qb)={vdd} v(xcol12.xc3_q)={vdd} v(xcol12.xc3_qb)=0
+.ic v(xcol12.xc4_q)=0 v(xcol12.xc4_qb)={vdd} v(xcol12.xc5_q)=0 v(xcol12.xc5_qb)={vdd} v(xcol12.xc6_q)=0 v(xcol12.xc6_qb)={vdd} v(xcol12.xc7_q)=0 v(xcol12.xc7_qb)={vdd}
+.ic v(xcol12.xc8_q)=0 v(xcol12.xc8_qb)={vdd} v(xcol12.xc9_q)=0 v(xcol12.xc9_qb)={vdd} v(xcol12.xc10_q)=0 v(xcol12.xc10_qb)={vdd} v(xcol12.xc11_q)=0 v(xcol12.xc11_qb)={vdd}
+.ic v(xcol12.xc12_q)={vdd} v(xcol12.xc12_qb)=0 v(xcol12.xc13_q)=0 v(xcol12.xc13_qb)={vdd} v(xcol12.xc14_q)={vdd} v(xcol12.xc14_qb)=0 v(xcol12.xc15_q)={vdd} v(xcol12.xc15_qb)=0
+.ic v(bl12)={vdd} v(blb12)={vdd} v(ref_and12)={vdd} v(ref_nor12)={vdd}
+.ic v(and12)=0 v(xcol12.xqa_qb)={vdd} v(nor12)=0 v(xcol12.xqn_qb)={vdd} v(rd12)=0 v(xcol12.xqr_qb)={vdd}
+.ic v(xcol12.and_one_n)={vdd} v(xcol12.and_zero_n)={vdd} v(xcol12.nor_one_n)={vdd} v(xcol12.nor_zero_n)={vdd}
+.ic v(xcol13.xc0_q)=0 v(xcol13.xc0_qb)={vdd} v(xcol13.xc1_q)=0 v(xcol13.xc1_qb)={vdd} v(xcol13.xc2_q)=0 v(xcol13.xc2_qb)={vdd} v(xcol13.xc3_q)=0 v(xcol13.xc3_qb)={vdd}
+.ic v(xcol13.xc4_q)=0 v(xcol13.xc4_qb)={vdd} v(xcol13.xc5_q)=0 v(xcol13.xc5_qb)={vdd} v(xcol13.xc6_q)=0 v(xcol13.xc6_qb)={vdd} v(xcol13.xc7_q)=0 v(xcol13.xc7_qb)={vdd}
+.ic v(xcol13.xc8_q)=0 v(xcol13.xc8_qb)={vdd} v(xcol13.xc9_q)={vdd} v(xcol13.xc9_qb)=0 v(xcol13.xc10_q)=0 v(xcol13.xc10_qb)={vdd} v(xcol13.xc11_q)=0 v(xcol13.xc11_qb)={vdd}
+.ic v(xcol13.xc12_q)={vdd} v(xcol13.xc12_qb)=0 v(xcol13.xc13_q)=0 v(xcol13.xc13_qb)={vdd} v(xcol13.xc14_q)={vdd} v(xcol13.xc14_qb)=0 v(xcol13.xc15_q)=0 v(xcol13.xc15_qb)={vdd}
+.ic v(bl13)={vdd} v(blb13)={vdd} v(ref_and13)={vdd} v(ref_nor13)={vdd}
+.ic v(and13)=0 v(xcol13.xqa_qb)={vdd} v(nor13)=0 v(xcol13.xqn_qb)={vdd} v(rd13)=0 v(xcol13.xqr_qb)={vdd}
+.ic v(xcol13.and_one_n)={vdd} v(xcol13.and_zero_n)={vdd} v(xcol13.nor_one_n)={vdd} v(xcol13.nor_zero_n)={vdd}
+.ic v(xcol14.xc0_q)=0 v(xcol14.xc0_qb)={vdd} v(xcol14.xc1_q)=0 v(xcol14.xc1_qb)={vdd} v(xcol14.xc2_q)=0 v(xcol14.xc2_qb)={vdd} v(xcol14.xc3_q)={vdd} v(xcol14.xc3_qb)=0
+.ic v(xcol14.xc4_q)=0 v(xcol14.xc4_qb)={vdd} v(xcol14.xc5_q)=0 v(xcol14.xc5_qb)={vdd} v(xcol14.xc6_q)=0 v(xcol14.xc6_qb)={vdd} v(xcol14.xc7_q)=0 v(xcol14.xc7_qb)={vdd}
+.ic v(xcol14.xc8_q)=0 v(xcol14.xc8_qb)={vdd} v(xcol14.xc9_q)=0 v(xcol14.xc9_qb)={vdd} v(xcol14.xc10_q)=0 v(xcol14.xc10_qb)={vdd} v(xcol14.xc11_q)=0 v(xcol14.xc11_qb)={vdd}
+.ic v(xcol14.xc12_q)=0 v(xcol14.xc12_qb)={vdd} v(xcol14.xc13_q)=0 v(xcol14.xc13_qb)={vdd} v(xcol14.xc14_q)=0 v(xcol14.xc14_qb)={vdd} v(xcol14.xc15_q)={vdd} v(xcol14.xc15_qb)=0
+.ic v(bl14)={vdd} v(blb14)={vdd} v(ref_and14)={vdd} v(ref_nor14)={vdd}
+.ic v(and14)=0 v(xcol14.xqa_qb)={vdd} v(nor14)=0 v(xcol14.xqn_qb)={vdd} v(rd14)=0 v(xcol14.xqr_qb)={vdd}
+.ic v(xcol14.and_one_n)={vdd} v(xcol14.and_zero_n)={vdd} v(xcol14.nor_one_n)={vdd} v(xcol14.nor_zero_n)={vdd}
+.ic v(xcol15.xc0_q)=0 v(xcol15.xc0_qb)={vdd} v(xcol15.xc1_q)=0 v(xcol15.xc1_qb)={vdd} v(xcol15.xc2_q)=0 v(xcol15.xc2_qb)={vdd} v(xcol15.xc3_q)=0 v(xcol15.xc3_qb)={vdd}
+.ic v(xcol15.xc4_q)=0 v(xcol15.xc4_qb)={vdd} v(xcol15.xc5_q)=0 v(xcol15.xc5_qb)={vdd} v(xcol15.xc6_q)=0 v(xcol15.xc6_qb)={vdd} v(xcol15.xc7_q)=0 v(xcol15.xc7_qb)={vdd}
+.ic v(xcol15.xc8_q)=0 v(xcol15.xc8_qb)={vdd} v(xcol15.xc9_q)={vdd} v(xcol15.xc9_qb)=0 v(xcol15.xc10_q)=0 v(xcol15.xc10_qb)={vdd} v(xcol15.xc11_q)=0 v(xcol15.xc11_qb)={vdd}
+.ic v(xcol15.xc12_q)=0 v(xcol15.xc12_qb)={vdd} v(xcol15.xc13_q)=0 v(xcol15.xc13_qb)={vdd} v(xcol15.xc14_q)=0 v(xcol15.xc14_qb)={vdd} v(xcol15.xc15_q)=0 v(xcol15.xc15_qb)={vdd}
+.ic v(bl15)={vdd} v(blb15)={vdd} v(ref_and15)={vdd} v(ref_nor15)={vdd}
+.ic v(and15)=0 v(xcol15.xqa_qb)={vdd} v(nor15)=0 v(xcol15.xqn_qb)={vdd} v(rd15)=0 v(xcol15.xqr_qb)={vdd}
+.ic v(xcol15.and_one_n)={vdd} v(xcol15.and_zero_n)={vdd} v(xcol15.nor_one_n)={vdd} v(xcol15.nor_zero_n)={vdd}
 .ic v(tbl)={vdd} v(stop)=0 v(stop_n)={vdd}
 
 * Relative tolerance 1e-3 for this deck alone. Against 1e-4 at typ every

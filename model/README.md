@@ -76,7 +76,7 @@ A parameter file holds one "name value" line for each parameter below, and lines
 
 The effective start of a path lies well after its wordline's 50% point, because the long access devices draw little current until the wordline is near the rail. The replica's start is taken from the timing deck as the TBL crossing less the time that the measured replica current needs to bring TBL to the threshold. The cells' and half paths' starts are taken the same way from a read of the drawn column with its wordline drivers and no SET (the read deck), as the time at which BL and BLB have fallen 250 mV and the reference lines 125 mV, less the time their measured currents need for that fall. The half paths start about 25 ps later than the replica at typ, and the cells about as much, which the plain current ratio does not show.
 
-The charge deck holds the whole macro: the synthesised sequencer (the netlist that the low-power current bench includes), the control drivers of the top level, the row decoder with its wordline drivers, the drawn timing column and four drawn columns. Its inputs are driven as in the low-power current bench, from sources through 100 ohm into kit buffers on a supply of their own, and each result drives a kit inverter and 10 fF. Every net that runs along the array reaches the four columns through a zero-volt source, and a current-controlled source draws three times that current from the net, so each driver carries the load of 16 columns. The four columns share a supply whose charge is counted four times.
+The charge deck holds the whole macro: the sequencer netlist that the low-power current bench includes (the routed one), the control drivers of the top level, the row decoder with its wordline drivers, the drawn timing column and all 16 drawn columns, columns 4 to 15 repeating the pairs of columns 0 to 3. Its inputs are driven as in the low-power current bench, from sources through 100 ohm into kit buffers on a supply of their own, and each result drives a kit inverter and 10 fF. The columns share one supply.
 
 The deck runs a write, a read and a compute in fast mode (5 ns counts, one operation per 20 ns slot) and then in low-power mode (250 ns counts, one operation per 1 us slot), with a compute after the three that only closes the last one's slot. Each block group is charged over one slot. The sequencer, the decoder and the control drivers are charged from just before the operation code arrives, and the columns and the timing column from the end of the precharge, so that their slot closes once the next operation has restored the lines. A low-power figure therefore includes the leakage of its whole microsecond, and the low-power compute charge divided by 1 us is the model's prediction of the low-power current bench. The columns hold the pairs 11, 10, 01 and 00 in the measured computes, each write flips two of the four bits, and two of the four read results change. The deck also checks every read and compute result.
 
@@ -113,19 +113,21 @@ The model does not include the charge that the wordline and precharge edges coup
 
 The energy of each operation is its charge from the charge deck times VDD, and the model adds it as the operation's wordline phase starts. The agreement bench prints the model's energy of each kind in each mode (energy_read_fast_pj and the five like it), measured as the rise of energy_pj over one operation, and the model's low-power current (lp_current_model_ua), the supply charge of low-power computes at one per microsecond divided by their time.
 
-The table below gives these figures, run with `signoff sim signoff/logram.toml agreement --corner C` on commit 0887963. Energies are in pJ, and CPU is that of the whole bench at one corner on one core. The sf and fs corners were not run on this commit.
+The table below gives these figures from the agreement bench in the CI run of commit 6a510be, with the routed sequencer in the charge deck. Energies are in pJ, and CPU is that of the whole bench at one corner on one core.
 
 | Corner | VDD (V) | Read, fast | Write, fast | Compute, fast | Read, low power | Write, low power | Compute, low power | Low-power current (uA) | Write time (ps) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| typ | 1.20 | 6.66 | 3.56 | 7.55 | 6.52 | 3.61 | 7.45 | 6.21 | 701 | 229 |
-| slow | 1.08 | 5.26 | 2.84 | 5.99 | 5.08 | 2.73 | 5.81 | 5.38 | 1032 | 236 |
-| fast | 1.32 | 8.61 | 4.66 | 9.81 | 11.94 | 8.70 | 13.11 | 9.94 | 571 | 238 |
+| typ | 1.20 | 6.96 | 3.86 | 7.86 | 6.67 | 3.77 | 7.64 | 6.36 | 701 | 270 |
+| slow | 1.08 | 5.54 | 3.11 | 6.26 | 5.23 | 2.89 | 5.94 | 5.50 | 1042 | 268 |
+| fast | 1.32 | 8.98 | 5.06 | 10.19 | 12.15 | 8.92 | 13.32 | 10.09 | 562 | 267 |
+| sf | 1.08 | 5.56 | 3.14 | 6.25 | 5.27 | 2.97 | 6.00 | 5.55 | 885 | 258 |
+| fs | 1.32 | 8.65 | 4.80 | 9.79 | 9.62 | 6.12 | 10.79 | 8.18 | 628 | 269 |
 
-At typ the predicted low-power current is 6.21 uA, against 6.23 uA read by the low-power current bench on the whole macro (CI run of b74bdf5). At fast the low-power charges lie 2.5 to 3.1 pC above the fast-mode ones, most of it in the columns, whose leakage over the idle microsecond is counted in the low-power slot.
+At typ the predicted low-power current is 6.36 uA, against 6.38 uA read by the low-power current bench on the whole macro in the same run. At fast the low-power charges lie 2.4 to 2.9 pC above the fast-mode ones, most of it in the columns, whose leakage over the idle microsecond is counted in the low-power slot.
 
 The far-cell write time is taken from the fast write in the charge deck, with WE driven by the macro's own sg13g2_buf_1 across 16 columns. It is 0.70 ns at typ, against 0.48 ns in the earlier deck, whose WE had a sg13g2_buf_4 and one column's load.
 
-The table below splits the charge of each operation at typ by block group, in pC. The decoder includes the wordline drivers, and the control drivers carry the load of all 16 columns on their nets.
+The table below splits the charge of each operation at typ by block group, in pC, from a run of the bench with the synthesised sequencer (`signoff sim` at typ on commit 0887963); the routed sequencer adds about 0.15 pC to the sequencer's share. The decoder includes the wordline drivers, and the control drivers carry the load of all 16 columns on their nets.
 
 | Operation | Columns | Timing column | Row decoder | Sequencer | Control drivers | Total |
 |---|---|---|---|---|---|---|

@@ -10,4 +10,4 @@ The agreement bench's charge deck held one drawn column counted 16 times, the ti
 
 ## Fix
 
-The charge deck now holds the synthesised sequencer, the row decoder, the control drivers of the top level, the timing column and four drawn columns, driven through CLK, MODE, OP and the addresses as in the low-power current bench. Each net along the array feeds the columns through a zero-volt source, and a current-controlled source draws three times that current from the net, so every driver carries 16 columns. Each operation is measured in its own slot in both modes. The low-power compute now takes 6.21 pC at typ, and the model predicts 6.21 uA against the bench's 6.23 uA.
+The charge deck now holds the synthesised sequencer, the row decoder, the control drivers of the top level, the timing column and four drawn columns, driven through CLK, MODE, OP and the addresses as in the low-power current bench. Each net along the array feeds the columns through a zero-volt source, and a current-controlled source draws three times that current from the net, so every driver carries 16 columns. Each operation is measured in its own slot in both modes. The low-power compute now takes 6.21 pC at typ, and the model predicts 6.21 uA against the bench's 6.23 uA. A later review found the controlled source to be an ideal element standing in for twelve columns, so the deck now holds all 16 drawn columns on one supply and no controlled source; the figures of the CI run that follows it are given in model/README.md, section 7.
