@@ -397,7 +397,7 @@ The sense amplifier's input-referred noise is an estimate from an ngspice .noise
 8 Drawn core
 ------------
 
-The column and the timing column are drawn by a short gdstk script from the same device sizes as their netlists. Both are 123.2 um tall, with the periphery stacked under the array in rows of the column's width, so the columns of the array and the timing column join their control nets and wordlines by abutment on Metal3. Every line (BL, BLB, REF_AND, REF_NOR, TBL) runs on Metal4 with a VSS shield 1.0 um to either side, and every access device of a cell, a reference path or a replica path is drawn upright under its own line. The drawn blocks pass the kit's DRC deck with 0 errors and match their schematics in LVS, and every bench that places them simulates their extracted netlists. The figures below show both blocks, cut into slices set side by side.
+The column and the timing column are drawn by a short gdstk script from the same device sizes as their netlists. Both are 123.2 um tall, with the periphery stacked under the array in rows of the column's width, so the columns of the array and the timing column join their control nets and wordlines by abutment on Metal3. Every line (BL, BLB, REF_AND, REF_NOR, TBL) runs on Metal4 with a VSS shield 1.0 um to either side, and every access device of a cell, a reference path or a replica path is drawn upright under its own line. The drawn blocks pass the kit's DRC deck with 0 errors and match their schematics in LVS in the CI run of commit 6a510be, and every bench that places them simulates their extracted netlists. The figures below show both blocks, cut into slices set side by side.
 
 .. image:: column.png
    :alt: drawn column
@@ -499,7 +499,7 @@ Every figure of section 6 comes from the benches that ``signoff run`` holds to t
      - 70 C
      - the memory's skewed corners
 
-The sequencer has a self-checking testbench around the behavioural model, run on the RTL and on the routed gates in Icarus Verilog. It issues 456 seeded random operations on each netlist in both modes, with MODE changed while READY is low, OP held over two operations, reset in the middle of an operation and idle gaps, and checks every output of the model against a reference memory. On every clock edge it compares each control output with its expected level, and it measures the precharge and wordline lengths in each mode, the order of WE and PRE_N, and READY. An Icarus reset test counts unknown outputs after reset. Three faults are planted by the sign-off run in copies of the design, each a patch that says so in its first lines, and each must make its row fail.
+The sequencer has a self-checking testbench around the behavioural model, run on the RTL and on the routed gates in Icarus Verilog. In the CI run of commit 6a510be it issued 456 seeded random operations on each netlist in both modes, with MODE changed while READY is low, OP held over two operations, reset in the middle of an operation and idle gaps, and checks every output of the model against a reference memory. On every clock edge it compares each control output with its expected level, and it measures the precharge and wordline lengths in each mode, the order of WE and PRE_N, and READY. An Icarus reset test counts unknown outputs after reset. Three faults are planted by the sign-off run in copies of the design, each a patch that says so in its first lines, and each must make its row fail.
 
 .. list-table::
    :header-rows: 1

@@ -36,7 +36,7 @@ The plan was reviewed before any design work by reading and arithmetic. The tabl
      - serious
      - Separation of at least 6 combined sigma (about 120 mV); one-cell drop 240 to 450 mV.
      - disturb bench, 30 samples at four corners, prints ``separation_mv``
-     - At least 148 mV over 30 samples at each of slow, fast, sf and fs in the CI run (fast is the least).
+     - At least 148 mV over 30 samples at each of slow, fast, sf and fs in the CI run (fast is the least), against the 120 mV floor; no_flip met.
    * - R4
      - A shared reference takes two SET kicks and both AND and NOR can read 1 on a mixed pair.
      - serious
@@ -53,7 +53,7 @@ The plan was reviewed before any design work by reading and arithmetic. The tabl
      - Input registers and flop leakage put the sequencer over its power and standby budgets.
      - serious
      - Addresses and write data are held by the host and not registered; 8 flops and one clock gate.
-     - lp_current and standby benches on the synthesised sequencer
+     - lp_current and standby benches, on the routed sequencer since the flow landed
      - Standby met in the CI run, 1.420 uA at fast with the routed sequencer. Low-power current missed there at 6.38 uA on the extracted blocks with the routed sequencer (6.23 uA with the synthesised one in the CI run of b74bdf5) (3.87 uA on the schematic, where the sequencer took 0.91 pC against its 0.60 pC budget); listed, see V1.
    * - R7
      - A read after a compute overwrites NOR, and a compute overwrites RDATA.
@@ -72,7 +72,7 @@ The plan was reviewed before any design work by reading and arithmetic. The tabl
      - serious
      - Backstop delay chain of four delay cells from RWL_EN; replica paths are stacks with tied gates.
      - disturb bench prints ``backstop_margin_ps`` at every corner and sample
-     - At least 1,556 ps behind the detector over 30 samples at each of four corners in the CI run, with the long-channel backstop (T5).
+     - At least 1,556 ps behind the detector over 30 samples at each of four corners in the CI run, with the long-channel backstop (T5); no_flip and function met.
    * - R10
      - Without KLU the benches take about 106 minutes of CI.
      - serious
@@ -84,7 +84,7 @@ The plan was reviewed before any design work by reading and arithmetic. The tabl
      - serious
      - Counted apart as ``compute_15ns_errors``.
      - macro bench
-     - Met.
+     - Met in the CI run: compute_15ns 0 bits at five corners, counted apart from the function rows.
    * - R12
      - A drawn column needs a locked limits file of its own name.
      - serious
@@ -206,13 +206,13 @@ The first whole-macro landing was read and run on a clean clone, and its low-pow
      - serious
      - STOP acts on a small NOR at the driver's input (2.7 um a row), behind which two inverters drive the wordline; local STOP inverters are sg13g2_inv_2.
      - lp_current; disturb bench's victim margin
-     - Schematic: decoder group 0.86 pC (1.02 before). Victim's high node at least 934 mV over 30 samples at four corners in the CI run.
+     - Schematic: decoder group 0.86 pC (1.02 before); 0.96 pC with the extracted blocks in the CI run's low-power deck split by group, above its 0.60 pC budget, and lp_current fails (pending). Victim's high node at least 934 mV over 30 samples at four corners in the CI run, met.
    * - T4
      - The sequencer takes 1.03 pC an operation.
      - serious
      - The one-hot operation flip-flops became a two-bit code held between operations (7 flip-flops).
-     - lp_current
-     - 0.91 pC on the schematic against the 0.60 pC budget; open (section 5, V1).
+     - lp_current, split by block group (``make plots``)
+     - Missed: 0.91 pC on the schematic, and 1.06 pC for the routed sequencer with its wire in the CI run's low-power deck split by group, against the 0.60 pC budget. The row it feeds, lp_current, fails at 6.38 uA and is pending (section 5, V1).
    * - T5
      - The backstop's four delay cells toggle every operation, 0.16 pC.
      - lesser
@@ -247,14 +247,14 @@ The first whole-macro landing was read and run on a clean clone, and its low-pow
      - The decoder's budget was below its own wordlines, and moving STOP onto WLG adds 0.16 ns of fall.
      - serious
      - Budget 0.60 pC; STOP stays local and the fall got faster.
-     - lp_current; disturb victim margin
-     - 0.86 pC on the schematic; open with T4.
+     - lp_current, split by block group (``make plots``); disturb victim margin
+     - Missed: 0.86 pC on the schematic and 0.96 pC with the extracted blocks in the CI run's low-power deck split by group, against 0.60 pC; lp_current fails and is pending. Victim's high node at least 934 mV in the CI run, met.
    * - T11
      - The amplifier budget left nothing for the internal precharge.
      - serious
      - Budget 0.70 pC; the pair keeps its offset margin.
      - sense_offset at three corners; lp_current
-     - 0.76 pC; offset met with at least 3.6 mV in hand.
+     - 0.76 pC on the schematic; the CI run's split gives the amplifiers only inside the 16 columns' 3.29 pC, which is above their 1.48 pC of budgets, and lp_current fails (pending). sense_offset met in the CI run, 11.42 mV at worst, 3.6 mV in hand.
    * - T12
      - 256 cells leak at least 253 nA through their pull-downs.
      - serious
@@ -266,7 +266,7 @@ The first whole-macro landing was read and run on a clean clone, and its low-pow
      - serious
      - Budget 0.60 pC; the stretch row needs a change of architecture.
      - lp_current
-     - 0.91 pC on the schematic; the stretch row is missed at 6.38 uA in the CI run and recorded in the note 'Low-power current above the limit'.
+     - 1.06 pC for the routed sequencer in the CI run's split, above the 0.60 pC budget; lp_current fails at 6.38 uA (pending) and the stretch row is missed at the same figure, recorded in the note 'Low-power current above the limit'.
    * - T-L
      - Generated decks did not say so; the synthesis script named the kit's path; MODE's source had two points at 0; two detector pairs on one amplifier; 12 RWL dummy gates.
      - lesser
@@ -368,12 +368,12 @@ The behavioural model, the sequencer's self-checking bench and the stock flow ch
    * - M4
      - The model's first energy left out the row decoder, the sequencer and fifteen columns' load on the control drivers, and repeated the fast-mode figures in low-power mode (note 'Model energy below the macro's').
      - serious
-     - The charge deck holds the sequencer, the decoder with its wordline drivers, the control drivers with the load of 16 columns, the timing column and four drawn columns, in both modes with their own slots.
+     - The charge deck holds the sequencer, the decoder with its wordline drivers, the control drivers, the timing column and all 16 drawn columns, in both modes with their own slots.
      - agreement bench figures ``energy_*_pj`` and ``lp_current_model_ua`` at five corners
      - Predicted low-power current 6.36 uA at typ on the routed sequencer, against 6.38 uA on transistors.
    * - M5
      - A reset in the middle of an operation glitches PRE_N for zero time in the gate netlist while the count bits fall in turn, and an unknown cell makes the model's compute result unknown even against a 0.
      - lesser
-     - The bench judges a control's level a picosecond after an event, and leaves compute bits with an unknown cell unjudged.
+     - The bench judges a control's level a picosecond after an event, and leaves compute bits with an unknown cell unjudged (note 'Sequencer bench failed the gate netlist after a reset').
      - the sequencer's self-checking bench
      - 0 failures over 30 resets on the RTL and the routed gates in the CI run.

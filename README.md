@@ -77,7 +77,7 @@ The last three rows of signoff/logram.toml are the project's own: the decoder ma
 
 ## 3 Use
 
-The macro bench at the typical corner (writes, reads and computes in both modes; about 10 minutes of one core at each corner in the CI run of section 2):
+The macro bench at the typical corner (writes, reads and computes in both modes; about 11 minutes of one core at each corner in the CI run of section 2):
 
 ```
 make sim BENCH=macro CORNER=typ
