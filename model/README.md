@@ -113,7 +113,7 @@ The model does not include the charge that the wordline and precharge edges coup
 
 The energy of each operation is its charge from the charge deck times VDD, and the model adds it as the operation's wordline phase starts. The agreement bench prints the model's energy of each kind in each mode (energy_read_fast_pj and the five like it), measured as the rise of energy_pj over one operation, and the model's low-power current (lp_current_model_ua), the supply charge of low-power computes at one per microsecond divided by their time.
 
-The table below gives these figures from the agreement bench in the CI run of commit 6a510be, with the routed sequencer in the charge deck. Energies are in pJ, and CPU is that of the whole bench at one corner on one core.
+The table below gives these figures from the agreement bench in the CI run of commit 6a510be, with the routed sequencer in the charge deck. That deck held four drawn columns and carried the load of the other twelve through a controlled source. The deck with all 16 columns gave the same energies and predicted current at typ within 0.1%, in 600 s of CPU for the charge deck alone (`signoff sim` on commit dd5876c). Energies are in pJ, and CPU is that of the whole bench at one corner on one core.
 
 | Corner | VDD (V) | Read, fast | Write, fast | Compute, fast | Read, low power | Write, low power | Compute, low power | Low-power current (uA) | Write time (ps) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|---|
