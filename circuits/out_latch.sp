@@ -3,24 +3,20 @@
 *------------------------------------------------------------------------------
 .subckt out_latch one zero load q vdd vss
 
-* load gates
-XSNA   set_n    one      set_m    vss   sg13_lv_nmos  w=0.30u  l=0.13u  as=0.102p  ad=0.102p  ps=1.28u  pd=1.28u
-XSNB   set_m    load     vss      vss   sg13_lv_nmos  w=0.30u  l=0.13u  as=0.102p  ad=0.102p  ps=1.28u  pd=1.28u
-XSPA   set_n    one      vdd      vdd   sg13_lv_pmos  w=0.15u  l=0.13u  as=0.051p  ad=0.051p  ps=0.98u  pd=0.98u  $ restores only, between operations
-XSPB   set_n    load     vdd      vdd   sg13_lv_pmos  w=0.15u  l=0.13u  as=0.051p  ad=0.051p  ps=0.98u  pd=0.98u
-XRNA   reset_n  zero     reset_m  vss   sg13_lv_nmos  w=0.30u  l=0.13u  as=0.102p  ad=0.102p  ps=1.28u  pd=1.28u
-XRNB   reset_m  load     vss      vss   sg13_lv_nmos  w=0.30u  l=0.13u  as=0.102p  ad=0.102p  ps=1.28u  pd=1.28u
-XRPA   reset_n  zero     vdd      vdd   sg13_lv_pmos  w=0.15u  l=0.13u  as=0.051p  ad=0.051p  ps=0.98u  pd=0.98u
-XRPB   reset_n  load     vdd      vdd   sg13_lv_pmos  w=0.15u  l=0.13u  as=0.051p  ad=0.051p  ps=0.98u  pd=0.98u
+* write stacks, detector next to the latch node
+* A change of load while both detectors are low reaches only the stack's own
+* middle node, so a level held through the idle time writes nothing.
+XWQA   q        zero     q_m      vss   sg13_lv_nmos  w=0.80u  l=0.13u  as=0.272p  ad=0.272p  ps=2.28u  pd=2.28u  $ overrides XQP at sf
+XWQB   q_m      load     vss      vss   sg13_lv_nmos  w=0.80u  l=0.13u  as=0.272p  ad=0.272p  ps=2.28u  pd=2.28u
+XWBA   qb       one      qb_m     vss   sg13_lv_nmos  w=0.30u  l=0.13u  as=0.102p  ad=0.102p  ps=1.28u  pd=1.28u
+XWBB   qb_m     load     vss      vss   sg13_lv_nmos  w=0.30u  l=0.13u  as=0.102p  ad=0.102p  ps=1.28u  pd=1.28u
 
-* nand latch
-XQNA   q        set_n    q_m      vss   sg13_lv_nmos  w=0.30u  l=0.13u  as=0.102p  ad=0.102p  ps=1.28u  pd=1.28u
-XQNB   q_m      qb       vss      vss   sg13_lv_nmos  w=0.30u  l=0.13u  as=0.102p  ad=0.102p  ps=1.28u  pd=1.28u
-XQPA   q        set_n    vdd      vdd   sg13_lv_pmos  w=0.80u  l=0.20u  as=0.272p  ad=0.272p  ps=2.28u  pd=2.28u  $ long, since it is off while q is low in standby
-XQPB   q        qb       vdd      vdd   sg13_lv_pmos  w=0.30u  l=0.20u  as=0.102p  ad=0.102p  ps=1.28u  pd=1.28u  $ holding only; long to cut leakage
-XBNA   qb       reset_n  qb_m     vss   sg13_lv_nmos  w=0.30u  l=0.13u  as=0.102p  ad=0.102p  ps=1.28u  pd=1.28u
-XBNB   qb_m     q        vss      vss   sg13_lv_nmos  w=0.30u  l=0.13u  as=0.102p  ad=0.102p  ps=1.28u  pd=1.28u
-XBPA   qb       reset_n  vdd      vdd   sg13_lv_pmos  w=0.40u  l=0.20u  as=0.136p  ad=0.136p  ps=1.48u  pd=1.48u
-XBPB   qb       q        vdd      vdd   sg13_lv_pmos  w=0.30u  l=0.20u  as=0.102p  ad=0.102p  ps=1.28u  pd=1.28u
+* output inverter, drives the pin
+XQN    q        qb       vss      vss   sg13_lv_nmos  w=0.15u  l=0.13u  as=0.051p  ad=0.051p  ps=0.98u  pd=0.98u
+XQP    q        qb       vdd      vdd   sg13_lv_pmos  w=0.50u  l=0.13u  as=0.170p  ad=0.170p  ps=1.68u  pd=1.68u  $ sets the rise into the pin at slow
+
+* feedback inverter, weak and long so that either stack overrides it
+XBN    qb       q        vss      vss   sg13_lv_nmos  w=0.15u  l=0.13u  as=0.051p  ad=0.051p  ps=0.98u  pd=0.98u
+XBP    qb       q        vdd      vdd   sg13_lv_pmos  w=0.15u  l=0.50u  as=0.051p  ad=0.051p  ps=0.98u  pd=0.98u
 
 .ends out_latch

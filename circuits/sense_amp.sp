@@ -27,11 +27,12 @@ XPXP   x_p      sa_pre_n vdd    vdd   sg13_lv_pmos  w=0.15u  l=0.13u  as=0.051p 
 XPXN   x_n      sa_pre_n vdd    vdd   sg13_lv_pmos  w=0.15u  l=0.13u  as=0.051p  ad=0.051p  ps=0.98u  pd=0.98u
 
 * output detectors, shared by every latch on this amplifier
-* Both outputs dip together before one recovers. The detectors switch near
-* 0.4 V, well below VDD/2, so the dip never sets and resets a latch at once.
-XDON   one      one_n    vss    vss   sg13_lv_nmos  w=0.60u  l=0.13u  as=0.204p  ad=0.204p  ps=1.88u  pd=1.88u
-XDOP   one      one_n    vdd    vdd   sg13_lv_pmos  w=0.40u  l=0.20u  as=0.136p  ad=0.136p  ps=1.48u  pd=1.48u  $ long, off in standby
-XDZN   zero     zero_n   vss    vss   sg13_lv_nmos  w=0.60u  l=0.13u  as=0.204p  ad=0.204p  ps=1.88u  pd=1.88u
-XDZP   zero     zero_n   vdd    vdd   sg13_lv_pmos  w=0.40u  l=0.20u  as=0.136p  ad=0.136p  ps=1.48u  pd=1.48u
+* Both outputs dip together before one recovers. Each detector's NMOS is twice
+* its PMOS width, which puts its threshold near 0.55 V at every corner, so the
+* losing detector output stays below 0.3 V and never writes the other side.
+XDON   one      one_n    vss    vss   sg13_lv_nmos  w=0.30u  l=0.13u  as=0.102p  ad=0.102p  ps=1.28u  pd=1.28u
+XDOP   one      one_n    vdd    vdd   sg13_lv_pmos  w=0.15u  l=0.13u  as=0.051p  ad=0.051p  ps=0.98u  pd=0.98u
+XDZN   zero     zero_n   vss    vss   sg13_lv_nmos  w=0.30u  l=0.13u  as=0.102p  ad=0.102p  ps=1.28u  pd=1.28u
+XDZP   zero     zero_n   vdd    vdd   sg13_lv_pmos  w=0.15u  l=0.13u  as=0.051p  ad=0.051p  ps=0.98u  pd=0.98u
 
 .ends sense_amp
