@@ -46,6 +46,8 @@ TRACK       = 200   # Metal3 track width
 TRACK_PITCH = 440
 WIDE_PITCH  = 640
 TRACK_GAP   = 520   # riser to riser across a break in a track row
+M1_TRACK    = 210   # Metal1 track width in a tile's channel
+M1_PITCH    = 500   # a riser from the row above clears one from below at the next track
 LINE        = 200   # Metal4 column line width
 SPUR        = 200   # Metal4 width of a net shared by stripes
 SLOT_PITCH  = 500
@@ -152,6 +154,7 @@ def dummy(device):
 class Canvas:
     def __init__(self, name):
         self.cell = gdstk.Cell(name)
+        self.metal2 = []
 
     def box(self, layer, x0, y0, x1, y1):
         x0, x1 = sorted((x0, x1))
@@ -572,10 +575,12 @@ def pack_tracks(spans, blocked, pitch=TRACK_PITCH):
     return track_y
 
 
-def draw_stripe(canvas, items, base, here, lines_here, across, pitch=TRACK_PITCH):
+def draw_stripe(canvas, items, base, here, lines_here, across, pitch=TRACK_PITCH, channel=None):
     """Draws one row at y = base under its tracks. here holds the Metal4 verticals that
     pass the row, lines_here those of the column lines, which risers may land on.
-    Returns the row's top and the y of each track."""
+    channel holds, for a tile's own nets, the y of their Metal1 tracks under the row
+    and their track slots over it. Returns the row's top, the y of each track and the
+    y of the tracks over the row."""
     local = Canvas("stripe")
     risers = []
     for item in items:
@@ -609,8 +614,12 @@ def draw_stripe(canvas, items, base, here, lines_here, across, pitch=TRACK_PITCH
         local.box(NWELL, well_left, -WELL_MARGIN, well_right, height + WELL_MARGIN)
         assert right - tie["x"] < 18000, "PMOS group too long for one well tie"
 
-    # risers on a column line of their own net are stacked onto it
+    below, slots = channel or ({}, {})
     risers = sorted(set(risers))
+    own = [riser for riser in risers if riser[2] in below or riser[2] in slots]
+    risers = [riser for riser in risers if riser not in own]
+
+    # risers on a column line of their own net are stacked onto it
     landed = [(x, foot, net) for x, foot, net in risers if x in lines_here.get(net, [])]
     risers = [riser for riser in risers if riser not in landed]
     stacks = {}
@@ -636,6 +645,7 @@ def draw_stripe(canvas, items, base, here, lines_here, across, pitch=TRACK_PITCH
         high = max(foot + VIA + 2 * ENDCAP, y + VIA // 2 + ENDCAP, low + PAD)
         local.box(METAL2, x - STUB // 2, low, x + STUB // 2, high)
         local.square(VIA2, x, y, VIA)
+        canvas.metal2.append((x, base + low, base + high, net))
         reach.append(high)
     for net, (low, high) in spans.items():
         y = track_y[net]
@@ -645,6 +655,18 @@ def draw_stripe(canvas, items, base, here, lines_here, across, pitch=TRACK_PITCH
             local.box(METAL3, low - VIA // 2 - ENDCAP, y - TRACK // 2, high + VIA // 2 + ENDCAP, y + TRACK // 2)
         for x in here.get(net, []):
             local.square(VIA3, x, y, VIA)
+
+    # A tile's own nets run on Metal1 tracks above the Metal3 tracks, so that a riser
+    # coming down from the next row clears the risers going up to Metal3.
+    extent = [item["frame"]["top"] + 545 + 285 for item in items if "device" in item]
+    first = max(extent + [y + 500 for y in track_y.values()] + [high + 355 for high in reach])
+    above = {net: base + first + slot * M1_PITCH for net, slot in slots.items()}
+    for x, foot, net in own:
+        ys = [y - base for y in (below.get(net), above.get(net)) if y is not None]
+        low = min(foot, min(ys) - VIA // 2 - ENDCAP)
+        high = max(foot + VIA + 2 * ENDCAP, max(ys) + VIA // 2 + ENDCAP, low + PAD)
+        local.box(METAL2, x - STUB // 2, low, x + STUB // 2, high)
+        canvas.metal2.append((x, base + low, base + high, net))
 
     # The next row starts STRIPE_GAP above the top. Gate contacts and diffusion need
     # 300 nm more, and a well must clear the next row's well by NW.b.
@@ -664,7 +686,9 @@ def draw_stripe(canvas, items, base, here, lines_here, across, pitch=TRACK_PITCH
     for polygon in local.cell.polygons:
         polygon.translate(0, base / 1000)
         canvas.cell.add(polygon)
-    return base + top, {net: base + y for net, y in track_y.items()}, {net: spans[net][0] for net in spans}
+    if above:
+        top = max(top, max(above.values()) - base + 380 - STRIPE_GAP)
+    return base + top, {net: base + y for net, y in track_y.items()}, {net: spans[net][0] for net in spans}, above
 
 
 def stack_all(canvas, stacks):
@@ -694,6 +718,43 @@ def stack_all(canvas, stacks):
 #------------------------------------------------------------------------------
 # A block: rows stacked under Metal4 verticals
 #------------------------------------------------------------------------------
+
+
+def fill_channel(index, stripes, own):
+    """Metal1 track slots over row index for the tiles' own nets: nets reached from the
+    row below lowest, then those reached from both sides, then those from the row above."""
+    below = riser_places(stripes[index])
+    above = riser_places(stripes[index + 1]) if index + 1 < len(stripes) else {}
+    nets = [net for net, rows in own.items() if index in rows]
+    reach = {net: sorted(below.get(net, []) + above.get(net, [])) for net in nets}
+    order = sorted(nets, key=lambda net: (bool(above.get(net)) - bool(below.get(net)), net))
+    # Two risers of a net closer than the Metal2 spacing, one from either side, are
+    # bridged at the track and share one via.
+    bridges = []
+    for net in nets:
+        for x, other in zip(reach[net], reach[net][1:]):
+            if 0 < other - x < STUB + 210:
+                bridges.append((net, x, other))
+    slots, taken = {}, []
+    for net in order:
+        low, high = reach[net][0] - VIA // 2 - ENDCAP, max(reach[net][-1] + VIA // 2 + ENDCAP, reach[net][0] + 305)
+        slot = 0
+        while any(other == slot and low < end + 180 and start < high + 180 for other, start, end in taken):
+            slot += 1
+        taken.append((slot, low, high))
+        slots[net] = slot
+    return slots, reach, bridges
+
+
+def check_metal2(name, risers):
+    """Stops on two Metal2 risers of different nets closer than the spacing rule."""
+    risers = sorted(risers)
+    for k, (x, low, high, net) in enumerate(risers):
+        for other, start, end, other_net in risers[k + 1:]:
+            if other - x >= STUB + 210:
+                break
+            if other_net != net and start < high + 210 and low < end + 210:
+                sys.exit(f"{name}: Metal2 of {net} at x {x} meets {other_net} at x {other}, y {max(low, start)}")
 
 
 def allocate(reach, fixed, centres):
@@ -742,14 +803,20 @@ def draw_block(name, ports, groups, lines, across=(), floors=None, line_low=None
     gives the lowest base of some groups, least_top the lowest top of the block."""
     floors = floors or {}
     sensed_x = {net: x for net, x, _ in lines if net in QUIET}
-    everything = [device for group in groups for device in group]
-    placed = [place_rows(chains(group, everything, ports), sensed_x) for group in groups]
+    everything = [device for group in groups if not isinstance(group, dict) for device in group]
+    placed = [group["rows"] if isinstance(group, dict) else place_rows(chains(group, everything, ports), sensed_x)
+              for group in groups]
     stripes = [items for group in placed for items in group]
     starts = [sum(len(group) for group in placed[:k]) for k in range(len(placed))]
+    own = {}
+    for group, start in zip(groups, starts):
+        if isinstance(group, dict):
+            own.update({net: [start + row for row in rows] for net, rows in group["channels"].items()})
     users = {}
     for index, items in enumerate(stripes):
-        for net in nets_of(items):
+        for net in nets_of(items) - set(own):
             users.setdefault(net, set()).add(index)
+    channels = {index: fill_channel(index, stripes, own) for index in sorted({c for rows in own.values() for c in rows})}
 
     # A control net runs from side to side in the first row that uses it; the other
     # rows reach it over a Metal4 spur.
@@ -785,7 +852,7 @@ def draw_block(name, ports, groups, lines, across=(), floors=None, line_low=None
         return here
 
     canvas = Canvas(name)
-    base, tracks, spans, track_rows = 0, {}, [], []
+    base, tracks, spans, track_rows, channel_y = 0, {}, [], [], {}
     group_bases = []
     for group, start in enumerate(starts):
         base = max(base, floors.get(group, 0))
@@ -795,7 +862,15 @@ def draw_block(name, ports, groups, lines, across=(), floors=None, line_low=None
             # Rows under the lines are kept short; below them, tracks are spread to cut
             # their coupling.
             pitch = TRACK_PITCH if index >= sensed else WIDE_PITCH
-            top, track_y, left = draw_stripe(canvas, stripes[index], base, present(index), present(index, True), whole, pitch)
+            below = {net: channel_y[index - 1][net] for net in channel_y.get(index - 1, {})}
+            wanted = channels[index][0] if index in channels else {}
+            for net in nets_of(stripes[index]) & set(own):
+                if net not in below and net not in wanted:
+                    sys.exit(f"{name}: {net} has no Metal1 track beside row {index}")
+            top, track_y, left, above = draw_stripe(canvas, stripes[index], base, present(index), present(index, True),
+                                                    whole, pitch, (below, wanted))
+            if above:
+                channel_y[index] = above
             spans.append((base, top))
             track_rows.append(track_y)
             for net, y in track_y.items():
@@ -821,11 +896,30 @@ def draw_block(name, ports, groups, lines, across=(), floors=None, line_low=None
         canvas.box(METAL4, x - SPUR // 2, track_rows[first][net] - VIA // 2 - ENDCAP,
                    x + SPUR // 2, track_rows[last][net] + VIA // 2 + ENDCAP)
 
+    # Metal1 tracks of the tiles' own nets
+    for index, (slots, reach, bridges) in channels.items():
+        for net in slots:
+            y = channel_y[index][net]
+            low, high = min(reach[net]) - VIA // 2 - ENDCAP, max(reach[net]) + VIA // 2 + ENDCAP
+            high = max(high, low + 450)
+            canvas.box(METAL1, low, y - M1_TRACK // 2, high, y + M1_TRACK // 2)
+            bridged = {other for bridge_net, _, other in bridges if bridge_net == net}
+            for x in sorted(set(reach[net]) - bridged):
+                canvas.square(VIA1, x, y, VIA)
+            tracks.setdefault(net, (reach[net][0], y, METAL1))
+        for net, x, other in bridges:
+            y = channel_y[index][net]
+            canvas.box(METAL2, x - STUB // 2, y - VIA // 2 - ENDCAP, other + STUB // 2, y + VIA // 2 + ENDCAP)
+    check_metal2(name, canvas.metal2)
+
     # port labels, on the column line where there is one
     places = {net: x for net, x, _ in lines}
     for port in ports:
         if port in places:
             canvas.label(METAL4, port, places[port], ends[port])
+        elif port in own:
+            x, y, layer = tracks[port]
+            canvas.label(layer, port, x, y)
         elif port in tracks:
             x, y = tracks[port]
             canvas.label(METAL3, port, x, y)
@@ -839,8 +933,6 @@ def draw_block(name, ports, groups, lines, across=(), floors=None, line_low=None
 #------------------------------------------------------------------------------
 # The column
 #------------------------------------------------------------------------------
-
-PAIR_FINGERS = 2
 
 # Column lines on Metal4 (net, x in nm, kind). Every sensed line stands 800 nm
 # from a VSS shield on either side; the outer shields are rails.
@@ -869,7 +961,10 @@ TIMING_LINES = [
 
 def leftovers(devices, groups):
     """Groups for instances that the floorplan does not name yet, one each, placed first."""
-    drawn = {re.sub(r"(_f\d+)?(_dummy)?$", "", device["name"]) for group in groups for device in group}
+    names = [device["name"] for group in groups if not isinstance(group, dict) for device in group]
+    names += [name for group in groups if isinstance(group, dict) for items in group["rows"]
+              for item in items if "device" in item for name in item["device"]["name"].split("+")]
+    drawn = {re.sub(r"(_f\d+)?(_dummy)?$", "", name) for name in names}
     rest = {}
     for device in devices:
         if device["name"] not in drawn:
@@ -885,19 +980,85 @@ def access(device, line, source_to, gate_to):
     return dict(device, line=line, source_to=source_to, gate_to=gate_to)
 
 
-def sense_amp_groups(devices, instance):
-    """The input pair split into fingers, interdigitated ABBA in rows with a dummy at
-    each end, then the rest of the amplifier."""
-    own = pick(devices, instance)
-    plus = pick(own, f"{instance}_xinp")[0]
-    minus = pick(own, f"{instance}_xinn")[0]
-    fingers = {"a": split(plus, PAIR_FINGERS), "b": split(minus, PAIR_FINGERS)}
-    rows = []
-    for _ in range(PAIR_FINGERS // 2):
-        pair = [fingers[side].pop() for side in "abba"]
-        rows.append([dummy(pair[0])] + pair + [dummy(pair[-1])])
-    rest = [device for device in own if device not in (plus, minus)]
-    return rows, rest
+#------------------------------------------------------------------------------
+# Amplifier tiles: each amplifier with its detectors and latches, hand placed
+#------------------------------------------------------------------------------
+
+
+def joined(first, second, contact=True):
+    """Two devices of equal width on one diffusion, joined at the node they share."""
+    shared = ({first["s"], first["d"]} & {second["s"], second["d"]}).pop()
+    assert first["kind"] == second["kind"] and first["w"] == second["w"], first["name"]
+    outer = [first["s"] if first["d"] == shared else first["d"], second["s"] if second["d"] == shared else second["d"]]
+    return {"name": first["name"] + "+" + second["name"], "kind": first["kind"], "w": first["w"],
+            "gates": [(first["l"], first["g"]), (second["l"], second["g"])],
+            "nodes": [outer[0], shared if contact else None, outer[1]], "s": outer[0], "d": outer[1], "g": first["g"]}
+
+
+def at(device, x):
+    return {"device": device, "x": x, "frame": frame_of(device)}
+
+
+def tie(kind, x):
+    return {"tie": kind, "x": x}
+
+
+def latch_row(devices, latch):
+    part = lambda name: pick(devices, f"{latch}_{name}")[0]
+    return [tie("ptap", 440),
+            at(joined(part("xwbb"), part("xwba"), contact=False), 1330),
+            at(joined(part("xbn"), part("xqn")), 3190),
+            at(joined(part("xwqa"), part("xwqb"), contact=False), 5370),
+            tie("ntap", 7270),
+            at(part("xqp"), 8210),
+            at(part("xbp"), 9460)]
+
+
+def detector_row(devices, amplifier, shift):
+    part = lambda name: pick(devices, f"{amplifier}_{name}")[0]
+    return [tie("ntap", 1690 + shift),
+            at(joined(part("xdop"), part("xdzp")), 2630 + shift),
+            at(joined(part("xpop"), part("xpon")), 4775 + shift),
+            at(joined(part("xdzn"), part("xdon")), 7480 + shift)]
+
+
+def core_row(devices, amplifier, shift):
+    part = lambda name: pick(devices, f"{amplifier}_{name}")[0]
+    return [tie("ptap", 440 + shift),
+            at(part("xlnp"), 1280 + shift),
+            at(turned(part("xlnn")), 2690 + shift),
+            tie("ntap", 4360 + shift),
+            at(joined(part("xpxn"), part("xpxp")), 5300 + shift),
+            at(joined(part("xlpp"), part("xlpn")), 7445 + shift)]
+
+
+def pair_row(devices, amplifier, places):
+    """The input pair on one diffusion, its two halves mirrored about the shared tail
+    contact, between two dummies at equal distances; then the tail device and a tie."""
+    part = lambda name: pick(devices, f"{amplifier}_{name}")[0]
+    left, right = (part(name) for name in places["halves"])
+    return [at(dummy(left), places["pair"] - 1360), at(joined(left, right), places["pair"]),
+            at(dummy(left), places["pair"] + 2180),
+            at(turned(part("xtail")), places["tail"]), tie("ptap", places["tie"])]
+
+
+def amplifier_tile(devices, amplifier, latches, places):
+    """Rows from the bottom: one per latch, the detectors with the output precharge,
+    the latch core with the x node precharge, the input pair. Each of the tile's own
+    nets runs on a Metal1 track over the rows it joins."""
+    shift = places["shift"]
+    rows = [latch_row(devices, latch) for latch in latches]
+    rows += [detector_row(devices, amplifier, shift), core_row(devices, amplifier, shift), pair_row(devices, amplifier, places)]
+    out = {"xsaa": "and", "xsan": "nor"}[amplifier]
+    detector = len(latches)
+    channels = {}
+    for row, latch in enumerate(latches):
+        q = pick(devices, f"{latch}_xqn")[0]["d"]
+        channels[q] = channels[f"{latch}_qb"] = [row]
+    channels[f"{out}_one"] = channels[f"{out}_zero"] = list(range(detector))
+    channels[f"{out}_one_n"] = channels[f"{out}_zero_n"] = [detector]
+    channels[f"{amplifier}_x_p"] = channels[f"{amplifier}_x_n"] = channels[f"{amplifier}_tail"] = [detector + 1]
+    return {"rows": rows, "channels": channels}
 
 
 def column(subckts):
@@ -926,16 +1087,14 @@ def column(subckts):
                    "xla_xwnd", "xla_xwne", "xln_xwne", "xln_xwnd"),
               pick(devices, "xwd_xbpd", "xwd_xbpe", "xwd_xcpe", "xwd_xcpd", "xwd_xinp",
                    "xla_xwpd", "xla_xwpe", "xln_xwpe", "xln_xwpd")]
-    # Rows that use no sensed line go below the first that does. The amplifiers'
-    # cores stand next to their input pairs and their detectors next to the latches,
-    # so that only the two outputs of each core run between the groups.
-    nor_pairs, nor_rest = sense_amp_groups(devices, "xsan")
-    and_pairs, and_rest = sense_amp_groups(devices, "xsaa")
-    pairs = [row for both in zip(nor_pairs, and_pairs) for row in both]
-    detectors = [device for device in nor_rest + and_rest if device["name"].split("_")[1].startswith("xd")]
-    cores = [device for device in nor_rest + and_rest if device not in detectors]
-    groups = [pick(devices, "xqr"), pick(devices, "xqa"), pick(devices, "xqn"), detectors, cores,
-              *pairs, *driver, pick(devices, "xpc"),
+    # The AND tile stands below the NOR tile, so the lines run down over the NOR
+    # tile to the AND pair. The NOR tile's inner rows are moved right, under its pair.
+    # Each pair lands one gate on its line and reaches the other line on Metal3.
+    tiles = [amplifier_tile(devices, "xsaa", ["xqr", "xqa"],
+                            {"shift": 0, "halves": ("xinn", "xinp"), "pair": 2305, "tail": 5955, "tie": 7040}),
+             amplifier_tile(devices, "xsan", ["xqn"],
+                            {"shift": 2000, "halves": ("xinp", "xinn"), "pair": 5125, "tail": 8775, "tie": 9860})]
+    groups = [*tiles, *driver, pick(devices, "xpc"),
               [access(pick(devices, "xra_xa")[0], x["ref_and"], x["ref_and"] - 500, x["ref_and"] + 500),
                access(pick(devices, "xrn_xa")[0], x["ref_nor"], x["ref_nor"] + 500, x["ref_nor"] - 500),
                pick(devices, "xra_xpd")[0], pick(devices, "xrn_xpd")[0]]] + rows
