@@ -11,3 +11,17 @@ The latch was rebuilt as a NAND SR latch with active-low set and reset. Each amp
 ## Result
 
 SET to q at VDD/2 for a 60 mV input is 0.84 ns at most over 30 seeds at the slow corner, and 0.47 ns at the typical corner.
+
+## Latch written by two NMOS stacks
+
+The NAND latch and its load gates were replaced by a cross-coupled inverter pair written by two NMOS stacks, each a detector output in series with the load signal, on q and on qb (note 'Low-power architecture of the drawn macro', section 1). The stack on q is 0.8 um wide, so that it pulls q under the feedback inverter's threshold against the 0.5 um output PMOS at sf, and the feedback inverter's PMOS is 0.50 um long. A change of the load signal while both detectors are low reaches only the stacks' middle nodes, so LD_CMP and LD_RD may be pulses or levels. The detectors went to minimum width at the same time.
+
+The offset bench loads one latch with its load held high and holds another with it low, and gives the following for a 60 mV input over 30 mismatch samples (`signoff sim signoff/logram.toml offset --corner CORNER`, circuits of commit 9355692).
+
+| Corner | SET to q at VDD/2 (ps) | Offset sigma (mV) |
+|---|---|---|
+| typ | 402 to 463 | 9.36 |
+| slow | 675 to 791 | 7.86 |
+| sf | 500 to 581 | 8.11 |
+
+The bench writes q high only. A deck run by hand outside the project (one amplifier with a loading and a holding latch, the load as a pulse and as a level, inputs of 30 mV, no mismatch) wrote q low from SET in 0.85 ns at slow and 0.73 ns at sf, against 1.05 ns for the NAND latch at slow in the same deck, and the holding latch kept its state at every corner. The macro bench checks both directions in the array.
