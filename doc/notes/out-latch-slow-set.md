@@ -24,4 +24,4 @@ The offset bench loads one latch with its load held high and holds another with 
 | slow | 675 to 791 | 7.86 |
 | sf | 500 to 581 | 8.11 |
 
-The bench writes q high only. A deck run by hand outside the project (one amplifier with a loading and a holding latch, the load as a pulse and as a level, inputs of 30 mV, no mismatch) wrote q low from SET in 0.85 ns at slow and 0.73 ns at sf, against 1.05 ns for the NAND latch at slow in the same deck, and the holding latch kept its state at every corner. The macro bench checks both directions in the array.
+The bench writes q high only. A deck run by hand outside the project (one amplifier with a loading and a holding latch, the load as a pulse and as a level, inputs of 30 mV, no mismatch) wrote q low from SET in 0.85 ns at slow and 0.73 ns at sf, against 1.05 ns for the NAND latch at slow in the same deck, and the holding latch kept its state at every corner. With the load as a pulse that fell 0.8 ns after SET, the write of q low at slow was lost, because the stack must hold q low until qb has risen through the long feedback PMOS. A load pulse must therefore stay high for at least 1 ns after SET at slow. LD_CMP and LD_RD end with WL_EN, at the end of the wordline phase, and as levels they do not end at all, but the margin at slow in the fast mode has not been simulated. The macro bench checks both directions in the array.
