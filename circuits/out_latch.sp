@@ -13,7 +13,7 @@ XWBB   qb_m     load     vss      vss   sg13_lv_nmos  w=0.30u  l=0.13u  as=0.102
 
 * output inverter, drives the pin
 XQN    q        qb       vss      vss   sg13_lv_nmos  w=0.15u  l=0.13u  as=0.051p  ad=0.051p  ps=0.98u  pd=0.98u
-XQP    q        qb       vdd      vdd   sg13_lv_pmos  w=0.50u  l=0.13u  as=0.170p  ad=0.170p  ps=1.68u  pd=1.68u  $ sets the rise into the pin at slow
+XQP    q        qb       vdd      vdd   sg13_lv_pmos  w=0.60u  l=0.20u  as=0.204p  ad=0.204p  ps=1.88u  pd=1.88u  $ long, since it is off while q is low in standby
 
 * feedback inverter, weak and long so that either stack overrides it
 XBN    qb       q        vss      vss   sg13_lv_nmos  w=0.15u  l=0.13u  as=0.051p  ad=0.051p  ps=0.98u  pd=0.98u

@@ -1011,7 +1011,7 @@ def latch_row(devices, latch):
             at(joined(part("xwqa"), part("xwqb"), contact=False), 5370),
             tie("ntap", 7270),
             at(part("xqp"), 8210),
-            at(part("xbp"), 9460)]
+            at(part("xbp"), 9500)]
 
 
 def detector_row(devices, amplifier, shift):
