@@ -90,6 +90,12 @@ module logram_model (
     .set (set), .stop (stop), .detected (detected), .backstop (backstop)
   );
 
+  // The amplifiers are released by the sequencer and held released by SET,
+  // through the OR beside the SET driver.
+  logic column_sa_pre_n;
+
+  assign column_sa_pre_n = sa_pre_n | set;
+
   //----------------------------------------------------------------------------
   // Decoder and wordline drivers
   //----------------------------------------------------------------------------
@@ -157,7 +163,7 @@ module logram_model (
 
   for (genvar bit_index = 0; bit_index < 16; bit_index++) begin : columns
     column #(.INDEX(bit_index)) col (
-      .wordline (wordline), .rwl (reference_wordline), .pre_n (pre_n), .sa_pre_n (sa_pre_n), .set (set),
+      .wordline (wordline), .rwl (reference_wordline), .pre_n (pre_n), .sa_pre_n (column_sa_pre_n), .set (set),
       .we (we), .d (wdata[bit_index]), .ld_cmp (ld_cmp), .ld_rd (ld_rd),
       .vdd (vdd_v), .cell_current_ua (cell_current_ua), .cell_exponent (cell_exponent),
       .reference_ratio (reference_ratio), .reference_exponent (reference_exponent),

@@ -102,6 +102,8 @@ module sequencer_bench_tb;
   // The monitor keeps its own count of half periods since the accepting edge
   // and compares every control output a quarter period after each edge.
   // Order: pre_n sa_pre_n wl_en rwl_en we cmp sense ld_cmp ld_rd ready
+  // SA_PRE_N is the sequencer's release alone, before the OR with SET, and
+  // the load enables are the held codes.
   logic       busy_expected = 1'b0;
   logic       fast_expected = 1'b1;
   logic [1:0] kind_expected = IDLE;
@@ -121,9 +123,9 @@ module sequencer_bench_tb;
     is_read    = (held_code == READ);
     is_write   = (held_code == WRITE);
     is_compute = (held_code == COMPUTE);
-    return {!precharge, !precharge, wordline, wordline && (is_read || is_compute),
-            wordline && is_write, is_compute, is_read || is_compute,
-            wordline && is_compute, wordline && is_read, !busy_expected};
+    return {!precharge, wordline && (is_read || is_compute), wordline,
+            wordline && (is_read || is_compute), wordline && is_write, is_compute,
+            is_read || is_compute, is_compute, is_read, !busy_expected};
   endfunction
 
   task automatic check_controls(input string label);
@@ -136,16 +138,17 @@ module sequencer_bench_tb;
       fail($sformatf("%s: controls %b, expected %b", label, got, want));
   endtask
 
-  // Inputs are sampled a quarter period before the rising edge that takes
-  // them, because the host moves them just after the falling edge.
+  // READY is sampled a quarter period before the rising edge. OP and MODE
+  // are read at the edge itself, since the host moves them at any phase but
+  // never on an edge.
   always @(negedge clk) begin
     #(period / 4.0);
     ready_sampled = ready;
-    op_sampled    = op;
-    mode_sampled  = mode;
   end
 
   always @(posedge clk) begin
+    op_sampled   = op;
+    mode_sampled = mode;
     if (rst_n) begin
       if (busy_expected) begin
         half_edges = half_edges + 1;
@@ -248,6 +251,7 @@ module sequencer_bench_tb;
     return value % limit;
   endfunction
 
+  // Every operation starts from an eighth of a period after a rising edge.
   task automatic set_clock_mode(input logic fast);
     real target;
     target = fast ? FAST_PERIOD : SLOW_PERIOD;
@@ -256,8 +260,31 @@ module sequencer_bench_tb;
       period = target;
       mode_changes = mode_changes + 1;
       repeat (2) @(posedge clk);
+      #(period / 8.0);
     end
   endtask
+
+  // A random time, kept 2% of a period clear of every clock edge, from an
+  // eighth of a period after a rising edge. A limit of 0.85 keeps it inside
+  // the same cycle.
+  function automatic real random_phase(input real limit);
+    real offset;
+    offset = 0.02 + (limit - 0.02) * random_below(1000) / 1000.0;
+    if (offset > 0.355 && offset < 0.395)
+      offset = offset + 0.05;
+    return offset * period;
+  endfunction
+
+  // A random time inside an operation of the given length in counts, from
+  // its accepting edge, kept 2% of a period clear of every clock edge.
+  function automatic real random_inside(input integer counts);
+    real offset;
+    offset = 0.02 + (counts - 0.04) * random_below(1000) / 1000.0;
+    for (int half_index = 1; half_index < 2 * counts; half_index++)
+      if (offset > 0.5 * half_index - 0.02 && offset < 0.5 * half_index + 0.02)
+        offset = 0.5 * half_index + 0.03;
+    return offset * period;
+  endfunction
 
   // The expected results are taken when the operation is accepted, from the
   // reference memory as it is then. A compute bit with an unknown cell on
@@ -282,6 +309,7 @@ module sequencer_bench_tb;
     operations[kind] = operations[kind] + 1;
   endtask
 
+  // Returns an eighth of a period after the rising edge that raised READY.
   task automatic wait_ready(input string label);
     integer edges;
     edges = 0;
@@ -298,7 +326,10 @@ module sequencer_bench_tb;
   endtask
 
   // One operation, or a pair when the code is held over two accepting edges.
-  // MODE is scrambled while READY is low, since it is taken only with OP.
+  // OP, MODE, the addresses and the data are applied at a random phase of the
+  // cycle before the accepting edge. OP is taken away at a random phase inside
+  // the last operation, and MODE is scrambled then, since it is taken only
+  // with OP. The addresses and data stay until the next operation.
   task automatic operation(input logic fast, input logic [1:0] kind, input logic held,
                            input logic interrupt, input logic [3:0] row_a,
                            input logic [3:0] row_b, input logic [15:0] data);
@@ -306,8 +337,7 @@ module sequencer_bench_tb;
     repeats = held ? 2 : 1;
 
     set_clock_mode(fast);
-    @(negedge clk);
-    #0.01;
+    #(random_phase(0.85));
     mode   = fast;
     op     = kind;
     addr_a = row_a;
@@ -318,8 +348,7 @@ module sequencer_bench_tb;
       @(posedge clk);
       expect_operation(kind, row_a, row_b, data);
       if (i == repeats - 1) begin
-        @(negedge clk);
-        #0.01;
+        #(random_inside(fast ? 2 : 1));
         op   = IDLE;
         mode = random_below(2);
       end
@@ -338,11 +367,10 @@ module sequencer_bench_tb;
         @(negedge clk);
         rst_n = 1'b1;
         @(posedge clk);
-        #(period / 4.0);
+        #(period / 8.0);
         return;
       end
       wait_ready("operation");
-      #(period / 4.0);
       check_outputs(kind == READ ? "read" : kind == WRITE ? "write" : "compute");
     end
     if (held)
@@ -356,6 +384,8 @@ module sequencer_bench_tb;
 
   integer count = 400;
   logic   fast_now = 1'b1;
+  integer gaps [0:3] = '{0, 1, 2, 5};
+  integer gap_counts [0:5] = '{0, 0, 0, 0, 0, 0};
 
   initial begin
     if ($value$plusargs("seed=%d", seed)) ;
@@ -381,8 +411,12 @@ module sequencer_bench_tb;
       kind = 1 + random_below(3);
       operation(fast_now, kind, random_below(8) == 0, random_below(40) == 0,
                 random_below(16), random_below(16), $random(seed));
-      gap = random_below(4);
-      repeat (gap) @(posedge clk);
+      gap = gaps[random_below(4)];
+      gap_counts[gap] = gap_counts[gap] + 1;
+      if (gap > 0) begin
+        repeat (gap) @(posedge clk);
+        #(period / 8.0);
+      end
     end
 
     $display("operations = %0d", operations[1] + operations[2] + operations[3]);
@@ -392,6 +426,7 @@ module sequencer_bench_tb;
     $display("held_pairs = %0d", held_pairs);
     $display("resets = %0d", resets);
     $display("mode_changes = %0d", mode_changes);
+    $display("gaps = %0d %0d %0d %0d", gap_counts[0], gap_counts[1], gap_counts[2], gap_counts[5]);
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
     $display("end of sequence");

@@ -43,23 +43,25 @@ module sequencer_reset_tb;
   //----------------------------------------------------------------------------
 
   // Expected order: pre_n sa_pre_n wl_en rwl_en we cmp sense ld_cmp ld_rd ready
-  // CMP and SENSE hold the last operation's code until the next one starts.
+  // CMP, SENSE and the load levels hold the last operation's code until the
+  // next one starts. SA_PRE_N here is the sequencer's release alone.
   logic [1:0] held = IDLE;
 
   function automatic logic [9:0] expected(input logic [1:0] kind, input logic active,
                                           input logic wordline, input logic done);
-    logic is_read, is_write, is_compute, held_compute, held_sense;
+    logic is_read, is_write, is_compute, is_sensed, held_read, held_compute, held_sense;
     is_read      = (kind == READ);
     is_write     = (kind == WRITE);
     is_compute   = (kind == COMPUTE);
+    is_sensed    = is_read | is_compute;
+    held_read    = (held == READ);
     held_compute = (held == COMPUTE);
-    held_sense   = (held == READ) || (held == COMPUTE);
+    held_sense   = held_read | held_compute;
     if (done || !active)
-      return {2'b11, 1'b0, 1'b0, 1'b0, held_compute, held_sense, 1'b0, 1'b0, 1'b1};
+      return {1'b1, 1'b0, 1'b0, 1'b0, 1'b0, held_compute, held_sense, held_compute, held_read, 1'b1};
     if (!wordline)
-      return {2'b00, 1'b0, 1'b0, 1'b0, is_compute, is_read | is_compute, 1'b0, 1'b0, 1'b0};
-    return {2'b11, 1'b1, is_read | is_compute, is_write, is_compute, is_read | is_compute,
-            is_compute, is_read, 1'b0};
+      return {1'b0, 1'b0, 1'b0, 1'b0, 1'b0, is_compute, is_sensed, is_compute, is_read, 1'b0};
+    return {1'b1, is_sensed, 1'b1, is_sensed, is_write, is_compute, is_sensed, is_compute, is_read, 1'b0};
   endfunction
 
   task automatic check(input logic [9:0] want, input string label);
@@ -141,6 +143,69 @@ module sequencer_reset_tb;
   endtask
 
   //----------------------------------------------------------------------------
+  // Resets
+  //----------------------------------------------------------------------------
+
+  // RST_N falls a quarter into the given half period after the accepting
+  // edge (even halves with CLK high, odd with CLK low), or in the ready phase
+  // for a negative position. It rises again a quarter into a half period of
+  // the given CLK level, with OP idle, and an operation of the same mode must
+  // then run as from power-up.
+  integer resets = 0;
+
+  task automatic reset_at(input logic fast, input logic [1:0] kind, input integer position,
+                          input logic release_high, input string label);
+    if (position >= 0) begin
+      @(negedge clk);
+      mode = fast;
+      op   = kind;
+      @(posedge clk);
+      #(period / 4.0);
+      op   = IDLE;
+      mode = ~fast;
+      held = kind;
+      for (int i = 0; i < position; i++) begin
+        if (i % 2 == 0)
+          @(negedge clk);
+        else
+          @(posedge clk);
+      end
+      if (position > 0)
+        #(period / 4.0);
+    end else begin
+      @(negedge clk);
+      #(period / 4.0);
+    end
+
+    rst_n = 1'b0;
+    resets = resets + 1;
+    held = IDLE;
+    #(period / 8.0);
+    check(expected(IDLE, 0, 0, 0), {label, " in reset"});
+
+    if (release_high)
+      @(posedge clk);
+    else
+      @(negedge clk);
+    #(period / 4.0);
+    rst_n = 1'b1;
+    #(period / 8.0);
+    check(expected(IDLE, 0, 0, 0), {label, " released"});
+    operation(fast, kind, {label, " after reset"});
+  endtask
+
+  task automatic reset_sweep(input logic fast);
+    logic [1:0] kinds [0:2];
+    kinds = '{READ, WRITE, COMPUTE};
+    foreach (kinds[k])
+      for (int position = -1; position < (fast ? 4 : 2); position++)
+        for (int level = 0; level < 2; level++)
+          reset_at(fast, kinds[k], position, level,
+                   $sformatf("%s %0d reset at half %0d, released with CLK %s",
+                             fast ? "fast" : "low-power", kinds[k], position, level ? "high" : "low"));
+  endtask
+
+  //----------------------------------------------------------------------------
   // Sequence
   //----------------------------------------------------------------------------
 
@@ -158,6 +223,7 @@ module sequencer_reset_tb;
     operation(1'b1, COMPUTE, "fast compute");
     back_to_back(COMPUTE, "fast compute pair");
     idle_counts(2);
+    reset_sweep(1'b1);
 
     @(negedge clk);
     period = SLOW_PERIOD;
@@ -165,9 +231,12 @@ module sequencer_reset_tb;
     operation(1'b0, READ,    "low-power read");
     operation(1'b0, WRITE,   "low-power write");
     operation(1'b0, COMPUTE, "low-power compute");
+    operation(1'b0, READ,    "low-power read after compute");
     idle_counts(2);
+    reset_sweep(1'b0);
 
     $display("checks = %0d", checks);
+    $display("resets = %0d", resets);
     $display("unknown_outputs = %0d", unknown_outputs);
     $display("edge_failures = %0d", edge_failures);
     $display("end of sequence");
@@ -176,7 +245,7 @@ module sequencer_reset_tb;
 
   // Bound the run if the sequence hangs
   initial begin
-    #100000;
+    #1000000;
     $display("timeout");
     $fatal(1);
   end
