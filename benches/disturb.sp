@@ -3,6 +3,7 @@ logram disturb bench: far cell pair under dual-row activation, both orders, both
 * blocks above the leaf cells
 .include $ROOT/circuits/column.sp
 .include $ROOT/circuits/timing.sp
+.include $ROOT/circuits/row_decoder.sp
 .include $ROOT/circuits/wires.sp
 
 * supplies
@@ -15,7 +16,7 @@ VDDB  vddb  0  {vdd}
 * holds them 125 ns; once STOP has fired nothing moves, so the rest is left out.
 VS_pre   s_pre   0  pwl(0 0 5n 0 5.05n {vdd} 15n {vdd} 15.05n 0 20n 0 20.05n {vdd})
 VS_wl    s_wl    0  pwl(0 0 5n 0 5.05n {vdd} 10n {vdd} 10.05n 0 20n 0 20.05n {vdd} 50n {vdd} 50.05n 0)
-VS_ld    s_ld    0  pwl(0 0 5n 0 5.05n {vdd} 10n {vdd} 10.05n 0 20n 0 20.05n {vdd} 50n {vdd} 50.05n 0)
+VS_ld    s_ld    0  {vdd}
 RS_pre   s_pre   g_pre   100
 RS_wl    s_wl    g_wl    100
 RS_ld    s_ld    g_ld    100
@@ -24,50 +25,25 @@ XB_wl    q_wl    g_wl    vddb  0  sg13g2_buf_1
 XB_rwl   q_rwl   g_wl    vddb  0  sg13g2_buf_1
 XB_ld    q_ld    g_ld    vddb  0  sg13g2_buf_1
 
-* macro control drivers
+* macro control drivers; LD_CMP is the held compute code
 XDPRE  pre_n     q_pre   vdd  0  sg13g2_buf_4
 XDLC   ld_cmp    q_ld    vdd  0  sg13g2_buf_1
 XDSET  set       set_n   vdd  0  sg13g2_inv_8
+XDSAP  sa_pre_n  q_rwl   set  vdd  0  sg13g2_or2_1
+CSETN  set_n     0       5.4f
 
-* wordline drivers of rows 14 and 15 and of the replica, as in the decoder
-XST3   stop3   stop_n  vdd  0  sg13g2_inv_2
-XSTR   stop_r  stop_n  vdd  0  sg13g2_inv_1
-XWG    wlg     q_wl    vdd  0  sg13g2_buf_4
-XHI    hi      vdd     0       sg13g2_tiehi
-XWN14  wl14_n  wlg     hi   vdd  0  sg13g2_nand2_1
-XWN15  wl15_n  wlg     hi   vdd  0  sg13g2_nand2_1
-XRN    rwl_n   hi      wlg  vdd  0  sg13g2_nand2_1
-XWD14  wl14_n  stop3   wl14  vdd  0  wl_driver
-XWD15  wl15_n  stop3   wl15  vdd  0  wl_driver
-XRD    rwl_n   stop_r  rwl   vdd  0  wl_driver
-* the two other rows on the same local STOP line, unselected
-XWD12  hi      stop3   wl12  vdd  0  wl_driver
-XWD13  hi      stop3   wl13  vdd  0  wl_driver
-
-* the other three local STOP lines, so STOP_N carries the decoder's load
-XST0   stop0   stop_n  vdd  0  sg13g2_inv_2
-XST1   stop1   stop_n  vdd  0  sg13g2_inv_2
-XST2   stop2   stop_n  vdd  0  sg13g2_inv_2
-XWD0   hi      stop0   wl0d  vdd  0  wl_driver
-XWD1   hi      stop0   wl1d  vdd  0  wl_driver
-XWD2   hi      stop0   wl2d  vdd  0  wl_driver
-XWD3   hi      stop0   wl3d  vdd  0  wl_driver
-XWD4   hi      stop1   wl4d  vdd  0  wl_driver
-XWD5   hi      stop1   wl5d  vdd  0  wl_driver
-XWD6   hi      stop1   wl6d  vdd  0  wl_driver
-XWD7   hi      stop1   wl7d  vdd  0  wl_driver
-XWD8   hi      stop2   wl8d  vdd  0  wl_driver
-XWD9   hi      stop2   wl9d  vdd  0  wl_driver
-XWD10  hi      stop2   wl10d vdd  0  wl_driver
-XWD11  hi      stop2   wl11d vdd  0  wl_driver
+* row decoder, A on row 14 and B on row 15
+XHI   hi  vdd  0  sg13g2_tiehi
+XDEC  hi hi hi 0 hi hi hi hi hi q_wl hi stop_n
++ wl0d wl1d wl2d wl3d wl4d wl5d wl6d wl7d wl8d wl9d wl10d wl11d wl12d wl13d wl14 wl15 rwl vdd 0 row_decoder
 
 * timing column
 XTIM   rwl  q_rwl  pre_n  tbl  stop  stop_n  set_n  vdd  0  timing
 
 * two far columns: A holds (0, 1) in rows 14 and 15, B holds (1, 0)
-XCA  0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl14 wl15 rwl bla blba raa rna pre_n pre_n set
+XCA  0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl14 wl15 rwl bla blba raa rna pre_n sa_pre_n set
 + 0 vdd 0 ld_cmp 0 anda nora rda vdd 0 column
-XCB  0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl14 wl15 rwl blb blbb rab rnb pre_n pre_n set
+XCB  0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl14 wl15 rwl blb blbb rab rnb pre_n sa_pre_n set
 + 0 vdd 0 ld_cmp 0 andb norb rdb vdd 0 column
 
 * loads of the fourteen columns left out: their devices, and their wiring
@@ -75,7 +51,7 @@ XCB  0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl14 wl15 rwl blb blbb rab rnb pre_n pre_n set
 XL14   wl14  vdd  0  row_load
 XL15   wl15  vdd  0  row_load
 XLR    rwl   0  rwl_load
-XWS    0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl14 wl15 rwl pre_n pre_n set 0 vdd ld_cmp 0 0
+XWS    0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl14 wl15 rwl pre_n sa_pre_n set 0 vdd ld_cmp 0 0
 + column_share n=14
 
 * preload: the pair, the other rows, lines, latches and STOP
@@ -92,7 +68,7 @@ XWS    0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl14 wl15 rwl pre_n pre_n set 0 vdd ld_cmp 0 
 .control
 save v(vdd) v(xca.xc14.q) v(xca.xc14.qb) v(xca.xc15.q) v(xca.xc15.qb) v(xcb.xc14.q) v(xcb.xc14.qb)
 + v(xcb.xc15.q) v(xcb.xc15.qb) v(set) v(bla) v(blba) v(raa) v(rna) v(blb) v(blbb) v(rab) v(rnb)
-+ v(xtim.bk) v(xtim.xrc.det) v(anda) v(nora) v(andb) v(norb) v(wl14)
++ v(xtim.bk) v(xtim.xrc.det) v(anda) v(nora) v(andb) v(norb) v(wl14) v(wl15) v(rwl)
 * Step held to 100 ps. At 200 ps one slow-corner sample stopped with
 * 'timestep too small' at 2.3 ns, in a stretch where no node moves.
 tran 100p 52n
@@ -128,6 +104,15 @@ let drop_mv = 1000*(vsup - l1)
 let separation_mv = 1000*min(min(r1 - l1, r2 - l2), min(r3 - l3, r4 - l4))
 echo "drop_mv = $&drop_mv"
 echo "separation_mv = $&separation_mv"
+
+* RWL against the data wordlines, fast compute
+meas tran t_wl14_rise when v(wl14)=vsup/2 rise=1
+meas tran t_wl15_rise when v(wl15)=vsup/2 rise=1
+meas tran t_rwl_rise when v(rwl)=vsup/2 rise=1
+let rwl_lag_a_ps = 1e12*(t_rwl_rise - t_wl14_rise)
+let rwl_lag_b_ps = 1e12*(t_rwl_rise - t_wl15_rise)
+echo "rwl_lag_a_ps = $&rwl_lag_a_ps"
+echo "rwl_lag_b_ps = $&rwl_lag_b_ps"
 
 * wordline fall after SET, fast compute
 meas tran t_wl_fall when v(wl14)=vsup/2 fall=1 from=t_set
