@@ -108,7 +108,7 @@ An operation starts on the rising CLK edge at which READY is high and OP is not 
    * - Phase
      - Fast mode (5 ns count)
      - Low-power mode (250 ns count)
-   * - precharge and equalise (PRE_N, SA_PRE_N low)
+   * - line precharge and equalise (PRE_N low)
      - count 0
      - first half of count 0
    * - wordlines (WL_EN, and RWL_EN for reads and computes)
@@ -124,12 +124,14 @@ An operation starts on the rising CLK edge at which READY is high and OP is not 
      - 3 counts (15 ns), 4 counts (20 ns) as specified
      - 2 counts, 4 counts (1 MHz) as specified
 
+The sense amplifiers rest precharged whenever no read or compute wordline and no SET is up, because SA_PRE_N is RWL_EN or SET, made beside the SET driver. They are therefore released with RWL_EN and precharge again only once SET has fallen, so the precharge never overlaps the tail. LD_CMP and LD_RD are the held compute and read codes, and they change only on the edge that starts an operation, while every amplifier rests precharged.
+
 In a read or a compute, the selected rows and the reference paths discharge their lines, and the replica paths discharge the timing bitline. When the timing bitline crosses the detector's threshold, SET fires in every amplifier and the STOP latch ends the wordlines. The amplifiers' detectors then load the AND and NOR latches (compute) or the RDATA latch (read). In a write, WE rises only after PRE_N has risen, the write drivers drive both lines of every column, and the wordline lasts the counts given above. SET and STOP are gated by RWL_EN, so neither fires in a write.
 
 5.2 Host rules
 ~~~~~~~~~~~~~~
 
-OP and MODE are taken on the edge that starts an operation, so MODE may change while READY is low. An OP held at a non-zero code starts the same operation again at every edge on which READY is high, so a compute held over eight fast counts runs three computes 15 ns apart. ADDR_A, ADDR_B and WDATA are not registered. The host must hold them from the edge that starts an operation until the falling CLK edge after the edge that raises READY, because the edge that raises READY also ends a write wordline, which falls only after the decoder and driver delays. The self-checking bench of section 9 changes them on that falling edge. A reset in the middle of an operation ends it at once. The row being written and the output latches are then undefined until they are written or loaded again.
+OP and MODE are taken on the edge that starts an operation, so MODE may change while READY is low. OP is sampled by the latch of the clock gate, so it may change at any phase of CLK outside the setup and hold window of a rising edge. An OP held at a non-zero code starts the same operation again at every edge on which READY is high, so a compute held over eight fast counts runs three computes 15 ns apart. ADDR_A, ADDR_B and WDATA are not registered. The host must hold them from the edge that starts an operation until the falling CLK edge after the edge that raises READY, because the edge that raises READY also ends a write wordline, which falls only after the decoder and driver delays. The self-checking bench of section 9 changes them on that falling edge. A reset in the middle of an operation ends it at once. The row being written and the output latches are then undefined until they are written or loaded again.
 
 Low-power operations must be clocked at 4 MHz. The clock must reach that rate before the edge that takes a low-power operation, because the sequencer's half-count flop is timed only at the low-power clock (the flow's constraints declare its paths false at 200 MHz, and it stays low through every fast operation).
 

@@ -31,8 +31,7 @@ ROW_PITCH_UM = 3.88
 DECODER_HEIGHT_UM = (ROWS + 1) * ROW_PITCH_UM
 WIRES = {
     # name: (length in um, fF per um, where it runs)
-    "predecode": (DECODER_HEIGHT_UM, PACKED_FF_PER_UM, "predecode lines over the decoder height, in the packed bus"),
-    "enable": (30.0, SINGLE_FF_PER_UM, "WL_EN along the nine gates of the low and replica lines"),
+    "predecode": (DECODER_HEIGHT_UM, PACKED_FF_PER_UM, "predecode lines and WLG over the decoder height, packed"),
     "stop": (4 * ROW_PITCH_UM + 4.0, SINGLE_FF_PER_UM, "local STOP lines over four rows and the feed from the gate"),
     "stop_r": (4.0, SINGLE_FF_PER_UM, "RWL's STOP from its gate to the driver"),
     "stop_n": (DECODER_HEIGHT_UM + 20.0, SINGLE_FF_PER_UM, "STOP_N from the timing column past the five STOP gates"),
@@ -76,7 +75,7 @@ def aligned(lines):
 def decoder():
     rows = " ".join(f"wl{r}" for r in range(ROWS))
     groups = range(ROWS // 4)
-    lines = banner("row_decoder.sp", "dual-row decoder and wordline drivers")
+    lines = banner("row_decoder.sp", "dual-row NAND decoder and wordline drivers")
     lines += [f".subckt row_decoder a3 a2 a1 a0 b3 b2 b1 b0 cmp wl_en sense stop_n",
               f"+ {rows} rwl vdd vss", ""]
 
@@ -87,37 +86,18 @@ def decoder():
     lines.append(["XICMP", "cmp_n", "cmp", "vdd", "vss", "sg13g2_inv_1"])
     lines.append("")
 
-    lines.append("* address predecode, active high; port B only while CMP is high")
+    lines.append("* predecode, active high; port B only while CMP is high")
     for port in "ab":
         for half, (high, low) in (("lo", (1, 0)), ("hi", (3, 2))):
             for k in range(4):
                 first = f"{port}{high}_n" if k & 2 else f"{port}{high}"
                 second = f"{port}{low}_n" if k & 1 else f"{port}{low}"
-                out = f"d{port}_lo{k}" if half == "lo" else f"p{port}_hi{k}"
-                row = [f"XP{port}{half}{k}", out, first, second]
-                if port == "b":
+                row = [f"XP{port}{half}{k}", f"p{port}_{half}{k}", first, second]
+                if port == "b" and half == "hi":
                     row += ["cmp_n", "vdd", "vss", "sg13g2_nor3_1"]
                 else:
                     row += ["vdd", "vss", "sg13g2_nor2_1"]
                 lines.append(row)
-    lines.append("")
-
-    lines.append("* low predecode lines, gated by WL_EN")
-    lines.append("* Only the low lines carry the enable, so an operation charges one line a")
-    lines.append("* port and sixteen row gates stay still. Every line, the replica's too,")
-    lines.append("* sees the same two gates from WL_EN.")
-    for port in "ab":
-        for k in range(4):
-            lines.append([f"XE{port}{k}", f"p{port}_lo{k}_n", "wl_en", f"d{port}_lo{k}", "vdd", "vss",
-                          "sg13g2_nand2_1"])
-            lines.append([f"XL{port}{k}", f"p{port}_lo{k}", f"p{port}_lo{k}_n", "vdd", "vss", "sg13g2_inv_2"])
-    lines.append("")
-
-    lines.append("* replica predecode line, selected by SENSE, with a low line's four loads")
-    lines.append(["XER", "pr_n", "wl_en", "sense", "vdd", "vss", "sg13g2_nand2_1"])
-    lines.append(["XLR", "pr", "pr_n", "vdd", "vss", "sg13g2_inv_2"])
-    for k in range(3):
-        lines.append([f"XPRD{k}", f"prd{k}", "pr", "vss", "vss", "vss", "vdd", "vss", "sg13g2_a22oi_1"])
     lines.append("")
 
     lines.append("* group select of the local STOP lines")
@@ -134,16 +114,24 @@ def decoder():
     lines.append(["XSTR", "stop_r", "vss", "stop_n", "vdd", "vss", "sg13g2_nor2_2"])
     lines.append("")
 
-    lines.append("* rows: select by A or by B, the enable on the low lines, then the driver")
+    lines.append("* wordline enable to all rows")
+    lines.append(["XWG", "wlg", "wl_en", "vdd", "vss", "sg13g2_buf_4"])
+    lines.append("")
+
+    lines.append("* rows: select by A or by B, gate, drive; STOP acts on the driver alone")
     for r in range(ROWS):
         lo, hi = r % 4, r // 4
-        lines.append([f"XSL{r}", f"wl{r}_n", f"pa_lo{lo}", f"pa_hi{hi}", f"pb_hi{hi}", f"pb_lo{lo}",
-                      "vdd", "vss", "sg13g2_a22oi_1"])
+        lines.append([f"XSA{r}", f"sa{r}_n", f"pa_lo{lo}", f"pa_hi{hi}", "vdd", "vss", "sg13g2_nand2_1"])
+        lines.append([f"XSB{r}", f"sb{r}_n", f"pb_lo{lo}", f"pb_hi{hi}", "vdd", "vss", "sg13g2_nand2_1"])
+        lines.append([f"XSL{r}", f"sel{r}", f"sa{r}_n", f"sb{r}_n", "vdd", "vss", "sg13g2_nand2_1"])
+        lines.append([f"XWN{r}", f"wl{r}_n", f"sel{r}", "wlg", "vdd", "vss", "sg13g2_nand2_1"])
         lines.append([f"XWD{r}", f"wl{r}_n", f"stop{hi}", f"wl{r}", "vdd", "vss", "wl_driver"])
     lines.append("")
 
-    lines.append("* replica wordline")
-    lines.append(["XRSL", "rwl_n", "pr", "vdd", "vss", "vss", "vdd", "vss", "sg13g2_a22oi_1"])
+    lines.append("* replica wordline, gated by the same WLG edge as every row")
+    lines.append("* RWL is selected by SENSE, a level that is set before WL_EN rises, so it")
+    lines.append("* rises with the data wordlines. Taken from RWL_EN it lagged them by 120 ps.")
+    lines.append(["XRN", "rwl_n", "sense", "wlg", "vdd", "vss", "sg13g2_nand2_1"])
     lines.append(["XRD", "rwl_n", "stop_r", "rwl", "vdd", "vss", "wl_driver"])
     lines.append("")
 
@@ -153,9 +141,7 @@ def decoder():
         for half in ("lo", "hi"):
             for k in range(4):
                 lines.append(wire(f"P{port}{half}{k}", f"p{port}_{half}{k}", "predecode"))
-    lines.append(wire("PR", "pr", "predecode"))
-    lines.append(wire_note("enable"))
-    lines.append(wire("EN", "wl_en", "enable"))
+    lines.append(wire("WLG", "wlg", "predecode"))
     lines.append(wire_note("stop"))
     for group in groups:
         lines.append(wire(f"ST{group}", f"stop{group}", "stop"))

@@ -250,6 +250,10 @@ def split_macro(deck):
         words = lines[index].split()
         if not words or words[0].startswith("*"):
             continue
+
+        # Wire estimates draw no supply charge of their own.
+        if words[0][0] in "cC":
+            continue
         group = next((name for name, pattern in TOP_GROUPS.items() if pattern.match(words[0])), None)
         if group is None:
             raise PlotError(f"no block group for {words[0]}")

@@ -22,7 +22,7 @@ The blocks are listed below, one subcircuit to a file under circuits/.
 | column | column.sp | 16 cells, two reference lines, precharge, write driver, SA_AND, SA_NOR and latches for AND, NOR and RDATA |
 | replica_path, replica_control, timing | replica_path.sp, replica_control.sp, timing.sp | timing bitline with no dummy load, four replica paths, gated detector, STOP latch |
 | backstop | backstop.sp | three minimum-width inverters at the access device's length from RWL_EN, and a NOR with RWL_EN |
-| wl_driver, row_decoder | wl_driver.sp, row_decoder.sp | NAND predecode and decode for ports A and B, dual-row enable by CMP, wordline drivers whose small input NOR takes STOP |
+| wl_driver, row_decoder | wl_driver.sp, row_decoder.sp | NOR predecode for ports A and B with WL_EN gated onto the low lines, dual-row enable by CMP, AOI row select, local STOP only in the selected groups, wordline drivers whose small input NOR takes STOP |
 | logram | logram.sp | the macro: sequencer, control drivers, decoder, timing column and 16 columns |
 | sequencer | rtl/sequencer.sv | OP and MODE capture, count, outputs, clock gate |
 | flow | flow/, scripts/flow.sh | the sequencer through the kit's stock OpenROAD flow, both clocks, slow and fast corners |
