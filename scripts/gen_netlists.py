@@ -31,12 +31,18 @@ ROW_PITCH_UM = 3.88
 DECODER_HEIGHT_UM = (ROWS + 1) * ROW_PITCH_UM
 WIRES = {
     # name: (length in um, fF per um, where it runs)
-    "predecode": (DECODER_HEIGHT_UM, PACKED_FF_PER_UM, "predecode lines and WLG over the decoder height, packed"),
+    "predecode": (DECODER_HEIGHT_UM, PACKED_FF_PER_UM, "low predecode lines and WLG over the decoder height, packed"),
     "stop": (4 * ROW_PITCH_UM + 4.0, SINGLE_FF_PER_UM, "local STOP lines over four rows and the feed from the gate"),
     "stop_r": (4.0, SINGLE_FF_PER_UM, "RWL's STOP from its gate to the driver"),
     "stop_n": (DECODER_HEIGHT_UM + 20.0, SINGLE_FF_PER_UM, "STOP_N from the timing column past the five STOP gates"),
     "set_n": (20.0, SINGLE_FF_PER_UM, "SET_N from the detector to the SET driver beside the timing column"),
 }
+
+
+# A high predecode line runs from the predecode gates at the decoder's foot
+# to the top of its own group of four rows.
+for group in range(ROWS // 4):
+    WIRES[f"high{group}"] = (4 * (group + 1) * ROW_PITCH_UM, PACKED_FF_PER_UM, "")
 
 
 def wire(name, net, kind):
@@ -138,10 +144,14 @@ def decoder():
     lines.append("* estimated wires, Metal2 0.20 um wide")
     lines.append(wire_note("predecode"))
     for port in "ab":
-        for half in ("lo", "hi"):
-            for k in range(4):
-                lines.append(wire(f"P{port}{half}{k}", f"p{port}_{half}{k}", "predecode"))
+        for k in range(4):
+            lines.append(wire(f"P{port}lo{k}", f"p{port}_lo{k}", "predecode"))
     lines.append(wire("WLG", "wlg", "predecode"))
+    lines.append("* high predecode lines from the foot to the top of their group, packed,")
+    lines.append(f"* 4 to 16 rows of {ROW_PITCH_UM:.2f} um at {PACKED_FF_PER_UM:.2f} fF/um")
+    for port in "ab":
+        for k in range(4):
+            lines.append(wire(f"P{port}hi{k}", f"p{port}_hi{k}", f"high{k}"))
     lines.append(wire_note("stop"))
     for group in groups:
         lines.append(wire(f"ST{group}", f"stop{group}", "stop"))
