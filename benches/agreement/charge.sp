@@ -61,12 +61,13 @@ CL_ready  ready    0      10f
 
 * control drivers
 XDPRE  pre_n     seq_pre_n     vdd  0  sg13g2_buf_4
-XDSAP  sa_pre_n  seq_sa_pre_n  vdd  0  sg13g2_buf_1
 XDWE   we        seq_we        vdd  0  sg13g2_buf_1
 XDWEN  we_n      we            vdd  0  sg13g2_inv_2
 XDLC   ld_cmp    seq_ld_cmp    vdd  0  sg13g2_buf_1
 XDLR   ld_rd     seq_ld_rd     vdd  0  sg13g2_buf_1
 XDSET  set       set_n         vdd  0  sg13g2_inv_8
+XDSAP  sa_pre_n  seq_sa_pre_n  set  vdd  0  sg13g2_or2_1
+CSETN  set_n     0             5.4f
 
 * row decoder and timing column
 XDEC  a3 a2 a1 a0 b3 b2 b1 b0 cmp wl_en sense stop_n
