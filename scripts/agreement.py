@@ -322,10 +322,14 @@ def deck_names(name):
     return names
 
 
-def run_deck(name, work, header, netlist, sequencer):
+def deck_text(name, header, netlist, sequencer):
     text = (DECKS / f"{name}.sp").read_text()
     text = text.replace("@HEADER@", str(header)).replace("@NETLIST@", str(netlist)).replace("@ROOT@", str(ROOT))
-    text = text.replace("@SEQUENCER@", str(sequencer))
+    return text.replace("@SEQUENCER@", str(sequencer))
+
+
+def run_deck(name, work, header, netlist, sequencer):
+    text = deck_text(name, header, netlist, sequencer)
     deck = work / f"agreement_{name}.sp"
     log = work / f"agreement_{name}.log"
     deck.write_text(text)

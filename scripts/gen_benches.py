@@ -266,7 +266,7 @@ def macro_bench():
     lines.append("set num_threads=1")
     probes = " ".join(f"v(p_{n})" for n in outputs() if n != "ready")
     lines.append(f"save v(vdd) {probes} v(xmac.set) v(xmac.bl15) v(xmac.blb15) v(xmac.ref_and15)")
-    lines.append("+ v(xmac.ref_nor15) v(xmac.bl0) v(xmac.ref_and0) v({column_net(15, 'xc14.q')}) v({column_net(15, 'xc15.q')})")
+    lines.append(f"+ v(xmac.ref_nor15) v(xmac.bl0) v(xmac.ref_and0) v({column_net(15, 'xc14.q')}) v({column_net(15, 'xc15.q')})")
     lines.append("* The fourth argument lets the step grow in the long low-power counts.")
     lines.append("* Without it the step is held to 200 ps over all 2 us.")
     lines.append(f"tran 200p {stop_ns:.1f}n 0 10n")

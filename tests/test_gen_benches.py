@@ -2,6 +2,7 @@
 # test_gen_benches.py  tests of the whole-macro bench generator
 #------------------------------------------------------------------------------
 
+import functools
 import re
 import sys
 from pathlib import Path
@@ -138,3 +139,71 @@ def test_macro_deck_prints_the_locked_figures(macro_deck):
 def test_stretch_computes_are_kept_out_of_errors(macro_deck):
     assert "let errors = function_errors + compute_errors" in macro_deck
     assert "compute_15ns_errors" not in macro_deck.split("let errors =")[1].splitlines()[0]
+
+
+#------------------------------------------------------------------------------
+# Unexpanded text in every generated deck
+#------------------------------------------------------------------------------
+
+import agreement  # noqa: E402
+import gen_decoder_bench  # noqa: E402
+
+# supplied by signoff to every deck
+SIGNOFF_PARAMETERS = {"vdd"}
+SPICE_FUNCTIONS = {"abs", "sqrt", "exp", "log", "pow", "min", "max", "agauss", "gauss", "if"}
+NUMBER = re.compile(r"\d+(\.\d*)?([eE][-+]?\d+)?[a-zA-Z]*|\.\d+([eE][-+]?\d+)?[a-zA-Z]*")
+
+
+def deck_parameters(deck):
+    names = set(SIGNOFF_PARAMETERS)
+    for line in deck.splitlines():
+        if re.match(r"\s*\.(cs)?param\b", line, re.I):
+            names |= set(re.findall(r"(\w+)\s*=", line.split(None, 1)[1]))
+    return names
+
+
+def unexpanded(deck):
+    """Brace groups that are not SPICE expressions over the deck's parameters,
+    and generator placeholders left in the text."""
+    known = deck_parameters(deck) | SPICE_FUNCTIONS
+    found = re.findall(r"@[A-Z_]+@", deck)
+    for group in re.findall(r"\{([^{}]*)\}", deck):
+        names = set(re.findall(r"[A-Za-z_]\w*", NUMBER.sub(" ", group)))
+        if not names <= known or re.search(r"['\"\[\]]", group):
+            found.append("{" + group + "}")
+    found += [line for line in deck.splitlines() if line.count("{") != line.count("}")]
+    return found
+
+
+GENERATED = {
+    "macro": lambda: "\n".join(generator.macro_bench()),
+    "lp_current": lambda: "\n".join(generator.lp_current_bench()),
+    "standby": lambda: "\n".join(generator.standby_bench()),
+    "decoder": lambda: gen_decoder_bench.deck(gen_decoder_bench.steps(2)),
+}
+for stem in sorted(path.stem for path in agreement.DECKS.glob("*.sp")):
+    GENERATED[f"agreement_{stem}"] = functools.partial(agreement.deck_text, stem, "/run/header.spice",
+                                                       "/run/netlist.spice", "/build/sequencer.sp")
+
+
+def test_check_finds_a_python_expression_left_in_braces():
+    assert unexpanded("save v({column_net(15, 'xc14.q')})") == ["{column_net(15, 'xc14.q')}"]
+    assert unexpanded("V1 a 0 {vdd_typo}") == ["{vdd_typo}"]
+    assert unexpanded("V1 a 0 {vdd") == ["V1 a 0 {vdd"]
+    assert unexpanded(".include @HEADER@") == ["@HEADER@"]
+
+
+def test_check_passes_spice_expressions():
+    deck = ".param vcm = {vdd - 0.3}\nV1 a 0 pwl(0 {0*vdd} 1.000n {1*vdd})\nV2 b 0 {vcm+1e-3} {max(vdd/2, 0.5)}"
+    assert unexpanded(deck) == []
+
+
+@pytest.mark.parametrize("name", sorted(GENERATED))
+def test_generated_deck_has_no_unexpanded_text(name):
+    assert unexpanded(GENERATED[name]()) == []
+
+
+@pytest.mark.parametrize("path", sorted((ROOT / "benches").rglob("*.sp")), ids=lambda path: path.name)
+def test_committed_deck_has_no_unexpanded_braces(path):
+    deck = path.read_text()
+    assert [item for item in unexpanded(deck) if not item.startswith("@")] == []
