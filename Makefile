@@ -14,7 +14,7 @@ FLOW_RESULTS    := $(FLOW_DIR)/results/ihp-sg13g2/sequencer/base
 BENCH           ?= macro
 CORNER          ?= typ
 
-.PHONY: all build sequencer flow netlists benches sizing layout pictures plots noise test sim check results crossings clean
+.PHONY: all build sequencer flow netlists benches sizing layout pictures plots split noise test sim check results crossings clean
 
 all: build
 
@@ -88,9 +88,17 @@ pictures: layout
 RUN  ?= build/signoff/logram
 NAME ?= run in $(RUN)
 
-# Columns stay whole, since split inside them the operating point takes 10 minutes
+# The charge plot is read from the split below.
 plots:
-	$(PYTHON) scripts/plots.py --run $(RUN) --name "$(NAME)"
+	$(PYTHON) scripts/plots.py --run $(RUN) --name "$(NAME)" --split $(SPLIT_DIR)/charge_split.csv
+
+# Charge of one low-power operation by part, outside CI. SPLIT_RUN is the
+# lp_current bench's folder at typ in a sign-off or signoff sim run.
+SPLIT_RUN ?= $(RUN)/spec/lp_current/typ
+SPLIT_DIR := build/split
+
+split:
+	$(PYTHON) scripts/charge_split.py $(SPLIT_RUN) --out $(SPLIT_DIR)
 
 # Sense amplifier noise at typ, outside CI. No KLU: it breaks .noise.
 NOISE_DIR := build/noise

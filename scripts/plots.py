@@ -7,8 +7,7 @@ plots from them under doc/.
 
 Each deck is copied as the run simulated it, with wrdata lines added, and its
 printed figures must equal those in the run's own log, so a plot shows the
-named run. The charge split keeps the deck's figures within SPLIT_TOLERANCE,
-since its zero-volt ammeters change the matrix.
+named run. The charge plot is drawn from the CSV of scripts/charge_split.py.
 """
 import argparse
 import csv
@@ -22,6 +21,8 @@ import sys
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+import charge_split  # noqa: E402
 
 #------------------------------------------------------------------------------
 # Settings
@@ -29,13 +30,10 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 COMPUTE_RUN     = "disturb/slow_sample_1"
 WRITE_RUNS      = ["write/typ", "write/slow"]
-CHARGE_RUN      = "lp_current/typ"
 OFFSET_CORNERS  = ["slow", "typ", "fast"]
 
 WRITE_LIMIT     = 2e-9      # s, wordline half rise to the cell's node half fall
-OPERATION       = 1e-6      # s, one operation in low-power mode at 1 MHz
-SPLIT_TOLERANCE = 0.005     # relative, figures of the split deck
-SUM_TOLERANCE   = 0.02      # relative, parts against the total charge
+WRITE_START     = 25e-9     # s, the write bench's write, between two computes
 CHECK_TOLERANCE = 0.002     # relative, own extraction against the deck's meas
 
 FIGURE_SIZE     = (6.0, 3.5)
@@ -44,29 +42,6 @@ DPI             = 110
 # disturb bench: column A holds 0 in row 14 and 1 in row 15
 COMPUTE_VECTORS = ["v(set)", "v(bla)", "v(blba)", "v(raa)", "v(rna)"]
 WRITE_VECTORS   = ["v(wl15)", "v(xcol.xc15_q)", "v(xcol.xc15_qb)"]
-
-# macro's own instances, by block group
-TOP_GROUPS = {
-    "sequencer": re.compile(r"XSEQ$"),
-    "decoder":   re.compile(r"XDEC$"),
-    "timing":    re.compile(r"XTIM$"),
-    "drivers":   re.compile(r"XD(PRE|SAP|WE|WEN|LC|LR|SET)$"),
-    "columns":   re.compile(r"XCOL\d+$"),
-}
-
-LABELS = {
-    "columns":    "16 columns",
-    "sequencer":  "sequencer",
-    "drivers":    "control drivers",
-    "decoder":    "decoder and wordline drivers",
-    "timing":     "timing column",
-    "lines":      "columns: lines, precharge, write drivers",
-    "amplifiers": "columns: sense amplifiers",
-    "latches":    "columns: result latches",
-    "cells":      "columns: bit cells",
-    "wiring":     "columns: wiring to VDD",
-}
-TOP_RAILS = ["sequencer", "drivers", "decoder", "timing"]
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?)(\s|$)")
 
@@ -194,20 +169,6 @@ def value_at(time, values, at):
     return float(np.interp(at, time, values))
 
 
-def integral(time, values, start, stop):
-    """Trapezoidal integral from start to stop, ends interpolated."""
-    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
-    if not start < stop:
-        raise PlotError("integral's start is not before its stop")
-    if start < time[0] or stop > time[-1]:
-        raise PlotError("integral reaches outside the waveform")
-    inside = (time > start) & (time < stop)
-    points = np.concatenate(([start], time[inside], [stop]))
-    samples = np.concatenate(([value_at(time, values, start)], values[inside],
-                              [value_at(time, values, stop)]))
-    return float(np.sum((samples[1:] + samples[:-1]) * np.diff(points)) / 2)
-
-
 #------------------------------------------------------------------------------
 # Deck edits
 #------------------------------------------------------------------------------
@@ -230,61 +191,6 @@ def add_wrdata(deck, vectors, path):
     return "\n".join(lines[:ends[0]] + added + lines[ends[0]:])
 
 
-def groups():
-    return TOP_RAILS + ["columns"]
-
-
-def split_macro(deck):
-    """The macro with each block group on its own rail, and an ammeter
-    VQ_<group> from vdd to each rail at the top level."""
-    lines = deck.split("\n")
-    rails = [f"vdd_{group}" for group in groups()]
-    try:
-        first = next(i for i, line in enumerate(lines) if re.match(r"\.subckt\s+logram\s", line, re.I))
-        last = next(i for i in range(first, len(lines)) if re.match(r"\.ends", lines[i], re.I))
-    except StopIteration:
-        raise PlotError("deck holds no logram subcircuit") from None
-    lines[first] = lines[first].rstrip() + " " + " ".join(rails)
-
-    for index in range(first + 1, last):
-        words = lines[index].split()
-        if not words or words[0].startswith("*"):
-            continue
-        group = next((name for name, pattern in TOP_GROUPS.items() if pattern.match(words[0])), None)
-        if group is None:
-            raise PlotError(f"no block group for {words[0]}")
-        if words.count("vdd") != 1:
-            raise PlotError(f"{words[0]} does not name vdd exactly once")
-        words[words.index("vdd")] = f"vdd_{group}"
-        lines[index] = " ".join(words)
-
-    macro = [i for i, line in enumerate(lines) if line.split() and line.split()[0] == "XMAC"]
-    supply = [i for i, line in enumerate(lines) if line.split()[:3] == ["VDD", "vdd", "0"]]
-    if len(macro) != 1 or len(supply) != 1:
-        raise PlotError("deck has no single XMAC and VDD")
-    words = lines[macro[0]].split()
-    lines[macro[0]] = " ".join(words[:-1] + rails + words[-1:])
-    ammeters = [f"VQ_{group}  vdd  vdd_{group}  0" for group in groups()]
-    return "\n".join(lines[:supply[0] + 1] + ammeters + lines[supply[0] + 1:])
-
-
-def charge_window(deck):
-    """Start and stop of the deck's own charge measurement, in seconds."""
-    match = re.search(r"^meas tran charge integ i\(vdd\) from=([\d.]+)n to=([\d.]+)n", deck, re.M)
-    if not match:
-        raise PlotError("deck has no charge measurement")
-    return float(match[1]) * 1e-9, float(match[2]) * 1e-9
-
-
-def charges(wave, start, stop, groups):
-    """Charge per operation in pC drawn by each group's ammeter and by VDD."""
-    operations = (stop - start) / OPERATION
-    table = {group: 1e12 * integral(wave["time"], wave[f"i(vq_{group})"], start, stop) / operations
-             for group in groups}
-    table["total"] = -1e12 * integral(wave["time"], wave["i(vdd)"], start, stop) / operations
-    return table
-
-
 #------------------------------------------------------------------------------
 # Re-simulation
 #------------------------------------------------------------------------------
@@ -295,17 +201,15 @@ class Simulation:
 
     running = []
 
-    def __init__(self, run, name, scratch, vectors, tolerance=0.0, edit=None, reuse=False):
+    def __init__(self, run, name, scratch, vectors, reuse=False):
         self.source = run / "spec" / name
         self.folder = scratch / name.replace("/", "_")
-        self.name, self.vectors, self.tolerance = name, vectors, tolerance
+        self.name, self.vectors = name, vectors
         for path in (self.source / "run.sp", self.source / "cells.spice", self.source / "run.log"):
             if not path.is_file():
                 raise PlotError(f"{path} is missing")
         deck = (self.source / "run.sp").read_text()
         cells = (self.source / "cells.spice").read_text()
-        if edit:
-            deck, cells = edit(deck, cells)
         self.deck = add_wrdata(deck, vectors, "wave.txt")
         self.environment = os.environ | {"SPICE_USERINIT_DIR": str(run / "spice"), "OMP_NUM_THREADS": "1"}
         self.process = None
@@ -347,7 +251,7 @@ class Simulation:
         if self.reused:
             self.cpu = "reused, " + self.cpu
         log = (self.folder / "run.log").read_text()
-        problems = compare_figures(figures((self.source / "run.log").read_text()), figures(log), self.tolerance)
+        problems = compare_figures(figures((self.source / "run.log").read_text()), figures(log))
         if problems:
             raise PlotError(f"re-run of {self.name} differs from the run: " + "; ".join(problems))
         wave = self.folder / "wave.txt"
@@ -355,10 +259,6 @@ class Simulation:
             raise PlotError(f"re-run of {self.name} wrote no waveforms")
         self.figures = figures(log)
         return read_wrdata(wave.read_text(), self.vectors)
-
-
-def split_edit(deck, cells):
-    return split_macro(deck), cells
 
 
 def check_close(name, own, printed):
@@ -430,8 +330,8 @@ def plot_write(waves, corners, run_name, out):
     for (wave, printed), corner, style in zip(waves, corners, ("-", "--")):
         time = wave["time"]
         supply = float(wave["v(xcol.xc15_q)"][0])
-        t_wordline = crossing(time, wave["v(wl15)"], supply / 2, rising=True)
-        t_cell = crossing(time, wave["v(xcol.xc15_q)"], supply / 2, rising=False)
+        t_wordline = crossing(time, wave["v(wl15)"], supply / 2, rising=True, after=WRITE_START)
+        t_cell = crossing(time, wave["v(xcol.xc15_q)"], supply / 2, rising=False, after=WRITE_START)
         delays[corner] = t_cell - t_wordline
         check_close(f"write delay at {corner}", 1e9 * delays[corner], float(printed["delay_ns"]))
         window = (time >= t_wordline - 0.5e-9) & (time <= t_wordline + 2.5e-9)
@@ -467,19 +367,28 @@ def plot_offsets(offsets, sigmas, run_name, out):
     save(figure, out / "offset_samples.png", run_name)
 
 
-def plot_charges(table, names, run_name, out):
-    figure, axis = axes(f"Charge per operation by block group, typ, low-power mode at 1 MHz\n"
-                        f"lp_current bench with the supply split, {run_name}")
-    labels = [LABELS[group] for group in names][::-1]
-    values = [table[group] for group in names][::-1]
-    bars = axis.barh(labels, values, color="C0", height=0.6)
-    for bar, value in zip(bars, values):
-        axis.text(max(value, 0) + 0.03, bar.get_y() + bar.get_height() / 2, f"{value:.3f}",
-                  va="center", fontsize=7)
-    axis.set_xlabel(f"charge per operation (pC), total {table['total']:.3f} pC", fontsize=8)
-    axis.set_xlim(min(0, min(values)) - 0.05, 1.15 * max(values) + 0.2)
+def plot_charges(groups, split_name, out):
+    figure, axis = axes(f"Charge per low-power operation at 1 MHz, typ, beside the budget\n"
+                        f"lp_current bench split by part, {split_name}")
+    names = [group for group, _, _ in charge_split.BUDGET] + [charge_split.WELLS_GROUP]
+    budgets = {group: budget for group, budget, _ in charge_split.BUDGET}
+    positions = np.arange(len(names))[::-1]
+    charges = [groups[name] for name in names]
+    axis.barh(positions + 0.2, charges, height=0.4, color="C0", label="measured")
+    axis.barh(positions[:-1] - 0.2, [budgets[name] for name in names[:-1]], height=0.4, color="0.7",
+              label="budget")
+    for position, value in zip(positions, charges):
+        axis.text(max(value, 0) + 0.02, position + 0.2, f"{value:.3f}", va="center", fontsize=6)
+    total = sum(charges)
+    budget = sum(budgets.values())
+    axis.set_yticks(positions, names)
+    axis.set_xlabel(f"charge per operation (pC), total {total:.2f} pC against a budget of {budget:.2f} pC",
+                    fontsize=8)
+    axis.set_xlim(min(0, min(charges)) - 0.05, 1.15 * max(charges + list(budgets.values())) + 0.2)
     axis.tick_params(axis="y", labelsize=7)
-    save(figure, out / "charge_by_block.png", run_name)
+    axis.legend(fontsize=7, loc="lower right")
+    save(figure, out / "charge_by_block.png", split_name)
+    return total
 
 
 #------------------------------------------------------------------------------
@@ -493,15 +402,17 @@ def main():
     parser.add_argument("--scratch", type=pathlib.Path, default=ROOT / "build/plots")
     parser.add_argument("--out", type=pathlib.Path, default=ROOT / "doc")
     parser.add_argument("--reuse", action="store_true", help="take finished re-runs of identical decks")
+    parser.add_argument("--split", type=pathlib.Path, default=ROOT / "build/split/charge_split.csv",
+                        help="CSV of scripts/charge_split.py")
+    parser.add_argument("--split-name", help="the split's run, printed in the charge plot's title")
     args = parser.parse_args()
     run = args.run.resolve()
-    names = groups()
 
-    # long run first, in the background
-    charge_run = Simulation(run, CHARGE_RUN, args.scratch,
-                            ["i(vdd)"] + [f"i(vq_{group})" for group in names],
-                            tolerance=SPLIT_TOLERANCE, edit=split_edit,
-                            reuse=args.reuse).start()
+    # charge by part, read first so that a missing split stops the script early
+    try:
+        groups = charge_split.read_csv(args.split)
+    except charge_split.SplitError as error:
+        raise PlotError(str(error)) from None
 
     # offsets, from the logs
     offsets, sigmas = {}, {}
@@ -535,22 +446,11 @@ def main():
     for corner, delay in delays.items():
         print(f"write delay at {corner}: {1e9 * delay:.3f} ns")
 
-    # charge by block group
-    wave = charge_run.finish()
-    start, stop = charge_window(charge_run.deck)
-    table = charges(wave, start, stop, names)
-    check_close("supply current", 1e6 * table["total"] * 1e-12 / OPERATION,
-                float(charge_run.figures["idd_ua"]))
-    parts = sum(table[group] for group in names)
-    print(f"{CHARGE_RUN}: {charge_run.cpu}")
-    print(f"{'block group':44s} {'pC/op':>8s} {'share':>7s}")
-    for group in names:
-        print(f"{LABELS[group]:44s} {table[group]:8.3f} {100 * table[group] / table['total']:6.1f}%")
-    print(f"{'sum of the parts':44s} {parts:8.3f}")
-    print(f"{'total from VDD':44s} {table['total']:8.3f}")
-    if abs(parts - table["total"]) > SUM_TOLERANCE * abs(table["total"]):
-        raise PlotError(f"parts sum to {parts:.4f} pC against {table['total']:.4f} pC")
-    plot_charges(table, names, args.name, args.out)
+    # charge by part
+    total = plot_charges(groups, args.split_name or args.name, args.out)
+    for group, charge in groups.items():
+        print(f"{group:36s} {charge:8.3f} pC")
+    print(f"{'total':36s} {total:8.3f} pC")
 
 
 if __name__ == "__main__":

@@ -156,22 +156,8 @@ def test_value_at_interpolates_and_stays_inside():
         plots.value_at(TIME, TRIANGLE, 5e-9)
 
 
-def test_integral_of_known_signals():
-    assert plots.integral(TIME, np.full_like(TIME, 2.0), 0.0, 3e-9) == pytest.approx(6e-9)
-    assert plots.integral(TIME, TRIANGLE, 0.0, 2e-9) == pytest.approx(1.2e-9)
-    assert plots.integral(TIME, TRIANGLE, 0.255e-9, 0.505e-9) == pytest.approx(
-        0.6e9 * (0.505e-9 ** 2 - 0.255e-9 ** 2), rel=1e-9)
-
-
-def test_integral_needs_an_ordered_window_inside_the_wave():
-    with pytest.raises(plots.PlotError):
-        plots.integral(TIME, TRIANGLE, 2e-9, 1e-9)
-    with pytest.raises(plots.PlotError):
-        plots.integral(TIME, TRIANGLE, 1e-9, 5e-9)
-
-
 #------------------------------------------------------------------------------
-# Deck edits and charge
+# Deck edits
 #------------------------------------------------------------------------------
 
 def test_add_wrdata_widens_save_and_writes_before_endc():
@@ -189,41 +175,3 @@ def test_add_wrdata_needs_one_control_section():
         plots.add_wrdata(".control\n.endc\n.control\n.endc\n", ["v(a)"], "wave.txt")
 
 
-def test_split_macro_puts_each_group_on_its_rail():
-    deck = plots.split_macro(case("plots_deck.sp"))
-    lines = deck.split("\n")
-    rails = " ".join(f"vdd_{group}" for group in plots.groups())
-    assert lines[3] == "XSEQ clk pre_n vdd_sequencer vss sequencer"
-    assert lines[4] == "XDPRE pre_n seq_pre_n vdd_drivers vss sg13g2_buf_4"
-    assert lines[5] == "XDEC a0 wl0 vdd_decoder vss row_decoder"
-    assert lines[6] == "XTIM wl0 pre_n vdd_timing vss timing"
-    assert lines[7] == "XCOL0 wl0 pre_n and0 vdd_columns vss column"
-    assert lines[2].endswith("vdd vss vdd_sequencer vdd_drivers vdd_decoder vdd_timing vdd_columns")
-    assert f"XMAC p_clk p_a0 p_and0 vdd 0 {rails} logram" in lines
-    assert lines[lines.index("VDD   vdd   0  {vdd}") + 1] == "VQ_sequencer  vdd  vdd_sequencer  0"
-    assert "VQ_columns  vdd  vdd_columns  0" in lines
-
-
-def test_split_macro_fails_on_an_unknown_instance():
-    with pytest.raises(plots.PlotError):
-        plots.split_macro(case("plots_deck.sp").replace("XTIM ", "XNEW "))
-    with pytest.raises(plots.PlotError):
-        plots.split_macro(case("plots_deck.sp").replace("XMAC ", "XTOP "))
-
-
-def test_charge_window_reads_the_deck():
-    assert plots.charge_window(case("plots_deck.sp")) == pytest.approx((1.75e-6, 3.75e-6))
-    with pytest.raises(plots.PlotError):
-        plots.charge_window("meas tran charge avg i(vdd) from=1n to=2n\n")
-
-
-def test_charges_per_operation():
-    time = np.linspace(0.0, 4e-6, 4001)
-    wave = {"time": time,
-            "i(vq_sequencer)": np.full_like(time, 1e-6),
-            "i(vq_decoder)": np.where(time < 2.75e-6, 3e-6, 0.0),
-            "i(vdd)": -np.full_like(time, 2.5e-6)}
-    table = plots.charges(wave, 1.75e-6, 3.75e-6, ["sequencer", "decoder"])
-    assert table["sequencer"] == pytest.approx(1.0)
-    assert table["decoder"] == pytest.approx(1.5, rel=1e-3)
-    assert table["total"] == pytest.approx(2.5)
