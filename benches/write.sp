@@ -1,9 +1,10 @@
-write bench: a 0 into the far cell of a column polarised to all 1s
+write bench: a 0 into the far cell of a column polarised to all 1s, between two computes
 
 *------------------------------------------------------------------------------
 * write.sp  far-cell write through the decoder and write driver
 *------------------------------------------------------------------------------
 
+.include $ROOT/build/sequencer/sequencer.sp
 .include $ROOT/circuits/row_decoder.sp
 .include $ROOT/circuits/timing.sp
 .include $ROOT/circuits/column.sp
@@ -34,7 +35,9 @@ XCOL  wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 XWA   wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + rwl pre_n sa_pre_n set we we_n ld_cmp ld_rd vss column_share n=15
 
-* control drivers, as in the macro
+* sequencer and control drivers, as in the macro
+XSEQ  clk rst_n mode op1 op0 seq_pre_n seq_sa_pre_n wl_en rwl_en seq_we cmp sense
++ seq_ld_cmp seq_ld_rd ready vdd vss sequencer
 XDPRE  pre_n     seq_pre_n     vdd  vss  sg13g2_buf_4
 XDSAP  sa_pre_n  seq_sa_pre_n  vdd  vss  sg13g2_buf_1
 XDWE   we        seq_we        vdd  vss  sg13g2_buf_1
@@ -117,24 +120,16 @@ XWD15  lb15  lbb15  d  we  we_n  vdd  vss  write_driver
 *------------------------------------------------------------------------------
 
 * bench sources through 100 ohm into kit buffers on the bench supply
-RS_pre_n     s_pre_n     g_pre_n     100
-XB_pre_n     seq_pre_n     g_pre_n     vddb  vss  sg13g2_buf_1
-RS_sa_pre_n  s_sa_pre_n  g_sa_pre_n  100
-XB_sa_pre_n  seq_sa_pre_n  g_sa_pre_n  vddb  vss  sg13g2_buf_1
-RS_wl_en     s_wl_en     g_wl_en     100
-XB_wl_en     wl_en         g_wl_en     vddb  vss  sg13g2_buf_1
-RS_rwl_en    s_rwl_en    g_rwl_en    100
-XB_rwl_en    rwl_en        g_rwl_en    vddb  vss  sg13g2_buf_1
-RS_we        s_we        g_we        100
-XB_we        seq_we        g_we        vddb  vss  sg13g2_buf_1
-RS_sense     s_sense     g_sense     100
-XB_sense     sense         g_sense     vddb  vss  sg13g2_buf_1
-RS_cmp       s_cmp       g_cmp       100
-XB_cmp       cmp           g_cmp       vddb  vss  sg13g2_buf_1
-RS_ld_cmp    s_ld_cmp    g_ld_cmp    100
-XB_ld_cmp    seq_ld_cmp    g_ld_cmp    vddb  vss  sg13g2_buf_1
-RS_ld_rd     s_ld_rd     g_ld_rd     100
-XB_ld_rd     seq_ld_rd     g_ld_rd     vddb  vss  sg13g2_buf_1
+RS_clk       s_clk       g_clk       100
+XB_clk       clk           g_clk       vddb  vss  sg13g2_buf_4
+RS_rst_n     s_rst_n     g_rst_n     100
+XB_rst_n     rst_n         g_rst_n     vddb  vss  sg13g2_buf_1
+RS_mode      s_mode      g_mode      100
+XB_mode      mode          g_mode      vddb  vss  sg13g2_buf_1
+RS_op1       s_op1       g_op1       100
+XB_op1       op1           g_op1       vddb  vss  sg13g2_buf_1
+RS_op0       s_op0       g_op0       100
+XB_op0       op0           g_op0       vddb  vss  sg13g2_buf_1
 RS_d         s_d         g_d         100
 XB_d         d             g_d         vddb  vss  sg13g2_buf_1
 RS_a3        s_a3        g_a3        100
@@ -154,28 +149,28 @@ XB_b1        b1            g_b1        vddb  vss  sg13g2_buf_1
 RS_b0        s_b0        g_b0        100
 XB_b0        b0            g_b0        vddb  vss  sg13g2_buf_1
 
-* fast-mode write of row 15: precharge count 1 to 6 ns, wordline count 6 to 11 ns
-* WE follows PRE_N by one gate, as the sequencer's WE is gated by PRE_N.
-VS_pre_n     s_pre_n     0  pwl(0 {vdd} 1.00n {vdd} 1.05n 0 6.00n 0 6.05n {vdd})
-VS_sa_pre_n  s_sa_pre_n  0  pwl(0 {vdd} 1.00n {vdd} 1.05n 0 6.00n 0 6.05n {vdd})
-VS_wl_en     s_wl_en     0  pwl(0 0 6.00n 0 6.05n {vdd} 11.00n {vdd} 11.05n 0)
-VS_we        s_we        0  pwl(0 0 6.09n 0 6.14n {vdd} 11.00n {vdd} 11.05n 0)
-VS_rwl_en    s_rwl_en    0  0
-VS_sense     s_sense     0  0
-VS_cmp       s_cmp       0  0
-VS_ld_cmp    s_ld_cmp    0  0
-VS_ld_rd     s_ld_rd     0  0
+* Fast mode at 200 MHz: a compute of rows 14 and 15 at 10 ns, the write of
+* row 15 at 25 ns and the same compute at 40 ns. Each operation takes a
+* precharge count and a wordline count, with OP held across its first edge
+* and the addresses changed 1 ns after it, as in the macro bench.
+VS_clk       s_clk       0  pulse(0 {vdd} 5.00n 50p 50p 2.45n 5.00n)
+VS_rst_n     s_rst_n     0  pwl(0 0 2.50n 0 2.55n {vdd})
+VS_mode      s_mode      0  {vdd}
+VS_op1       s_op1       0  pwl(0 0 7.50n 0 7.55n {vdd} 12.50n {vdd} 12.55n 0 22.50n 0 22.55n {vdd}
++                               27.50n {vdd} 27.55n 0 37.50n 0 37.55n {vdd} 42.50n {vdd} 42.55n 0)
+VS_op0       s_op0       0  pwl(0 0 7.50n 0 7.55n {vdd} 12.50n {vdd} 12.55n 0 37.50n 0 37.55n {vdd}
++                               42.50n {vdd} 42.55n 0)
 VS_d         s_d         0  0
 
-* address A = 15, B = 0
+* address A = 14, 15 for the write, then 14; B = 15
 VS_a3        s_a3        0  {vdd}
 VS_a2        s_a2        0  {vdd}
 VS_a1        s_a1        0  {vdd}
-VS_a0        s_a0        0  {vdd}
-VS_b3        s_b3        0  0
-VS_b2        s_b2        0  0
-VS_b1        s_b1        0  0
-VS_b0        s_b0        0  0
+VS_a0        s_a0        0  pwl(0 0 26.00n 0 26.05n {vdd} 41.00n {vdd} 41.05n 0)
+VS_b3        s_b3        0  {vdd}
+VS_b2        s_b2        0  {vdd}
+VS_b1        s_b1        0  {vdd}
+VS_b0        s_b0        0  {vdd}
 
 *------------------------------------------------------------------------------
 * initial state
@@ -199,11 +194,11 @@ VS_b0        s_b0        0  0
 .ic v(xcol.xc14.q)={vdd} v(xcol.xc14.qb)=0
 .ic v(xcol.xc15.q)={vdd} v(xcol.xc15.qb)=0
 
-* lines precharged, amplifiers and latches idle, STOP clear
+* lines precharged, amplifiers idle, STOP clear. The result latches start
+* opposite to the first compute's AND and NOR, so a stuck output shows.
 .ic v(bl)={vdd} v(blb)={vdd} v(ref_and)={vdd} v(ref_nor)={vdd} v(tbl)={vdd}
 .ic v(xcol.and_one_n)={vdd} v(xcol.and_zero_n)={vdd} v(xcol.nor_one_n)={vdd} v(xcol.nor_zero_n)={vdd}
-.ic v(and)=0 v(xcol.xqa.qb)={vdd} v(nor)=0 v(xcol.xqn.qb)={vdd}
-.ic v(rdata)=0 v(xcol.xqr.qb)={vdd}
+.ic v(and)=0 v(nor)={vdd} v(rdata)=0
 .ic v(stop)=0 v(stop_n)={vdd}
 
 *------------------------------------------------------------------------------
@@ -213,26 +208,44 @@ VS_b0        s_b0        0  0
 .csparam vhalf={vdd/2}
 
 .control
-save v(wl15) v(xcol.xc15.q) v(xcol.xc15.qb) v(stop)
-tran 100p 13n
+save v(wl15) v(xcol.xc15.q) v(xcol.xc15.qb) v(stop) v(pre_n) v(and) v(nor)
+tran 100p 55n
 
-meas tran t_wl     when v(wl15)=vhalf rise=1
+* write of row 15, accepted at 25 ns
+meas tran t_wl     when v(wl15)=vhalf rise=1 from=25n
 
-* A cell that never flips keeps the end of the run as its time, so the
+* A cell that never flips keeps the end of the write as its time, so the
 * delay prints as longer than the wordline instead of voiding the run.
-let t_cell = 13e-9
-meas tran t_cell   when v(xcol.xc15.q)=vhalf fall=1
-meas tran stop_max max v(stop)
-meas tran qb_final find v(xcol.xc15.qb) at=12.9n
+let t_cell = 40e-9
+meas tran t_cell   when v(xcol.xc15.q)=vhalf fall=1 from=25n to=40n
+meas tran qb_final find v(xcol.xc15.qb) at=39.9n
 
 let delay_ns = (t_cell - t_wl) * 1e9
 echo "delay_ns = $&delay_ns"
-echo "stop_max_v = $&stop_max"
 echo "qb_final_v = $&qb_final"
 
-* STOP must stay clear through a write
+* STOP must stay clear from the write's wordline count to the next
+* precharge. The precharge itself holds STOP clear.
+meas tran t_write_pre  when v(pre_n)=vhalf rise=1 from=25n
+meas tran t_next_pre   when v(pre_n)=vhalf fall=1 from=35n
+meas tran stop_max     max v(stop) from=t_write_pre to=t_next_pre
 let stop_sets = stop_max gt vhalf
+echo "stop_max_v = $&stop_max"
 echo "stop_sets = $&stop_sets"
+
+* both computes must end through STOP and latch AND and NOR
+meas tran stop_first   max v(stop) from=15n to=25n
+meas tran stop_second  max v(stop) from=45n to=55n
+meas tran and_first    find v(and) at=24.5n
+meas tran nor_first    find v(nor) at=24.5n
+meas tran and_second   find v(and) at=54.5n
+meas tran nor_second   find v(nor) at=54.5n
+let stop_computes = (stop_first gt vhalf) + (stop_second gt vhalf)
+let result_errors = (and_first lt vhalf) + (nor_first gt vhalf) + (and_second gt vhalf) + (nor_second gt vhalf)
+let compute_faults = result_errors + 2 - stop_computes
+echo "stop_computes = $&stop_computes"
+echo "result_errors = $&result_errors"
+echo "compute_faults = $&compute_faults"
 .endc
 
 .end
