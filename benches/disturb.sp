@@ -1,5 +1,9 @@
 logram disturb bench: far cell pair under dual-row activation, both orders, both modes
 
+*------------------------------------------------------------------------------
+* disturb.sp  dual-row disturb of the far cell pair
+*------------------------------------------------------------------------------
+
 * blocks above the leaf cells
 .include $ROOT/circuits/column.sp
 .include $ROOT/circuits/timing.sp
@@ -78,7 +82,8 @@ XLR    rwl   0  rwl_load
 XWS    0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl14 wl15 rwl pre_n pre_n set 0 vdd ld_cmp 0 0
 + column_share n=14
 
-* preload: the pair, the other rows, lines, latches and STOP
+* preload: the pair, the other rows, lines, latches and STOP. Every result
+* expected is 0, so the latches start at 1 and a stuck output shows.
 .ic v(xca.xc14.q)=0 v(xca.xc14.qb)={vdd} v(xca.xc15.q)={vdd} v(xca.xc15.qb)=0
 .ic v(xcb.xc14.q)={vdd} v(xcb.xc14.qb)=0 v(xcb.xc15.q)=0 v(xcb.xc15.qb)={vdd}
 .ic v(xca.xc0.q)=0 v(xca.xc1.q)=0 v(xca.xc2.q)=0 v(xca.xc3.q)=0 v(xca.xc4.q)=0 v(xca.xc5.q)=0 v(xca.xc6.q)=0
@@ -86,7 +91,7 @@ XWS    0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl14 wl15 rwl pre_n pre_n set 0 vdd ld_cmp 0 
 .ic v(xcb.xc0.q)=0 v(xcb.xc1.q)=0 v(xcb.xc2.q)=0 v(xcb.xc3.q)=0 v(xcb.xc4.q)=0 v(xcb.xc5.q)=0 v(xcb.xc6.q)=0
 .ic v(xcb.xc7.q)=0 v(xcb.xc8.q)=0 v(xcb.xc9.q)=0 v(xcb.xc10.q)=0 v(xcb.xc11.q)=0 v(xcb.xc12.q)=0 v(xcb.xc13.q)=0
 .ic v(bla)={vdd} v(blba)={vdd} v(raa)={vdd} v(rna)={vdd} v(blb)={vdd} v(blbb)={vdd} v(rab)={vdd} v(rnb)={vdd}
-.ic v(tbl)={vdd} v(stop)=0 v(stop_n)={vdd} v(anda)=0 v(nora)=0 v(andb)=0 v(norb)=0
+.ic v(tbl)={vdd} v(stop)=0 v(stop_n)={vdd} v(anda)={vdd} v(nora)={vdd} v(andb)={vdd} v(norb)={vdd}
 
 * analysis and figures
 .control
