@@ -4,6 +4,7 @@
 
 import importlib.util
 import math
+import re
 import subprocess
 from pathlib import Path
 
@@ -255,6 +256,44 @@ def test_wrong_or_undecided_result_fails(name, level):
 def test_low_power_bench_includes_the_agreement_sequencer():
     bench = (ROOT / "benches" / "lp_current.sp").read_text()
     assert f"$ROOT/{agreement.SEQUENCER_NETLISTS['lp_current']}" in bench
+
+
+#------------------------------------------------------------------------------
+# Rows of each deck
+#------------------------------------------------------------------------------
+
+def selected_rows(name):
+    """Rows whose select input a deck ties high."""
+    text = agreement.deck_text(name, "header", "netlist", "sequencer")
+    rows = {}
+    for line in text.splitlines():
+        words = line.lower().split()
+        if len(words) == 4 and words[0].startswith("vsel"):
+            rows[int(words[1][3:])] = words[2] == "hi"
+    assert rows, f"{name} deck selects no row"
+    return {row for row, selected in rows.items() if selected}
+
+
+def test_compute_deck_selects_rows_14_and_15():
+    assert selected_rows("compute") == {14, 15}
+
+
+def test_timing_deck_takes_another_row_pair():
+    rows = selected_rows("timing")
+    assert len(rows) == 2 and not rows & selected_rows("compute")
+
+
+def test_read_deck_reads_one_row_outside_the_compute():
+    rows = selected_rows("read")
+    assert len(rows) == 1 and not rows & selected_rows("compute")
+
+
+def test_parameter_decks_load_the_rows_they_select():
+    for name in ("timing", "read"):
+        text = agreement.deck_text(name, "header", "netlist", "sequencer")
+        for row in selected_rows(name):
+            assert re.search(rf"^X\S+\s+wl{row}\s+vdd\s+0\s+column_gates$", text, re.M)
+        assert not re.search(r"\bwl1[45]\s+vdd\s+0\s+column_gates", text)
 
 
 #------------------------------------------------------------------------------

@@ -14,6 +14,12 @@ VDD   vdd  0  {vdd}
 
 .include @ROOT@/benches/agreement/drivers.sp
 
+* rows 14 and 15 selected, with CMP
+VSEL3   sel3   0   0
+VSEL9   sel9   0   0
+VSEL14  sel14  hi  0
+VSEL15  sel15  hi  0
+
 * four drawn columns holding 11, 10, 01 and 00 in rows 14 and 15
 XC0  0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl14 wl15 rwl bl0 blb0 ra0 rn0 pre_n pre_n set
 + 0 vdd 0 ld_cmp 0 and0 nor0 rd0 vdd 0 column

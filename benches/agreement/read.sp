@@ -1,4 +1,4 @@
-agreement read: each path's start under its real wordline edge
+agreement read: each path's start under its real wordline edge, in a read of row 9
 
 *------------------------------------------------------------------------------
 * read.sp  floating lines of the drawn column under their real wordlines
@@ -14,85 +14,80 @@ VDD   vdd  0  {vdd}
 
 .include @ROOT@/benches/agreement/drivers.sp
 
-* drawn column, row 15 holding 0 and row 14 holding 1, so BL and BLB are
-* each pulled by one cell. Its amplifiers never see SET, which takes the
-* tails of all 16 columns from the loads below.
-XCOL  0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl14 wl15 rwl bl blb ref_and ref_nor pre_n pre_n 0
-+ 0 vdd 0 ld_cmp 0 and nor rdata vdd 0 column
+* row 9 alone selected, as in a read; the model is judged on a compute of
+* rows 14 and 15
+VSEL3   sel3   0   0
+VSEL9   sel9   hi  0
+VSEL14  sel14  0   0
+VSEL15  sel15  0   0
+
+* two drawn columns, row 9 holding 0 in A and 1 in B, so BL of A and BLB of
+* B are each pulled by one cell. Their amplifiers never see SET, which takes
+* the tails of all 16 columns from the loads below.
+XCA  0 0 0 0 0 0 0 0 0 wl9 0 0 0 0 0 0 rwl bla blba ref_and ref_nor pre_n pre_n 0
++ 0 vdd 0 ld_cmp 0 anda nora rdataa vdd 0 column
+XCB  0 0 0 0 0 0 0 0 0 wl9 0 0 0 0 0 0 rwl blb blbb ref_andb ref_norb pre_n pre_n 0
++ 0 vdd 0 ld_cmp 0 andb norb rdatab vdd 0 column
 
 * loads of the columns left out, and their wiring
-XG14_0   wl14  vdd  0  column_gates
-XG14_1   wl14  vdd  0  column_gates
-XG14_2   wl14  vdd  0  column_gates
-XG14_3   wl14  vdd  0  column_gates
-XG14_4   wl14  vdd  0  column_gates
-XG14_5   wl14  vdd  0  column_gates
-XG14_6   wl14  vdd  0  column_gates
-XG14_7   wl14  vdd  0  column_gates
-XG14_8   wl14  vdd  0  column_gates
-XG14_9   wl14  vdd  0  column_gates
-XG14_10  wl14  vdd  0  column_gates
-XG14_11  wl14  vdd  0  column_gates
-XG14_12  wl14  vdd  0  column_gates
-XG14_13  wl14  vdd  0  column_gates
-XG14_14  wl14  vdd  0  column_gates
-XG15_0   wl15  vdd  0  column_gates
-XG15_1   wl15  vdd  0  column_gates
-XG15_2   wl15  vdd  0  column_gates
-XG15_3   wl15  vdd  0  column_gates
-XG15_4   wl15  vdd  0  column_gates
-XG15_5   wl15  vdd  0  column_gates
-XG15_6   wl15  vdd  0  column_gates
-XG15_7   wl15  vdd  0  column_gates
-XG15_8   wl15  vdd  0  column_gates
-XG15_9   wl15  vdd  0  column_gates
-XG15_10  wl15  vdd  0  column_gates
-XG15_11  wl15  vdd  0  column_gates
-XG15_12  wl15  vdd  0  column_gates
-XG15_13  wl15  vdd  0  column_gates
-XG15_14  wl15  vdd  0  column_gates
-XGR_0   rwl   0  column_reference_gates
-XGR_1   rwl   0  column_reference_gates
-XGR_2   rwl   0  column_reference_gates
-XGR_3   rwl   0  column_reference_gates
-XGR_4   rwl   0  column_reference_gates
-XGR_5   rwl   0  column_reference_gates
-XGR_6   rwl   0  column_reference_gates
-XGR_7   rwl   0  column_reference_gates
-XGR_8   rwl   0  column_reference_gates
-XGR_9   rwl   0  column_reference_gates
-XGR_10  rwl   0  column_reference_gates
-XGR_11  rwl   0  column_reference_gates
-XGR_12  rwl   0  column_reference_gates
-XGR_13  rwl   0  column_reference_gates
-XGR_14  rwl   0  column_reference_gates
-XGS_0   set   0  column_tails
-XGS_1   set   0  column_tails
-XGS_2   set   0  column_tails
-XGS_3   set   0  column_tails
-XGS_4   set   0  column_tails
-XGS_5   set   0  column_tails
-XGS_6   set   0  column_tails
-XGS_7   set   0  column_tails
-XGS_8   set   0  column_tails
-XGS_9   set   0  column_tails
-XGS_10  set   0  column_tails
-XGS_11  set   0  column_tails
-XGS_12  set   0  column_tails
-XGS_13  set   0  column_tails
-XGS_14  set   0  column_tails
-XGS_15  set   0  column_tails
-XWS  0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl14 wl15 rwl pre_n pre_n set 0 vdd ld_cmp 0 0
-+ column_share n=15
+XG9_0    wl9  vdd  0  column_gates
+XG9_1    wl9  vdd  0  column_gates
+XG9_2    wl9  vdd  0  column_gates
+XG9_3    wl9  vdd  0  column_gates
+XG9_4    wl9  vdd  0  column_gates
+XG9_5    wl9  vdd  0  column_gates
+XG9_6    wl9  vdd  0  column_gates
+XG9_7    wl9  vdd  0  column_gates
+XG9_8    wl9  vdd  0  column_gates
+XG9_9    wl9  vdd  0  column_gates
+XG9_10   wl9  vdd  0  column_gates
+XG9_11   wl9  vdd  0  column_gates
+XG9_12   wl9  vdd  0  column_gates
+XG9_13   wl9  vdd  0  column_gates
+XGR_0    rwl   0  column_reference_gates
+XGR_1    rwl   0  column_reference_gates
+XGR_2    rwl   0  column_reference_gates
+XGR_3    rwl   0  column_reference_gates
+XGR_4    rwl   0  column_reference_gates
+XGR_5    rwl   0  column_reference_gates
+XGR_6    rwl   0  column_reference_gates
+XGR_7    rwl   0  column_reference_gates
+XGR_8    rwl   0  column_reference_gates
+XGR_9    rwl   0  column_reference_gates
+XGR_10   rwl   0  column_reference_gates
+XGR_11   rwl   0  column_reference_gates
+XGR_12   rwl   0  column_reference_gates
+XGR_13   rwl   0  column_reference_gates
+XGS_0    set   0  column_tails
+XGS_1    set   0  column_tails
+XGS_2    set   0  column_tails
+XGS_3    set   0  column_tails
+XGS_4    set   0  column_tails
+XGS_5    set   0  column_tails
+XGS_6    set   0  column_tails
+XGS_7    set   0  column_tails
+XGS_8    set   0  column_tails
+XGS_9    set   0  column_tails
+XGS_10   set   0  column_tails
+XGS_11   set   0  column_tails
+XGS_12   set   0  column_tails
+XGS_13   set   0  column_tails
+XGS_14   set   0  column_tails
+XGS_15   set   0  column_tails
+XWS  0 0 0 0 0 0 0 0 0 wl9 0 0 0 0 0 0 rwl pre_n pre_n set 0 vdd ld_cmp 0 0
++ column_share n=14
 
 * preload
-.ic v(xcol.xc0_q)=0 v(xcol.xc1_q)=0 v(xcol.xc2_q)=0 v(xcol.xc3_q)=0 v(xcol.xc4_q)=0 v(xcol.xc5_q)=0 v(xcol.xc6_q)=0 v(xcol.xc7_q)=0 v(xcol.xc8_q)=0 v(xcol.xc9_q)=0 v(xcol.xc10_q)=0 v(xcol.xc11_q)=0 v(xcol.xc12_q)=0 v(xcol.xc13_q)=0
-.ic v(xcol.xc14_q)={vdd} v(xcol.xc14_qb)=0 v(xcol.xc15_q)=0 v(xcol.xc15_qb)={vdd}
-.ic v(bl)={vdd} v(blb)={vdd} v(ref_and)={vdd} v(ref_nor)={vdd} v(tbl)={vdd}
-.ic v(and)=0 v(nor)=0 v(rdata)=0 v(stop)=0 v(stop_n)={vdd}
+.ic v(xca.xc0_q)=0 v(xca.xc1_q)=0 v(xca.xc2_q)=0 v(xca.xc3_q)=0 v(xca.xc4_q)=0 v(xca.xc5_q)=0 v(xca.xc6_q)=0 v(xca.xc7_q)=0 v(xca.xc8_q)=0 v(xca.xc10_q)=0 v(xca.xc11_q)=0 v(xca.xc12_q)=0 v(xca.xc13_q)=0 v(xca.xc14_q)=0 v(xca.xc15_q)=0
+.ic v(xca.xc9_q)=0 v(xca.xc9_qb)={vdd}
+.ic v(xcb.xc0_q)=0 v(xcb.xc1_q)=0 v(xcb.xc2_q)=0 v(xcb.xc3_q)=0 v(xcb.xc4_q)=0 v(xcb.xc5_q)=0 v(xcb.xc6_q)=0 v(xcb.xc7_q)=0 v(xcb.xc8_q)=0 v(xcb.xc10_q)=0 v(xcb.xc11_q)=0 v(xcb.xc12_q)=0 v(xcb.xc13_q)=0 v(xcb.xc14_q)=0 v(xcb.xc15_q)=0
+.ic v(xcb.xc9_q)={vdd} v(xcb.xc9_qb)=0
+.ic v(bla)={vdd} v(blba)={vdd} v(ref_and)={vdd} v(ref_nor)={vdd}
+.ic v(blb)={vdd} v(blbb)={vdd} v(ref_andb)={vdd} v(ref_norb)={vdd} v(tbl)={vdd}
+.ic v(anda)=0 v(nora)=0 v(rdataa)=0 v(andb)=0 v(norb)=0 v(rdatab)=0 v(stop)=0 v(stop_n)={vdd}
 
 .control
-save v(vdd) v(q_wl) v(bl) v(blb) v(ref_and) v(ref_nor)
+save v(vdd) v(q_wl) v(bla) v(blbb) v(ref_and) v(ref_nor)
 tran 5p 3000p
 meas tran vsup find v(vdd) at=100p
 let half = vsup/2
@@ -101,8 +96,8 @@ let reference_level = vsup - 0.125
 
 * WL_EN, and each line's time to fall a quarter volt (references an eighth)
 meas tran t_wl_en when v(q_wl)=$&half rise=1
-meas tran t_bl when v(bl)=$&bitline_level fall=1
-meas tran t_blb when v(blb)=$&bitline_level fall=1
+meas tran t_bl when v(bla)=$&bitline_level fall=1
+meas tran t_blb when v(blbb)=$&bitline_level fall=1
 meas tran t_ref_and when v(ref_and)=$&reference_level fall=1
 meas tran t_ref_nor when v(ref_nor)=$&reference_level fall=1
 

@@ -1,4 +1,4 @@
-agreement timing: replica crossing, SET, STOP and wordline fall
+agreement timing: replica crossing, SET, STOP and wordline fall in a compute of rows 3 and 9
 
 *------------------------------------------------------------------------------
 * timing.sp  drawn timing column with its drivers and 16 columns' loads
@@ -14,39 +14,45 @@ VDD   vdd  0  {vdd}
 
 .include @ROOT@/benches/agreement/drivers.sp
 
+* rows 3 and 9 selected, with CMP; the model is judged on rows 14 and 15
+VSEL3   sel3   hi  0
+VSEL9   sel9   hi  0
+VSEL14  sel14  0   0
+VSEL15  sel15  0   0
+
 * loads of all 16 columns on the rows, RWL and SET, and their wiring
-XG14_0   wl14  vdd  0  column_gates
-XG14_1   wl14  vdd  0  column_gates
-XG14_2   wl14  vdd  0  column_gates
-XG14_3   wl14  vdd  0  column_gates
-XG14_4   wl14  vdd  0  column_gates
-XG14_5   wl14  vdd  0  column_gates
-XG14_6   wl14  vdd  0  column_gates
-XG14_7   wl14  vdd  0  column_gates
-XG14_8   wl14  vdd  0  column_gates
-XG14_9   wl14  vdd  0  column_gates
-XG14_10  wl14  vdd  0  column_gates
-XG14_11  wl14  vdd  0  column_gates
-XG14_12  wl14  vdd  0  column_gates
-XG14_13  wl14  vdd  0  column_gates
-XG14_14  wl14  vdd  0  column_gates
-XG14_15  wl14  vdd  0  column_gates
-XG15_0   wl15  vdd  0  column_gates
-XG15_1   wl15  vdd  0  column_gates
-XG15_2   wl15  vdd  0  column_gates
-XG15_3   wl15  vdd  0  column_gates
-XG15_4   wl15  vdd  0  column_gates
-XG15_5   wl15  vdd  0  column_gates
-XG15_6   wl15  vdd  0  column_gates
-XG15_7   wl15  vdd  0  column_gates
-XG15_8   wl15  vdd  0  column_gates
-XG15_9   wl15  vdd  0  column_gates
-XG15_10  wl15  vdd  0  column_gates
-XG15_11  wl15  vdd  0  column_gates
-XG15_12  wl15  vdd  0  column_gates
-XG15_13  wl15  vdd  0  column_gates
-XG15_14  wl15  vdd  0  column_gates
-XG15_15  wl15  vdd  0  column_gates
+XG3_0    wl3  vdd  0  column_gates
+XG3_1    wl3  vdd  0  column_gates
+XG3_2    wl3  vdd  0  column_gates
+XG3_3    wl3  vdd  0  column_gates
+XG3_4    wl3  vdd  0  column_gates
+XG3_5    wl3  vdd  0  column_gates
+XG3_6    wl3  vdd  0  column_gates
+XG3_7    wl3  vdd  0  column_gates
+XG3_8    wl3  vdd  0  column_gates
+XG3_9    wl3  vdd  0  column_gates
+XG3_10   wl3  vdd  0  column_gates
+XG3_11   wl3  vdd  0  column_gates
+XG3_12   wl3  vdd  0  column_gates
+XG3_13   wl3  vdd  0  column_gates
+XG3_14   wl3  vdd  0  column_gates
+XG3_15   wl3  vdd  0  column_gates
+XG9_0    wl9  vdd  0  column_gates
+XG9_1    wl9  vdd  0  column_gates
+XG9_2    wl9  vdd  0  column_gates
+XG9_3    wl9  vdd  0  column_gates
+XG9_4    wl9  vdd  0  column_gates
+XG9_5    wl9  vdd  0  column_gates
+XG9_6    wl9  vdd  0  column_gates
+XG9_7    wl9  vdd  0  column_gates
+XG9_8    wl9  vdd  0  column_gates
+XG9_9    wl9  vdd  0  column_gates
+XG9_10   wl9  vdd  0  column_gates
+XG9_11   wl9  vdd  0  column_gates
+XG9_12   wl9  vdd  0  column_gates
+XG9_13   wl9  vdd  0  column_gates
+XG9_14   wl9  vdd  0  column_gates
+XG9_15   wl9  vdd  0  column_gates
 XGR_0   rwl   0  column_reference_gates
 XGR_1   rwl   0  column_reference_gates
 XGR_2   rwl   0  column_reference_gates
@@ -79,7 +85,7 @@ XGS_12  set   0  column_tails
 XGS_13  set   0  column_tails
 XGS_14  set   0  column_tails
 XGS_15  set   0  column_tails
-XWS  0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl14 wl15 rwl pre_n pre_n set 0 vdd ld_cmp 0 0
+XWS  0 0 0 wl3 0 0 0 0 0 wl9 0 0 0 0 0 0 rwl pre_n pre_n set 0 vdd ld_cmp 0 0
 + column_share n=16
 
 * second timing column with its line ramped slowly, for the static threshold
@@ -90,7 +96,7 @@ XTS   0  vdd  vdd  tbl_s  stop_s  stop_s_n  set_s_n  vdd  0  timing
 .ic v(tbl)={vdd} v(stop)=0 v(stop_n)={vdd} v(stop_s)=0 v(stop_s_n)={vdd}
 
 .control
-save v(vdd) v(q_wl) v(q_rwl) v(wl14) v(rwl) v(tbl) v(set) v(stop) v(xtim.bk) v(tbl_s) v(xts.xrc_det)
+save v(vdd) v(q_wl) v(q_rwl) v(wl3) v(rwl) v(tbl) v(set) v(stop) v(xtim.bk) v(tbl_s) v(xts.xrc_det)
 tran 2p 4600p
 meas tran vsup find v(vdd) at=100p
 let half = vsup/2
@@ -102,12 +108,12 @@ meas tran threshold find v(tbl_s) at=t_static
 * edges of the access
 meas tran t_wl_en when v(q_wl)=$&half rise=1
 meas tran t_rwl_en when v(q_rwl)=$&half rise=1
-meas tran t_wl when v(wl14)=$&half rise=1
+meas tran t_wl when v(wl3)=$&half rise=1
 meas tran t_rwl when v(rwl)=$&half rise=1
 meas tran t_cross when v(tbl)=$&threshold fall=1
 meas tran t_set when v(set)=$&half rise=1
 meas tran t_stop when v(stop)=$&half rise=1
-meas tran t_wl_fall when v(wl14)=$&half fall=1
+meas tran t_wl_fall when v(wl3)=$&half fall=1
 meas tran t_backstop when v(xtim.bk)=$&half rise=1
 
 echo "supply_v = $&vsup"

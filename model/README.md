@@ -74,7 +74,7 @@ A parameter file holds one "name value" line for each parameter below, and lines
 | sense_sigma_mv, sense_seed | mV | amplifier offset sigma and the seed of the draws | offset bench (not the agreement bench) |
 | resolve_ps | ps | SET to the amplifier's result | model value |
 
-The effective start of a path lies well after its wordline's 50% point, because the long access devices draw little current until the wordline is near the rail. The replica's start is taken from the timing deck as the TBL crossing less the time that the measured replica current needs to bring TBL to the threshold. The cells' and half paths' starts are taken the same way from a read of the drawn column with its wordline drivers and no SET (the read deck), as the time at which BL and BLB have fallen 250 mV and the reference lines 125 mV, less the time their measured currents need for that fall. The half paths start about 25 ps later than the replica at typ, and the cells about as much, which the plain current ratio does not show.
+The effective start of a path lies well after its wordline's 50% point, because the long access devices draw little current until the wordline is near the rail. The replica's start is taken from the timing deck, a compute of rows 3 and 9, as the TBL crossing less the time that the measured replica current needs to bring TBL to the threshold. The cells' and half paths' starts are taken the same way from a read of row 9 on two drawn columns, one holding 0 and one holding 1, with the wordline drivers and no SET (the read deck), as the time at which BL and BLB have fallen 250 mV and the reference lines 125 mV, less the time their measured currents need for that fall. The half paths start about 25 ps later than the replica at typ, and the cells about as much, which the plain current ratio does not show.
 
 The charge deck holds the whole macro: the sequencer netlist that the low-power current bench includes (the routed one), the control drivers of the top level, the row decoder with its wordline drivers, the drawn timing column and all 16 drawn columns, columns 4 to 15 repeating the pairs of columns 0 to 3. Its inputs are driven as in the low-power current bench, from sources through 100 ohm into kit buffers on a supply of their own, and each result drives a kit inverter and 10 fF. The columns share one supply.
 
@@ -93,7 +93,7 @@ The agreement bench (`signoff sim signoff/logram.toml agreement --corner C`) wri
 
 ## 6 Agreement with the drawn column
 
-The agreement bench compares the model's separations at SET with a fast compute of rows 14 and 15 on four extracted columns holding the pairs 11, 10, 01 and 00, with the extracted timing column, the wordline drivers and the loads of the other twelve columns. The separation error is the larger relative error of the one-cell and unpulled separations, and the specification holds it to 15%.
+The agreement bench compares the model's separations at SET with a fast compute of rows 14 and 15 on four extracted columns holding the pairs 11, 10, 01 and 00, with the extracted timing column, the wordline drivers and the loads of the other twelve columns. The separation error is the larger relative error of the one-cell and unpulled separations, and the specification holds it to 15%. No parameter comes from rows 14 and 15: the timing deck runs a compute of rows 3 and 9 and the read deck a read of row 9, so the SET time and the lines' start in the judged compute are the model's own prediction.
 
 The table below gives the separations of the agreement bench at each corner, run with `signoff sim signoff/logram.toml agreement --corner C` on commit 7fbe541. Separations are in mV, and CPU is that of the whole bench at one corner on one core. The charge deck has changed since, and the separations do not depend on it: commit 0887963 gave the same errors at typ, slow and fast.
 
