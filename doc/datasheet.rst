@@ -290,12 +290,12 @@ All figures below come from the CI run of commit 6a510be on a clean clone, at th
      - uA
      - extracted blocks
    * - 
-     - 1e6 computes per second at 4 MHz
+     - 1e6 computes per second at 4 MHz, the model's charge deck
      - 5.50
      - 6.36
      - 10.09
      - uA
-     - model
+     - extracted blocks
    * - Standby current
      - clock stopped, data retained, fast corner at 70 C (limit 1.5 uA)
      -
@@ -457,7 +457,7 @@ The separations at SET of the model and of the extracted blocks at the five corn
      - 217.2
      - 6.12
 
-The model's one-cell separation is 5 to 12 mV above the extracted column's at every corner. The model leaves out the charge that the wordline and precharge edges couple into the lines and the difference between the BL and BLB sides of a cell. Its energy per operation is the supply charge of each kind of operation in each mode, measured on the whole macro with the sequencer's routed netlist, the row decoder and its drivers, the control drivers, the timing column and all 16 drawn columns, times VDD. Its predicted low-power current at one million computes per second is 6.36 uA at typ, against 6.38 uA on the transistors. In the CI run of commit 6a510be the charge deck held four drawn columns and carried the load of the other twelve through a controlled source; the deck with all 16 columns gave the same energies and predicted current at typ within 0.1% (``signoff sim`` on commit dd5876c).
+The model's one-cell separation is 5 to 12 mV above the extracted column's at every corner. The model leaves out the charge that the wordline and precharge edges couple into the lines and the difference between the BL and BLB sides of a cell. Its energy per operation is the supply charge of each kind of operation in each mode, measured on the whole macro with the sequencer's routed netlist, the row decoder and its drivers, the control drivers, the timing column and all 16 drawn columns, times VDD. Its low-power current at one million computes per second, 6.36 uA at typ against 6.38 uA in the low-power current bench, is the charge deck's own transistor figure and not a prediction. In the CI run of commit 6a510be the charge deck held four drawn columns and carried the load of the other twelve through a controlled source; the deck with all 16 columns gave the same energies and predicted current at typ within 0.1% (``signoff sim`` on commit dd5876c).
 
 10 Verification
 ---------------

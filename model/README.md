@@ -78,7 +78,7 @@ The effective start of a path lies well after its wordline's 50% point, because 
 
 The charge deck holds the whole macro: the sequencer netlist that the low-power current bench includes (the routed one), the control drivers of the top level, the row decoder with its wordline drivers, the drawn timing column and all 16 drawn columns, columns 4 to 15 repeating the pairs of columns 0 to 3. Its inputs are driven as in the low-power current bench, from sources through 100 ohm into kit buffers on a supply of their own, and each result drives a kit inverter and 10 fF. The columns share one supply.
 
-The deck runs a write, a read and a compute in fast mode (5 ns counts, one operation per 20 ns slot) and then in low-power mode (250 ns counts, one operation per 1 us slot), with a compute after the three that only closes the last one's slot. Each block group is charged over one slot. The sequencer, the decoder and the control drivers are charged from just before the operation code arrives, and the columns and the timing column from the end of the precharge, so that their slot closes once the next operation has restored the lines. A low-power figure therefore includes the leakage of its whole microsecond, and the low-power compute charge divided by 1 us is the model's prediction of the low-power current bench. The columns hold the pairs 11, 10, 01 and 00 in the measured computes, each write flips two of the four bits, and two of the four read results change. The deck also checks every read and compute result.
+The deck runs a write, a read and a compute in fast mode (5 ns counts, one operation per 20 ns slot) and then in low-power mode (250 ns counts, one operation per 1 us slot), with a compute after the three that only closes the last one's slot. Each block group is charged over one slot. The sequencer, the decoder and the control drivers are charged from just before the operation code arrives, and the columns and the timing column from the end of the precharge, so that their slot closes once the next operation has restored the lines. A low-power figure therefore includes the leakage of its whole microsecond. The low-power compute charge divided by 1 us is a transistor figure of the charge deck, which the model carries as it is, so it is no prediction of the low-power current bench. The columns hold the pairs 11, 10, 01 and 00 in the measured computes, each write flips two of the four bits, and two of the four read results change. The deck also checks every read and compute result.
 
 ## 5 Use
 
@@ -93,7 +93,7 @@ The agreement bench (`signoff sim signoff/logram.toml agreement --corner C`) wri
 
 ## 6 Agreement with the drawn column
 
-The agreement bench compares the model's separations at SET with a fast compute of rows 14 and 15 on four extracted columns holding the pairs 11, 10, 01 and 00, with the extracted timing column, the wordline drivers and the loads of the other twelve columns. The separation error is the larger relative error of the one-cell and unpulled separations, and the specification holds it to 15%. No parameter comes from rows 14 and 15: the timing deck runs a compute of rows 3 and 9 and the read deck a read of row 9, so the SET time and the lines' start in the judged compute are the model's own prediction.
+The agreement bench compares the model's separations at SET with a fast compute of rows 14 and 15 on four extracted columns holding the pairs 11, 10, 01 and 00, with the extracted timing column, the wordline drivers and the loads of the other twelve columns. The separation error is the larger relative error of the one-cell and unpulled separations, and the specification holds it to 15%. No parameter comes from rows 14 and 15. The timing deck runs a compute of rows 3 and 9 and the read deck a read of row 9, so the SET time and the lines' start in the judged compute are the model's own prediction.
 
 The table below gives the separations of the agreement bench at each corner, run with `signoff sim signoff/logram.toml agreement --corner C` on commit 7fbe541. Separations are in mV, and CPU is that of the whole bench at one corner on one core. The charge deck has changed since, and the separations do not depend on it: commit 0887963 gave the same errors at typ, slow and fast.
 
@@ -123,7 +123,7 @@ The table below gives these figures from the agreement bench in the CI run of co
 | sf | 1.08 | 5.56 | 3.14 | 6.25 | 5.27 | 2.97 | 6.00 | 5.55 | 885 | 258 |
 | fs | 1.32 | 8.65 | 4.80 | 9.79 | 9.62 | 6.12 | 10.79 | 8.18 | 628 | 269 |
 
-At typ the predicted low-power current is 6.36 uA, against 6.38 uA read by the low-power current bench on the whole macro in the same run. At fast the low-power charges lie 2.4 to 2.9 pC above the fast-mode ones, most of it in the columns, whose leakage over the idle microsecond is counted in the low-power slot.
+At typ the charge deck's low-power current is 6.36 uA, against 6.38 uA read by the low-power current bench on the whole macro in the same run. Both are transistor figures of nearly the same circuit, so the match checks the charge deck's slots and not the model. At fast the low-power charges lie 2.4 to 2.9 pC above the fast-mode ones, most of it in the columns, whose leakage over the idle microsecond is counted in the low-power slot.
 
 The far-cell write time is taken from the fast write in the charge deck, with WE driven by the macro's own sg13g2_buf_1 across 16 columns. It is 0.70 ns at typ, against 0.48 ns in the earlier deck, whose WE had a sg13g2_buf_4 and one column's load.
 
