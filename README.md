@@ -89,7 +89,7 @@ The whole check that CI runs (build, tests, `signoff run` on signoff/logram.toml
 bash .ci/run
 ```
 
-`.ci/run` installs the Python packages the tests use and calls `make check`, which is the project's test command. Other benches run the same way as the macro bench (BENCH is one of macro, write, offset, disturb, lp_current, standby, ratio, decoder, agreement, sequencer, flow).
+`.ci/run` installs the Python packages the tests use and calls `make check`, which is the project's test command. Other benches run the same way as the macro bench (BENCH is one of macro, write, offset, disturb, backstop, lp_current, standby, ratio, decoder, agreement, sequencer, flow).
 
 The shortest bench of each block runs at the crossings of the supply and temperature ranges that the sign-off corners leave out (ss at 1.08 V and 70 C, ff at 1.08 V and 70 C, ff at 1.32 V and 0 C) with the command below, outside CI. It writes doc/crossings.rst, which holds the last run's table.
 
