@@ -95,7 +95,7 @@ The agreement bench (`signoff sim signoff/logram.toml agreement --corner C`) wri
 
 The agreement bench compares the model's separations at SET with a fast compute of rows 14 and 15 on four extracted columns holding the pairs 11, 10, 01 and 00, with the extracted timing column, the wordline drivers and the loads of the other twelve columns. The separation error is the larger relative error of the one-cell and unpulled separations, and the specification holds it to 15%. No parameter comes from rows 14 and 15. The timing deck runs a compute of rows 3 and 9 and the read deck a read of row 9, so the SET time and the lines' start in the judged compute are the model's own prediction.
 
-The table below gives the separations of the agreement bench at each corner, run with `signoff sim signoff/logram.toml agreement --corner C` on commit 7fbe541. Separations are in mV, and CPU is that of the whole bench at one corner on one core. The charge deck has changed since, and the separations do not depend on it: commit 0887963 gave the same errors at typ, slow and fast.
+The table below gives the separations of the agreement bench at each corner, run with `signoff sim signoff/logram.toml agreement --corner C` on commit 7fbe541. Separations are in mV, and CPU is that of the whole bench at one corner on one core. The charge deck has changed since, and the separations do not depend on it: commit 0887963 gave the same errors at typ, slow and fast. The table predates the parameter decks on rows 3 and 9. With them, commit 42c283d gave at typ a one-cell separation of 206.8 mV in the model against 194.7 mV extracted, and an unpulled one of 201.0 mV against 202.2 mV, an error of 6.23%. The other corners have not been run again.
 
 | Corner | One-cell, model | One-cell, extracted | Unpulled, model | Unpulled, extracted | Error (%) | CPU (s) |
 |---|---|---|---|---|---|---|
