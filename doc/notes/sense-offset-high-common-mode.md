@@ -2,7 +2,7 @@
 
 ## Failure
 
-The offset bench now bisects the input difference at two common modes, VDD-0.1 V (an unpulled line) and VDD-0.3 V (a line near its reference), and the sense_offset row takes the first. Over 30 mismatch samples at each corner, with `signoff sim signoff/logram.toml offset --corner C`, the sigma in mV was as follows.
+The offset bench now bisects the input difference at two common modes, VDD-0.1 V (an unpulled line) and VDD-0.3 V (a line near its reference), and the sense_offset row takes the first. Over 30 mismatch samples at each corner, with `signoff sim signoff/logram.toml offset --corner C` on the bench of commit 173dce4, the sigma in mV was as follows.
 
 | Corner | VDD-0.1 V (offset_mv) | VDD-0.3 V (offset_low_cm_mv) |
 |---|---|---|
