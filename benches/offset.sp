@@ -102,8 +102,8 @@ let offset_low  = 0
 
 * bisection of the input difference at each common mode
 * Seven steps from +-64 mV leave the last midpoint within 1 mV of the flip,
-* against a sigma of 9 to 15 mV, and keep both common modes near the cost
-* of one at ten steps.
+* against a sigma of 8 to 18 mV, and hold both common modes to 1.4 times
+* the runs of one at ten steps.
 foreach level vcm_high vcm_low
   let vcm   = $level
   let lo    = -0.064
