@@ -796,11 +796,13 @@ def riser_places(items):
 
 
 def draw_block(name, ports, groups, lines, across=(), floors=None, line_low=None, least_top=0, wide_group=0):
-    """Stacks the groups of devices, each in one or more rows, from y = 0 up. lines holds
-    the column lines (net, x, kind): a rail runs the whole height, a sensed line or a
-    shield from the first row that uses a sensed line (or from line_low) up. The nets in
-    across run from side to side on Metal3. floors
-    gives the lowest base of some groups, least_top the lowest top of the block."""
+    """Stacks the groups of devices, each in one or more rows, from y = 0 up. A group is
+    a list of devices for the row placer, or a tile whose rows are already placed and
+    whose own nets run on Metal1 tracks between them. lines holds the column lines
+    (net, x, kind): a rail runs the whole height, a sensed line or a shield from the
+    first row that uses a sensed line (or from line_low) up. The nets in across run from
+    side to side on Metal3. floors gives the lowest base of some groups, least_top the
+    lowest top of the block."""
     floors = floors or {}
     sensed_x = {net: x for net, x, _ in lines if net in QUIET}
     everything = [device for group in groups if not isinstance(group, dict) for device in group]
