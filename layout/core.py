@@ -1095,7 +1095,7 @@ def column(subckts):
     tiles = [amplifier_tile(devices, "xsaa", ["xqr", "xqa"],
                             {"shift": 0, "halves": ("xinn", "xinp"), "pair": 2305, "tail": 5955, "tie": 7040}),
              amplifier_tile(devices, "xsan", ["xqn"],
-                            {"shift": 2000, "halves": ("xinp", "xinn"), "pair": 5125, "tail": 8775, "tie": 9860})]
+                            {"shift": 1600, "halves": ("xinp", "xinn"), "pair": 5125, "tail": 8775, "tie": 9860})]
     groups = [*tiles, *driver, pick(devices, "xpc"),
               [access(pick(devices, "xra_xa")[0], x["ref_and"], x["ref_and"] - 500, x["ref_and"] + 500),
                access(pick(devices, "xrn_xa")[0], x["ref_nor"], x["ref_nor"] + 500, x["ref_nor"] - 500),
