@@ -32,10 +32,10 @@ CW15  wl15      vss  {n*3.2e-15}
 CRWL  rwl       vss  {n*2.6e-15}
 * control nets, each as drawn across one column
 CPRE  pre_n     vss  {n*6.3e-15}
-CSAP  sa_pre_n  vss  {n*9.2e-15}
+CSAP  sa_pre_n  vss  {n*10.3e-15}
 CSET  set       vss  {n*4.7e-15}
 CWE   we        vss  {n*3.0e-15}
 CWEN  we_n      vss  {n*3.1e-15}
-CLDC  ld_cmp    vss  {n*6.4e-15}
+CLDC  ld_cmp    vss  {n*6.5e-15}
 CLDR  ld_rd     vss  {n*2.1e-15}
 .ends column_share

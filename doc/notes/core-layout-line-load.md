@@ -184,7 +184,7 @@ The unpulled line's separation falls by 50 mV and now sits near half the one-cel
 
 ## 9 The amplifier tiles
 
-Each sense amplifier, with its detectors and the latches that it writes, is now drawn as one tile of rows placed by hand at fixed coordinates, in place of the row placer's spread over many Metal3 tracks and Metal4 spurs. From the bottom, a tile holds one row for each latch (QR and QA on the AND amplifier, QN on the NOR amplifier), a row with the detectors and the output precharge, a row with the latch core and the x node precharge, and the row of the input pair with its tail device. The AND tile stands under the NOR tile, so the four lines run down over the NOR tile to the AND pair and keep equal lengths. The NOR tile's detector and core rows are moved 2 um right, under its pair.
+Each sense amplifier, with its detectors and the latches that it writes, is now drawn as one tile of rows placed by hand at fixed coordinates, in place of the row placer's spread over many Metal3 tracks and Metal4 spurs. From the bottom, a tile holds one row for each latch (QR and QA on the AND amplifier, QN on the NOR amplifier), a row with the detectors and the output precharge, a row with the latch core and the x node precharge, and the row of the input pair with its tail device. The AND tile stands under the NOR tile, so the four lines run down over the NOR tile to the AND pair and keep equal lengths. The NOR tile's detector and core rows are moved 1.6 um right, towards its pair, which keeps their well 0.68 um from the column's side (note 'Amplifier tile well at the column side').
 
 The input pair is one diffusion of two 2.0/0.35 um halves, mirrored about their shared tail contact, with a dummy of the same size at each end at equal distances from the axis. Each pair lands one gate on its bitline (BL at 3.3 um, BLB at 5.3 um) and reaches its reference line over 1.2 um of Metal3.
 
@@ -192,24 +192,24 @@ The nets of a tile (x_p, x_n, tail, the amplifier and detector outputs, q and qb
 
 ### 9.1 Figures
 
-The table below compares each net's wiring on the light column of section 7.2 with the tiles. The figures come from `signoff extract signoff/logram_core.toml column timing` on commit 39c8494, summing each capacitor onto both of its nets. The latch's set and reset nodes no longer exist (note 'Low-power architecture of the drawn macro', section 1).
+The table below compares each net's wiring on the light column of section 7.2 with the tiles. The figures come from `signoff extract signoff/logram_core.toml column timing` on commit ac64623, summing each capacitor onto both of its nets. The latch's set and reset nodes no longer exist (note 'Low-power architecture of the drawn macro', section 1).
 
 | Net | Light column (fF) | Tiles (fF) |
 |---|---|---|
 | AND amplifier x_p, x_n | 8.5, 8.7 | 3.4, 2.8 |
 | NOR amplifier x_p, x_n | 7.7, 9.2 | 3.1, 2.5 |
 | Amplifier tails, AND and NOR | 8.8, 8.3 | 1.6, 1.7 |
-| Amplifier outputs and_one_n, and_zero_n, nor_one_n, nor_zero_n | 9.8, 10.0, 7.3, 8.5 | 5.9, 6.0, 5.7, 5.9 |
-| Detector outputs and_one, and_zero, nor_one, nor_zero | 9.0, 9.6, 5.0, 6.5 | 4.4, 3.3, 3.3, 2.1 |
+| Amplifier outputs and_one_n, and_zero_n, nor_one_n, nor_zero_n | 9.8, 10.0, 7.3, 8.5 | 5.9, 6.0, 5.7, 5.8 |
+| Detector outputs and_one, and_zero, nor_one, nor_zero | 9.0, 9.6, 5.0, 6.5 | 4.4, 3.3, 3.2, 2.0 |
 | Latch qb of QA, QN, QR | 4.8, 3.5, 4.8 | 5.4, 4.8, 4.8 |
-| Latch outputs AND, NOR, RDATA | | 4.7, 4.0, 4.4 |
-| LD_CMP, LD_RD | 9.3, 5.2 | 6.4, 2.1 |
-| SET, SA_PRE_N, PRE_N | 2.9, 6.2, 6.3 | 4.7, 9.2, 6.3 |
-| BL, BLB, REF_AND, REF_NOR | 25.5, 25.6, 26.0, 25.8 | 24.1, 25.6, 26.4, 25.5 |
+| Latch outputs AND, NOR, RDATA | | 4.6, 3.9, 4.4 |
+| LD_CMP, LD_RD | 9.3, 5.2 | 6.5, 2.1 |
+| SET, SA_PRE_N, PRE_N | 2.9, 6.2, 6.3 | 4.7, 10.3, 6.3 |
+| BL, BLB, REF_AND, REF_NOR | 25.5, 25.6, 26.0, 25.8 | 24.1, 25.6, 26.4, 26.5 |
 | TBL | 25.2 | 27.6 |
 
 The column is 105.16 um high (117.61 um before, as `make layout` prints), its signoff area figure 1225.7 um² (1370.1 um²), and the lines 91.75 um long, since they now run over the NOR tile. circuits/wires.sp carries the new control figures for the columns that a block bench leaves out.
 
 ### 9.2 Open points
 
-The amplifier outputs and the latches' qb carry 4.8 to 6.0 fF, against 1 to 2 fF wanted: each of those nets joins devices at both ends of a row, because the PMOS group of a mixed row stands at its far end. SA_PRE_N and SET carry more than before, since they reach four and two rows of the tiles over spurs. BL now carries 2.3 fF less than REF_AND; the line widths of section 7 were not tuned again. TBL is 2.4 fF heavier, because it follows the longer bitlines.
+The amplifier outputs and the latches' qb carry 4.8 to 6.0 fF, against 1 to 2 fF wanted: each of those nets joins devices at both ends of a row, because the PMOS group of a mixed row stands at its far end. SA_PRE_N and SET carry more than before, since they reach four and two rows of the tiles over spurs. BL now carries 2.3 fF less than REF_AND and BLB 1.0 fF less than REF_NOR; the line widths of section 7 were not tuned again. TBL is 2.4 fF heavier, because it follows the longer bitlines.
