@@ -63,7 +63,7 @@ Each attempt was run with the low-power current bench at typ on the extracted bl
 | 4 | result latch as a weak inverter pair written by two NMOS stacks, minimum-size detectors, column still drawn by the row placer (circuits of commit 9355692, routed sequencer) | 6.37 uA |
 | 5 | attempt 4 with each amplifier, its detectors and its latches in a hand-placed tile (commit 39c8494, note 'Line load and width of the drawn column', section 9) | 6.01 uA |
 
-Attempts 4 and 5 were run with `signoff sim signoff/logram.toml lp_current --corner typ`, with the sequencer as it stands on that commit (LD_CMP and LD_RD still pulses). By window, attempt 4 took 2.55, 2.99, 0.51 and 0.32 pC and attempt 5 took 2.30, 2.92, 0.47 and 0.32 pC (q_start_pc, q_wordline_pc, q_close_pc, q_idle_pc). The new latch alone saved nothing measurable against the 6.38 uA of the same sequencer, and the tiles saved 0.36 pC an operation, nearly all of it in the first window, where the amplifiers' internal nodes are precharged. The amplifier and latch nets lost about 85 fF of summed wiring a column (section 9.1 of that note), but each figure counts a coupling capacitor on both of its nets and most of those nets do not switch in every operation, so the saving is well below that sum times VDD. The split by block of attempt 5 has not been run.
+Attempts 4 and 5 were run with `signoff sim signoff/logram.toml lp_current --corner typ`, with the sequencer as it stands on that commit (LD_CMP and LD_RD still pulses). By window, attempt 4 took 2.55, 2.99, 0.51 and 0.32 pC and attempt 5 took 2.30, 2.92, 0.47 and 0.32 pC (q_start_pc, q_wordline_pc, q_close_pc, q_idle_pc). The new latch alone saved nothing measurable against the 6.38 uA of the same sequencer, and the tiles saved 0.36 pC an operation, nearly all of it in the first window, where the amplifiers' internal nodes are precharged. The amplifier and latch nets lost about 85 fF of summed wiring a column (section 9.1 of that note), but each figure counts a coupling capacitor on both of its nets and most of those nets do not switch in every operation, so the saving is well below that sum times VDD. The split by block of attempt 5 has not been run. After attempt 5 the latch's output PMOS went to 0.60/0.20 um, for standby, and the NOR tile's detector and core rows moved 0.4 um left; the bench was not run again on those commits.
 
 Attempt 3 took 0.07 pC off the start window and raised the offset sigma at typ from 9.31 to 10.35 mV (`signoff sim signoff/logram.toml offset --corner typ`, 30 samples), so the charge it saves is about a hundredth of the gap for a tenth more offset. It was not kept, and the pair stays 2.0/0.35 um.
 
