@@ -210,6 +210,18 @@ The table below compares each net's wiring on the light column of section 7.2 wi
 
 The column is 105.16 um high (117.61 um before, as `make layout` prints), its signoff area figure 1225.7 um² (1370.1 um²), and the lines 91.75 um long, since they now run over the NOR tile. circuits/wires.sp carries the new control figures for the columns that a block bench leaves out.
 
+The macro bench on the tiled column (`signoff sim signoff/logram.toml macro --corner typ`, commit ac64623) gives the figures below, against the CI run of b74bdf5 on the light column (section 8).
+
+| Figure | Light column, b74bdf5 | Tiles, ac64623 |
+|---|---|---|
+| macro: wrong bits, compute_20ns, compute_15ns | 0 | 0, 0, 0 |
+| one-cell drop at SET, compute and read (mV) | 396, 396 | 431, 437 |
+| separation at SET, pulled and unpulled line, compute (mV) | 194, 197 | 221, 213 |
+| separation at SET, pulled and unpulled line, read (mV) | 193, 202 | 223, 217 |
+| lowest one-cell line after SET, compute (mV) | 465 | 508 |
+
+The drop at SET rose by 35 mV, near the top of its 290 to 450 mV budget, since the heavier TBL delays SET.
+
 ### 9.2 Open points
 
-The amplifier outputs and the latches' qb carry 4.8 to 6.0 fF, against 1 to 2 fF wanted: each of those nets joins devices at both ends of a row, because the PMOS group of a mixed row stands at its far end. SA_PRE_N and SET carry more than before, since they reach four and two rows of the tiles over spurs. BL now carries 2.3 fF less than REF_AND and BLB 1.0 fF less than REF_NOR; the line widths of section 7 were not tuned again. TBL is 2.4 fF heavier, because it follows the longer bitlines.
+The amplifier outputs and the latches' qb carry 4.8 to 6.0 fF, against 1 to 2 fF wanted: each of those nets joins devices at both ends of a row, because the PMOS group of a mixed row stands at its far end. SA_PRE_N and SET carry more than before, since they reach four and two rows of the tiles over spurs. BL now carries 2.3 fF less than REF_AND and BLB 1.0 fF less than REF_NOR; the line widths of section 7 were not tuned again. TBL is 2.4 fF heavier, because it follows the longer bitlines, and the drop at SET has only 13 to 19 mV left to its budget at typ; the slow and fast corners of the macro bench were not run.
