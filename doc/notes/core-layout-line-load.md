@@ -220,8 +220,8 @@ The macro bench on the tiled column (`signoff sim signoff/logram.toml macro --co
 | separation at SET, pulled and unpulled line, read (mV) | 193, 202 | 223, 217 |
 | lowest one-cell line after SET, compute (mV) | 465 | 508 |
 
-The drop at SET rose by 35 mV, near the top of its 290 to 450 mV budget, since the heavier TBL delays SET.
+The drop at SET rose by 35 mV, near the top of its 290 to 450 mV budget, since the heavier TBL delays SET. The disturb bench at slow (`signoff sim signoff/logram.toml disturb --corner slow`, commit ac64623, 30 samples) flips no cell, keeps the victim's high node at 935 mV or more and gives a wordline fall after SET of 235 to 266 ps (277 ps worst in the CI run of b74bdf5), but its drop at SET is 454 to 501 mV, above the budget.
 
 ### 9.2 Open points
 
-The amplifier outputs and the latches' qb carry 4.8 to 6.0 fF, against 1 to 2 fF wanted: each of those nets joins devices at both ends of a row, because the PMOS group of a mixed row stands at its far end. SA_PRE_N and SET carry more than before, since they reach four and two rows of the tiles over spurs. BL now carries 2.3 fF less than REF_AND and BLB 1.0 fF less than REF_NOR; the line widths of section 7 were not tuned again. TBL is 2.4 fF heavier, because it follows the longer bitlines, and the drop at SET has only 13 to 19 mV left to its budget at typ; the slow and fast corners of the macro bench were not run.
+The amplifier outputs and the latches' qb carry 4.8 to 6.0 fF, against 1 to 2 fF wanted: each of those nets joins devices at both ends of a row, because the PMOS group of a mixed row stands at its far end. SA_PRE_N and SET carry more than before, since they reach four and two rows of the tiles over spurs. BL now carries 2.3 fF less than REF_AND and BLB 1.0 fF less than REF_NOR; the line widths of section 7 were not tuned again. TBL is 2.4 fF heavier, because it follows the longer bitlines, and the drop at SET has only 13 to 19 mV left to its budget at typ and exceeds it at slow in the disturb bench. The slow and fast corners of the macro bench were not run.
