@@ -29,7 +29,7 @@ XPXN   x_n      sa_pre_n vdd    vdd   sg13_lv_pmos  w=0.15u  l=0.13u  as=0.051p 
 * output detectors, shared by every latch on this amplifier
 * Both outputs dip together before one recovers. Each detector's NMOS is twice
 * its PMOS width, which puts its threshold near 0.55 V at every corner, so the
-* losing detector output stays below 0.3 V and never writes the other side.
+* losing detector output peaks near 0.3 V and never writes the other side.
 XDON   one      one_n    vss    vss   sg13_lv_nmos  w=0.30u  l=0.13u  as=0.102p  ad=0.102p  ps=1.28u  pd=1.28u
 XDOP   one      one_n    vdd    vdd   sg13_lv_pmos  w=0.15u  l=0.13u  as=0.051p  ad=0.051p  ps=0.98u  pd=0.98u
 XDZN   zero     zero_n   vss    vss   sg13_lv_nmos  w=0.30u  l=0.13u  as=0.102p  ad=0.102p  ps=1.28u  pd=1.28u
