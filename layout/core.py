@@ -796,11 +796,13 @@ def riser_places(items):
 
 
 def draw_block(name, ports, groups, lines, across=(), floors=None, line_low=None, least_top=0, wide_group=0):
-    """Stacks the groups of devices, each in one or more rows, from y = 0 up. lines holds
-    the column lines (net, x, kind): a rail runs the whole height, a sensed line or a
-    shield from the first row that uses a sensed line (or from line_low) up. The nets in
-    across run from side to side on Metal3. floors
-    gives the lowest base of some groups, least_top the lowest top of the block."""
+    """Stacks the groups of devices, each in one or more rows, from y = 0 up. A group is
+    a list of devices for the row placer, or a tile whose rows are already placed and
+    whose own nets run on Metal1 tracks between them. lines holds the column lines
+    (net, x, kind): a rail runs the whole height, a sensed line or a shield from the
+    first row that uses a sensed line (or from line_low) up. The nets in across run from
+    side to side on Metal3. floors gives the lowest base of some groups, least_top the
+    lowest top of the block."""
     floors = floors or {}
     sensed_x = {net: x for net, x, _ in lines if net in QUIET}
     everything = [device for group in groups if not isinstance(group, dict) for device in group]
@@ -1093,7 +1095,7 @@ def column(subckts):
     tiles = [amplifier_tile(devices, "xsaa", ["xqr", "xqa"],
                             {"shift": 0, "halves": ("xinn", "xinp"), "pair": 2305, "tail": 5955, "tie": 7040}),
              amplifier_tile(devices, "xsan", ["xqn"],
-                            {"shift": 2000, "halves": ("xinp", "xinn"), "pair": 5125, "tail": 8775, "tie": 9860})]
+                            {"shift": 1600, "halves": ("xinp", "xinn"), "pair": 5125, "tail": 8775, "tie": 9860})]
     groups = [*tiles, *driver, pick(devices, "xpc"),
               [access(pick(devices, "xra_xa")[0], x["ref_and"], x["ref_and"] - 500, x["ref_and"] + 500),
                access(pick(devices, "xrn_xa")[0], x["ref_nor"], x["ref_nor"] + 500, x["ref_nor"] - 500),
