@@ -66,3 +66,29 @@ Attempt 3 took 0.07 pC off the start window and raised the offset sigma at typ f
 ### State
 
 The row stays missed and is on the pending list. After the wordline driver's output PMOS went to 4.5 um for the drawn row wiring (note 'Wordlines rise late at slow and hot with the drawn row wiring'), the CI run of b74bdf5 on a clean clone read 6.23 uA at typ, with windows of 2.60, 2.70, 0.64 and 0.28 pC; against 6.18 uA before it, 0.05 pC more an operation. What is left of the gap to 4 uA (2.2 pC an operation) is spread over the lines (about 1.1 pC, of which the kickback is half), the amplifier and latch wiring (about 1 pC) and the control wiring (about 0.3 pC), so no single size closes it. The kickback charge is the input pair's channel charge, which only a smaller pair cuts, against the offset. The next steps are a lighter line (the lines carry 25.5 fF of wiring against 15 fF wanted) and amplifiers and latches drawn with their NMOS and PMOS rows on one set of tracks (same note, section 7.3). With the routed sequencer and its 105 fF of wire in place of the synthesised netlist, the CI run of 6a510be read 6.38 uA (note 'Routed sequencer raised the standby and low-power current'). The split of that run's deck by block group is drawn in the datasheet, section 7.
+
+## Periphery for the low-power architecture
+
+### Change
+
+The sequencer, the control drivers and the decoder were changed for sections 2 to 4 of the note 'Low-power architecture of the drawn macro', with the amplifier and latch tile still the earlier one.
+
+| Block | Change |
+|---|---|
+| sequencer | OP and MODE behind their own clock gate, open only in the ready phase; the count steps on every gated edge; HALF held clear by the count outside the precharge phase; LD_CMP and LD_RD the held codes; no clock tree (39 cells, 95 fF of wire) |
+| control drivers | SA_PRE_N from an sg13g2_or2_1 of the sequencer's release and SET beside the SET driver, so the amplifiers rest precharged between operations; LD_CMP and LD_RD on sg13g2_buf_1 as levels |
+| decoder | local STOP lines driven only in the groups that hold a selected row, RWL's STOP through an equal gate; the buffered WLG kept (note 'Gated predecode too slow at the slow corner') |
+| wires | estimated wires on the predecode lines, WLG, the local STOP lines, STOP_N and SET_N |
+
+### Result
+
+The low-power current bench at typ (`signoff sim signoff/logram.toml lp_current --corner typ`, commit a04ac52) read 6.261 uA, against 6.38 uA in the CI run of 3a309b3. The windows of one operation are given below.
+
+| Window | 6.23 uA run of b74bdf5 (pC) | This run (pC) |
+|---|---|---|
+| first edge and precharge | 2.60 | 1.715 |
+| wordlines | 2.70 | 2.645 |
+| closing edge | 0.64 | 1.695 |
+| idle | 0.28 | 0.206 |
+
+The amplifiers' precharge moved from the first window to the closing one, because SA_PRE_N now falls once SET has fallen. The row stays missed, and the figure does not yet hold the redrawn amplifier and latch tile.

@@ -41,3 +41,11 @@ Not fixed. Sizing costs about 0.05 pC an operation for 30 ps at slow and cannot 
 The disturb bench first loaded STOP_N with two of the decoder's five local STOP inverters, which made the fall look 35 to 50 ps earlier than in the macro. It now carries all five, each with its four drivers, and prints the fall after SET as ``wl_fall_ps``: 157 ps at typ, 238 ps at slow, 115 ps at fast, 196 ps at sf and 136 ps at fs, without mismatch (`signoff sim signoff/logram.toml disturb --corner CORNER --samples 0`). With that load the victim's high node is at least 996 mV at slow and the lowest one-cell line 294 mV.
 
 With the extracted column and timing column in the disturb bench and the wordline driver's output PMOS at 4.5 um, the CI run of b74bdf5 on a clean clone gave a worst ``wl_fall_ps`` over 30 samples of 135 ps at fast, 156 ps at fs, 231 ps at sf and 277 ps at slow. That is 39 ps later at slow than the schematic figure above. The run does not split the change between the drawn wiring of STOP and the rows and the wider output PMOS, whose gate its stage now drives; no copy was run to separate them. The victim's high node stayed at least 934 mV and no cell flipped.
+
+## Local STOP gated by group, with estimated wires
+
+With the local STOP lines driven by sg13g2_nor2_2 from STOP_N and the group select, in place of sg13g2_inv_2, and with the estimated wires of the undrawn periphery (23.2 fF on STOP_N, 5.3 fF on each local STOP line, 5.4 fF on SET_N), the disturb bench at slow (`signoff sim signoff/logram.toml disturb --corner slow`, 30 samples, commit 70b5d86) read a wordline fall of 410 to 443 ps after SET, against 277 ps at worst in the CI run of 6a510be. No cell flipped, the lowest victim node stayed at 892 mV or above (934 mV in the CI run), the least separation at SET was 192 mV, and the one-cell drop was 414 to 462 mV.
+
+Two changes act together and were not measured apart. The NOR's two series PMOS devices of 2.24 um raise the local STOP line with about half the strength of the inverter's single 2.24 um device, and the estimated STOP_N wire doubles the load on the detector's pull-down. The wire on SET_N delays SET, which shortens the figure by a little.
+
+The finding stays open. A local STOP gate with PMOS devices twice as wide, or the driver's middle stage taken from an active-low STOP as proposed above, are the next steps, each to be weighed against the STOP line charge that the group gating saves.
