@@ -326,20 +326,28 @@ module sequencer_bench_tb;
   endtask
 
   // One operation, or a pair when the code is held over two accepting edges.
-  // OP, MODE, the addresses and the data are applied at a random phase of the
-  // cycle before the accepting edge. OP is taken away at a random phase inside
+  // OP and MODE are applied at a random phase of the cycle before the
+  // accepting edge. OP is taken away at a random phase inside
   // the last operation, and MODE is scrambled then, since it is taken only
   // with OP. The addresses and data stay until the next operation.
   task automatic operation(input logic fast, input logic [1:0] kind, input logic held,
                            input logic interrupt, input logic [3:0] row_a,
                            input logic [3:0] row_b, input logic [15:0] data);
     integer repeats;
+    real    phase;
     repeats = held ? 2 : 1;
 
+    // The addresses and data wait for the falling edge after READY rose,
+    // as the host rules ask, when OP comes before it.
     set_clock_mode(fast);
-    #(random_phase(0.85));
-    mode   = fast;
-    op     = kind;
+    phase = random_phase(0.85);
+    #(phase);
+    mode = fast;
+    op   = kind;
+    if (phase < 0.375 * period) begin
+      @(negedge clk);
+      #0.01;
+    end
     addr_a = row_a;
     addr_b = row_b;
     wdata  = data;
