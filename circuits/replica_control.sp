@@ -24,7 +24,7 @@ XPS1  s1     det     vdd    vdd  sg13_lv_pmos  w=0.60u  l=0.13u  as=0.204p  ad=0
 XPS2  s2     bk      s1     vdd  sg13_lv_pmos  w=0.60u  l=0.13u  as=0.204p  ad=0.204p  ps=1.88u  pd=1.88u
 XPS3  stop_n stop    s2     vdd  sg13_lv_pmos  w=0.60u  l=0.13u  as=0.204p  ad=0.204p  ps=1.88u  pd=1.88u
 XNS1  stop_n det     vss    vss  sg13_lv_nmos  w=2.00u  l=0.13u  as=0.680p  ad=0.680p  ps=4.68u  pd=4.68u  $ fast fall on DET
-XNS2  stop_n bk      vss    vss  sg13_lv_nmos  w=2.00u  l=0.13u  as=0.680p  ad=0.680p  ps=4.68u  pd=4.68u  $ as XNS1, so the backstop ends an access as fast
+XNS2  stop_n bk      vss    vss  sg13_lv_nmos  w=1.00u  l=0.13u  as=0.340p  ad=0.340p  ps=2.68u  pd=2.68u  $ so the backstop ends an access about as fast as DET
 XNS3  stop_n stop    vss    vss  sg13_lv_nmos  w=0.30u  l=0.13u  as=0.102p  ad=0.102p  ps=1.28u  pd=1.28u
 
 * latch, stop = nor(clr, stop_n)
@@ -40,6 +40,6 @@ XNR2  stop   stop_n  vss    vss  sg13_lv_nmos  w=0.30u  l=0.13u  as=0.102p  ad=0
 XPQ1  q1     det     vdd    vdd  sg13_lv_pmos  w=1.00u  l=0.13u  as=0.340p  ad=0.340p  ps=2.68u  pd=2.68u
 XPQ2  set_n  bk      q1     vdd  sg13_lv_pmos  w=1.00u  l=0.13u  as=0.340p  ad=0.340p  ps=2.68u  pd=2.68u
 XNQ1  set_n  det     vss    vss  sg13_lv_nmos  w=1.50u  l=0.13u  as=0.510p  ad=0.510p  ps=3.68u  pd=3.68u  $ fast fall into the SET driver
-XNQ2  set_n  bk      vss    vss  sg13_lv_nmos  w=1.50u  l=0.13u  as=0.510p  ad=0.510p  ps=3.68u  pd=3.68u  $ as XNQ1
+XNQ2  set_n  bk      vss    vss  sg13_lv_nmos  w=1.00u  l=0.13u  as=0.340p  ad=0.340p  ps=2.68u  pd=2.68u
 
 .ends replica_control
