@@ -20,7 +20,7 @@ Logram datasheet
 
 Logram is the address correlator of a sensor-node wake-up radio. A compute activates the rows at ADDR_A and ADDR_B together. The true bitline stays high only where both cells hold 1 (AND), and the complement bitline stays high only where both hold 0 (NOR). A line pulled by one or two cells falls below its reference line, which falls at half the slew of a line pulled by one cell, and an unpulled line stays above it. The separation of each line from its reference when SET fires is the design's main analog figure.
 
-The sense amplifier is the technique that sets the design apart. Its input pair hangs on the lines by the gates only, so the decision never draws charge from the lines, and the latch's outputs are precharged to VDD between operations, so a line and its amplifier need no isolation devices. The lines are precharged and equalised only at the start of an operation and float between operations, so a macro that is idle draws only leakage.
+The sense amplifier is the technique that sets the design apart. Its input pair hangs on the lines by the gates only, and the latch's outputs are precharged to VDD between operations, so a line and its amplifier need no isolation devices and no DC current flows from a line into the amplifier. When SET fires, the pair's channels form under the gates and take their charge from the lines by the gate capacitance, so every line is kicked down once, an unpulled line included (about 276 mV at typ on commit 3a309b3, as the fourth review of the design measured it). The kick falls alike on a line and its reference, which drive equal devices of the pair, so it does not reverse the comparison. It costs charge, which the next precharge returns, and it takes a line pulled by two cells below ground, where the charge lost is not recovered. The lines are precharged and equalised only at the start of an operation and float between operations, so a macro that is idle draws only leakage.
 
 3 Block diagram
 ---------------

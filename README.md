@@ -4,6 +4,31 @@ Logram is a 16-word by 16-bit SRAM macro for IHP SG13G2 that computes the bitwis
 
 Every block uses sg13_lv devices on one supply of 1.08 to 1.32 V, from 0 to 70 C. The circuits are hand-written SPICE. The only logic is the sequencer, written in SystemVerilog, synthesised to sg13g2 standard cells and simulated as transistors with the rest of the macro. It is also placed and routed by the kit's stock OpenROAD flow, and the low-power and standby benches simulate that routed netlist with its wire capacitance. A real-number SystemVerilog model of the macro (model/) runs the same sequencer and predicts the separations at SET and the energy of each operation.
 
+The macro's blocks are shown below. Blocks marked [drawn] are simulated from their extracted layout, and the others from their schematics with estimated wire loads (section 1).
+
+```
+        ADDR_A ADDR_B  WDATA        OP MODE RST_N CLK
+           |     |       |           |   |    |    |
+           |     |       |     +-----v---v----v----v------------------+
+           |     |       |     | sequencer (routed standard cells)   |
+           |     |       |     | OP and MODE capture, count, latch   |
+           |     |       |     | clock gate: PRE_N WL_EN RWL_EN WE   |
+           |     |       |     | CMP SENSE LD_CMP LD_RD READY        |
+           |     |       |     +--+---------------+---------------+--+
+           |     |       |        | control drivers, SA_PRE_N =   |
+  +--------v-----v----+  |        | RWL_EN or SET                 |
+  | row decoder A, B  |  +--------|------------v---+     +--------v-----+
+  | gated predecode,  | WL[15:0]  | column 0..15  |     | timing column |
+  | WL drivers, RWL   |==========>| [drawn]       |     | [drawn]       |
+  | driver, local     | RWL       | cells, lines, |     | TBL, 4 replica|
+  | STOP lines        |==========>| 2 sense amps, |     | paths, gated  |
+  +--------^----------+           | 3 latches     |     | detector,     |
+           |  STOP                +------+--------+     | backstop      |
+           +---------------------------- | -------------+--+-----------+
+                                  SET    |  <---------------+
+                           AND[15:0] NOR[15:0] RDATA[15:0]
+```
+
 ## 1 Design
 
 The datasheet (doc/datasheet.rst) gives the block diagram, the pins, the operation in both modes and the electrical characteristics. A timing bitline with four replica read paths stands in for the array: when it crosses its detector's threshold, the detector fires SET in the 32 sense amplifiers and sets the STOP latch, which ends the wordlines. A delay chain started by RWL_EN does both if the replica does not.
