@@ -91,4 +91,16 @@ The low-power current bench at typ (`signoff sim signoff/logram.toml lp_current 
 | closing edge | 0.64 | 1.695 |
 | idle | 0.28 | 0.206 |
 
-The amplifiers' precharge moved from the first window to the closing one, because SA_PRE_N now falls once SET has fallen. The row stays missed, and the figure does not yet hold the redrawn amplifier and latch tile.
+The amplifiers' precharge moved from the first window to the closing one, because SA_PRE_N now falls once SET has fallen.
+
+A copy of the same deck with each block group on its own supply (the split of `make plots`, run alone on the bench's folder) gave the charge of one operation below. Its total equals the bench's 6.261 uA.
+
+| Group | CI run of 3a309b3 (pC) | This run (pC) | Budget (pC) |
+|---|---|---|---|
+| sequencer | 1.06 | 0.851 | 0.45 |
+| control drivers | 0.79 | 0.571 | 0.40 |
+| decoder and wordline drivers | 0.96 | 1.165 | 0.65 |
+| timing column | 0.28 | 0.312 | 0.20 |
+| 16 columns | 3.29 | 3.362 | 1.61 |
+
+The sequencer and the control drivers fell by 0.21 and 0.22 pC, short of their budgets. The decoder rose by 0.21 pC. It now carries the estimated wires of its predecode lines, WLG and STOP_N, which the address changes of every operation in this bench charge, and its wordlines stay up longer after SET (note 'Wordlines fall late after SET'). The row stays missed, and the figure does not yet hold the redrawn amplifier and latch tile.
