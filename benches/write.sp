@@ -39,7 +39,7 @@ XWA   wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 XSEQ  clk rst_n mode op1 op0 seq_pre_n seq_sa_pre_n wl_en rwl_en seq_we cmp sense
 + seq_ld_cmp seq_ld_rd ready vdd vss sequencer
 XDPRE  pre_n     seq_pre_n     vdd  vss  sg13g2_buf_4
-XDSAP  sa_pre_n  seq_sa_pre_n  vdd  vss  sg13g2_buf_1
+XDSAP  sa_pre_n  seq_sa_pre_n  set  vdd  vss  sg13g2_or2_1
 XDWE   we        seq_we        vdd  vss  sg13g2_buf_1
 XDWEN  we_n      we            vdd  vss  sg13g2_inv_2
 XDLC   ld_cmp    seq_ld_cmp    vdd  vss  sg13g2_buf_1

@@ -63,3 +63,15 @@ Expected 3.6 pC an operation after the review (section 8 of the design review), 
 | sequencer invariants with the new clocking | sequencer bench, RTL and routed gates |
 | standby at fast and 70 C with the amplifiers resting precharged | standby bench |
 | wordline end at slow with the estimated periphery wires, RWL against the data wordlines | disturb bench, decoder bench |
+
+## As built
+
+The change was built as above with three departures, each with its own note.
+
+| Item | Built | Why |
+|---|---|---|
+| WL_EN path | the buffered WLG kept, with its estimated wire; only the local STOP lines are gated by group | gated low predecode lines crossed 0.25 ns later at slow and saved no charge in a compute (note 'Gated predecode too slow at the slow corner') |
+| RWL path | the same gate count from WLG as a data row, with no dummy predecode line | follows from the kept WLG; the disturb bench prints the skew of RWL against the wordlines |
+| amplifier | tail 0.30/0.50 um and input pair 2.80/0.25 um in place of 0.50/0.13 and 2.00/0.35 um | the offset at VDD-0.1 V missed the limit at fast and fs (note 'Sense amplifier offset above the limit at the unpulled line's level') |
+
+The low-power current of the built change is given with each attempt in the note 'Low-power current above the limit'. The expected 3.6 pC was not reached. The amplifier and latch tile saved 0.36 pC an operation against the expected 1.3 pC, because the amplifier outputs, the latches' qb and the control nets kept 5 to 10 fF of wire each, and the periphery saved 0.12 pC against 1.25 pC, because the decoder rose by 0.2 pC once its nets carried their estimated wires.
