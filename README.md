@@ -21,7 +21,7 @@ The blocks are listed below, one subcircuit to a file under circuits/.
 | out_latch | out_latch.sp | result latch: NAND SR latch set from the amplifier's detectors, loaded by LD_CMP or LD_RD |
 | column | column.sp | 16 cells, two reference lines, precharge, write driver, SA_AND, SA_NOR and latches for AND, NOR and RDATA |
 | replica_path, replica_control, timing | replica_path.sp, replica_control.sp, timing.sp | timing bitline with no dummy load, four replica paths, gated detector, STOP latch |
-| backstop | backstop.sp | three minimum-width inverters at the access device's length from RWL_EN, and a NOR with RWL_EN |
+| backstop | backstop.sp | three inverters from RWL_EN whose minimum-width NMOS are near the access device's length, and a NOR with RWL_EN |
 | wl_driver, row_decoder | wl_driver.sp, row_decoder.sp | NAND predecode and decode for ports A and B, dual-row enable by CMP, wordline drivers whose small input NOR takes STOP |
 | logram | logram.sp | the macro: sequencer, control drivers, decoder, timing column and 16 columns |
 | sequencer | rtl/sequencer.sv | OP and MODE capture, count, outputs, clock gate |

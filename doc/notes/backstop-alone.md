@@ -28,6 +28,59 @@ The backstop sits well over a nanosecond behind the replica detector, which the 
 
 A backstop SET must therefore come before the separation is lost, about 2.1 ns after the wordline at fs and 2.8 ns at slow, and the wordlines must fall before the victims' high nodes cross VDD/2, from 1.9 ns at fs and 2.4 ns at slow. In this sample the victims recovered at fs and two of them flipped at slow.
 
+## Further cause
+
+Two more delays stood between the backstop and the end of the access. BK pulled SET_N and STOP_N down through 0.30 um NMOS devices, where the detector uses 1.5 and 2.0 um, so SET came 703 ps and the wordline fall 1,268 ps after BK at slow, against about 244 and 512 ps after the detector. The PMOS of the chain were at 1.2 um like its NMOS, and their rising edges set half the delay and made it late at fs, where the PMOS are slow.
+
+An earlier SET also has a floor of its own. The lines keep falling after the replica would have fired, and the amplifier's NMOS pair slows down as the reference line falls towards its threshold. Copies of the slow deck (sample 1) with the chain's lengths edited in the extracted netlist gave the figures below, with times after the wordline's 50% point.
+
+| SET | one-cell line at SET | reference at SET | amplifier decided after SET | fast-compute results |
+|---|---|---|---|---|
+| 1.04 ns | 549 mV | 830 mV | 1.01 ns | correct |
+| 1.25 ns | 434 mV | 766 mV | 1.29 ns | correct |
+| 1.36 ns | 385 mV | 733 mV | 1.55 ns | correct |
+| 1.48 ns | 343 mV | 700 mV | 1.94 ns | correct |
+| 1.59 ns | 310 mV | 667 mV | 2.56 ns | 3 of 4 wrong |
+
+In the last row the NOR amplifier decided 0.7 ns before LD_CMP fell, too late for its latch. At slow a backstop SET must therefore come within about 1.5 ns of the wordline, well before the flip and separation limits above.
+
 ## Fix
 
-Open. The backstop must fire after the latest replica detection with mismatch and before these times, at every corner. The backstop_access row stays pending until it does.
+The three stages keep their minimum-width NMOS near the access device's length, so that only falling edges are slow and the delay follows the cells' read current. Their PMOS are at 0.13 um. The NOR's PMOS were widened to 2.0 um and the backstop's pull-downs on SET_N and STOP_N (XNQ2, XNS2) were widened from 0.30 um. The backstop bench figures below came from `signoff sim signoff/logram.toml backstop --corner C` over samples 1 to 5, and the lead from `signoff sim signoff/logram.toml disturb --corner C` over samples 1 to 30 (`backstop_margin_ps`, BK after DET in the low-power compute).
+
+| Attempt | NMOS length | NOR PMOS | XNQ2, XNS2 | backstop bench, slow | backstop bench, fs | least lead, slow and fs |
+|---|---|---|---|---|---|---|
+| 1, working tree of 1419748 | 1.3 um | 1.2 um | 1.5, 2.0 um | 4 results wrong in every sample, 0 flips | not run | not run |
+| 2, commit 71859a1 | 1.1 um | 2.0 um | 1.5, 2.0 um | 0 errors | 0 errors | 473 ps, 327 ps |
+| 3, commit efc3fdf | 1.1 um | 2.0 um | 1.0, 1.0 um | 0 errors | 0 errors | see below |
+
+In attempt 1 the drawn chain came out 290 ps slower at slow than the edited netlist had predicted, because the new layout adds about 1 fF of wire to each stage. Its SET fell about 1.7 ns after the wordline, past the amplifier's limit.
+
+Attempt 2 met the row, but its folded 1.5 and 2.0 um pull-downs moved the detector's drawn wiring. DET's extracted capacitance rose from 10.2 to 14.8 fF, most of it coupling to STOP_N, SET_N and EN_N, and in a normal access at slow without mismatch SET came 82 ps later than before (one-cell drop 487 mV against 435 mV). Attempt 3 keeps both pull-downs to one 1.0 um finger, and the same deck read SET within 10 ps of the old design (drop 441 mV, lead 525 ps).
+
+With attempt 3 the backstop_access row is met at both corners. Its figures over the five samples are given below.
+
+| Figure | slow | fs |
+|---|---|---|
+| errors | 0 | 0 |
+| SET after RWL_EN, fast compute (set_delay_ps) | 2,035 to 2,118 ps | 1,275 to 1,328 ps |
+| wordline length, fast compute (wordline_fast_ps) | 1,663 to 1,753 ps | 1,037 to 1,095 ps |
+| least separation at SET (separation_mv) | 276 mV | 252 mV |
+| lowest victim high node (victim_min_mv) | 740 mV | 940 mV |
+
+The margin at slow is small. In sample 5, SET came 1.42 ns after the wordline and the NOR amplifier decided 2.26 ns later, so the NOR result was latched only 0.22 ns before LD_CMP fell. A shorter chain would widen this, but only by taking lead from the detector in every normal access, and normal accesses were given priority.
+
+## Lead over the detector
+
+The lead is the time from DET to BK, both at VDD/2, in a normal low-power compute. With attempt 3, over 30 samples at each corner, it was as follows, with no flips and no wrong results.
+
+| Corner | least lead | greatest lead | DET after the wordline, circuits of 1419748, no mismatch |
+|---|---|---|---|
+| slow | 464 ps | 614 ps | 647 ps |
+| sf | 350 ps | 460 ps | 511 ps |
+| fs | 325 ps | 396 ps | 417 ps |
+| fast | 268 ps | 329 ps | 345 ps |
+
+The backstop is kept at least three quarters of the detector's own delay after the wordline behind the detector, which is 268 ps at fast. That covers the spread of the lead over the samples (up to 150 ps at slow) and the later RWL of the full decoder, whose wordline comes about 85 ps later after RWL_EN at slow than from the disturb bench's drivers, so the lead in the macro is that much smaller. A longer lead would move a backstop SET at slow past the amplifier's limit above.
+
+In the same runs the least separation at SET was 138 mV (fast), the greatest one-cell drop 470 mV (slow) and the greatest wordline fall after SET 293 ps (slow).
