@@ -42,12 +42,12 @@ The blocks are listed below, one subcircuit to a file under circuits/.
 | line_load | line_load.sp | a bitline's sixteen access junctions and the write driver's output stacks held off, for the reference lines |
 | precharge | precharge.sp | PMOS precharge of BL, BLB, REF_AND, REF_NOR and a BL-BLB equaliser |
 | write_driver | write_driver.sp | two tri-state inverters enabled by stacked WE and WE_N devices |
-| sense_amp | sense_amp.sp | input-decoupled latch amplifier: lines on the gates of a 2.0/0.35 um pair, narrow SET tail, outputs precharged to VDD, low-threshold output detectors |
-| out_latch | out_latch.sp | result latch: NAND SR latch set from the amplifier's detectors, loaded by LD_CMP or LD_RD |
+| sense_amp | sense_amp.sp | input-decoupled latch amplifier: lines on the gates of a 2.8/0.25 um pair, weak SET tail, outputs and internal nodes precharged to VDD whenever no read or compute wordline or SET is up, minimum-size output detectors |
+| out_latch | out_latch.sp | result latch: weak cross-coupled inverter pair written by two NMOS stacks, each a detector output in series with the LD_CMP or LD_RD level |
 | column | column.sp | 16 cells, two reference lines, precharge, write driver, SA_AND, SA_NOR and latches for AND, NOR and RDATA |
 | replica_path, replica_control, timing | replica_path.sp, replica_control.sp, timing.sp | timing bitline with no dummy load, four replica paths, gated detector, STOP latch |
-| backstop | backstop.sp | three minimum-width inverters at the access device's length from RWL_EN, and a NOR with RWL_EN |
-| wl_driver, row_decoder | wl_driver.sp, row_decoder.sp | NOR predecode for ports A and B with WL_EN gated onto the low lines, dual-row enable by CMP, AOI row select, local STOP only in the selected groups, wordline drivers whose small input NOR takes STOP |
+| backstop | backstop.sp | three inverters from RWL_EN whose minimum-width NMOS are near the access device's length, and a NOR with RWL_EN |
+| wl_driver, row_decoder | wl_driver.sp, row_decoder.sp | NAND predecode and decode for ports A and B on the buffered WLG, dual-row enable by CMP, local STOP lines driven only in the groups that hold a selected row, wordline drivers whose small input NOR takes STOP |
 | logram | logram.sp | the macro: sequencer, control drivers, decoder, timing column and 16 columns |
 | sequencer | rtl/sequencer.sv | OP and MODE capture, count, outputs, clock gate |
 | flow | flow/, scripts/flow.sh | the sequencer through the kit's stock OpenROAD flow, both clocks, slow and fast corners |
