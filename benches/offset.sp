@@ -3,7 +3,10 @@ offset: sense amplifier input offset and decision time on floating lines
 * offset.sp  sense amplifier offset and decision time
 *------------------------------------------------------------------------------
 
+* common modes of an unpulled line and of a line near its reference
 .param vcm = {vdd - 0.3}
+.csparam vcm_high = {vdd - 0.1}
+.csparam vcm_low = {vdd - 0.3}
 
 *------------------------------------------------------------------------------
 * supplies
@@ -84,56 +87,81 @@ XCHOLD  q_hold    vss  cap_cmim  w=2.5u  l=2.5u
 * analysis
 *------------------------------------------------------------------------------
 .control
-let vcm   = @vinp[dc]
-let half  = @vdd[dc]/2
-let lo    = -0.064
-let hi    = 0.064
-let ones  = 0
-let zeros = 0
-let line  = 1
-let step  = 0
+let half        = @vdd[dc]/2
+let vcm         = vcm_low
+let lo          = 0
+let hi          = 0
+let mid         = 0
+let ones        = 0
+let zeros       = 0
+let line        = 1
+let step        = 0
+let found       = 0
+let offset_high = 0
+let offset_low  = 0
 
-* bisection of the input difference
-while step < 10
-  let mid    = (lo + hi)/2
-  let vp     = vcm + mid/2
-  let vn     = vcm - mid/2
-  alter vinp dc = $&vp
-  alter vinn dc = $&vn
-  tran 10p 2.6n
+* bisection of the input difference at each common mode
+* Seven steps from +-64 mV leave the last midpoint within 1 mV of the flip,
+* against a sigma of 8 to 18 mV, and hold both common modes to 1.4 times
+* the runs of one at ten steps.
+foreach level vcm_high vcm_low
+  let vcm   = $level
+  let lo    = -0.064
+  let hi    = 0.064
+  let ones  = 0
+  let zeros = 0
+  let line  = 1
+  let step  = 0
+  while step < 7
+    let mid    = (lo + hi)/2
+    let vp     = vcm + mid/2
+    let vn     = vcm - mid/2
+    alter vinp dc = $&vp
+    alter vinn dc = $&vn
+    tran 10p 2.6n
 
-  let vone  = 0
-  let vzero = 0
-  let dline = 1
-  meas tran vone  find v(one_n)  at=2.55n
-  meas tran vzero find v(zero_n) at=2.55n
-  let split = v(inp) - v(inn)
-  meas tran dline find split at=1.65n
-  let line = dline
+    let vone  = 0
+    let vzero = 0
+    let dline = 1
+    meas tran vone  find v(one_n)  at=2.55n
+    meas tran vzero find v(zero_n) at=2.55n
+    let split = v(inp) - v(inn)
+    meas tran dline find split at=1.65n
+    let line = dline
 
-  if vone < vzero
-    let hi   = mid
-    let ones = ones + 1
+    if vone < vzero
+      let hi   = mid
+      let ones = ones + 1
+    else
+      let lo    = mid
+      let zeros = zeros + 1
+    end
+    destroy all
+    let step = step + 1
+  end
+
+  * a flip never seen inside the range fails the row
+  let found = 1000
+  if ones > 0
+    if zeros > 0
+      let found = 1000*line
+    end
+  end
+  if vcm = vcm_high
+    let offset_high = found
   else
-    let lo    = mid
-    let zeros = zeros + 1
-  end
-  destroy all
-  let step = step + 1
-end
-
-* a flip never seen inside the range fails the row
-let offset_mv = 1000
-if ones > 0
-  if zeros > 0
-    let offset_mv = 1000*line
+    let offset_low = found
   end
 end
-echo "offset_mv = $&offset_mv"
 
-* decision and latch delay for 60 mV
-let vp = vcm + 0.03
-let vn = vcm - 0.03
+* The unpulled line's common mode has the larger sigma at every corner, so
+* its offset goes under the row's name and the other is printed beside it.
+echo "offset_mv = $&offset_high"
+echo "offset_low_cm_mv = $&offset_low"
+
+* decision and latch delay for 60 mV at the lower common mode
+let vp = vcm_low + 0.03
+let vn = vcm_low - 0.03
 alter vinp dc = $&vp
 alter vinn dc = $&vn
 tran 10p 3.0n
