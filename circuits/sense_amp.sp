@@ -4,13 +4,15 @@
 .subckt sense_amp inp inn set sa_pre_n one_n zero_n one zero vdd vss
 
 * tail
-XTAIL  tail     set      vss    vss   sg13_lv_nmos  w=0.50u  l=0.13u  as=0.170p  ad=0.170p  ps=1.68u  pd=1.68u  $ narrow, so the pair integrates before the latch turns on
+* Weak and long, so the pair integrates longer before the latch takes over at
+* an unpulled line's level. At 0.30 um SET to the output latch passed 1 ns at slow.
+XTAIL  tail     set      vss    vss   sg13_lv_nmos  w=0.40u  l=0.50u  as=0.136p  ad=0.136p  ps=1.48u  pd=1.48u
 
 * input pair
 * The pair's channel charge is what SET pulls out of the lines, so its area is
 * held to what the offset needs.
-XINP   x_p      inp      tail   vss   sg13_lv_nmos  w=2.00u  l=0.35u  as=0.680p  ad=0.680p  ps=4.68u  pd=4.68u
-XINN   x_n      inn      tail   vss   sg13_lv_nmos  w=2.00u  l=0.35u  as=0.680p  ad=0.680p  ps=4.68u  pd=4.68u
+XINP   x_p      inp      tail   vss   sg13_lv_nmos  w=2.80u  l=0.25u  as=0.952p  ad=0.952p  ps=6.28u  pd=6.28u  $ area as at 2.00/0.35, wider for gain at VDD-0.1 V
+XINN   x_n      inn      tail   vss   sg13_lv_nmos  w=2.80u  l=0.25u  as=0.952p  ad=0.952p  ps=6.28u  pd=6.28u
 
 * cross-coupled latch
 XLNP   one_n    zero_n   x_p    vss   sg13_lv_nmos  w=1.00u  l=0.40u  as=0.340p  ad=0.340p  ps=2.68u  pd=2.68u  $ long, to keep its mismatch below the pair's

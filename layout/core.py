@@ -1093,9 +1093,9 @@ def column(subckts):
     # tile to the AND pair. The NOR tile's inner rows are moved right, under its pair.
     # Each pair lands one gate on its line and reaches the other line on Metal3.
     tiles = [amplifier_tile(devices, "xsaa", ["xqr", "xqa"],
-                            {"shift": 0, "halves": ("xinn", "xinp"), "pair": 2305, "tail": 5955, "tie": 7040}),
+                            {"shift": 0, "halves": ("xinn", "xinp"), "pair": 2355, "tail": 5805, "tie": 7200}),
              amplifier_tile(devices, "xsan", ["xqn"],
-                            {"shift": 1600, "halves": ("xinp", "xinn"), "pair": 5125, "tail": 8775, "tie": 9860})]
+                            {"shift": 1600, "halves": ("xinp", "xinn"), "pair": 5175, "tail": 8625, "tie": 10020})]
     groups = [*tiles, *driver, pick(devices, "xpc"),
               [access(pick(devices, "xra_xa")[0], x["ref_and"], x["ref_and"] - 500, x["ref_and"] + 500),
                access(pick(devices, "xrn_xa")[0], x["ref_nor"], x["ref_nor"] + 500, x["ref_nor"] - 500),
