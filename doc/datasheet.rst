@@ -9,7 +9,7 @@ Logram datasheet
 
 - 16 words of 16 bits, 6T cells with pull-downs three times the access width, IHP SG13G2 sg13_lv devices.
 - Bitwise AND and NOR of two stored words in one access, by activating two rows on the same bitline pair. A plain read is the same access with one row.
-- Input-decoupled latch sense amplifiers: the lines drive only the gates of a 2.0/0.35 um input pair, a narrow SET-enabled tail starts the decision, and the outputs precharge to VDD, so no isolation devices are needed.
+- Input-decoupled latch sense amplifiers: the lines drive only the gates of a 2.8/0.25 um input pair, a weak SET-enabled tail starts the decision, and the outputs precharge to VDD, so no isolation devices are needed.
 - Each line is compared with its own reference line, which a half-strength copy of the cell's read path discharges.
 - A timing bitline with four replica read paths fires SET and ends the wordlines. A delay chain from RWL_EN stands behind it.
 - Fast mode at 200 MHz (20 ns operation) and low-power mode at 4 MHz (one operation per microsecond), selected by MODE for each operation.
