@@ -20,7 +20,7 @@ Not yet isolated. The earlier note on the amplifier's latch devices found that t
 
 ## Fix
 
-Open. The amplifier must be resized for a sigma below 15 mV at VDD-0.1 V at fast and fs, with the pair's channel charge, which SET pulls from the lines, kept in view. The limit is not changed.
+The amplifier's tail and input pair were resized (note 'Sense amplifier tail and pair for the offset at VDD-0.1 V'). The limit is not changed.
 
 ## Bench cost
 
