@@ -82,9 +82,8 @@ module sequencer_reset_tb;
   // One operation
   //----------------------------------------------------------------------------
 
-  // The op is applied a quarter period before E0 and removed after it, and
-  // outputs are sampled a quarter period after every clock edge.
-  task automatic operation(input logic fast, input logic [1:0] kind, input string label);
+  // The op is applied a quarter period before E0 and removed after it.
+  task automatic apply(input logic fast, input logic [1:0] kind);
     @(negedge clk);
     mode = fast;
     op   = kind;
@@ -93,6 +92,11 @@ module sequencer_reset_tb;
     op   = IDLE;
     mode = ~fast;
     held = kind;
+  endtask
+
+  // Outputs are sampled a quarter period after every clock edge.
+  task automatic operation(input logic fast, input logic [1:0] kind, input string label);
+    apply(fast, kind);
     check(expected(kind, 1, 0, 0), {label, " count 0 high"});
     @(negedge clk);
     #(period / 4.0);
@@ -156,14 +160,7 @@ module sequencer_reset_tb;
   task automatic reset_at(input logic fast, input logic [1:0] kind, input integer position,
                           input logic release_high, input string label);
     if (position >= 0) begin
-      @(negedge clk);
-      mode = fast;
-      op   = kind;
-      @(posedge clk);
-      #(period / 4.0);
-      op   = IDLE;
-      mode = ~fast;
-      held = kind;
+      apply(fast, kind);
       for (int i = 0; i < position; i++) begin
         if (i % 2 == 0)
           @(negedge clk);
