@@ -525,4 +525,4 @@ The configuration of the drawn core plants a fourth, layout_shield_offset: the V
 11 Limits not met
 -----------------
 
-The low-power supply current at one million computes per second is 6.38 uA at typ on the extracted blocks with the routed sequencer, against the specification's 4 uA, and the stretch target of 2 uA is missed with it. Three recorded attempts on the drawn column gave 8.72, 6.18 and 6.11 uA. The drawn lines, the amplifier and latch nets and the control nets add about 2.3 pC an operation to the 3.87 uA that the schematic with estimated wires drew, and the split of section 7 shows the 16 columns taking half of the charge. Every other limit of the specification is met at every corner it names, the 15 ns stretch operation included.
+The low-power supply current at one million computes per second is 5.96 uA at typ on the extracted blocks with the routed sequencer (CI run of commit 3a2397d), against the specification's 4 uA, and the stretch target of 2 uA is missed with it. The amplifier and latch tiles, the amplifiers resting precharged, the latches written by level, the sequencer's clocking and the gated local STOP lines brought it down from 6.38 uA, and the estimated wires of the undrawn periphery and the amplifier's resize for its offset at VDD-0.1 V took part of that back. The eight recorded attempts and the causes of the shortfall are kept in the project's note on the low-power current. Every other limit of the specification is met at every corner it names, the 15 ns stretch operation included.

@@ -7,7 +7,7 @@ Design review
 1 Findings of the first review
 ------------------------------
 
-The plan was reviewed before any design work by reading and arithmetic. The table below keeps each finding with its failing case, its severity, the fix, the test or run that covers it, and its result now. 'The CI run' below is the clean-clone run of commit 6a510be that the README names, with the extracted column and timing column in every bench that places them; other figures name their run. Figures marked nominal come from runs without mismatch.
+The plan was reviewed before any design work by reading and arithmetic. The table below keeps each finding with its failing case, its severity, the fix, the test or run that covers it, and its result now. 'The CI run' in sections 1 to 6 is the clean-clone run of commit 6a510be, and in sections 7 and 8 the clean-clone run of commit 3a2397d that the README names, with the extracted column and timing column in every bench that places them; other figures name their run. Figures marked nominal come from runs without mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -377,3 +377,127 @@ The behavioural model, the sequencer's self-checking bench and the stock flow ch
      - The bench judges a control's level a picosecond after an event, and leaves compute bits with an unknown cell unjudged (note 'Sequencer bench failed the gate netlist after a reset').
      - the sequencer's self-checking bench
      - 0 failures over 30 resets on the RTL and the routed gates in the CI run.
+
+7 Findings of the fourth review
+-------------------------------
+
+The drawn macro with the routed sequencer was read as built and run on a clean clone of commit 3a309b3. Its findings are listed below with their fix, cover and result in the CI run of commit 3a2397d.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 17 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+     - Result now
+   * - F1
+     - The model's SET time and the lines' start delays came from decks with the same drivers, rows and input pair as the compute that the model is judged on, so most of the one-cell drop was transistor data. The datasheet called the charge deck's transistor figure the model's prediction.
+     - serious
+     - The timing deck runs a compute of rows 3 and 9 and the read deck a read of row 9; the model is judged on rows 14 and 15. The datasheet calls the low-power figure a transistor figure carried through the model.
+     - agreement bench, row ``model_agreement`` at five corners
+     - 6.23% at typ with the new parameter decks (`signoff sim signoff/logram.toml agreement --corner typ`, commit 42c283d), against 4.25% with the old; the other corners in the CI run. The datasheet and the model's description call the charge deck's low-power figure a transistor figure carried through the model.
+   * - F2
+     - The undrawn periphery carried no wire: predecode lines, WLG, the local STOP and STOP_N lines and SET_N from the detector to its driver.
+     - serious
+     - Estimated wires on those nets in the generated top level and decoder, from the column pitch and the decoder's floorplan. The README names the drawn and the undrawn blocks.
+     - lp_current, disturb (``wl_fall_ps``), decoder bench
+     - Wires of 0.47 fF/um where packed and 0.27 fF/um beside one neighbour on those nets, from the kit's extraction rules. The decoder's share of the low-power charge rose by 0.21 pC (note 'Low-power current above the limit'), and the wordlines fall 410 to 443 ps after SET at slow in the disturb bench (commit 70b5d86), against 277 ps before the wires and the gated local STOP. This misses the plan's 150 ps budget and is recorded in the note 'Wordlines fall late after SET'.
+   * - F3
+     - No bench opened a replica path, so SET and STOP never came from the backstop.
+     - serious
+     - A bench of the far cell pair with the replica paths held off (their RWL tied low in the bench), at slow and fs with mismatch.
+     - project row ``backstop_access``
+     - Met at slow and fs over 5 samples each after three recorded attempts on the backstop's sizes (note 'Accesses ended by the backstop alone give wrong results'): no wrong result and no flip, least separation at SET 276 mV (slow) and 252 mV (fs). The backstop stays 268 ps or more behind the detector over 30 samples at each of the disturb bench's four corners. At slow the last amplifier decided 0.22 ns before LD_CMP fell in the run with LD_CMP as a pulse.
+   * - F4
+     - A save line of the macro deck was written without its f-prefix, so column 15's cell nodes were never saved.
+     - lesser
+     - The f-prefix, and a test that no generated deck holds an unexpanded brace or placeholder.
+     - tests/test_gen_benches.py
+     - The test fails on a deck with an unexpanded brace or placeholder and passes on every generated deck in the CI run; column 15's cell nodes are saved.
+   * - F5
+     - write_stop_clear could not fail, because the write bench tied RWL_EN and SENSE low.
+     - serious
+     - The write bench takes every control from the synthesised sequencer over a compute, the write and a compute, and a row holds the computes' results and their STOP.
+     - project row ``write_stop_clear``
+     - Met at typ with the controls from the synthesised sequencer; the row now holds the computes' results and their STOP, so a STOP that never sets or never clears fails it.
+   * - F6
+     - The offset row ran at three corners and at the lower common mode only, while an unpulled line decides near VDD-0.1 V.
+     - serious
+     - The row runs at every corner (locked limits copied again), and the bench bisects at VDD-0.1 V and VDD-0.3 V. The larger sigma goes under the row's name and the other is printed.
+     - row ``sense_offset`` at five corners
+     - The larger sigma is at VDD-0.1 V at every corner. The first run missed at fast (17.7 mV) and fs (16.9 mV); the amplifier's tail went to 0.40/0.50 um and its pair to 2.80/0.25 um (note 'Sense amplifier tail and pair for the offset at VDD-0.1 V'), which gave 13.38 (fast), 12.97 (fs), 11.14 (typ), 10.37 (sf) and 9.57 mV (slow) over 30 samples with `signoff sim` on commit 323784b.
+   * - F7
+     - The macro deck's reltol of 1e-3 rested on a comparison with an earlier design.
+     - lesser
+     - The comparison with 1e-4 repeated at slow on the present design (note 'Macro deck tolerance').
+     - the note's runs
+     - At slow on commit 40f46f9 the one-cell drop read 429.3 mV at 1e-3 against 424.7 mV at 1e-4, and the separations 1 to 2 mV wider, with no wrong bit in either and half the CPU time. The deck keeps 1e-3, and the separations it prints are read as up to 1% optimistic.
+   * - F8
+     - The disturb bench preset the result latches to the expected results, so a stuck output passed.
+     - serious
+     - The latches are preset to the opposite of every expected result.
+     - row ``no_flip`` and the disturb bench's result checks
+     - The disturb bench judges every result against latches preset to 1; no_flip and its result checks met at four corners with the faster backstop (commit efc3fdf).
+   * - F9
+     - The datasheet said that the decision never draws charge from the lines, while the kickback pulls every line about 276 mV.
+     - lesser
+     - The datasheet's description says what the kick does and what it costs.
+     - datasheet, section 2
+     - Done.
+   * - F10
+     - The low-power charge sat in the amplifiers, latches, control drivers, decoder and sequencer, not in the drop at SET.
+     - serious
+     - The change of section 8, reviewed before it was built.
+     - row ``lp_current`` at typ
+     - Missed: 5.96 uA at typ in the CI run, against 6.38 uA before (5.79 uA before the amplifier's resize for F6, attempt 7 of the note 'Low-power current above the limit'). The stretch row is printed missed, and the row stays on the pending list.
+
+8 Review of the low-power change
+--------------------------------
+
+The change for F10 (amplifier and latch tile, the amplifiers resting precharged, result latches written by level, the sequencer's clocking, the control drivers and the decoder) was written as a note and reviewed against the specification and the plan alone, by working concrete cases through it. The note was then changed as listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 17 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+     - Result now
+   * - L1
+     - If the amplifiers' precharge starts while SET is still high, every amplifier conducts tens of microamps from VDD through the tail, and its outputs sag below the detectors' threshold. An overlap of 100 ps costs 0.05 pC an operation, 200 ps 0.2 pC.
+     - serious
+     - SA_PRE_N is RWL_EN or SET, made beside the SET driver, so the precharge starts only once SET has fallen. SET is gated by RWL_EN through the gated detector.
+     - lp_current at typ, standby at fast after a compute, macro bench results at READY
+     - Built as the fix says. Standby at fast 1.385 uA after the change (commit 70b5d86), met; the macro bench at typ gives 0 wrong bits on the joined design (commit 9073ed6).
+   * - L2
+     - Internal nodes x resting at VDD less a threshold (0.5 to 1.1 V with corner and mode) raise the offset, at slow and VDD-0.1 V from 23 mV to 30 to 50 mV by the review's sizes.
+     - serious
+     - The x nodes stay precharged to VDD; only their wire is cut.
+     - offset bench at both common modes and five corners
+     - Built as the fix says. The offset is met at both common modes and five corners with the resized amplifier (F6).
+   * - L3
+     - A clock gate of one AND or OR gate, with OP asynchronous, gives runt edges, a stale half-count flop, a pass from 01 to 10 through 00, and a bad release of reset.
+     - serious
+     - The kit's latch clock gate stays on the raw clock, OP and MODE are loaded only on an accepted edge, and the half-count flop is cleared from the rising side.
+     - sequencer bench (OP at random phases, resets at every count and both clock levels, idle gaps of 0, 1, 2 and 5, MODE both ways) on the RTL and the routed gates, reset test
+     - Built as the fix says, with OP and MODE behind a second latch gate open only in the ready phase. 0 failures over 13,630 checks and 930 operations on the RTL and the routed gates, 48 resets with no unknown output and no edge failure (commit 62356ee).
+   * - L4
+     - The note's budget recomputes to about 3.64 pC: the lines' kick is the pair's channel charge, and what it costs is the charge lost below ground; the x nodes 0.30 to 0.43 pC; drivers at least 0.42 pC; decoder at least 0.69 pC.
+     - lesser
+     - The note's expected figures corrected, with nil margin; the lines' loss below ground named as the next lever.
+     - lp_current at typ, split by part (``make split``)
+     - The measured total is 5.8 pC, far above both figures; the shortfall is analysed in the note 'Low-power current above the limit'. The split by net (`make split`) stalled in its operating point on the new latch and was not taken.
+   * - L5
+     - RWL's path matched the wordlines in gate count but not in load, 122 ps late at ss (about 120 mV of drop), and a local STOP not driven for RWL leaves the half paths on, which empties the reference lines (about 0.8 pC).
+     - lesser
+     - A dummy predecode line with a predecode line's four loads on RWL's path, and RWL's STOP driven in every read and compute through a gate equal to a group's.
+     - disturb bench at slow and sf, macro bench
+     - The dummy predecode line was not built, because the buffered WLG was kept (note 'Gated predecode too slow at the slow corner'); RWL takes the same gates from WLG as a data row. The disturb bench prints RWL's skew against the wordlines: -39 to +9 ps at slow over 30 samples (commit 70b5d86). RWL's STOP is driven in every read and compute.
+
+The review found no fault in the amplifier's memory of its last decision (under 0.1 mV with the outputs and x nodes precharged), in decisions at VDD-0.1 V, in standby with the amplifiers resting precharged (1.1 to 1.25 nA an amplifier against 4.1 nA holding a decision), or in the load levels once L1 is fixed.

@@ -53,6 +53,14 @@ The blocks are listed below, one subcircuit to a file under circuits/.
 | flow | flow/, scripts/flow.sh | the sequencer through the kit's stock OpenROAD flow, both clocks, slow and fast corners |
 | model | model/ | real-number model of the macro, one module per block; its own description is model/README.md |
 
+The table below says how each part of the macro is simulated.
+
+| Part | View in the benches | Wiring |
+|---|---|---|
+| column, timing column | extracted from the drawn layout | extracted |
+| sequencer | routed netlist of the stock flow (lp_current, standby), synthesised netlist elsewhere | extracted by the flow in the routed netlist |
+| row decoder, wordline drivers, control drivers | schematic (circuits/row_decoder.sp, circuits/logram.sp) | estimated: predecode lines, WLG, local STOP lines, STOP_N and SET_N, at 0.47 fF/um where packed and 0.27 fF/um beside one neighbour, from the kit's extraction rules |
+
 A block bench that holds fewer than the 16 columns adds the drawn column's own wiring of the columns it leaves out (circuits/wires.sp, from the column's extraction). The row decoder and the top level are regular, so scripts/gen_netlists.py types them out; the other subcircuits are hand-written.
 
 The column and the timing column are drawn by layout/core.py, which reads the device sizes from the same files and writes build/gds/column.gds and build/gds/timing.gds (`make layout`, part of the build). Both blocks are 11.6 um wide, with the periphery stacked under the array in rows of that width. Every access device of a cell, a reference load or a replica path is drawn upright under its own Metal4 line (BL, BLB, REF_AND, REF_NOR or TBL) with its drain stacked onto the line, every line has a VSS shield 1.0 um to either side, and the devices of each row reach their Metal3 tracks through Metal2 risers. The control nets and wordlines cross the column from side to side on Metal3, so the columns of the array join them by abutment. signoff/logram_core.toml holds both blocks to the kit's DRC deck and to LVS against the schematic, and runs the write bench on their extracted netlists. scripts/check_rules.py then measures LU.b and the wide-metal spacing rules on the GDS. Views of both blocks, cut into slices set side by side, are in doc/column.png and doc/timing.png (`make pictures`). Every bench that places the column or the timing column simulates its extracted netlist, the macro benches included, so the array's figures carry the drawn wiring.

@@ -108,3 +108,23 @@ A copy of the same deck with each block group on its own supply (the split of `m
 | 16 columns | 3.29 | 3.362 | 1.61 |
 
 The sequencer and the control drivers fell by 0.21 and 0.22 pC, short of their budgets. The decoder rose by 0.21 pC. It now carries the estimated wires of its predecode lines, WLG and STOP_N, which the address changes of every operation in this bench charge, and its wordlines stay up longer after SET (note 'Wordlines fall late after SET'). The row stays missed, and the figure does not yet hold the redrawn amplifier and latch tile.
+
+## The low-power change built whole
+
+### Attempts
+
+The tile of the amplifiers and latches and the new periphery were joined, and the amplifier was then resized for the offset at VDD-0.1 V (note 'Sense amplifier tail and pair for the offset at VDD-0.1 V'). Each attempt below was run with `signoff sim signoff/logram.toml lp_current --corner typ`, and the windows are q_start_pc, q_wordline_pc, q_close_pc and q_idle_pc.
+
+| Attempt | Change | lp_current | Windows (pC) |
+|---|---|---|---|
+| 6 | periphery alone: sequencer clocking, SA_PRE_N from RWL_EN or SET, LD levels, gated local STOP, estimated wires (commit a04ac52) | 6.261 uA | 1.715, 2.645, 1.695, 0.206 |
+| 7 | attempts 5 and 6 together (merge of commit eaeebf3 and a04ac52) | 5.786 uA | 1.761, 2.685, 1.145, 0.194 |
+| 8 | attempt 7 with the amplifier's pair 2.80/0.25 um and tail 0.40/0.50 um, and the faster backstop (CI run of commit 3a2397d) | 5.961 uA | 1.759, 2.796, 1.206, 0.199 |
+
+### Cause of the shortfall
+
+The change was expected to reach 3.6 pC an operation and reached 5.8 pC, and 6.0 pC once the amplifier was resized for its offset, whose wider pair and longer decision added 0.11 pC to the wordline window and 0.06 pC to the closing edge. The tile saved 0.36 pC against about 1.3 pC expected, because the amplifier outputs (5.7 to 6.0 fF), the latches' qb (4.8 to 5.4 fF) and the control nets SA_PRE_N (10.3 fF) and SET (4.7 fF) kept most of their wire, and the lines grew to 91.8 um over the taller tiles. The periphery saved 0.12 pC against 1.25 pC expected, because the decoder rose by 0.21 pC once its predecode lines, WLG and STOP_N carried their estimated wire, and the gated low predecode lines that were to save the sixteen row gates saved nothing in a compute (note 'Gated predecode too slow at the slow corner'). The wordline window, 2.69 pC, did not move in any attempt. It holds the two wordlines and RWL, the decoder's address changes, SET and the 32 decisions.
+
+### Next steps
+
+The split of attempt 7 by net was not taken: the split deck (`make split`) stalled in its operating point on the new latch. The next levers, in order of size, are the wordline window (a split of its 2.69 pC by net first), the lines' loss below ground at SET, and the amplifier outputs and qb nets on the tile.
