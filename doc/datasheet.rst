@@ -138,7 +138,7 @@ Low-power operations must be clocked at 4 MHz. The clock must reach that rate be
 6 Electrical characteristics
 ----------------------------
 
-All figures below come from the CI run of commit 6a510be on a clean clone, at the corners of section 10 (least and greatest over the corners, typical at typ). 'Extracted blocks' marks a bench that simulates the extracted column and timing column with the row decoder, the wordline drivers and the sequencer from their netlists, 'schematic' the amplifier alone from its netlist, and 'model' the behavioural model with the parameters that the agreement bench measured on the extracted blocks at the same corner.
+All figures below come from the CI run of commit 3a2397d on a clean clone, at the corners of section 10 (least and greatest over the corners, typical at typ). 'Extracted blocks' marks a bench that simulates the extracted column and timing column with the row decoder, the wordline drivers and the sequencer from their netlists, 'schematic' the amplifier alone from its netlist, and 'model' the behavioural model with the parameters that the agreement bench measured on the extracted blocks at the same corner.
 
 .. list-table::
    :header-rows: 1
@@ -181,16 +181,16 @@ All figures below come from the CI run of commit 6a510be on a clean clone, at th
      - extracted blocks
    * - Far-cell write time
      - 0 into a column of 1s, wordline at 50% to the cell node at VDD/2
-     - 0.559
-     - 0.675
-     - 0.962
+     - 0.560
+     - 0.707
+     - 1.074
      - ns
      - extracted blocks
    * - Sense amplifier offset, sigma
-     - 30 fixed-seed samples at typ, slow and fast
-     - 7.77
-     - 9.31
-     - 11.42
+     - 30 fixed-seed samples, lines at VDD-0.1 V, five corners (typ in the CI run, the others from ``signoff sim`` on commit 323784b)
+     - 9.57
+     - 11.14
+     - 13.38
      - mV
      - schematic
    * - Sense amplifier input-referred noise
@@ -202,120 +202,120 @@ All figures below come from the CI run of commit 6a510be on a clean clone, at th
      - schematic
    * - Separation at SET, line pulled by one cell
      - fast compute of rows 14 and 15, no mismatch
-     - 164
-     - 194
-     - 221
+     - 192
+     - 226
+     - 258
      - mV
      - extracted blocks
    * - 
      - the same
-     - 173
-     - 203
-     - 227
+     - 207
+     - 238
+     - 262
      - mV
      - model
    * - Separation at SET, unpulled line
      - fast compute of rows 14 and 15, no mismatch
-     - 178
-     - 197
-     - 212
+     - 194
+     - 216
+     - 233
      - mV
      - extracted blocks
    * - 
      - the same
-     - 182
-     - 204
-     - 218
+     - 159
+     - 179
+     - 192
      - mV
      - model
    * - Separation at SET, worst sample
      - far cell pair, 30 samples at slow, fast, sf and fs, both modes
-     - 148
+     - 173
      -
      -
      - mV
      - extracted blocks
    * - One-cell drop at SET
      - fast compute, no mismatch
-     - 354
-     - 396
-     - 429
+     - 397
+     - 444
+     - 484
      - mV
      - extracted blocks
    * - Energy per read, fast mode
      - one read per 20 ns
-     - 5.54
-     - 6.96
-     - 8.98
+     - 4.78
+     - 5.95
+     - 7.74
      - pJ
      - model
    * - Energy per write, fast mode
      - one write per 20 ns
-     - 3.11
-     - 3.86
-     - 5.06
+     - 2.67
+     - 3.36
+     - 4.42
      - pJ
      - model
    * - Energy per compute, fast mode
      - one compute per 20 ns
-     - 6.25
-     - 7.86
-     - 10.19
+     - 5.51
+     - 6.88
+     - 9.01
      - pJ
      - model
    * - Energy per read, low-power mode
      - one read per 1 us slot, leakage of the slot included
-     - 5.23
-     - 6.67
-     - 12.15
+     - 5.00
+     - 6.25
+     - 11.81
      - pJ
      - model
    * - Energy per write, low-power mode
      - one write per 1 us slot, leakage of the slot included
-     - 2.89
-     - 3.77
-     - 8.92
+     - 2.69
+     - 3.56
+     - 8.61
      - pJ
      - model
    * - Energy per compute, low-power mode
      - one compute per 1 us slot, leakage of the slot included
-     - 5.94
-     - 7.64
-     - 13.32
+     - 5.36
+     - 6.84
+     - 12.61
      - pJ
      - model
    * - Low-power supply current
      - 1e6 computes per second at 4 MHz, typ, routed sequencer (limit 4 uA, missed)
      -
-     - 6.38
+     - 5.96
      -
      - uA
      - extracted blocks
    * - 
      - 1e6 computes per second at 4 MHz, the model's charge deck
-     - 5.50
-     - 6.36
-     - 10.09
+     - 4.97
+     - 5.70
+     - 9.55
      - uA
      - extracted blocks
    * - Standby current
      - clock stopped, data retained, fast corner at 70 C (limit 1.5 uA)
      -
      -
-     - 1.42
+     - 1.41
      - uA
      - extracted blocks
    * - Area, drawn column
-     - 11.6 x 123.2 um
+     - 11.6 x 107.3 um
      -
-     - 1,430
+     - 1,244
      -
      - um2
      - layout
    * - Area, drawn timing column
-     - 10.7 x 123.2 um
+     - 11.6 x 107.3 um
      -
-     - 1,323
+     - 1,244
      -
      - um2
      - layout
@@ -327,9 +327,9 @@ All figures below come from the CI run of commit 6a510be on a clean clone, at th
      - um2
      - routed
    * - Area, array
-     - 16 columns and the timing column abutted, 196.3 x 123.2 um; decoder and drivers not drawn
+     - 16 columns and the timing column abutted, 197.2 x 107.3 um; decoder and drivers not drawn
      -
-     - 24,190
+     - 21,150
      -
      - um2
      - layout
@@ -399,7 +399,7 @@ The sense amplifier's input-referred noise is an estimate from an ngspice .noise
 8 Drawn core
 ------------
 
-The column and the timing column are drawn by a short gdstk script from the same device sizes as their netlists. Both are 123.2 um tall, with the periphery stacked under the array in rows of the column's width, so the columns of the array and the timing column join their control nets and wordlines by abutment on Metal3. Every line (BL, BLB, REF_AND, REF_NOR, TBL) runs on Metal4 with a VSS shield 1.0 um to either side, and every access device of a cell, a reference path or a replica path is drawn upright under its own line. The drawn blocks pass the kit's DRC deck with 0 errors and match their schematics in LVS in the CI run of commit 6a510be, and every bench that places them simulates their extracted netlists. The figures below show both blocks, cut into slices set side by side.
+The column and the timing column are drawn by a short gdstk script from the same device sizes as their netlists. Both are 107.3 um tall, with the periphery stacked under the array in rows of the column's width, so the columns of the array and the timing column join their control nets and wordlines by abutment on Metal3. Every line (BL, BLB, REF_AND, REF_NOR, TBL) runs on Metal4 with a VSS shield 1.0 um to either side, and every access device of a cell, a reference path or a replica path is drawn upright under its own line. The drawn blocks pass the kit's DRC deck with 0 errors and match their schematics in LVS in the CI run of commit 6a510be, and every bench that places them simulates their extracted netlists. The figures below show both blocks, cut into slices set side by side.
 
 .. image:: column.png
    :alt: drawn column
@@ -459,7 +459,7 @@ The separations at SET of the model and of the extracted blocks at the five corn
      - 217.2
      - 6.12
 
-The model's one-cell separation is 5 to 12 mV above the extracted column's at every corner. The model leaves out the charge that the wordline and precharge edges couple into the lines and the difference between the BL and BLB sides of a cell. Its energy per operation is the supply charge of each kind of operation in each mode, measured on the whole macro with the sequencer's routed netlist, the row decoder and its drivers, the control drivers, the timing column and all 16 drawn columns, times VDD. Its low-power current at one million computes per second, 6.36 uA at typ against 6.38 uA in the low-power current bench, is the charge deck's own transistor figure and not a prediction. In the CI run of commit 6a510be the charge deck held four drawn columns and carried the load of the other twelve through a controlled source; the deck with all 16 columns gave the same energies and predicted current at typ within 0.1% (``signoff sim`` on commit dd5876c).
+In the CI run of commit 3a2397d the model's separations were within 0.8 to 5.6% of the extracted column's over the five corners. The model leaves out the charge that the wordline and precharge edges couple into the lines and the difference between the BL and BLB sides of a cell. Its energy per operation is the supply charge of each kind of operation in each mode, measured on the whole macro with the sequencer's routed netlist, the row decoder and its drivers, the control drivers, the timing column and all 16 drawn columns, times VDD. Its low-power current at one million computes per second, 5.70 uA at typ in the CI run of commit 3a2397d against 5.96 uA in the low-power current bench, is the charge deck's own transistor figure carried through the model, not a prediction. The charge deck runs its own programme of operations, not the low-power current bench's, and the difference between the two figures was not split further.
 
 10 Verification
 ---------------

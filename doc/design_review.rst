@@ -173,6 +173,14 @@ The following budgets of the plan were missed in the whole-macro runs. Each is g
      - 290 to 450 mV
      - 409 to 471 mV over 30 samples at slow in the disturb bench (nominal 354 to 429 mV at five corners in the macro bench), CI run of section 1
      - The budget was set on nominal runs, and mismatch moves the replica's crossing. The lowest line stays at least 316 mV and no row fails on it.
+   * - one-cell drop at SET, after the low-power change
+     - 290 to 450 mV
+     - 397 to 484 mV nominal at five corners in the macro bench, CI run of commit 3a2397d
+     - The taller amplifier tiles put 91.8 um of line over them, and TBL grew from 25.2 to 27.6 fF, so SET comes later. The separations at SET rose with it (192 mV or more nominal, 173 mV or more over 30 samples), and no row fails on it.
+   * - wordlines' fall after SET, after the low-power change
+     - 150 ps
+     - 175 to 430 ps, worst of 30 samples at four corners in the disturb bench, CI run of commit 3a2397d
+     - The local STOP lines are now driven through a NOR2 of STOP_N and the group's select, and STOP_N carries its estimated wire. No cell flipped, and the victim's high node stays at least 900 mV.
 
 4 Findings of the third review
 ------------------------------
@@ -398,19 +406,19 @@ The drawn macro with the routed sequencer was read as built and run on a clean c
      - serious
      - The timing deck runs a compute of rows 3 and 9 and the read deck a read of row 9; the model is judged on rows 14 and 15. The datasheet calls the low-power figure a transistor figure carried through the model.
      - agreement bench, row ``model_agreement`` at five corners
-     - 6.23% at typ with the new parameter decks (`signoff sim signoff/logram.toml agreement --corner typ`, commit 42c283d), against 4.25% with the old; the other corners in the CI run. The datasheet and the model's description call the charge deck's low-power figure a transistor figure carried through the model.
+     - 0.78 to 5.61% over the five corners in the CI run (2.90% at typ), against the 15% limit. The datasheet and the model's description call the charge deck's low-power figure a transistor figure carried through the model.
    * - F2
      - The undrawn periphery carried no wire: predecode lines, WLG, the local STOP and STOP_N lines and SET_N from the detector to its driver.
      - serious
      - Estimated wires on those nets in the generated top level and decoder, from the column pitch and the decoder's floorplan. The README names the drawn and the undrawn blocks.
      - lp_current, disturb (``wl_fall_ps``), decoder bench
-     - Wires of 0.47 fF/um where packed and 0.27 fF/um beside one neighbour on those nets, from the kit's extraction rules. The decoder's share of the low-power charge rose by 0.21 pC (note 'Low-power current above the limit'), and the wordlines fall 410 to 443 ps after SET at slow in the disturb bench (commit 70b5d86), against 277 ps before the wires and the gated local STOP. This misses the plan's 150 ps budget and is recorded in the note 'Wordlines fall late after SET'.
+     - Wires of 0.47 fF/um where packed and 0.27 fF/um beside one neighbour on those nets, from the kit's extraction rules. The decoder's share of the low-power charge rose by 0.21 pC (note 'Low-power current above the limit'), and the wordlines fall up to 430 ps after SET in the disturb bench (worst of 30 samples at four corners in the CI run), against 277 ps before the wires and the gated local STOP. This misses the plan's 150 ps budget and is recorded in the note 'Wordlines fall late after SET'.
    * - F3
      - No bench opened a replica path, so SET and STOP never came from the backstop.
      - serious
      - A bench of the far cell pair with the replica paths held off (their RWL tied low in the bench), at slow and fs with mismatch.
      - project row ``backstop_access``
-     - Met at slow and fs over 5 samples each after three recorded attempts on the backstop's sizes (note 'Accesses ended by the backstop alone give wrong results'): no wrong result and no flip, least separation at SET 276 mV (slow) and 252 mV (fs). The backstop stays 268 ps or more behind the detector over 30 samples at each of the disturb bench's four corners. At slow the last amplifier decided 0.22 ns before LD_CMP fell in the run with LD_CMP as a pulse.
+     - Met in the CI run, 0 bits in every sample at slow and fs, after three recorded attempts on the backstop's sizes (note 'Accesses ended by the backstop alone give wrong results'): no wrong result and no flip, least separation at SET 276 mV (slow) and 252 mV (fs). The backstop stays 268 ps or more behind the detector over 30 samples at each of the disturb bench's four corners. At slow the last amplifier decided 0.22 ns before LD_CMP fell in the run with LD_CMP as a pulse.
    * - F4
      - A save line of the macro deck was written without its f-prefix, so column 15's cell nodes were never saved.
      - lesser
@@ -422,13 +430,13 @@ The drawn macro with the routed sequencer was read as built and run on a clean c
      - serious
      - The write bench takes every control from the synthesised sequencer over a compute, the write and a compute, and a row holds the computes' results and their STOP.
      - project row ``write_stop_clear``
-     - Met at typ with the controls from the synthesised sequencer; the row now holds the computes' results and their STOP, so a STOP that never sets or never clears fails it.
+     - Met at every corner in the CI run, with the controls from the synthesised sequencer. The row write_bench_computes holds the computes' results and their STOP, so a STOP that never sets or never clears fails it.
    * - F6
      - The offset row ran at three corners and at the lower common mode only, while an unpulled line decides near VDD-0.1 V.
      - serious
      - The row runs at every corner (locked limits copied again), and the bench bisects at VDD-0.1 V and VDD-0.3 V. The larger sigma goes under the row's name and the other is printed.
      - row ``sense_offset`` at five corners
-     - The larger sigma is at VDD-0.1 V at every corner. The first run missed at fast (17.7 mV) and fs (16.9 mV); the amplifier's tail went to 0.40/0.50 um and its pair to 2.80/0.25 um (note 'Sense amplifier tail and pair for the offset at VDD-0.1 V'), which gave 13.38 (fast), 12.97 (fs), 11.14 (typ), 10.37 (sf) and 9.57 mV (slow) over 30 samples with `signoff sim` on commit 323784b.
+     - The larger sigma is at VDD-0.1 V at every corner. The first run missed at fast (17.7 mV) and fs (16.9 mV); the amplifier's tail went to 0.40/0.50 um and its pair to 2.80/0.25 um (note 'Sense amplifier tail and pair for the offset at VDD-0.1 V'), which gave 13.38 (fast), 12.97 (fs), 11.14 (typ), 10.37 (sf) and 9.57 mV (slow) over 30 samples with ``signoff sim`` on commit 323784b. The CI run took the row at typ only, 11.14 mV, met.
    * - F7
      - The macro deck's reltol of 1e-3 rested on a comparison with an earlier design.
      - lesser
@@ -440,7 +448,7 @@ The drawn macro with the routed sequencer was read as built and run on a clean c
      - serious
      - The latches are preset to the opposite of every expected result.
      - row ``no_flip`` and the disturb bench's result checks
-     - The disturb bench judges every result against latches preset to 1; no_flip and its result checks met at four corners with the faster backstop (commit efc3fdf).
+     - The disturb bench judges every result against latches preset to 1; no_flip and its result checks met at four corners over 30 samples each in the CI run.
    * - F9
      - The datasheet said that the decision never draws charge from the lines, while the kickback pulls every line about 276 mV.
      - lesser
@@ -474,7 +482,7 @@ The change for F10 (amplifier and latch tile, the amplifiers resting precharged,
      - serious
      - SA_PRE_N is RWL_EN or SET, made beside the SET driver, so the precharge starts only once SET has fallen. SET is gated by RWL_EN through the gated detector.
      - lp_current at typ, standby at fast after a compute, macro bench results at READY
-     - Built as the fix says. Standby at fast 1.385 uA after the change (commit 70b5d86), met; the macro bench at typ gives 0 wrong bits on the joined design (commit 9073ed6).
+     - Built as the fix says. Standby at fast 1.41 uA in the CI run, met, and the macro bench gives 0 wrong bits at five corners, so no result was lost at READY or before the next operation.
    * - L2
      - Internal nodes x resting at VDD less a threshold (0.5 to 1.1 V with corner and mode) raise the offset, at slow and VDD-0.1 V from 23 mV to 30 to 50 mV by the review's sizes.
      - serious
@@ -486,7 +494,7 @@ The change for F10 (amplifier and latch tile, the amplifiers resting precharged,
      - serious
      - The kit's latch clock gate stays on the raw clock, OP and MODE are loaded only on an accepted edge, and the half-count flop is cleared from the rising side.
      - sequencer bench (OP at random phases, resets at every count and both clock levels, idle gaps of 0, 1, 2 and 5, MODE both ways) on the RTL and the routed gates, reset test
-     - Built as the fix says, with OP and MODE behind a second latch gate open only in the ready phase. 0 failures over 13,630 checks and 930 operations on the RTL and the routed gates, 48 resets with no unknown output and no edge failure (commit 62356ee).
+     - Built as the fix says, with OP and MODE behind a second latch gate open only in the ready phase. 0 failures over 13,630 checks and 930 operations on the RTL and the routed gates, in the CI run, with 20 resets in the bench, and 48 resets with no unknown output and no edge failure in the reset test (``make test``).
    * - L4
      - The note's budget recomputes to about 3.64 pC: the lines' kick is the pair's channel charge, and what it costs is the charge lost below ground; the x nodes 0.30 to 0.43 pC; drivers at least 0.42 pC; decoder at least 0.69 pC.
      - lesser

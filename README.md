@@ -67,46 +67,48 @@ The column and the timing column are drawn by layout/core.py, which reads the de
 
 ## 2 Results
 
-The table below holds every row of the two sign-off configurations as the CI run of 2026-12-25 measured them (`bash .ci/run` on a clean clone of commit 6a510be, 1,621 s on 8 cores; `signoff run signoff/logram.toml`, verdict SIGNOFF OPEN with lp_current the one open row, and `signoff run signoff/logram_core.toml`, verdict SIGNOFF PASS). The datasheet (doc/datasheet.rst) gives the electrical characteristics from the same run. Least, typical and greatest are taken over the row's corners, and over its 30 fixed-seed samples at each corner for the mismatch rows (sense_offset gives the sigma at each corner). Every bench that places the column or the timing column simulates their extracted netlists, with the decoder, wordline drivers and the sequencer from their netlists (the routed sequencer with its wire capacitance in lp_current and standby, the synthesised one elsewhere); the run labels such a bench 'schematic', so the Netlist column also names the extracted blocks that the bench's own netlist in the run folder holds. model_agreement compares the behavioural model with the extracted blocks. The offset bench simulates the amplifier alone, from its schematic; 'configured' marks the ratio bench, which simulates the cell's and the reference path's schematics that the configuration includes, and the command benches of the sequencer (its bench around the model and the reset test, on the RTL and the routed gates) and of the flow; core_write is the write bench in signoff/logram_core.toml on the extracted column and timing column. The rows of signoff/logram.toml are printed by scripts/results_table.py from that run's spec/values.csv (`make results`), and the core_write row is taken from the core run's own spec/values.csv.
+The table below holds every row of the two sign-off configurations as the CI run of 2026-12-25 measured them (`bash .ci/run` on a clean clone of commit 3a2397d, 4,502 s on 8 cores, with up to two other simulations on the machine in its first 25 minutes; `signoff run signoff/logram.toml`, verdict SIGNOFF OPEN with lp_current the one open row, and `signoff run signoff/logram_core.toml`, verdict SIGNOFF PASS). The datasheet (doc/datasheet.rst) gives the electrical characteristics from the same run. Least, typical and greatest are taken over the row's corners, and over its 30 fixed-seed samples at each corner for the mismatch rows (sense_offset gives the sigma, which this run took at typ only; the note on the amplifier's tail gives all five corners). Every bench that places the column or the timing column simulates their extracted netlists, with the decoder, wordline drivers and the sequencer from their netlists (the routed sequencer with its wire capacitance in lp_current and standby, the synthesised one elsewhere); the run labels such a bench 'schematic', so the Netlist column also names the extracted blocks that the bench's own netlist in the run folder holds. model_agreement compares the behavioural model with the extracted blocks. The offset bench simulates the amplifier alone, from its schematic; 'configured' marks the ratio bench, which simulates the cell's and the reference path's schematics that the configuration includes, and the command benches of the sequencer (its bench around the model and the reset test, on the RTL and the routed gates) and of the flow; core_write is the write bench in signoff/logram_core.toml on the extracted column and timing column. The rows of signoff/logram.toml are printed by scripts/results_table.py from that run's spec/values.csv (`make results`), and the core_write row is taken from the core run's own spec/values.csv.
 
 | Row | Limit | Least | Typical | Greatest | Unit | Netlist | State |
 |---|---|---|---|---|---|---|---|
 | function_typ | at most 0 | 0 | 0 | 0 | bits | schematic with extracted column and timing | met |
 | function | at most 0 | 0 | 0 | 0 | bits | schematic with extracted column and timing | met |
 | compute_20ns | at most 0 | 0 | 0 | 0 | bits | schematic with extracted column and timing | met |
-| write_far | at most 2 | 0.5595 | 0.6746 | 0.9622 | ns | schematic with extracted column and timing | met |
-| sense_offset | at most 15 | 7.767 | 9.306 | 11.42 | mV | schematic | met |
+| write_far | at most 2 | 0.5602 | 0.7067 | 1.074 | ns | schematic with extracted column and timing | met |
+| sense_offset | at most 15 | 11.14 | 11.14 | 11.14 | mV | schematic | met |
 | no_flip | at most 0 | 0 |  | 0 | cells | schematic with extracted column and timing | met |
-| lp_current | at most 4 | 6.384 | 6.384 | 6.384 | uA | schematic with extracted column and timing | missed |
-| standby | at most 1.5 | 1.42 |  | 1.42 | uA | schematic with extracted column and timing | met |
-| model_agreement | at most 15 | 2.861 | 4.253 | 6.119 | % | schematic with extracted column and timing | met |
+| lp_current | at most 4 | 5.961 | 5.961 | 5.961 | uA | schematic with extracted column and timing | missed |
+| standby | at most 1.5 | 1.41 |  | 1.41 | uA | schematic with extracted column and timing | met |
+| model_agreement | at most 15 | 0.7771 | 2.895 | 5.611 | % | schematic with extracted column and timing | met |
 | compute_15ns | at most 0 | 0 | 0 | 0 | bits | schematic with extracted column and timing | met (stretch) |
-| lp_current_2ua | at most 2 | 6.384 | 6.384 | 6.384 | uA | schematic with extracted column and timing | missed (stretch) |
+| lp_current_2ua | at most 2 | 5.961 | 5.961 | 5.961 | uA | schematic with extracted column and timing | missed (stretch) |
 | sequencer_bench | at most 0 | 0 | 0 | 0 | checks | configured | met |
 | sequencer_reset | at most 0 | 0 | 0 | 0 | outputs | configured | met |
 | flow_routed | at most 0 | 0 | 0 | 0 | markers | configured | met |
-| flow_setup | at least 0 | 1.413 | 1.413 | 1.413 | ns | configured | met |
-| flow_hold | at least 0 | 0.1848 | 0.1848 | 0.1848 | ns | configured | met |
+| flow_setup | at least 0 | 1.337 | 1.337 | 1.337 | ns | configured | met |
+| flow_hold | at least 0 | 0.1667 | 0.1667 | 0.1667 | ns | configured | met |
 | decoder_map | at most 0 | 0 | 0 | 0 | lines | schematic | met |
 | write_stop_clear | at most 0 | 0 | 0 | 0 | events | schematic with extracted column and timing | met |
+| write_bench_computes | at most 0 | 0 | 0 | 0 | events | schematic with extracted column and timing | met |
+| backstop_access | at most 0 | 0 |  | 0 | bits | schematic with extracted column and timing | met |
 | reference_ratio | at least 0.45, at most 0.55 | 0.4778 | 0.5019 | 0.5218 |  | configured | met |
 | core_write | at most 2 | 0.5648 | 0.6829 | 0.9743 | ns | extracted column and timing | met |
 
-The last three rows of signoff/logram.toml are the project's own: the decoder map, STOP staying clear in a write, and the reference ratio. The one unmet row, lp_current, is on the pending list (section 6) with its three recorded attempts. Other figures of the same run are given below, read from the benches' logs in the run folder: the macro bench's at its five corners without mismatch (a fast compute of rows 14 and 15, and a fast read of row 14), and the disturb bench's worst sample at each of its four corners, as a range over those corners.
+The last five rows of signoff/logram.toml are the project's own: the decoder map, STOP staying clear in a write, the computes around that write, accesses ended by the backstop alone, and the reference ratio. The one unmet row, lp_current, is on the pending list (section 6) with its recorded attempts. Other figures of the same run are given below, read from the benches' logs in the run folder: the macro bench's at its five corners without mismatch (a fast compute of rows 14 and 15, and a fast read of row 14), and the disturb bench's worst sample at each of its four corners, as a range over those corners.
 
 | Figure | Least | Typical | Greatest | Unit | Bench |
 |---|---|---|---|---|---|
-| one-cell drop at SET, compute | 354 | 396 | 429 | mV | macro |
-| one-cell drop at SET, read | 357 | 396 | 428 | mV | macro |
-| separation of a line pulled by one cell from its reference at SET, compute | 164 | 194 | 221 | mV | macro |
-| separation of a line pulled by one cell from its reference at SET, read | 166 | 193 | 219 | mV | macro |
-| separation of an unpulled line from its reference at SET, compute | 178 | 197 | 212 | mV | macro |
-| separation of an unpulled line from its reference at SET, read | 181 | 202 | 218 | mV | macro |
-| lowest one-cell line after SET, compute | 382 | 465 | 573 | mV | macro |
-| separation at SET, worst of 30 samples | 148 | | 198 | mV | disturb |
-| victim cell's high node, worst of 30 samples | 935 | | 1158 | mV | disturb |
-| backstop behind the detector, worst of 30 samples | 1556 | | 2127 | ps | disturb |
-| wordline fall after SET, worst of 30 samples | 135 | | 277 | ps | disturb |
+| one-cell drop at SET, compute | 397 | 444 | 484 | mV | macro |
+| one-cell drop at SET, read | 404 | 453 | 488 | mV | macro |
+| separation of a line pulled by one cell from its reference at SET, compute | 192 | 226 | 258 | mV | macro |
+| separation of a line pulled by one cell from its reference at SET, read | 196 | 230 | 259 | mV | macro |
+| separation of an unpulled line from its reference at SET, compute | 194 | 216 | 233 | mV | macro |
+| separation of an unpulled line from its reference at SET, read | 198 | 222 | 238 | mV | macro |
+| lowest one-cell line after SET, compute | 321 | 424 | 557 | mV | macro |
+| separation at SET, worst of 30 samples | 173 | | 271 | mV | disturb |
+| victim cell's high node, worst of 30 samples | 900 | | 1154 | mV | disturb |
+| backstop behind the detector, worst of 30 samples | 202 | | 418 | ps | disturb |
+| wordline fall after SET, worst of 30 samples | 175 | | 430 | ps | disturb |
 
 ## 3 Use
 
