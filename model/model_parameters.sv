@@ -69,7 +69,7 @@ module model_parameters (
     names[17] = "replica_rise_ps";      values[17] = 587.808;
     names[18] = "backstop_ps";          values[18] = 2582.03;
     names[19] = "write_ps";             values[19] = 700.9;
-    names[20] = "sense_sigma_mv";       values[20] = 9.306;             // offset bench at typ, CI run of b74bdf5
+    names[20] = "sense_sigma_mv";       values[20] = 11.14;             // offset bench at typ, lines at VDD-0.1 V, CI run of 3a2397d
     names[21] = "sense_seed";           values[21] = 1.0;
     names[22] = "resolve_ps";           values[22] = 200.0;             // SET to output latch, within the plan's 1 ns
     names[23] = "read_fast_pc";         values[23] = 5.55198;

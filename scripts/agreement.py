@@ -42,7 +42,7 @@ RESULTS = {
 }
 
 # Not measured by this bench; the model's own typical values
-SENSE_SIGMA_MV = 9.306
+SENSE_SIGMA_MV = 11.14
 SENSE_SEED = 1
 RESOLVE_PS = 200.0
 
