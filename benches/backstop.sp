@@ -20,7 +20,7 @@ VDDB  vddb  0  {vdd}
 * holds them 125 ns; once STOP has fired nothing moves, so the rest is left out.
 VS_pre   s_pre   0  pwl(0 0 5n 0 5.05n {vdd} 15n {vdd} 15.05n 0 20n 0 20.05n {vdd})
 VS_wl    s_wl    0  pwl(0 0 5n 0 5.05n {vdd} 10n {vdd} 10.05n 0 20n 0 20.05n {vdd} 50n {vdd} 50.05n 0)
-VS_ld    s_ld    0  pwl(0 0 5n 0 5.05n {vdd} 10n {vdd} 10.05n 0 20n 0 20.05n {vdd} 50n {vdd} 50.05n 0)
+VS_ld    s_ld    0  {vdd}
 RS_pre   s_pre   g_pre   100
 RS_wl    s_wl    g_wl    100
 RS_ld    s_ld    g_ld    100
@@ -29,10 +29,12 @@ XB_wl    q_wl    g_wl    vddb  0  sg13g2_buf_1
 XB_rwl   q_rwl   g_wl    vddb  0  sg13g2_buf_1
 XB_ld    q_ld    g_ld    vddb  0  sg13g2_buf_1
 
-* macro control drivers
+* macro control drivers; LD_CMP is the held compute code
 XDPRE  pre_n     q_pre   vdd  0  sg13g2_buf_4
 XDLC   ld_cmp    q_ld    vdd  0  sg13g2_buf_1
 XDSET  set       set_n   vdd  0  sg13g2_inv_8
+XDSAP  sa_pre_n  q_rwl   set  vdd  0  sg13g2_or2_1
+CSETN  set_n     0       5.4f
 
 * row decoder, A = 14 and B = 15 with CMP and SENSE held high
 XDEC   vdd vdd vdd 0 vdd vdd vdd vdd vdd q_wl vdd stop_n
@@ -45,9 +47,9 @@ XDEC   vdd vdd vdd 0 vdd vdd vdd vdd vdd q_wl vdd stop_n
 XTIM   0  q_rwl  pre_n  tbl  stop  stop_n  set_n  vdd  0  timing
 
 * two far columns: A holds (0, 1) in rows 14 and 15, B holds (1, 0)
-XCA  wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl bla blba raa rna pre_n pre_n set
+XCA  wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl bla blba raa rna pre_n sa_pre_n set
 + 0 vdd 0 ld_cmp 0 anda nora rda vdd 0 column
-XCB  wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl blb blbb rab rnb pre_n pre_n set
+XCB  wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl blb blbb rab rnb pre_n sa_pre_n set
 + 0 vdd 0 ld_cmp 0 andb norb rdb vdd 0 column
 
 * loads of the fourteen columns left out: their devices, and their wiring
@@ -55,7 +57,7 @@ XCB  wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl b
 XL14   wl14  vdd  0  row_load
 XL15   wl15  vdd  0  row_load
 XLR    rwl   0  rwl_load
-XWS    wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl pre_n pre_n set 0 vdd ld_cmp 0 0
+XWS    wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl pre_n sa_pre_n set 0 vdd ld_cmp 0 0
 + column_share n=14
 
 * preload: the pair, the other rows, lines, latches and STOP. Every result

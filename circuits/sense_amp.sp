@@ -23,7 +23,7 @@ XLPN   zero_n   one_n    vdd    vdd   sg13_lv_pmos  w=0.60u  l=0.20u  as=0.204p 
 * output and internal precharge
 * The internal nodes are precharged too, so that no charge of the last
 * decision is left on them.
-XPOP   one_n    sa_pre_n vdd    vdd   sg13_lv_pmos  w=0.20u  l=0.20u  as=0.068p  ad=0.068p  ps=1.08u  pd=1.08u  $ long, since one output is low and this is off in standby
+XPOP   one_n    sa_pre_n vdd    vdd   sg13_lv_pmos  w=0.20u  l=0.20u  as=0.068p  ad=0.068p  ps=1.08u  pd=1.08u  $ on at rest, holding both outputs at VDD
 XPON   zero_n   sa_pre_n vdd    vdd   sg13_lv_pmos  w=0.20u  l=0.20u  as=0.068p  ad=0.068p  ps=1.08u  pd=1.08u
 XPXP   x_p      sa_pre_n vdd    vdd   sg13_lv_pmos  w=0.15u  l=0.13u  as=0.051p  ad=0.051p  ps=0.98u  pd=0.98u
 XPXN   x_n      sa_pre_n vdd    vdd   sg13_lv_pmos  w=0.15u  l=0.13u  as=0.051p  ad=0.051p  ps=0.98u  pd=0.98u

@@ -84,3 +84,7 @@ The lead is the time from DET to BK, both at VDD/2, in a normal low-power comput
 The backstop is kept at least three quarters of the detector's own delay after the wordline behind the detector, which is 268 ps at fast. That covers the spread of the lead over the samples (up to 150 ps at slow) and the later RWL of the full decoder, whose wordline comes about 85 ps later after RWL_EN at slow than from the disturb bench's drivers, so the lead in the macro is that much smaller. A longer lead would move a backstop SET at slow past the amplifier's limit above.
 
 In the same runs the least separation at SET was 138 mV (fast), the greatest one-cell drop 470 mV (slow) and the greatest wordline fall after SET 293 ps (slow).
+
+## Bench controls as in the macro
+
+The backstop bench was written before the amplifiers' release became RWL_EN or SET and LD_CMP a held level, and it still tied SA_PRE_N to PRE_N and pulsed LD_CMP, while the disturb bench had followed the macro. It now drives SA_PRE_N through the same OR of RWL_EN and SET and holds LD_CMP high, as the disturb bench does. With the circuits of the CI run of commit 3a2397d, `signoff sim signoff/logram.toml backstop --corner C` over samples 1 to 5 gave 0 errors at both corners: SET 2,075 to 2,209 ps after RWL_EN at slow and 1,308 to 1,377 ps at fs, least separation at SET 299 and 272 mV, lowest victim high node 669 and 905 mV. The two benches still share most of their lines. They differ in the timing column's RWL input and their figures.
