@@ -7,7 +7,7 @@ Design review
 1 Findings of the first review
 ------------------------------
 
-The plan was reviewed before any design work by reading and arithmetic. The table below keeps each finding with its failing case, its severity, the fix, the test or run that covers it, and its result now. 'The CI run' in sections 1 to 6 is the clean-clone run of commit 6a510be, and in sections 7 and 8 the clean-clone run of commit 3a2397d that the README names, with the extracted column and timing column in every bench that places them; other figures name their run. Figures marked nominal come from runs without mismatch.
+The plan was reviewed before any design work by reading and arithmetic. The table below keeps each finding with its failing case, its severity, the fix, the test or run that covers it, and its result now. 'The CI run' in sections 1 to 6 is the clean-clone run of commit 6a510be, and in sections 7 and 8 the clean-clone run of commit 3a2397d that the README names. Both runs have the extracted column and timing column in every bench that places them, and other figures name their run. Every cover of sections 1 to 6 that is a row of the sign-off configurations was met again in the run of 3a2397d, except lp_current. Figures marked nominal come from runs without mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -72,7 +72,7 @@ The plan was reviewed before any design work by reading and arithmetic. The tabl
      - serious
      - Backstop delay chain of four delay cells from RWL_EN; replica paths are stacks with tied gates.
      - disturb bench prints ``backstop_margin_ps`` at every corner and sample
-     - At least 1,556 ps behind the detector over 30 samples at each of four corners in the CI run, with the long-channel backstop (T5); no_flip and function met.
+     - At least 202 ps behind the detector over 30 samples at each of four corners in the CI run of commit 3a2397d, with the faster backstop of F3 (1,556 ps with the long-channel backstop of T5 in the CI run of 6a510be); no_flip, function and backstop_access met.
    * - R10
      - Without KLU the benches take about 106 minutes of CI.
      - serious
@@ -226,7 +226,7 @@ The first whole-macro landing was read and run on a clean clone, and its low-pow
      - lesser
      - Three minimum-width inverters at the access length, about 31 fC an operation.
      - disturb bench ``backstop_margin_ps``
-     - At least 1,556 ps behind the detector over 30 samples at four corners in the CI run; 1,284 ps at ff, 1.32 V, 0 C in the crossings table (commit 6b7f04e).
+     - The chain was shortened for F3: its NMOS are now 1.1 um long and its PMOS 0.13 um. At least 202 ps behind the detector over 30 samples at four corners in the CI run of commit 3a2397d. The crossings table (commit 6b7f04e) predates the change.
    * - T6
      - Standby at fast is set by the access devices, the decoder, the latches and the sequencer: 1.80 uA.
      - serious
