@@ -359,7 +359,7 @@ The charge per operation of each block group in low-power mode at one million co
 .. image:: charge_by_block.png
    :alt: charge per operation by block group
 
-The charges of the plot are listed below beside the plan's budgets for each group (the 16 columns' budget is the sum of those for the amplifiers, the line precharge, the output latches and the cells). The plot and the table come from the lp_current deck of the CI run of commit 6a510be, run again with one supply per group by ``make plots`` (729 s of one core), whose parts sum to the deck's own 6.384 pC.
+The charges of the plot are listed below beside the plan's budgets for each group (the 16 columns' budget is the sum of those for the amplifiers, the line precharge, the output latches and the cells). The plot and the table come from the lp_current deck of the CI run of commit 6a510be, before the low-power change, because the split of the changed deck stalled in its operating point (the project's note on the low-power current). That deck was run again with one supply per group by ``make plots`` (729 s of one core), and its parts sum to the deck's own 6.384 pC.
 
 .. list-table::
    :header-rows: 1
@@ -399,7 +399,7 @@ The sense amplifier's input-referred noise is an estimate from an ngspice .noise
 8 Drawn core
 ------------
 
-The column and the timing column are drawn by a short gdstk script from the same device sizes as their netlists. Both are 107.3 um tall, with the periphery stacked under the array in rows of the column's width, so the columns of the array and the timing column join their control nets and wordlines by abutment on Metal3. Every line (BL, BLB, REF_AND, REF_NOR, TBL) runs on Metal4 with a VSS shield 1.0 um to either side, and every access device of a cell, a reference path or a replica path is drawn upright under its own line. The drawn blocks pass the kit's DRC deck with 0 errors and match their schematics in LVS in the CI run of commit 6a510be, and every bench that places them simulates their extracted netlists. The figures below show both blocks, cut into slices set side by side.
+The column and the timing column are drawn by a short gdstk script from the same device sizes as their netlists. Both are 107.3 um tall, with the periphery stacked under the array in rows of the column's width, so the columns of the array and the timing column join their control nets and wordlines by abutment on Metal3. Every line (BL, BLB, REF_AND, REF_NOR, TBL) runs on Metal4 with a VSS shield 1.0 um to either side, and every access device of a cell, a reference path or a replica path is drawn upright under its own line. The drawn blocks pass the kit's DRC deck with 0 errors and match their schematics in LVS in the CI run of commit 3a2397d, and every bench that places them simulates their extracted netlists. The figures below show both blocks, cut into slices set side by side.
 
 .. image:: column.png
    :alt: drawn column
@@ -416,48 +416,36 @@ The real-number SystemVerilog model under model/ describes every line of the arr
 
 The model's parameters are measured at each corner by the agreement bench, on the extracted column and timing column with the wordline drivers: the read currents of a cell, a half path and a replica path and their dependence on the line voltage, the line capacitances, the detector's threshold and its delays to SET, STOP and the wordlines' fall, the far-cell write time, and the charge of each operation. The same bench then runs a fast compute of the four input pairs on the extracted blocks and compares the separations at SET.
 
-The separations at SET of the model and of the extracted blocks at the five corners are given below, from the agreement bench in the CI run of commit 6a510be. The error is the larger relative error of the two, against a limit of 15%.
+The model's separations at SET and their error against the extracted blocks at the five corners are given below, from the agreement bench in the CI run of commit 3a2397d. The error is the larger relative error of the one-cell and unpulled separations, against a limit of 15%. The extracted separations stand in each corner's run folder.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 16 16 16 16 12
+   :widths: 16 28 28 28
 
    * - Corner
      - One-cell line, model (mV)
-     - One-cell line, extracted (mV)
      - Unpulled line, model (mV)
-     - Unpulled line, extracted (mV)
      - Error (%)
    * - typ
-     - 202.8
-     - 194.5
-     - 203.7
-     - 202.1
-     - 4.25
+     - 237.7
+     - 179.5
+     - 2.90
    * - slow
-     - 227.0
-     - 219.7
-     - 206.7
-     - 200.4
-     - 3.29
+     - 262.4
+     - 185.5
+     - 0.78
    * - fast
-     - 172.8
-     - 163.9
-     - 191.7
-     - 195.8
-     - 5.47
+     - 207.3
+     - 165.1
+     - 5.61
    * - sf
-     - 192.0
-     - 186.6
-     - 181.7
-     - 180.0
-     - 2.86
+     - 223.2
+     - 158.7
+     - 2.15
    * - fs
-     - 203.5
-     - 191.8
-     - 218.2
-     - 217.2
-     - 6.12
+     - 240.8
+     - 192.5
+     - 5.08
 
 In the CI run of commit 3a2397d the model's separations were within 0.8 to 5.6% of the extracted column's over the five corners. The model leaves out the charge that the wordline and precharge edges couple into the lines and the difference between the BL and BLB sides of a cell. Its energy per operation is the supply charge of each kind of operation in each mode, measured on the whole macro with the sequencer's routed netlist, the row decoder and its drivers, the control drivers, the timing column and all 16 drawn columns, times VDD. Its low-power current at one million computes per second, 5.70 uA at typ in the CI run of commit 3a2397d against 5.96 uA in the low-power current bench, is the charge deck's own transistor figure carried through the model, not a prediction. The charge deck runs its own programme of operations, not the low-power current bench's, and the difference between the two figures was not split further.
 
@@ -501,7 +489,7 @@ Every figure of section 6 comes from the benches that ``signoff run`` holds to t
      - 70 C
      - the memory's skewed corners
 
-The sequencer has a self-checking testbench around the behavioural model, run on the RTL and on the routed gates in Icarus Verilog. In the CI run of commit 6a510be it issued 456 seeded random operations on each netlist in both modes, with MODE changed while READY is low, OP held over two operations, reset in the middle of an operation and idle gaps, and checks every output of the model against a reference memory. On every clock edge it compares each control output with its expected level, and it measures the precharge and wordline lengths in each mode, the order of WE and PRE_N, and READY. An Icarus reset test counts unknown outputs after reset. Three faults are planted by the sign-off run in copies of the design, each a patch that says so in its first lines, and each must make its row fail.
+The sequencer has a self-checking testbench around the behavioural model, run on the RTL and on the routed gates in Icarus Verilog. In the CI run of commit 3a2397d it issued 930 seeded random operations and made 13,630 checks over the RTL and the routed gates in both modes, with MODE changed while READY is low, OP applied at random phases, OP held over two operations, 20 resets in the middle of an operation and idle gaps of 0, 1, 2 and 5 counts, and checks every output of the model against a reference memory. On every clock edge it compares each control output with its expected level, and it measures the precharge and wordline lengths in each mode, the order of WE and PRE_N, and READY. An Icarus reset test counts unknown outputs after reset. Three faults are planted by the sign-off run in copies of the design, each a patch that says so in its first lines, and each must make its row fail.
 
 .. list-table::
    :header-rows: 1

@@ -418,7 +418,7 @@ The drawn macro with the routed sequencer was read as built and run on a clean c
      - serious
      - A bench of the far cell pair with the replica paths held off (their RWL tied low in the bench), at slow and fs with mismatch.
      - project row ``backstop_access``
-     - Met in the CI run, 0 bits in every sample at slow and fs, after three recorded attempts on the backstop's sizes (note 'Accesses ended by the backstop alone give wrong results'): no wrong result and no flip, least separation at SET 276 mV (slow) and 252 mV (fs). The backstop stays 268 ps or more behind the detector over 30 samples at each of the disturb bench's four corners. At slow the last amplifier decided 0.22 ns before LD_CMP fell in the run with LD_CMP as a pulse.
+     - Met in the CI run, 0 bits in every sample at slow and fs, after three recorded attempts on the backstop's sizes (note 'Accesses ended by the backstop alone give wrong results'): no wrong result and no flip, least separation at SET 276 mV (slow) and 252 mV (fs). The backstop stays 268 ps or more behind the detector over 30 samples at each of the disturb bench's four corners. At slow the last amplifier decided 0.22 ns before LD_CMP fell while the bench still pulsed LD_CMP. With the bench's SA_PRE_N and LD_CMP driven as in the macro, the row was met again at slow and fs (commit 6ab18e8).
    * - F4
      - A save line of the macro deck was written without its f-prefix, so column 15's cell nodes were never saved.
      - lesser

@@ -112,7 +112,7 @@ The last five rows of signoff/logram.toml are the project's own: the decoder map
 
 ## 3 Use
 
-The macro bench at the typical corner (writes, reads and computes in both modes; about 11 minutes of one core at each corner in the CI run of section 2):
+The macro bench at the typical corner (writes, reads and computes in both modes; about 24 minutes of wall time at typ in the CI run of section 2, on a loaded machine):
 
 ```
 make sim BENCH=macro CORNER=typ
