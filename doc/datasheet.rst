@@ -70,7 +70,7 @@ The macro's pins are listed below.
      - 1 selects fast mode, 0 low-power mode, taken with OP
    * - RST_N
      - input
-     - active-low asynchronous reset of the sequencer; release it while OP is 00
+     - active-low asynchronous reset of the sequencer; hold it low while the supply comes up, and release it while OP is 00
    * - OP[1:0]
      - input
      - 00 idle, 01 read, 10 write, 11 compute; taken on a rising CLK edge while READY is high
@@ -131,7 +131,7 @@ In a read or a compute, the selected rows and the reference paths discharge thei
 5.2 Host rules
 ~~~~~~~~~~~~~~
 
-OP and MODE are taken on the edge that starts an operation, so MODE may change while READY is low. OP is sampled by the latch of the clock gate, so it may change at any phase of CLK outside the setup and hold window of a rising edge. An OP held at a non-zero code starts the same operation again at every edge on which READY is high, so a compute held over eight fast counts runs three computes 15 ns apart. ADDR_A, ADDR_B and WDATA are not registered. The host must hold them from the edge that starts an operation until the falling CLK edge after the edge that raises READY, because the edge that raises READY also ends a write wordline, which falls only after the decoder and driver delays. The self-checking bench of section 9 changes them on that falling edge or later, and OP at a random phase. A reset in the middle of an operation ends it at once. The row being written and the output latches are then undefined until they are written or loaded again.
+OP and MODE are taken on the edge that starts an operation, so MODE may change while READY is low. OP is sampled by the latch of the clock gate, so it may change at any phase of CLK outside the setup and hold window of a rising edge. An OP held at a non-zero code starts the same operation again at every edge on which READY is high, so a compute held over eight fast counts runs three computes 15 ns apart. ADDR_A, ADDR_B and WDATA are not registered. The host must hold them from the edge that starts an operation until the falling CLK edge after the edge that raises READY, because the edge that raises READY also ends a write wordline, which falls only after the decoder and driver delays. The self-checking bench of section 9 changes them on that falling edge or later, and OP at a random phase. RST_N must be held low while the supply comes up, because the count can power up in 010 or 101, outside its ring, and stays there with PRE_N low and WL_EN high until a reset. A reset in the middle of an operation ends it at once. The row being written and the output latches are then undefined until they are written or loaded again.
 
 Low-power operations must be clocked at 4 MHz. The clock must reach that rate before the edge that takes a low-power operation, because the sequencer's half-count flop is timed only at the low-power clock (the flow's constraints declare its paths false at 200 MHz, and it stays low through every fast operation).
 

@@ -385,6 +385,12 @@ The behavioural model, the sequencer's self-checking bench and the stock flow ch
      - The bench judges a control's level a picosecond after an event, and leaves compute bits with an unknown cell unjudged (note 'Sequencer bench failed the gate netlist after a reset').
      - the sequencer's self-checking bench
      - 0 failures over 30 resets on the RTL and the routed gates in the CI run.
+   * - M6
+     - RTL and transistors: a count starting in 010 or 101 stays off its ring, PRE_N low, WL_EN high, until reset.
+     - serious
+     - RST_N held low while the supply comes up.
+     - no bench; datasheet sections 4 and 5.2
+     - Documented; circuit unchanged.
 
 7 Findings of the fourth review
 -------------------------------
